@@ -1,6 +1,402 @@
+#!/usr/bin/env python3
+"""Closed-loop bench: fit the oscillator and divider at this corner, then run and judge the loop.
+
+The whole transistor loop takes hours a corner (docs/runtime.md), so the bench runs the specification's split
+run: a settling run with the behavioural oscillator and dividers fitted at this corner, and ten reference
+cycles on transistors alone, started in lock. ECHLO_LOOP_MODE=whole runs the whole transistor loop instead,
+for ECHLO_WHOLE_US microseconds (default 3.5), and ECHLO_LOOP_MODE=fit stops after the fits.
+"""
+from __future__ import annotations
+
 import os
-print(open(os.environ["SIGNOFF_HEADER"]).read()[:100])
-print(open(os.environ["SIGNOFF_NETLIST"]).read()[:300])
-print("locked = 1")
-print("power_mw = 20")
-print("step_error_pct = 50")
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path[:0] = [str(HERE), str(ROOT / "benches" / "char")]
+
+import cosim  # noqa: E402
+import measure  # noqa: E402
+import shortrun  # noqa: E402
+import vco_tuning  # noqa: E402
+
+# frequency plan
+F_REF = 100e6
+N_INT = 26
+FRAC_CODE = 367002                   # 0.35 × 2^20
+FRAC = FRAC_CODE / 2**20
+N_TARGET = N_INT + FRAC
+RESET_MODULUS = 26                   # the modulator's reset code, P = 7 and S = 2
+
+# presets at start
+BAND = 12                            # centres 2.635 GHz at vctrl 0.85 V at tt (docs/tables/vco_tuning_tt.csv)
+PRESET_COUNT = 6                     # first count after release, in mux cycles
+LOOP_GAIN = 133e-6 * 75e6            # I_cp·K_vco of the loop design, A·Hz/V
+UNIT_CURRENT = 4e-6                  # pump current a code step, with 20 steps of offset
+BLEED_LAG = 0.12 / F_REF             # fb lags ref by the bleed's share of a period in lock
+
+# starting error of the settling and whole runs
+VCTRL_OFFSET = 0.030
+PHASE_STEP = 1e-9                    # fb starts this much ahead of its locked place
+
+# the short transistor run starts in lock with fb this much late, so the pump must raise vctrl
+SHORT_OFFSET = 0.5e-9
+SHORT_CYCLES = 10
+
+# timing
+RELEASE = 12e-9                      # divider and modulator reset released
+FIT_POINTS = (-0.1, 0.0, 0.1)        # about the expected lock voltage
+FIT_GUESS = 0.85
+TIMING_STOP = 40e-9
+MAX_STEP = 7e-12                     # about 50 steps a VCO cycle
+SETTLE_STOP = 3e-6
+SETTLE_MAX_STEP = 200e-12            # 50 steps a reference cycle; edges set their own steps
+
+TOP = [ROOT / "analog" / "top" / name for name in ("prescaler.sp", "divider.sp", "pll_core.sp")]
+BEHAVIOURAL = ROOT / "benches" / "models" / "vco_div_behav.sp"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+TANK_COLUMNS = ("v(xcore.p)", "v(xcore.n)")
+
+
+class BenchError(RuntimeError):
+    """A simulation or measurement that could not run."""
+
+
+# ---------------------------------------------------------------- deck parts
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def driven(named, vdd, cell="sky130_fd_sc_hd__inv_1"):
+    """Static inputs from sources through kit inverters (a low source sets a bit)."""
+    lines = [f"vtie0 tie0 0 0", f"vtie1 tie1 0 {vdd}"]
+    lines += [f"xtie_{name} tie{1 - value} 0 0 vdd vdd {name} {cell}" for name, value in named.items()]
+    return lines
+
+
+def core_inputs(band, icode, pre):
+    named = {f"b{k}": v for k, v in enumerate(bits(band, 5))}
+    named |= {f"i{k}": v for k, v in enumerate(bits(icode, 5))}
+    named |= {f"pre{k}": v for k, v in enumerate(bits(pre, 3))}
+    return named | {"pd": 0, "en": 1, "force": 0, "gate_en": 1}
+
+
+def constant_codes(p_m1=6, s=2):
+    """Counter codes held at one modulus, N = 4P - S (26 by default)."""
+    return dict(zip(("p0", "p1", "p2"), bits(p_m1, 3))) | dict(zip(("s0", "s1"), bits(s, 2)))
+
+
+def modulator(folder, corner_name, buffered=True):
+    """The co-simulated MASH, clocked by fb, driving the counter codes (through kit inverters)."""
+    model, instance = cosim.compile_modulator(folder, FRAC_CODE, n_int=N_INT - 25, dither=1,
+                                              corner=corner_name, fb="fb_digital", rst_n="rst_digital")
+    lines = ["* modulator in d_cosim", model, instance,
+             "abridge [fb rst_n] [fb_digital rst_digital] threshold",
+             ".model threshold adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
+             ".model driver dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p"]
+    names = ("p2", "p1", "p0", "s1", "s0")
+    if not buffered:
+        return lines + [f"adriver [{' '.join(f'{n}_digital' for n in names)}] [{' '.join(names)}] driver"]
+    lines.append(f"adriver [{' '.join(f'{n}_digital' for n in names)}] [{' '.join(f'{n}_drive' for n in names)}] driver")
+    for name in names:
+        lines += [f"x{name}a {name}_drive 0 0 vdd vdd {name}_bar sky130_fd_sc_hd__inv_2",
+                  f"x{name}b {name}_bar 0 0 vdd vdd {name} sky130_fd_sc_hd__inv_2",
+                  f"cw_{name} {name} 0 10f"]
+    return lines
+
+
+def reset_and_reference(vdd, first_ref=None):
+    """Divider and modulator reset, and the 100 MHz reference, from sources through kit inverters."""
+    lines = [f"vrst rst_src 0 pwl(0 0 {RELEASE - 0.1e-9:.4e} 0 {RELEASE:.4e} {vdd})",
+             "xrsta rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__inv_4",
+             "xrstb rst_src 0 0 vdd vdd rst_n_bar sky130_fd_sc_hd__inv_1",
+             "xrstc rst_n_bar 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1"]
+    if first_ref is None:
+        return lines + ["vref ref 0 0"]
+    # two kit inverters take about 60 ps at tt; the measurement times the ref node itself
+    return lines + [
+        f"vref ref_src 0 pulse(0 {vdd} {first_ref - 60e-12:.6e} 50p 50p {0.5 / F_REF - 50e-12:.4e} {1 / F_REF:.4e})",
+        "xrefa ref_src 0 0 vdd vdd ref_bar sky130_fd_sc_hd__inv_2",
+        "xrefb ref_bar 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4",
+        "cw_ref ref 0 20f"]
+
+
+def kit_cells(folder, body, netlist):
+    """The kit cells that the bench itself places, taken from the kit's library, less those the cells bring."""
+    wanted = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", "\n".join(body)))
+    have = set(re.findall(r"(?im)^\.subckt\s+(sky130_fd_sc_hd__\w+)", Path(netlist).read_text()))
+    library = KIT_CELLS.read_text()
+    parts = []
+    for name in sorted(wanted - have):
+        found = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", library)
+        if not found:
+            raise BenchError(f"kit cell {name} is not in {KIT_CELLS}")
+        parts.append(found.group(0))
+    path = Path(folder) / "bench_cells.spice"
+    path.write_text("* kit cells placed by the bench\n" + "\n\n".join(parts) + "\n")
+    return path
+
+
+def write_deck(folder, name, title, body, extra=()):
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    cells = kit_cells(folder, body, netlist)
+    text = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}", f".include {cells}",
+            *(f".include {path}" for path in (*TOP, *extra)), "vdd vdd 0 {vdd}", *body, ".end", ""]
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(text))
+    return path
+
+
+def transient(stop, max_step, saved, table):
+    return [".option method=trap klu", f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran 2p {stop:.4e} 0 {max_step:.3e}", f"wrdata {table} {saved}", ".endc"]
+
+
+# ---------------------------------------------------------------- running
+
+ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|.*simulation\(s\) aborted.*|"
+                        r"Unable to open.*|.*no such vector.*|.* is not a valid .*", re.M)
+
+
+def ngspice(path):
+    """Run a deck; return its output and the CPU seconds of its analysis."""
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    path.with_suffix(".log").write_text(text)
+    problem = ERROR_LINE.search(text)
+    if done.returncode != 0 or problem:
+        raise BenchError(f"ngspice failed on {path.name}: "
+                         f"{problem.group(0).strip() if problem else 'exit ' + str(done.returncode)}")
+    found = re.findall(r"Total analysis time \(seconds\) = ([\d.]+)", text)
+    return text, float(found[-1]) if found else float("nan")
+
+
+def values(text, names):
+    found = {}
+    for name in names:
+        match = re.search(rf"^{name}\s*=\s*([-+\d.eE]+)", text, re.M)
+        if not match:
+            raise BenchError(f"ngspice printed no value for {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+# ---------------------------------------------------------------- oscillator and divider fits
+
+def fit_oscillator(folder, vdd):
+    """f(vctrl) of the preset band near lock, from the oscillator's own bench (tank loaded by D1)."""
+    controls = sorted(round(FIT_GUESS + delta, 4) for delta in FIT_POINTS)
+    try:
+        rows = vco_tuning.simulate(Path(folder), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                   BAND, controls, vdd)
+    except (RuntimeError, ValueError) as exc:
+        raise BenchError(f"oscillator fit: {exc}") from None
+    points = np.array([row["vctrl"] for row in rows])
+    frequency = np.array([row["f_ghz"] for row in rows]) * 1e9
+    coefficients = np.polyfit(points - FIT_GUESS, frequency, 2)
+    target = N_TARGET * F_REF
+    roots = [r.real + FIT_GUESS for r in np.roots(coefficients - np.array([0, 0, target])) if abs(r.imag) < 1e-12]
+    inside = [r for r in roots if 0.3 <= r <= 1.4]
+    if not inside:
+        raise BenchError(f"band {BAND} does not reach {target / 1e9:.4f} GHz inside the control range "
+                         f"(f = {', '.join(f'{f / 1e9:.4f}' for f in frequency)} GHz at {list(points)} V)")
+    vlock = min(inside, key=lambda r: abs(r - FIT_GUESS))
+    curvature, gain, offset = coefficients
+    return {"vctrl_lock": vlock, "kvco": 2 * curvature * (vlock - FIT_GUESS) + gain,
+            "f0": offset, "k1": gain, "k2": curvature}
+
+
+def fit_divider(folder, vdd, vctrl):
+    """First feedback edge after release, from the transistor oscillator, prescaler and counter."""
+    body = ["* oscillator and divider, vctrl held",
+            "xbias vdd 0 pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob bias",
+            "vib_cp ib_cp 0 0", "vib_ob ib_ob 0 0",
+            "xcoil 0 p n coil", "xvco vdd 0 p n vctrl b0 b1 b2 b3 b4 en ib_vco vco",
+            "cw_p p 0 10f", "cw_n n 0 10f",
+            "xdiv vdd 0 p n d1qp d1qn ph0 fb lorclk p0 p1 p2 s0 s1 pre0 pre1 pre2 rst en "
+            "ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 divider",
+            "* the output buffer's input on D1 Q, the PFD's clock pin on fb",
+            "cw_d1qp d1qp 0 7f", "cw_d1qn d1qn 0 7f", "cw_fb fb 0 15f",
+            "xlor lorclk 0 0 vdd vdd lor_bar sky130_fd_sc_hd__inv_1",
+            f"vhold vctrl 0 {vctrl:.5f}"]
+    body += driven(core_inputs(BAND, 13, PRESET_COUNT) | constant_codes(), vdd)
+    body += reset_and_reference(vdd)
+    body += [".option method=trap klu", ".ic v(p)=1.08 v(n)=0.98",
+             f".tran 2p {TIMING_STOP:.4e} 0 {MAX_STEP:.3e}",
+             f".meas tran fb_first when v(fb)={vdd / 2:.4f} rise=1",
+             f".meas tran fb_second when v(fb)={vdd / 2:.4f} rise=2",
+             "* probe of the tank's differential voltage",
+             "btank tank 0 v=v(p)-v(n)",
+             f".meas tran tank_start when v(tank)=0 rise=1 td={RELEASE:.4e}",
+             f".meas tran tank_end when v(tank)=0 rise=41 td={RELEASE:.4e}"]
+    text, _ = ngspice(write_deck(folder, "divider_fit", "oscillator and divider, first feedback edges", body))
+    found = values(text, ("fb_first", "fb_second", "tank_start", "tank_end"))
+    return {"fb_first": found["fb_first"], "fb_period": found["fb_second"] - found["fb_first"],
+            "tank_frequency": 40 / (found["tank_end"] - found["tank_start"])}
+
+
+def pump_code(kvco):
+    """Pump code that sets I_cp·K_vco to the loop design, from the measured gain."""
+    return int(min(31, max(0, round(LOOP_GAIN / kvco / UNIT_CURRENT - 20))))
+
+
+def first_reference(fb_first, fb_lag):
+    """First reference edge that puts fb fb_lag behind it, kept after the release."""
+    edge = fb_first - fb_lag
+    while edge < RELEASE + 2e-9:
+        edge += 1 / F_REF
+    return edge
+
+
+# ---------------------------------------------------------------- settling run (behavioural oscillator and dividers)
+
+def settle(folder, vdd, corner_name, oscillator, divider, icode):
+    folder = Path(folder) / "settle"
+    folder.mkdir(exist_ok=True)
+    start = oscillator["vctrl_lock"] + VCTRL_OFFSET
+    fnom = N_TARGET * F_REF
+    body = ["* transistor bias, detector, pump and filter",
+            "xbias vdd 0 pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob bias",
+            *(f"vib_{name} ib_{name} 0 0" for name in ("vco", "d1", "d2", "c0", "c1", "c2", "c3", "c4", "c5", "ob")),
+            "xpfd vdd 0 ref fb up dn upb dnb updn pump_en pfd",
+            "xupdn updn 0 0 vdd vdd updn_bar sky130_fd_sc_hd__inv_1",
+            "xcp vdd 0 up dn upb dnb vcp pump_en i0 i1 i2 i3 i4 force vmid ib_cp cp",
+            "xlpf 0 vcp vctrl lpf",
+            "* varactor load of the oscillator on vctrl",
+            "cvaractor vctrl 0 0.6p",
+            "* behavioural oscillator and dividers, fitted at this corner",
+            f"xvco vdd 0 vctrl p0 p1 p2 s0 s1 fb vco_div_behav f0={oscillator['f0']:.6e} "
+            f"kvco={oscillator['k1']:.6e} kcurv={oscillator['k2']:.6e} vmid={FIT_GUESS} fnom={fnom:.6e} "
+            f"tfirst={divider['fb_first']:.6e}",
+            f".ic v(vcp)={start:.5f} v(xlpf.zero)={start:.5f} v(vctrl)={start:.5f}"]
+    body += driven({f"i{k}": v for k, v in enumerate(bits(icode, 5))} | {"pd": 0, "force": 0, "pump_en": 1}, vdd)
+    body += modulator(folder, corner_name, buffered=False)
+    body += reset_and_reference(vdd, first_reference(divider["fb_first"], BLEED_LAG - PHASE_STEP))
+    # chgtol is lowered so that the charge of a few fF on a switching node sets the step at each edge
+    body += [".option chgtol=1e-15"]
+    body += transient(SETTLE_STOP, SETTLE_MAX_STEP, "v(ref) v(fb) v(vctrl) i(vdd)", "settle_wave.txt")
+    _, cpu = ngspice(write_deck(folder, "settle", "settling run, behavioural oscillator and dividers", body,
+                                extra=(BEHAVIOURAL,)))
+    wave = measure.read_wave(folder / "settle_wave.txt")
+    log = measure.read_log(folder / cosim.LOG_NAME)
+    result = measure.measure(wave, log, N_INT, FRAC, F_REF, vdd)
+    measure.plot(result, Path(folder).parent / "lock_transient.png")
+    return result.figures, cpu
+
+
+# ---------------------------------------------------------------- ten cycles on transistors
+
+def core_deck(folder, name, title, vdd, corner_name, icode, vctrl_start, first_ref, stop, saved, table):
+    body = ["* analog core",
+            "xcore vdd 0 ref fb fabric_clk vctrl vcp vmid updn lorclk p0 p1 p2 s0 s1 pre0 pre1 pre2 "
+            "b0 b1 b2 b3 b4 i0 i1 i2 i3 i4 pd en pump_en rst force gate_en pll_core",
+            "cload fabric_clk 0 200f", "cw_fb fb 0 5f",
+            "xupdn updn 0 0 vdd vdd updn_bar sky130_fd_sc_hd__inv_1",
+            "xlor lorclk 0 0 vdd vdd lor_bar sky130_fd_sc_hd__inv_1",
+            f".ic v(vctrl)={vctrl_start:.5f} v(vcp)={vctrl_start:.5f} v(xcore.xlpf.zero)={vctrl_start:.5f} "
+            "v(xcore.p)=1.08 v(xcore.n)=0.98"]
+    body += driven(core_inputs(BAND, icode, PRESET_COUNT) | {"pump_en": 1}, vdd)
+    body += modulator(folder, corner_name) + reset_and_reference(vdd, first_ref)
+    body += transient(stop, MAX_STEP, saved, table)
+    return write_deck(folder, name, title, body)
+
+
+def short(folder, vdd, corner_name, oscillator, divider, icode):
+    folder = Path(folder) / "short"
+    folder.mkdir(exist_ok=True)
+    first_ref = first_reference(divider["fb_first"], BLEED_LAG + SHORT_OFFSET)
+    stop = divider["fb_first"] + (SHORT_CYCLES + 0.3) / F_REF
+    saved = "v(fb) v(vctrl) i(vdd) " + " ".join(TANK_COLUMNS)
+    path = core_deck(folder, "short", "ten reference cycles on transistors", vdd, corner_name, icode,
+                     oscillator["vctrl_lock"], first_ref, stop, saved, "short_wave.txt")
+    _, cpu = ngspice(path)
+    wave = measure.read_wave(folder / "short_wave.txt", shortrun.SHORT_COLUMNS)
+    log = measure.read_log(folder / cosim.LOG_NAME)
+    figures = shortrun.judge(wave, log, N_INT, RESET_MODULUS, F_REF, vdd, oscillator["vctrl_lock"], +1)
+    return figures, cpu, stop
+
+
+# ---------------------------------------------------------------- whole transistor loop
+
+def whole(folder, vdd, corner_name, oscillator, divider, icode, stop):
+    first_ref = first_reference(divider["fb_first"], BLEED_LAG - PHASE_STEP)
+    path = core_deck(folder, "whole", "closed loop, every block as transistors", vdd, corner_name, icode,
+                     oscillator["vctrl_lock"] + VCTRL_OFFSET, first_ref, stop,
+                     "v(ref) v(fb) v(vctrl) i(vdd)", "whole_wave.txt")
+    started = time.time()
+    _, cpu = ngspice(path)
+    wave = measure.read_wave(Path(folder) / "whole_wave.txt")
+    log = measure.read_log(Path(folder) / cosim.LOG_NAME)
+    result = measure.measure(wave, log, N_INT, FRAC, F_REF, vdd)
+    measure.plot(result, Path(folder) / "lock_transient.png")
+    return result.figures, cpu, time.time() - started
+
+
+# ---------------------------------------------------------------- main
+
+def report(run, figures):
+    print(f"# run: {run}")
+    for name, value in figures.items():
+        if not name.startswith("_"):
+            print(f"{name} = {value:.6g}")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner_name = os.environ.get("SIGNOFF_CORNER", "tt")
+    mode = os.environ.get("ECHLO_LOOP_MODE", "split")
+    if mode not in ("split", "whole", "fit"):
+        raise BenchError(f"unknown loop mode {mode}")
+
+    oscillator = fit_oscillator(folder, vdd)
+    divider = fit_divider(folder, vdd, oscillator["vctrl_lock"])
+    icode = pump_code(oscillator["kvco"])
+    report("fit (oscillator bench and transistor divider)", {
+        "fit_vctrl_lock_v": oscillator["vctrl_lock"], "fit_kvco_mhz_v": oscillator["kvco"] / 1e6,
+        "fit_fb_first_ns": divider["fb_first"] * 1e9, "fit_fb_period_ns": divider["fb_period"] * 1e9,
+        "fit_tank_ghz": divider["tank_frequency"] / 1e9, "preset_icode": icode})
+
+    if mode == "fit":
+        return
+    if mode == "whole":
+        stop = float(os.environ.get("ECHLO_WHOLE_US", "3.5")) * 1e-6
+        figures, cpu, wall = whole(folder, vdd, corner_name, oscillator, divider, icode, stop)
+        figures |= {"cpu_s_per_us": cpu / (stop * 1e6), "wall_s": wall}
+        report("whole (every analog block as transistors, modulator in d_cosim)", figures)
+        return
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settle, folder, vdd, corner_name, oscillator, divider, icode)
+        transistors = pool.submit(short, folder, vdd, corner_name, oscillator, divider, icode)
+        settle_figures, settle_cpu = settling.result()
+        short_figures, short_cpu, short_stop = transistors.result()
+
+    report("settle (behavioural oscillator and dividers; transistor bias, PFD, pump and filter)",
+           {f"settle_{name}": value for name, value in settle_figures.items()} | {"settle_cpu_s": settle_cpu})
+    gap = {"start_vctrl_gap_mv": (oscillator["vctrl_lock"] - settle_figures["vctrl_v"]) * 1e3,
+           "start_lag_gap_ps": (BLEED_LAG * 1e12 - settle_figures["pfd_offset_ps"])}
+    report("short (every analog block as transistors, ten reference cycles from lock, fb 0.5 ns late)",
+           {f"short_{name}": value for name, value in short_figures.items()} | gap |
+           {"short_cpu_s_per_us": short_cpu / (short_stop * 1e6)})
+    locked = int(settle_figures["locked"] == 1 and short_figures["periods"] >= SHORT_CYCLES
+                 and short_figures["count_errors"] == 0 and short_figures["correction_right"] == 1)
+    print("# run: split (settle and short together)")
+    print(f"locked = {locked}")
+    print(f"power_mw = {short_figures['power_mw']:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, OSError, ValueError, KeyError) as exc:
+        print(f"loop bench: {exc}", file=sys.stderr)
+        sys.exit(1)

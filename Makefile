@@ -1,0 +1,50 @@
+# Echlo: fractional-N LC PLL clock IP on SKY130
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/echlo.toml
+PYTHON  ?= python3
+CORNER  ?= tt
+export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
+
+.PHONY: deps test lock whole-tt tables vco-tuning blocks clean
+
+deps: build/.deps
+build/.deps: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# the test command: own tests, the whole sign-off, and the open items
+test: deps
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# the main job: the closed loop at tt, with its lock-transient plot
+lock: deps
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/signoff/lock_tt
+	cp build/signoff/lock_tt/spec/loop/tt/lock_transient.png docs/plots/lock_tt.png
+
+# the whole-transistor loop at one corner, timed (long)
+whole-tt: deps
+	ECHLO_LOOP_MODE=whole $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/signoff/whole_tt
+
+# kit gm/ID tables at the three corners
+tables:
+	for corner in tt slow fast; do \
+	  $(SIGNOFF) sim $(CONFIG) char_gmid --corner $$corner --out build/signoff/char_gmid_$$corner || exit 1; \
+	  cp build/signoff/char_gmid_$$corner/spec/char_gmid/$$corner/gmid_$$corner.csv docs/tables/; \
+	done
+
+# oscillator tuning curves at one corner
+vco-tuning: deps
+	ECHLO_PLOTS=$(CURDIR)/docs $(SIGNOFF) sim $(CONFIG) char_vco --corner $(CORNER) --out build/signoff/char_vco_$(CORNER)
+
+# every block deck at one corner
+BLOCKS := bias vco cml_div2 cml2cmos phase_mux pcount pfd cp lpf outbuf mash
+blocks:
+	for block in $(BLOCKS); do \
+	  $(SIGNOFF) sim $(CONFIG) blk_$$block --corner $(CORNER) --out build/signoff/blk_$${block}_$(CORNER) || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,50 @@
+* Echlo bias: beta multiplier with start-up and power-down, eleven 20 uA outputs
+.subckt bias vdd vss pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob
+
+* core: 10 uA a branch, I = dVgs / Rs with M2 four times M1
+xm1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; 1 uA/um, vgs 0.67 V
+xm2 vp vn ns vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7  ; 0.25 uA/um, 68 mV below m1
+xrs ns vss vss sky130_fd_pr__res_high_po w=0.69 l=13.5  ; Rs 6.8 kOhm; high_po rises with temperature, as dVgs does
+xm3 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2  ; vsg 0.66 V, 2 um long for output resistance
+xm4 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
+xcvp vp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF holds the mirror gates
+
+* start-up: st stays high while vn is low and pulls the mirror gates down
+xms1 st pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; weak pull-up, under 1 uA
+xms2 st vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; overpowers ms1 once the core runs
+xms3 vp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xms4 st pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; holds st low in power-down
+
+* power-down: mirror gates to vdd, core gate to vss
+xpdb pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_1
+xmpd1 vp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd2 vn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* outputs: 20 uA each, twice the core branch
+xmo_vco ib_vco vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+xmo_d1 ib_d1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+xmo_d2 ib_d2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+xmo_c0 ib_c0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+xmo_c1 ib_c1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+xmo_c2 ib_c2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+xmo_c3 ib_c3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+xmo_c4 ib_c4 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+xmo_c5 ib_c5 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+xmo_cp ib_cp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+xmo_ob ib_ob vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+
+* wiring
+cw_vp vp vss 30f
+cw_vn vn vss 5f
+cw_ib_vco ib_vco vss 20f
+cw_ib_d1 ib_d1 vss 20f
+cw_ib_d2 ib_d2 vss 20f
+cw_ib_c0 ib_c0 vss 20f
+cw_ib_c1 ib_c1 vss 20f
+cw_ib_c2 ib_c2 vss 20f
+cw_ib_c3 ib_c3 vss 20f
+cw_ib_c4 ib_c4 vss 20f
+cw_ib_c5 ib_c5 vss 20f
+cw_ib_cp ib_cp vss 20f
+cw_ib_ob ib_ob vss 20f
+.ends bias

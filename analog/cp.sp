@@ -1,0 +1,180 @@
+* Echlo charge pump: steered UP and DN sources, replica amplifier, tracking bleed
+.subckt cp vdd vss up dn upb dnb out en i0 i1 i2 i3 i4 force vmid ib
+
+* amplifier bias: 20 uA from the bias block
+xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=1 ad=1.57 as=1.57 pd=11.4 ps=11.4  ; gm/ID 12, ib near 0.75 V
+xmbp bpa ib vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=1 ad=1.57 as=1.57 pd=11.4 ps=11.4  ; 20 uA into the PMOS tail diode
+xmbpd bpa bpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; vsg near 0.75 V
+
+* reference: I = (4/9) vdd / 40 kOhm = 20 uA at 1.8 V, same poly as the filter's R1
+xrt0 vdd dt1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
+xrt1 dt1 dt2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
+xrt2 dt2 dt3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
+xrt3 dt3 dt4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
+xrt4 dt4 vref vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
+xrb0 vref db1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
+xrb1 db1 db2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
+xrb2 db2 db3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
+xrb3 db3 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
+xrref vr vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68  ; R_ref 40 kOhm, one divider segment
+
+* V/R amplifier: NMOS pair at vref near 0.8 V, output on the follower gate
+xmat ta ib vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98  ; 10 uA tail
+xma1 aa vref ta vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; gm/ID 18, lvt for tail headroom
+xma2 ga vr ta vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmal1 aa aa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; mirror load
+xmal2 ga aa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcga ga vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  ; 0.5 pF dominant pole
+xmr vbp ga vr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; follower, gate near 1.48 V
+
+* UP reference diode: low-voltage cascode, five units
+xmpr npr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=5 ad=20.9 as=20.9 pd=146 ps=146  ; 0.17 uA/um, gm/ID 14
+xmpcr vbp vbcp npr vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=17.4 as=17.4 pd=122 ps=122  ; main near 0.16 V
+xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF against code switching
+
+* DN reference: a copy of the UP reference into a cascoded NMOS diode
+xmpn npn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=5 ad=20.9 as=20.9 pd=146 ps=146
+xmpcn vbn vbcp npn vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=17.4 as=17.4 pd=122 ps=122
+xmncr vbn vbcn nnr vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=49.7 ps=49.7  ; 0.5 uA/um
+xmnr nnr vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=5 ad=6.96 as=6.96 pd=49.7 ps=49.7  ; gm/ID 19, vdsat near 0.1 V
+xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* cascode gate biases: 5 uA across 36 kOhm sets each main 0.16 to 0.22 V from its rail
+xmxs1 vbcp ib vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=1 ad=0.392 as=0.392 pd=3.28 ps=3.28
+xrcp vdd nxp vss sky130_fd_pr__res_xhigh_po w=0.69 l=11.4
+xmxp vbcp vbcp nxp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.6 ps=50.6  ; UP cascode density
+xmxs2 vbcn bpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmxn vbcn vbcn nxn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; DN cascode density
+xrcn nxn vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=11.4
+
+* code and enable logic: segment k is on when en and its bit are high
+xenb en vss vss vdd vdd onb_base sky130_fd_sc_hd__inv_1
+xen onb_base vss vss vdd vdd on_base sky130_fd_sc_hd__inv_1
+xnd0 en i0 vss vss vdd vdd onb_0 sky130_fd_sc_hd__nand2_1
+xon0 onb_0 vss vss vdd vdd on_0 sky130_fd_sc_hd__inv_1
+xnd1 en i1 vss vss vdd vdd onb_1 sky130_fd_sc_hd__nand2_1
+xon1 onb_1 vss vss vdd vdd on_1 sky130_fd_sc_hd__inv_1
+xnd2 en i2 vss vss vdd vdd onb_2 sky130_fd_sc_hd__nand2_1
+xon2 onb_2 vss vss vdd vdd on_2 sky130_fd_sc_hd__inv_1
+xnd3 en i3 vss vss vdd vdd onb_3 sky130_fd_sc_hd__nand2_1
+xon3 onb_3 vss vss vdd vdd on_3 sky130_fd_sc_hd__inv_1
+xnd4 en i4 vss vss vdd vdd onb_4 sky130_fd_sc_hd__nand2_1
+xon4 onb_4 vss vss vdd vdd on_4 sky130_fd_sc_hd__inv_1
+
+* UP segments: main on a switched gate, cascode to pu; bleed replica into rep
+* At lock UP runs 0.12 T longer than DN, so rep loses 0.12 I_cp on average. A source of the bleed's size
+* into rep returns that charge and leaves the amplifier only the mismatch to carry.
+* The gate is passed by a PMOS because vbp sits near 1.3 V, where an NMOS pass would be off.
+xmpu_base npu_base gp_base vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=20 ad=69.6 as=76.6 pd=486 ps=534  ; 20 units of 4 uA
+xmpc_base pu vbcp npu_base vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=406 ps=446
+xmgp_base gp_base onb_base vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgpo_base gp_base on_base vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbr_base nbr gp_base vdd vdd sky130_fd_pr__pfet_01v8_lvt w=57.6 l=1 nf=5 ad=10 as=10 pd=70.9 ps=70.9
+xmpu_0 npu_0 gp_0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.6 ps=48.6  ; one unit
+xmpc_0 pu vbcp npu_0 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xmgp_0 gp_0 onb_0 vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgpo_0 gp_0 on_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbr_0 nbr gp_0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.88 l=1 ad=0.835 as=0.835 pd=6.34 ps=6.34
+xmpu_1 npu_1 gp_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=2 ad=6.96 as=13.9 pd=48.6 ps=97.2
+xmpc_1 pu vbcp npu_1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+xmgp_1 gp_1 onb_1 vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgpo_1 gp_1 on_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbr_1 nbr gp_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.76 l=1 ad=1.67 as=1.67 pd=12.1 ps=12.1
+xmpu_2 npu_2 gp_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=4 ad=13.9 as=20.9 pd=97.2 ps=146
+xmpc_2 pu vbcp npu_2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122
+xmgp_2 gp_2 onb_2 vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgpo_2 gp_2 on_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbr_2 nbr gp_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.5 l=1 ad=3.34 as=3.34 pd=23.6 ps=23.6
+xmpu_3 npu_3 gp_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=8 ad=27.8 as=34.8 pd=194 ps=243
+xmpc_3 pu vbcp npu_3 vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162 ps=203
+xmgp_3 gp_3 onb_3 vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgpo_3 gp_3 on_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbr_3 nbr gp_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=1 nf=2 ad=3.34 as=6.68 pd=23.6 ps=47.2
+xmpu_4 npu_4 gp_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=16 ad=55.7 as=62.6 pd=389 ps=437
+xmpc_4 pu vbcp npu_4 vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=16 ad=46.4 as=52.2 pd=325 ps=365
+xmgp_4 gp_4 onb_4 vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgpo_4 gp_4 on_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbr_4 nbr gp_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=46.1 l=1 nf=4 ad=6.68 as=10 pd=47.2 ps=70.9
+
+xmbrc rep vbcp nbr vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=6 ad=17.4 as=23.2 pd=122 ps=162  ; bleed replica cascode
+
+* DN segments and the bleed, 0.12 of each DN segment on the same gate
+xmnd_base nnd_base gn_base vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=20 ad=23.2 as=25.5 pd=166 ps=182  ; 20 units
+xmnc_base nd vbcn nnd_base vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=20 ad=23.2 as=25.5 pd=166 ps=182
+xmbl_base nbl gn_base vss vss sky130_fd_pr__nfet_01v8 w=20.2 l=1 nf=5 ad=3.51 as=3.51 pd=26 ps=26
+xmgn_base gn_base on_base vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgno_base gn_base onb_base vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnd_0 nnd_0 gn_0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; one unit
+xmnc_0 nd vbcn nnd_0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmbl_0 nbl gn_0 vss vss sky130_fd_pr__nfet_01v8 w=1.01 l=1 ad=0.293 as=0.293 pd=2.6 ps=2.6
+xmgn_0 gn_0 on_0 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgno_0 gn_0 onb_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnd_1 nnd_1 gn_1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+xmnc_1 nd vbcn nnd_1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+xmbl_1 nbl gn_1 vss vss sky130_fd_pr__nfet_01v8 w=2.02 l=1 ad=0.586 as=0.586 pd=4.62 ps=4.62
+xmgn_1 gn_1 on_1 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgno_1 gn_1 onb_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnd_2 nnd_2 gn_2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+xmnc_2 nd vbcn nnd_2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+xmbl_2 nbl gn_2 vss vss sky130_fd_pr__nfet_01v8 w=4.04 l=1 ad=1.17 as=1.17 pd=8.66 ps=8.66
+xmgn_2 gn_2 on_2 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgno_2 gn_2 onb_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnd_3 nnd_3 gn_3 vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9
+xmnc_3 nd vbcn nnd_3 vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9
+xmbl_3 nbl gn_3 vss vss sky130_fd_pr__nfet_01v8 w=8.08 l=1 nf=2 ad=1.17 as=2.34 pd=8.66 ps=17.3
+xmgn_3 gn_3 on_3 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgno_3 gn_3 onb_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnd_4 nnd_4 gn_4 vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=16 ad=18.6 as=20.9 pd=133 ps=149
+xmnc_4 nd vbcn nnd_4 vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=18.6 as=20.9 pd=133 ps=149
+xmbl_4 nbl gn_4 vss vss sky130_fd_pr__nfet_01v8 w=16.2 l=1 nf=4 ad=2.34 as=3.51 pd=17.3 ps=26
+xmgn_4 gn_4 on_4 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgno_4 gn_4 onb_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmblc out gbc nbl vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=4 ad=6.96 as=10.4 pd=49.2 ps=73.7  ; bleed cascode, 0.12 of the DN density at full code
+* The bleed cascode's gate is cut with en as well: the off bleed mains alone leak 1 nA at 125 C.
+xmgbc gbc on_base vbcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgbco gbc onb_base vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* steering switches: each source runs all the time, to out or to rep
+xmsuo out upb pu vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6  ; 25 mV at 204 uA and out 1.4 V
+xmsur rep up pu vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xmsdo out dn nd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmsdr rep dnb nd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* replica amplifier: rail-to-rail pairs summed in mirrors, rep follows out
+* Source into rep is I1n + I2p and sink is I2n + I1p, so each pair works alone near its rail.
+xmtn tn ib vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=1 ad=1.57 as=1.57 pd=11.4 ps=11.4  ; 20 uA
+xmn1 a1 out tn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmn2 a2 rep tn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmtp tp bpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; 20 uA
+xmp1 b1 out tp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xmp2 b2 rep tp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xmpa1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmpa2 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmnb1 b1 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnb2 b2 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnx a1 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; I2p into the a1 diode
+xmpx b1 a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; I2n into the b1 diode
+xmpo rep a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2  ; output, mirrors times two
+xmno rep b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xcrep rep vss sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1  ; 8 pF: dominant pole, 20 mV dip over a 1.2 ns UP pulse
+
+* force: transmission gate from out to vmid
+xfb force vss vss vdd vdd forceb sky130_fd_sc_hd__inv_1
+xmfn out force vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfp out forceb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrmt vdd vmid vss sky130_fd_pr__res_xhigh_po w=1.41 l=24.2  ; vmid = 0.472 vdd, 17 kOhm source
+xrmb vmid vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=21.6
+
+* wiring
+cw_out out vss 20f
+cw_rep rep vss 20f
+cw_pu pu vss 10f
+cw_nd nd vss 10f
+cw_vbp vbp vss 15f
+cw_vbn vbn vss 15f
+cw_vbcp vbcp vss 10f
+cw_vbcn vbcn vss 10f
+cw_nbl nbl vss 5f
+cw_nbr nbr vss 5f
+cw_vmid vmid vss 10f
+.ends cp

@@ -1,0 +1,208 @@
+* Program counter: TSPC down-counter, P and S latched at load, output retimed on D1
+
+* Every device has L = 0.15 um. The counter runs at f_vco/4 with cycles as short as 3T (1.14 ns)
+* and its output must settle within 2T of a D1 edge, which leaves no room for 2 Lmin.
+* gmid_tt at L 0.15: nfet_01v8 106 uA/um and fT 71 GHz at VGS 1.1 V, pfet_01v8 43 uA/um at 1.2 V,
+* hence pMOS about twice the nMOS width. Junctions: ad = as = 0.29 w, pd = ps = 2 w + 0.58.
+
+* minimum inverter for static inputs
+.subckt pcount_inv vdd vss a y wn=0.42 wp=0.84
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends pcount_inv
+
+.subckt pcount_nand2 vdd vss a b y wn=0.64 wp=0.84
+xna y a i vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb i b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends pcount_nand2
+
+.subckt pcount_nand3 vdd vss a b c y wn=0.84 wp=0.84
+xna y a i vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb i b j vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnc j c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends pcount_nand3
+
+* NAND2 with both stack orders in parallel, so a and b see the same delay
+.subckt pcount_nand2s vdd vss a b y wn=0.64 wp=0.84
+xna y a i vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={0.145*wn} as={0.145*wn} pd={wn+0.58} ps={wn+0.58}
+xnb i b vss vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={0.145*wn} as={0.145*wn} pd={wn+0.58} ps={wn+0.58}
+xnc y b k vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={0.145*wn} as={0.145*wn} pd={wn+0.58} ps={wn+0.58}
+xnd k a vss vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={0.145*wn} as={0.145*wn} pd={wn+0.58} ps={wn+0.58}
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends pcount_nand2s
+
+.subckt pcount_nor2 vdd vss a b y wn=0.42 wp=1.68
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa y a i vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb i b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends pcount_nor2
+
+* y = not (a1 a2 + b)
+.subckt pcount_aoi21 vdd vss a1 a2 b y wn=0.64 wp=1.68
+xna1 y a1 i vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xna2 i a2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa1 j a1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpa2 j a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b j vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends pcount_aoi21
+
+* y = not (a1 a2 + b1 b2)
+.subckt pcount_aoi22 vdd vss a1 a2 b1 b2 y wn=0.64 wp=1.68
+xna1 y a1 i vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xna2 i a2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb1 y b1 k vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb2 k b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa1 j a1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpa2 j a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb1 y b1 j vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb2 y b2 j vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends pcount_aoi22
+
+* TSPC flip-flop, rising edge, with static set and clear for a stopped clock
+* The output stack holds xb (the latched d) above the clock, so qb never dips when d is low
+* at the edge; the plain nine-transistor cell glitches there. set and clrb are only used
+* while the clock is held low, so they never fight the output stack.
+.subckt pcount_flop vdd vss ck d q qb set clrb wl=0.64 wo=0.84 wq=0.64
+* input latch, transparent while ck is low
+xp1 a d vdd vdd sky130_fd_pr__pfet_01v8 w={2*wl} l=0.15 ad={0.58*wl} as={0.58*wl} pd={4*wl+0.58} ps={4*wl+0.58}
+xp2 x ck a vdd sky130_fd_pr__pfet_01v8 w={2*wl} l=0.15 ad={0.58*wl} as={0.58*wl} pd={4*wl+0.58} ps={4*wl+0.58}
+xn1 x d vss vss sky130_fd_pr__nfet_01v8 w={wl} l=0.15 ad={0.29*wl} as={0.29*wl} pd={2*wl+0.58} ps={2*wl+0.58}
+xp3 xb x vdd vdd sky130_fd_pr__pfet_01v8 w={2*wl} l=0.15 ad={0.58*wl} as={0.58*wl} pd={4*wl+0.58} ps={4*wl+0.58}
+xn3 xb x vss vss sky130_fd_pr__nfet_01v8 w={wl} l=0.15 ad={0.29*wl} as={0.29*wl} pd={2*wl+0.58} ps={2*wl+0.58}
+* precharged stage, y = d after the edge
+xp4 y ck vdd vdd sky130_fd_pr__pfet_01v8 w={wl} l=0.15 ad={0.29*wl} as={0.29*wl} pd={2*wl+0.58} ps={2*wl+0.58}
+xn4 y x b vss sky130_fd_pr__nfet_01v8 w={wl} l=0.15 ad={0.29*wl} as={0.29*wl} pd={2*wl+0.58} ps={2*wl+0.58}
+xn5 b ck vss vss sky130_fd_pr__nfet_01v8 w={wl} l=0.15 ad={0.29*wl} as={0.29*wl} pd={2*wl+0.58} ps={2*wl+0.58}
+* output stage
+* three-high stack at wo, so qb falls one stage after the edge
+xp6 qb y vdd vdd sky130_fd_pr__pfet_01v8 w={1.5*wo} l=0.15 ad={0.435*wo} as={0.435*wo} pd={3*wo+0.58} ps={3*wo+0.58}
+xn6 qb xb e vss sky130_fd_pr__nfet_01v8 w={wo} l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
+xn7 e ck f vss sky130_fd_pr__nfet_01v8 w={wo} l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
+xn8 f y vss vss sky130_fd_pr__nfet_01v8 w={wo} l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
+* static set and clear
+* minimum size: they only act while the clock is held low, against a floating qb
+xn9 qb set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp9 qb clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* true output
+xn10 q qb vss vss sky130_fd_pr__nfet_01v8 w={wq} l=0.15 ad={0.29*wq} as={0.29*wq} pd={2*wq+0.58} ps={2*wq+0.58}
+xp10 q qb vdd vdd sky130_fd_pr__pfet_01v8 w={2*wq} l=0.15 ad={0.58*wq} as={0.58*wq} pd={4*wq+0.58} ps={4*wq+0.58}
+.ends pcount_flop
+
+.subckt pcount vdd vss clk p0 p1 p2 s0 s1 pre0 pre1 pre2 rst d1 d1b par ph0 mc out lorclk
+
+* input buffers
+* minimum size: codes and pre settle nanoseconds before they are used
+xirst vdd vss rst rstb pcount_inv
+xirsti vdd vss rstb rsti pcount_inv
+xip0 vdd vss p0 pb0 pcount_inv
+xip1 vdd vss p1 pb1 pcount_inv
+xip2 vdd vss p2 pb2 pcount_inv
+xis0 vdd vss s0 sb0 pcount_inv
+xis1 vdd vss s1 sb1 pcount_inv
+xipre0 vdd vss pre0 preb0 pcount_inv
+xipre1 vdd vss pre1 preb1 pcount_inv
+xipre2 vdd vss pre2 preb2 pcount_inv
+
+* clocks, held low in reset
+* nine flip-flops, about 50 fF: 3/6 um, fan-out of about 4 from the 1.5 um gate
+xgclk vdd vss clk rstb ckn pcount_nand2 wn=1.5 wp=1.5
+xbclk vdd vss ckn ck pcount_inv wn=3 wp=6
+cw_ck ck vss 6f
+* one retiming flip-flop each, 8 fF
+xgd1 vdd vss d1 rstb cka_n pcount_nand2 wn=0.84 wp=0.84
+xbd1 vdd vss cka_n cka pcount_inv wn=0.84 wp=1.68
+cw_cka cka vss 2f
+xgd1b vdd vss d1b rstb ckb_n pcount_nand2 wn=0.84 wp=0.84
+xbd1b vdd vss ckb_n ckb pcount_inv wn=0.84 wp=1.68
+cw_ckb ckb vss 2f
+* lorclk divider clock
+xgph0 vdd vss ph0 rstb ckl_n pcount_nand2
+xbph0 vdd vss ckl_n ckl pcount_inv wn=0.64 wp=1.26
+cw_ckl ckl vss 2f
+
+* reset value of the count
+xset0 vdd vss rstb preb0 set0 pcount_nor2
+xset1 vdd vss rstb preb1 set1 pcount_nor2
+xset2 vdd vss rstb preb2 set2 pcount_nor2
+xclr0 vdd vss rsti preb0 clrb0 pcount_nand2
+xclr1 vdd vss rsti preb1 clrb1 pcount_nand2
+xclr2 vdd vss rsti preb2 clrb2 pcount_nand2
+
+* count: c <- p at c = 0, else c - 1
+xc0 vdd vss ck nc0 c0 cb0 set0 clrb0 pcount_flop
+xc1 vdd vss ck nc1 c1 cb1 set1 clrb1 pcount_flop
+xc2 vdd vss ck nc2 c2 cb2 set2 clrb2 pcount_flop
+xload vdd vss cb0 cb1 cb2 loadb pcount_nand3
+* load fans out to nine gates
+xloadi vdd vss loadb load pcount_inv wn=0.84 wp=1.68
+cw_load load vss 2f
+xnc0 vdd vss pb0 load c0 nc0 pcount_aoi21
+xx1 vdd vss c1 c0 cb1 cb0 x1 pcount_aoi22
+xnc1 vdd vss pb1 load x1 nc1 pcount_aoi21
+xor10 vdd vss cb1 cb0 or10 pcount_nand2
+xor10b vdd vss or10 nor10 pcount_inv
+xx2 vdd vss c2 or10 cb2 nor10 x2 pcount_aoi22
+xnc2 vdd vss pb2 load x2 nc2 pcount_aoi21
+
+* S latched at load
+xsq0 vdd vss ck nsq0 sq0 sqb0 vss rstb pcount_flop
+xsq1 vdd vss ck nsq1 sq1 sqb1 vss rstb pcount_flop
+xnsq0 vdd vss load sb0 loadb sqb0 nsq0 pcount_aoi22
+xnsq1 vdd vss load sb1 loadb sqb1 nsq1 pcount_aoi22
+
+* mc = c < S
+* Computed from the next count and S and held in a flip-flop, so mc settles one clock-to-Q
+* after the edge; from the count flip-flops it came too late for the mux.
+xnc0b vdd vss nc0 nc0b pcount_inv
+xnc1b vdd vss nc1 nc1b pcount_inv
+xg0 vdd vss nc0b nsq0 nsq1 g0b pcount_aoi21
+xg1 vdd vss nc0b nsq1 nsq0 g1b pcount_nand3
+xg0i vdd vss g0b g0 pcount_inv
+xg1i vdd vss g1b g1 pcount_inv
+xh vdd vss nc1b g0 nc1 g1 h pcount_aoi22
+xmcn vdd vss nc2 h nmc pcount_nor2
+* 1.26 um output inverter: four mux gates and the wire between the blocks
+xmc vdd vss ck nmc mc mcb vss rstb pcount_flop wl=0.84 wo=1.26 wq=1.26
+cw_mc mc vss 3f
+
+* phase parity of each edge
+* Tracked here: every cycle with mc high steps the mux to a phase of the other parity. The
+* mux's par settles too late for a load edge 3T after a switch at slow, so it is not used.
+xpt vdd vss ck npt pt ptb vss rstb pcount_flop
+xnpt vdd vss pt mc ptb mcb npt pcount_aoi22
+xnptb vdd vss npt nptb pcount_inv
+
+* parity of the load edge, held for the count
+xpq vdd vss ck dpq pq pqb vss rstb pcount_flop
+xdpq vdd vss load nptb loadb pqb dpq pcount_aoi22
+
+* fb_raw, high for the first (4T) cycle of each count
+* larger flip-flop: its clock-to-Q comes out of the retiming setup margin
+xfb vdd vss ck load fbr fbrb vss rstb pcount_flop wl=0.84 wo=1.26
+cw_fbr fbr vss 2f
+
+* retiming on D1
+* Each flip-flop samples fb_raw on its own D1 edge; the one of the load edge's parity is
+* used, and the other, which may sample fb_raw as it moves, is ignored.
+xra vdd vss cka fbr ra rab vss rstb pcount_flop wl=0.84 wo=1.26
+xrb vdd vss ckb fbr rb rbb vss rstb pcount_flop wl=0.84 wo=1.26
+xselb vdd vss rb pq outbb pcount_nand2 wn=0.84 wp=0.84
+xsela vdd vss ra pqb outa pcount_nand2 wn=0.84 wp=0.84
+* symmetric gate: both retimed paths within 1 ps; 1.68/2.52 um for dfrtp_1 CLK, 10 fF and wire
+xout vdd vss outa outbb out pcount_nand2s wn=1.68 wp=2.52
+cw_out out vss 3f
+
+* lorclk = ph0 / 2
+* 0.84 um output inverter for 10 fF and wire
+xlor vdd vss ckl lqb lorclk lqb vss rstb pcount_flop wq=0.84
+cw_lorclk lorclk vss 2f
+
+.ends pcount

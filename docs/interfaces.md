@@ -16,7 +16,7 @@ ports (the coil has no supply, so it starts with `vss`). Levels above the leaves
 | devices | kit devices only (`sky130_fd_pr__*`), w and l in um, junction areas on every MOS (ad as pd ps from the finger layout: 0.29 um drain length, shared drains where nf is even) |
 | wire loads | estimated wiring as capacitors named `cw_<net>` to vss, beside the net they load |
 | passives | MIM `sky130_fd_pr__cap_mim_m3_1`, poly `sky130_fd_pr__res_xhigh_po` or `_res_high_po`; the coil is the only ideal network (a pi model) |
-| multiplicity | no `m=` on a subcircuit of our own: repeat the instance; `nf` or `mult` on kit devices is fine |
+| multiplicity | no `m=` on a subcircuit of our own: repeat the instance; on kit MOS devices give the total width with `nf` (the kit's `mult` only scales mismatch, not the device) |
 | length | L ≥ 2·Lmin where speed allows; minimum length only in the RF and CML paths |
 | kit flip-flops | never above 650 MHz; TSPC or CML there |
 
@@ -32,7 +32,7 @@ ports (the coil has no supply, so it starts with `vss`). Levels above the leaves
 | phase_mux | vdd vss ph0 ph1 ph2 ph3 mc rst out par | ph(k+1) lags ph(k) by one VCO period; on each falling edge of `out` with `mc` high the selection steps from ph(k) to the leading phase ph(k−1); `par` is high while ph1 or ph3 is selected; `rst` selects ph0 |
 | pcount | vdd vss clk p0 p1 p2 s0 s1 pre0 pre1 pre2 rst d1 d1b par ph0 mc out lorclk | `p` = P − 1 (5 to 7) and `s` = S (0 to 3) are latched at load; `pre` is the first count after `rst`; `out` is the feedback clock, retimed on the D1 edge whose parity matches the phase selected when it was launched; `lorclk` = ph0 / 2 |
 | pfd | vdd vss ref fb up dn upb dnb updn en | kit `dfrtp_1` flip-flops, NAND reset through a 150 to 250 ps delay; `updn` = up or dn |
-| cp | vdd vss up dn upb dnb out en i0 i1 i2 i3 i4 force vmid | current steering with a replica amplifier; I_cp = 4 uA × (20 + icode), from vdd over a poly reference; bleed of 0.12·I_cp from `out` to vss; `en` low cuts the sources; `force` ties `out` to `vmid` (an output, about 0.85 V) |
+| cp | vdd vss up dn upb dnb out en i0 i1 i2 i3 i4 force vmid ib | current steering with a replica amplifier; I_cp = 4 uA × (20 + icode), from vdd over a poly reference; bleed of 0.12·I_cp from `out` to vss; `en` low cuts the sources; `force` ties `out` to `vmid` (an output, about 0.85 V) |
 | lpf | vss vcp vctrl | C1 120 pF in series with R1 11 kOhm and C2 3 pF at `vcp`; R3 15 kOhm to `vctrl` with C3 1.5 pF |
 | outbuf | vdd vss inp inn ph0 gate_en out ib | CML to CMOS from D1; `gate_en` synchronised by TSPC flops clocked by ph0, then a latch gate at the fabric rate; tapered driver into 200 fF |
 

@@ -1,0 +1,13 @@
+# Pump: 1 nA leakage at 125 C through the bleed
+
+**Seen.** With en low the pump drew 0.97 to 1.00 nA from out at the slow corner, at the 1 nA target, almost
+independent of the out voltage.
+
+**Run.** `signoff sim signoff/echlo.toml blk_cp --corner slow --out build/signoff/cp_slow` (leak_na_*), then a
+scratch operating point at the same corner printing each device's drain current.
+
+**Cause.** en low turned off the bleed mains by their gates, but the bleed cascode kept its bias, so the
+61 um of off bleed mains leaked through it (0.98 nA of the 1.05 nA).
+
+**Fix.** The bleed cascode's gate is switched with en like the segment gates. The bench now gives 0.36 to
+0.41 nA over out = 0.3 to 1.4 V at the slow corner, most of it junction leakage of the devices on out.
