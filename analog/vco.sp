@@ -28,7 +28,7 @@ xp2 n p vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211
 * Taps at vdd and at 0.72, 0.43 and 0.15 of it (1.80, 1.29, 0.78, 0.27 V): 27 kOhm units over 14 kOhm,
 * 19 uA while enabled. The top tap sits on vdd because the edges move 0.15 V lower at the slow corner.
 * Parking opens both ends, so the taps float with the tank's common mode while parked and return with
-* it at wake, instead of being recharged through 25 kOhm.
+* it at wake, instead of being recharged through the ladder.
 xenb en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
 xladtop v4 enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrl1 v4 v3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.0
@@ -41,7 +41,7 @@ xladbot lc en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 * Wells on vctrl and gates on offset taps, so capacitance falls as vctrl rises; the four offsets spread
 * the steep accumulation edge over the control range. l = 0.35 keeps Q near 7 mid-edge.
 * 1.36 pF coupling (3x the segment's largest capacitance)
-* 6.2 kOhm bias: 4% of the tank loss; the gate bias settles in 8 ns after start-up
+* 6.2 kOhm bias: 4% of the tank loss; the gate bias settles in about 10 ns after start-up
 xcc1p p g1p sky130_fd_pr__cap_mim_m3_1 w=25.89 l=25.89
 xcc1n n g1n sky130_fd_pr__cap_mim_m3_1 w=25.89 l=25.89
 xrb1p g1p v1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.94

@@ -3,8 +3,9 @@
 
 The whole transistor loop takes hours a corner (docs/runtime.md), so the bench runs the specification's split
 run: a settling run with the behavioural oscillator and dividers fitted at this corner, and ten reference
-cycles on transistors alone, started in lock. ECHLO_LOOP_MODE=whole runs the whole transistor loop instead,
-for ECHLO_WHOLE_US microseconds (default 3.5), and ECHLO_LOOP_MODE=fit stops after the fits.
+cycles on transistors alone, started in lock. ECHLO_LOOP_MODE chooses another run: whole (the whole
+transistor loop for ECHLO_WHOLE_US, default 3.5), timing (the same for ECHLO_WHOLE_US, default 0.06, only
+timed), fit or settle (stop after the fits or after the settling run).
 """
 from __future__ import annotations
 
@@ -20,12 +21,11 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-sys.path[:0] = [str(HERE), str(ROOT / "benches" / "char")]
+sys.path.insert(0, str(HERE))
 
 import cosim  # noqa: E402
 import measure  # noqa: E402
 import shortrun  # noqa: E402
-import vco_tuning  # noqa: E402
 
 # frequency plan
 F_REF = 100e6
@@ -55,6 +55,7 @@ RELEASE = 12e-9                      # divider and modulator reset released
 FIT_POINTS = (-0.1, 0.0, 0.1)        # about the expected lock voltage
 FIT_GUESS = 0.85
 TIMING_STOP = 40e-9
+TANK_WINDOW = (14e-9, 40)            # start and cycles of the tank's frequency count
 MAX_STEP = 7e-12                     # about 50 steps a VCO cycle
 SETTLE_STOP = 3e-6
 SETTLE_MAX_STEP = 200e-12            # 50 steps a reference cycle; edges set their own steps
@@ -157,7 +158,7 @@ def write_deck(folder, name, title, body, extra=()):
 
 def transient(stop, max_step, saved, table):
     return [".option method=trap klu", f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames",
-            f"tran 2p {stop:.4e} 0 {max_step:.3e}", f"wrdata {table} {saved}", ".endc"]
+            f"tran 2p {stop:.4e} 0 {max_step:.3e}", "rusage totaltime", f"wrdata {table} {saved}", ".endc"]
 
 
 # ---------------------------------------------------------------- running
@@ -191,31 +192,8 @@ def values(text, names):
 
 # ---------------------------------------------------------------- oscillator and divider fits
 
-def fit_oscillator(folder, vdd):
-    """f(vctrl) of the preset band near lock, from the oscillator's own bench (tank loaded by D1)."""
-    controls = sorted(round(FIT_GUESS + delta, 4) for delta in FIT_POINTS)
-    try:
-        rows = vco_tuning.simulate(Path(folder), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                   BAND, controls, vdd)
-    except (RuntimeError, ValueError) as exc:
-        raise BenchError(f"oscillator fit: {exc}") from None
-    points = np.array([row["vctrl"] for row in rows])
-    frequency = np.array([row["f_ghz"] for row in rows]) * 1e9
-    coefficients = np.polyfit(points - FIT_GUESS, frequency, 2)
-    target = N_TARGET * F_REF
-    roots = [r.real + FIT_GUESS for r in np.roots(coefficients - np.array([0, 0, target])) if abs(r.imag) < 1e-12]
-    inside = [r for r in roots if 0.3 <= r <= 1.4]
-    if not inside:
-        raise BenchError(f"band {BAND} does not reach {target / 1e9:.4f} GHz inside the control range "
-                         f"(f = {', '.join(f'{f / 1e9:.4f}' for f in frequency)} GHz at {list(points)} V)")
-    vlock = min(inside, key=lambda r: abs(r - FIT_GUESS))
-    curvature, gain, offset = coefficients
-    return {"vctrl_lock": vlock, "kvco": 2 * curvature * (vlock - FIT_GUESS) + gain,
-            "f0": offset, "k1": gain, "k2": curvature}
-
-
-def fit_divider(folder, vdd, vctrl):
-    """First feedback edge after release, from the transistor oscillator, prescaler and counter."""
+def divider_deck(folder, vdd, vctrl):
+    """Transistor oscillator, bias, prescaler and counter with vctrl held and the codes at N = 26."""
     body = ["* oscillator and divider, vctrl held",
             "xbias vdd 0 pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob bias",
             "vib_cp ib_cp 0 0", "vib_ob ib_ob 0 0",
@@ -226,21 +204,58 @@ def fit_divider(folder, vdd, vctrl):
             "* the output buffer's input on D1 Q, the PFD's clock pin on fb",
             "cw_d1qp d1qp 0 7f", "cw_d1qn d1qn 0 7f", "cw_fb fb 0 15f",
             "xlor lorclk 0 0 vdd vdd lor_bar sky130_fd_sc_hd__inv_1",
-            f"vhold vctrl 0 {vctrl:.5f}"]
+            f"vhold vctrl 0 {vctrl:.5f}",
+            "* probe of the tank's differential voltage",
+            "btank tank 0 v=v(p)-v(n)"]
     body += driven(core_inputs(BAND, 13, PRESET_COUNT) | constant_codes(), vdd)
     body += reset_and_reference(vdd)
     body += [".option method=trap klu", ".ic v(p)=1.08 v(n)=0.98",
              f".tran 2p {TIMING_STOP:.4e} 0 {MAX_STEP:.3e}",
              f".meas tran fb_first when v(fb)={vdd / 2:.4f} rise=1",
              f".meas tran fb_second when v(fb)={vdd / 2:.4f} rise=2",
-             "* probe of the tank's differential voltage",
-             "btank tank 0 v=v(p)-v(n)",
-             f".meas tran tank_start when v(tank)=0 rise=1 td={RELEASE:.4e}",
-             f".meas tran tank_end when v(tank)=0 rise=41 td={RELEASE:.4e}"]
-    text, _ = ngspice(write_deck(folder, "divider_fit", "oscillator and divider, first feedback edges", body))
-    found = values(text, ("fb_first", "fb_second", "tank_start", "tank_end"))
-    return {"fb_first": found["fb_first"], "fb_period": found["fb_second"] - found["fb_first"],
-            "tank_frequency": 40 / (found["tank_end"] - found["tank_start"])}
+             f".meas tran tank_start when v(tank)=0 rise=1 td={TANK_WINDOW[0]:.4e}",
+             f".meas tran tank_end when v(tank)=0 rise={TANK_WINDOW[1] + 1} td={TANK_WINDOW[0]:.4e}"]
+    name = f"divider_fit_{vctrl:.3f}".replace(".", "p")
+    return write_deck(folder, name, f"oscillator and divider at vctrl {vctrl:.3f}", body)
+
+
+def varactor_deck(folder, vdd, vctrl):
+    """Small-signal load of the oscillator on vctrl at the lock voltage (tank at rest)."""
+    body = ["* oscillator at its operating point, vctrl driven by an AC source",
+            "xbias vdd 0 pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob bias",
+            *(f"vib_{name} ib_{name} 0 0" for name in ("d1", "d2", "c0", "c1", "c2", "c3", "c4", "c5", "cp", "ob")),
+            "xcoil 0 p n coil", "xvco vdd 0 p n vctrl b0 b1 b2 b3 b4 en ib_vco vco",
+            f"vcontrol vctrl 0 dc {vctrl:.5f} ac 1"]
+    body += driven({f"b{k}": v for k, v in enumerate(bits(BAND, 5))} | {"pd": 0, "en": 1}, vdd)
+    body += [".control", "ac lin 1 1meg 1meg", "let load = abs(imag(i(vcontrol)))/(2*pi*1e6)",
+             "print load", ".endc"]
+    return write_deck(folder, "varactor_load", "oscillator load on vctrl", body)
+
+
+def fit(folder, vdd):
+    """f(vctrl) of the preset band near lock and the first feedback edge after release, from the transistor
+    oscillator, bias, prescaler and counter at this corner."""
+    points = [round(FIT_GUESS + delta, 4) for delta in FIT_POINTS]
+    with ThreadPoolExecutor(max_workers=len(points)) as pool:
+        texts = [text for text, _ in pool.map(lambda v: ngspice(divider_deck(folder, vdd, v)), points)]
+    found = [values(text, ("fb_first", "fb_second", "tank_start", "tank_end")) for text in texts]
+    frequency = np.array([TANK_WINDOW[1] / (f["tank_end"] - f["tank_start"]) for f in found])
+    coefficients = np.polyfit(np.array(points) - FIT_GUESS, frequency, 2)
+    target = N_TARGET * F_REF
+    roots = [r.real + FIT_GUESS for r in np.roots(coefficients - np.array([0, 0, target])) if abs(r.imag) < 1e-12]
+    inside = [r for r in roots if 0.3 <= r <= 1.4]
+    if not inside:
+        raise BenchError(f"band {BAND} does not reach {target / 1e9:.4f} GHz inside the control range "
+                         f"(f = {', '.join(f'{f / 1e9:.4f}' for f in frequency)} GHz at {points} V)")
+    vlock = min(inside, key=lambda r: abs(r - FIT_GUESS))
+    curvature, gain, offset = coefficients
+    first = np.array([f["fb_first"] for f in found])
+    period = np.array([f["fb_second"] - f["fb_first"] for f in found])
+    load = values(ngspice(varactor_deck(folder, vdd, vlock))[0], ("load",))["load"]
+    return {"vctrl_lock": vlock, "kvco": 2 * curvature * (vlock - FIT_GUESS) + gain,
+            "f0": offset, "k1": gain, "k2": curvature, "varactor_load": load,
+            "fb_first": float(np.interp(vlock, points, first)), "fb_period": float(np.interp(vlock, points, period)),
+            "frequency": frequency, "points": points}
 
 
 def pump_code(kvco):
@@ -271,7 +286,7 @@ def settle(folder, vdd, corner_name, oscillator, divider, icode):
             "xcp vdd 0 up dn upb dnb vcp pump_en i0 i1 i2 i3 i4 force vmid ib_cp cp",
             "xlpf 0 vcp vctrl lpf",
             "* varactor load of the oscillator on vctrl",
-            "cvaractor vctrl 0 0.6p",
+            f"cvaractor vctrl 0 {oscillator['varactor_load']:.4e}",
             "* behavioural oscillator and dividers, fitted at this corner",
             f"xvco vdd 0 vctrl p0 p1 p2 s0 s1 fb vco_div_behav f0={oscillator['f0']:.6e} "
             f"kvco={oscillator['k1']:.6e} kcurv={oscillator['k2']:.6e} vmid={FIT_GUESS} fnom={fnom:.6e} "
@@ -354,18 +369,34 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner_name = os.environ.get("SIGNOFF_CORNER", "tt")
     mode = os.environ.get("ECHLO_LOOP_MODE", "split")
-    if mode not in ("split", "whole", "fit"):
+    if mode not in ("split", "whole", "fit", "settle", "timing"):
         raise BenchError(f"unknown loop mode {mode}")
 
-    oscillator = fit_oscillator(folder, vdd)
-    divider = fit_divider(folder, vdd, oscillator["vctrl_lock"])
-    icode = pump_code(oscillator["kvco"])
-    report("fit (oscillator bench and transistor divider)", {
-        "fit_vctrl_lock_v": oscillator["vctrl_lock"], "fit_kvco_mhz_v": oscillator["kvco"] / 1e6,
-        "fit_fb_first_ns": divider["fb_first"] * 1e9, "fit_fb_period_ns": divider["fb_period"] * 1e9,
-        "fit_tank_ghz": divider["tank_frequency"] / 1e9, "preset_icode": icode})
+    fitted = fit(folder, vdd)
+    icode = pump_code(fitted["kvco"])
+    report("fit (transistor oscillator, bias and divider, vctrl held, three points)", {
+        "fit_vctrl_lock_v": fitted["vctrl_lock"], "fit_kvco_mhz_v": fitted["kvco"] / 1e6,
+        "fit_f0_ghz": fitted["f0"] / 1e9, "fit_fb_first_ns": fitted["fb_first"] * 1e9,
+        "fit_fb_period_ns": fitted["fb_period"] * 1e9, "fit_varactor_pf": fitted["varactor_load"] * 1e12,
+        "preset_icode": icode})
+    oscillator = divider = fitted
 
     if mode == "fit":
+        return
+    if mode == "settle":
+        figures, cpu = settle(folder, vdd, corner_name, oscillator, divider, icode)
+        report("settle (behavioural oscillator and dividers; transistor bias, PFD, pump and filter)",
+               {f"settle_{name}": value for name, value in figures.items()} | {"settle_cpu_s": cpu})
+        return
+    if mode == "timing":
+        stop = float(os.environ.get("ECHLO_WHOLE_US", "0.06")) * 1e-6
+        first_ref = first_reference(divider["fb_first"], BLEED_LAG - PHASE_STEP)
+        path = core_deck(folder, "timing", "closed loop, every block as transistors, timed", vdd, corner_name,
+                         icode, oscillator["vctrl_lock"] + VCTRL_OFFSET, first_ref, stop,
+                         "v(ref) v(fb) v(vctrl) i(vdd)", "timing_wave.txt")
+        _, cpu = ngspice(path)
+        report(f"timing (whole transistor loop for {stop * 1e6:g} us, not judged)",
+               {"whole_cpu_s_per_us": cpu / (stop * 1e6), "whole_cpu_s": cpu})
         return
     if mode == "whole":
         stop = float(os.environ.get("ECHLO_WHOLE_US", "3.5")) * 1e-6

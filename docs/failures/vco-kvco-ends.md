@@ -9,4 +9,5 @@ tap. Taps 0.3 V apart stacked the edges in the middle of the range and left the 
 
 **Fix.** A fit of four such edges to the measured gain placed the taps at 0.40, 0.83, 1.27 and 1.71 V
 (ladder ratios 9 : 10 : 10 : 10 : 2). Spreading the edges lowered the gain, so each segment grew from 80 to
-100 varactor units. With the final tank, band 16 stays within 11% of its mean and band 0 within 16%.
+100 varactor units. The next full sweep at tt kept band 16 within 11% of its mean and band 0 within 16%.
+The taps moved once more for the slow corner (see the note on the gain at slow).

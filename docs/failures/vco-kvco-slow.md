@@ -10,4 +10,5 @@ taps at slow, against 0.31 V at tt, and the ladder scales the taps with vdd. The
 
 **Fix.** The top tap is now vdd itself, through the park switch, and the others sit at 0.72, 0.43 and 0.15
 of vdd. The same fit put this arrangement at 25% for slow and 9% for tt. The wider spacing lowers the
-gain, so each segment grew to 114 units. Band 16 then measured 5.6% at tt and 19.5% at slow.
+gain, so each segment grew to 114 units. The full sweeps now put bands 0, 16 and 31 within 5.7% at tt, and
+within 14 to 24% at slow (band 16 at 19.8%, band 0 at 24.3%).

@@ -9,6 +9,6 @@ the 0.35 V that the divider's clock input is designed for. The tail drew 3.7 mA,
 under its diode, which costs 8% of the ratio. Earlier scratch runs had used ngspice without the kit's
 HSPICE compatibility mode, which the signoff runner sets, and read 4.3 mA for the same mirror.
 
-**Fix.** The bank switches are three times wider (36 um per unit, bit Q near 60), and the tail has 240
+**Fix.** The bank switches are three times wider (36 um per unit, bit Q near 70), and the tail has 240
 fingers for 4.4 mA. Band 31 now gives 0.43 V at tt and 0.37 V at slow. Scratch runs now use the runner's
 start-up file.

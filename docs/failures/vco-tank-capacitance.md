@@ -7,6 +7,6 @@
 and divider load together gave only about 1.25 pF, so the sizing had covered the tuning range but not the
 tank itself.
 
-**Fix.** A fixed differential MIM (two 0.8 pF plates in opposite orientation, so both sides see the same
+**Fix.** A fixed differential MIM (two 0.78 pF plates in opposite orientation, so both sides see the same
 bottom-plate parasitic) sets band 0 at 1.4 V near 2.9 GHz. The bank and varactors were then rescaled against
 the full 3.1 pF.
