@@ -37,7 +37,7 @@ tables:
 
 # oscillator tuning curves at one corner
 vco-tuning: deps
-	ECHLO_PLOTS=$(CURDIR)/docs $(SIGNOFF) sim $(CONFIG) char_vco --corner $(CORNER) --out build/signoff/char_vco_$(CORNER)
+	VCO_TUNING_DOCS=$(CURDIR)/docs $(SIGNOFF) sim $(CONFIG) char_vco --corner $(CORNER) --out build/signoff/char_vco_$(CORNER)
 
 # every block deck at one corner
 BLOCKS := bias vco cml_div2 cml2cmos phase_mux pcount pfd cp lpf outbuf mash

@@ -112,7 +112,7 @@ xipre1 vdd vss pre1 preb1 pcount_inv
 xipre2 vdd vss pre2 preb2 pcount_inv
 
 * clocks, held low in reset
-* nine flip-flops, about 50 fF: 3/6 um, fan-out of about 4 from the 1.5 um gate
+* ten flip-flops, about 55 fF: 3/6 um, fan-out of about 4 from the 1.5 um gate
 xgclk vdd vss clk rstb ckn pcount_nand2 wn=1.5 wp=1.5
 xbclk vdd vss ckn ck pcount_inv wn=3 wp=6
 cw_ck ck vss 6f
@@ -158,26 +158,35 @@ xsq1 vdd vss ck nsq1 sq1 sqb1 vss rstb pcount_flop
 xnsq0 vdd vss load sb0 loadb sqb0 nsq0 pcount_aoi22
 xnsq1 vdd vss load sb1 loadb sqb1 nsq1 pcount_aoi22
 
-* mc = c < S
-* Computed from the next count and S and held in a flip-flop, so mc settles one clock-to-Q
-* after the edge; from the count flip-flops it came too late for the mux.
-xnc0b vdd vss nc0 nc0b pcount_inv
-xnc1b vdd vss nc1 nc1b pcount_inv
-xg0 vdd vss nc0b nsq0 nsq1 g0b pcount_aoi21
-xg1 vdd vss nc0b nsq1 nsq0 g1b pcount_nand3
-xg0i vdd vss g0b g0 pcount_inv
-xg1i vdd vss g1b g1 pcount_inv
-xh vdd vss nc1b g0 nc1 g1 h pcount_aoi22
-xmcn vdd vss nc2 h nmc pcount_nor2
+* mc = c < S, two cycles ahead
+* The mux samples mc at the fall of the selected phase, about 1.85 T after the rising edge at slow,
+* where the phases are high less than half the time; mc from the rising edge arrived there too
+* late. So mc of the cycle after next is decoded from the count and S: c - 2 < S with c >= 2, so
+* c = 2 for S >= 1, c = 3 for S >= 2, c = 4 for S = 3; no load lies between, as c >= 2.
+xmu vdd vss cb0 sq0 sq1 mu pcount_aoi21
+xmua vdd vss mu mua pcount_inv
+xmt1 vdd vss cb2 c1 mua mt1b pcount_nand3
+xmt2 vdd vss c2 cb1 cb0 mt2b pcount_nand3
+xmsq vdd vss sq0 sq1 msqb pcount_nand2
+xmt2n vdd vss mt2b msqb mt2 pcount_nor2
+xmt2i vdd vss mt2 mt2bb pcount_inv
+xm2 vdd vss mt1b mt2bb mc2 pcount_nand2
+* one cycle ahead, then the running cycle's mc for the parity below
+xmcn vdd vss ck mc2 mcn mcnb vss rstb pcount_flop
+xmcr vdd vss ck mcn mcr mcrb vss rstb pcount_flop
+* the mux's mc changes at the fall of clk, half a cycle before the mux samples it
+* falling-edge clock, held low in reset; 3.4 um series pMOS into one flip-flop, 6 fF
+xgclkf vdd vss clk rsti ckf pcount_nor2 wn=0.84 wp=3.4
+cw_ckf ckf vss 1f
 * 1.26 um output inverter: four mux gates and the wire between the blocks
-xmc vdd vss ck nmc mc mcb vss rstb pcount_flop wl=0.84 wo=1.26 wq=1.26
+xmc vdd vss ckf mcn mc mcb vss rstb pcount_flop wl=0.84 wo=1.26 wq=1.26
 cw_mc mc vss 3f
 
 * phase parity of each edge
 * Tracked here: every cycle with mc high steps the mux to a phase of the other parity. The
 * mux's par settles too late for a load edge 3T after a switch at slow, so it is not used.
 xpt vdd vss ck npt pt ptb vss rstb pcount_flop
-xnpt vdd vss pt mc ptb mcb npt pcount_aoi22
+xnpt vdd vss pt mcr ptb mcrb npt pcount_aoi22
 xnptb vdd vss npt nptb pcount_inv
 
 * parity of the load edge, held for the count

@@ -124,7 +124,8 @@ Second round (S1 to S6)
      - high
      - Retime on the D1 edge whose parity matches the phase selected when the pulse was launched (rising edge for
        ph0 and ph2, falling for ph1 and ph3); every fb period is checked on its own.
-     - ``pcount`` deck (every period counted); div bench not built yet
+     - fixed: ``pcount`` tracks the parity itself and retimes on the matching D1 edge; the div bench
+       (``benches/div/div.sp``) counts every feedback period on its own, 0 wrong of 13 at tt, slow and fast
    * - S3
      - lorclk is a divided D2 phase, so it stops while the wake hold resets the dividers; with the reference gone
        at wake the IP waits in the hold forever with the VCO on and lor low.

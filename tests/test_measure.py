@@ -1,20 +1,14 @@
 """Lock measurement on synthetic closed-loop records with known answers."""
-import importlib.util
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "loop" / "measure.py"
+from scripts import ROOT, load
 
-# loaded under its own name: other benches may have a module called measure
-_spec = importlib.util.spec_from_file_location("loop_measure", SCRIPT)
-measure = importlib.util.module_from_spec(_spec)
-sys.modules["loop_measure"] = measure
-_spec.loader.exec_module(measure)
+SCRIPT = ROOT / "benches" / "loop" / "measure.py"
+measure = load("loop_measure", "benches/loop/measure.py")
 
 # loop parameters
 FREF = 100e6

@@ -1,14 +1,10 @@
 """Tests of the TSPC flip-flop characterisation: log parsing, clock-to-Q and the setup threshold."""
-import importlib.util
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "char" / "tspc.py"
-spec = importlib.util.spec_from_file_location("tspc", SCRIPT)
-tspc = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(tspc)
+from scripts import load
+
+tspc = load("tspc", "benches/char/tspc.py")
 
 
 def curve(offsets_ps, settled_ps, knee_ps):

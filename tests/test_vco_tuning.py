@@ -1,19 +1,16 @@
 """Tests of the oscillator tuning bench's parsing and figures."""
-import importlib.util
 import os
 import subprocess
 import sys
 import textwrap
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from scripts import ROOT, load
+
 SCRIPT = ROOT / "benches" / "char" / "vco_tuning.py"
-spec = importlib.util.spec_from_file_location("vco_tuning", SCRIPT)
-vco_tuning = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(vco_tuning)
+vco_tuning = load("vco_tuning", "benches/char/vco_tuning.py")
 
 
 def output(points):

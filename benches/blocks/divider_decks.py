@@ -4,11 +4,39 @@ import argparse
 from pathlib import Path
 
 T = 380e-12  # VCO period
-DELAY = {0: 170e-12, 1: 240e-12}  # phase edge after its D1 edge, even and odd phases
 EDGE = 40e-12  # source edges into the kit inverters
 RELEASE = 4e-9  # rst falls
 FIRST_D1 = RELEASE + 0.4e-9  # first d1 rising edge after release
-CODE_DELAY = 3e-9  # codes change this long after each fb rising edge
+CODE_DELAY = 0.6e-9  # codes change this long after each fb rising edge, inverters included
+
+# Prescaler timing in the chain, from the div bench's tables (LC oscillator, D1, D2 and the converters
+# at about 2.63 GHz, 20 to 60 ns): each phase's rise after its D1 edge (ph0, ph2 after d1, ph1, ph3
+# after d1b), how much less than T d1b rises after d1, and the high times of d1, d1b and each phase
+# in T. The converters shorten every high time at slow and stretch it at fast, and ph0 comes late,
+# so the phases' rising edges are 355, 378, 379 and 408 ps apart at slow.
+PHASE_DELAY = {"tt": (61.3e-12, 43.8e-12, 39.1e-12, 41.7e-12),
+               "slow": (71.8e-12, 51.5e-12, 45.2e-12, 48.9e-12),
+               "fast": (48.8e-12, 31.3e-12, 28.3e-12, 29.8e-12)}
+D1B_EARLY = {"tt": 3.1e-12, "slow": 4.3e-12, "fast": 2.0e-12}
+D1_HIGH = {"tt": (1.039, 1.057), "slow": (0.823, 0.843), "fast": (1.214, 1.229)}
+PHASE_HIGH = {"tt": (2.019, 2.027, 2.038, 2.035),
+              "slow": (1.842, 1.846, 1.858, 1.858),
+              "fast": (2.230, 2.226, 2.233, 2.230)}
+# The kit inverters that drive the block rise later than they fall, and each carries its own load
+# (ph0 also drives the counter's lorclk gate). Their outputs are high this much shorter than their
+# sources are low (T), and the phase sources start this much ahead of the chain's delay (s), both
+# set from the mux deck's own phase_delay, phase_high and d1_high figures. A phase's load moves with
+# the selection, so its delay at the measured edge differs between the decks by up to 6 ps.
+INVERTER_SKEW = {"tt": (0.174, 0.158, 0.158, 0.156),
+                 "slow": (0.167, 0.153, 0.155, 0.157),
+                 "fast": (0.190, 0.169, 0.169, 0.173)}
+D1_SKEW = {"tt": (0.150, 0.150), "slow": (0.152, 0.149), "fast": (0.162, 0.164)}
+SOURCE_LEAD = {"tt": (12.9e-12, -3.0e-12, -3.1e-12, 0.4e-12),
+               "slow": (14.0e-12, -4.1e-12, -4.2e-12, 2.1e-12),
+               "fast": (13.6e-12, -2.4e-12, -2.4e-12, 2.7e-12)}
+# mc for a mux cycle changes this long after the rise of the cycle before: half a period after that
+# cycle's fall at fast, where the phases are high longest, as the counter's does
+MC_AFTER_RISE = (max(max(h) for h in PHASE_HIGH.values()) + 0.5) * T
 PRESET = 5  # first count after release
 
 # every N_inst from 22 to 30, with the steps 22 <-> 30 and 23 <-> 29
@@ -25,16 +53,21 @@ def codes(ratio):
     return p - 1, 4 * p - ratio
 
 
+def d1_offset(k):
+    """Time from the first d1 rise to the D1 edge that launches phase k's first rise, at tt."""
+    return k * T - (D1B_EARLY["tt"] if k % 2 else 0)
+
+
 def phase_rise(k, after):
     """First rising edge of phase k at or after a time."""
-    first = FIRST_D1 + k * T + DELAY[k % 2]
+    first = FIRST_D1 + d1_offset(k) + PHASE_DELAY['tt'][k]
     n = max(0, -(-(after - first) // (4 * T)))
     return first + n * 4 * T
 
 
 def d1_edge(k, rise):
-    """The D1 edge that launched a rising edge of phase k."""
-    return rise - DELAY[k % 2]
+    """The D1 edge that launched a rising edge of phase k, on the grid of T (d1b's early rise left out)."""
+    return rise - PHASE_DELAY['tt'][k] + (D1B_EARLY["tt"] if k % 2 else 0)
 
 
 class Divider:
@@ -93,27 +126,64 @@ def source(name, net, levels, times):
     return f"v{name} {name}_s 0 pwl({body})\nxi{name} {name}_s 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_2\n"
 
 
+def corner_param(name, values, unit=""):
+    """A .param that takes the slow or fast value from the corner's supply."""
+    return (f".param {name} = {{vdd < 1.75 ? {values['slow']:.4g}{unit} : "
+            f"(vdd > 1.85 ? {values['fast']:.4g}{unit} : {values['tt']:.4g}{unit})}}\n")
+
+
 def clock_sources():
-    text = "* D1 and D2 outputs, static in reset, free-running after release\n"
-    half = T - EDGE
-    text += f"vd1 d1_s 0 pulse({{vdd}} 0 {FIRST_D1 * 1e9:.4f}n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p {half * 1e12:.1f}p {2 * T * 1e12:.1f}p)\n"
-    text += f"vd1b d1b_s 0 pulse(0 {{vdd}} {FIRST_D1 * 1e9:.4f}n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p {half * 1e12:.1f}p {2 * T * 1e12:.1f}p)\n"
+    period = 4 * T * 1e12
+    edge = EDGE * 1e12
+    text = "* prescaler timing of the corner, as in the chain; the sources lead for their inverters\n"
+    # Whole picoseconds: with 735.2p, a phase source's breakpoint at slow fell a hair from another
+    # and the time step collapsed there.
     for k in range(4):
-        start = FIRST_D1 + (k % 2) * T + DELAY[k % 2]
-        high, low = ("0", "{vdd}") if k < 2 else ("{vdd}", "0")
-        text += (f"vph{k} ph{k}_s 0 pulse({low} {high} {start * 1e9:.4f}n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
-                 f"{(2 * T - EDGE) * 1e12:.1f}p {4 * T * 1e12:.1f}p)\n")
+        text += corner_param(f"phase_source_delay{k}",
+                             {c: round((PHASE_DELAY[c][k] - SOURCE_LEAD[c][k]) * 1e12) for c in PHASE_DELAY}, "p")
+    text += corner_param("d1b_early", {c: round(D1B_EARLY[c] * 1e12) for c in D1B_EARLY}, "p")
+    for k in range(4):
+        text += corner_param(f"phase_source_low{k}",
+                             {c: round((PHASE_HIGH[c][k] + INVERTER_SKEW[c][k]) * T * 1e12 - edge)
+                              for c in PHASE_HIGH}, "p")
+    for i, net in enumerate(["d1", "d1b"]):
+        text += corner_param(f"{net}_source_low",
+                             {c: round((D1_HIGH[c][i] + D1_SKEW[c][i]) * T * 1e12 - edge) for c in D1_HIGH}, "p")
+    text += "\n* D1 and D2 outputs through kit inverters, static in reset, free-running after release\n"
+    text += f".param d1b_source_high = {{{2 * T * 1e12:.1f}p - d1b_source_low - {2 * edge:.0f}p}}\n"
+    launch = FIRST_D1 * 1e12
+    text += (f"vd1 d1_s 0 pulse({{vdd}} 0 {launch:.1f}p {edge:.0f}p {edge:.0f}p {{d1_source_low}} "
+             f"{2 * T * 1e12:.1f}p)\n")
+    # d1b is high in reset: its source starts with the low part of the cycle
+    text += (f"vd1b d1b_s 0 pulse(0 {{vdd}} {{{launch + T * 1e12 - edge:.1f}p - d1b_early - d1b_source_high}} "
+             f"{edge:.0f}p {edge:.0f}p {{d1b_source_high}} {2 * T * 1e12:.1f}p)\n")
+    # ph2 and ph3 are high in reset: their sources start with the low part of the cycle, so that
+    # each falls in place of the rise of its complement.
+    for k in range(4):
+        text += f".param phase_source_high{k} = {{{period:.1f}p - phase_source_low{k} - {2 * edge:.0f}p}}\n"
+    for k in range(4):
+        start = (FIRST_D1 + k * T) * 1e12
+        early = " - d1b_early" if k % 2 else ""
+        if k < 2:
+            text += (f"vph{k} ph{k}_s 0 pulse({{vdd}} 0 {{{start:.1f}p + phase_source_delay{k}{early}}} {edge:.0f}p "
+                     f"{edge:.0f}p {{phase_source_low{k}}} {period:.1f}p)\n")
+        else:
+            text += (f"vph{k} ph{k}_s 0 pulse(0 {{vdd}} {{{start - edge:.1f}p + phase_source_delay{k}{early} - "
+                     f"phase_source_high{k}}} {edge:.0f}p {edge:.0f}p {{phase_source_high{k}}} {period:.1f}p)\n")
     for net in ["d1", "d1b", "ph0", "ph1", "ph2", "ph3"]:
-        text += f"xi{net} {net}_s 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_2\n"
+        text += f"xi{net} {net}_s 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1\n"
     text += source("rst", "rst", [1, 0], [RELEASE])
     return text
 
 
 def window_control(switches, prefix):
-    """ngspice lines: slack from each new select at the mux to its phase's rise."""
-    lines = ["* window slack: new select at the mux to the rise of its phase",
+    """ngspice lines: slack from each new select at the mux to its phase's rise, from each cleared
+    select to its phase's rise, and from the clearing flip-flop's x node to its clock edge."""
+    lines = ["* window slack: new select at the mux to the rise of its phase; deselect slack: cleared",
+             "* select to the rise of its phase; clear setup: the clearing flip-flop's x to its clock",
              "let slack = 10",
-             "let desel = 10"]
+             "let desel = 10",
+             "let clear = 1000"]
     counts = {k: 0 for k in range(4)}
     for k, _ in switches:
         counts[k] += 1
@@ -132,9 +202,20 @@ def window_control(switches, prefix):
                   "  if gap < desel",
                   "    let desel = gap",
                   "  end",
+                  # the clear's clock edge lies within 0.9 T before the select falls, and the
+                  # flip-flop's x node must have risen before it
+                  "  let back = tdes - 0.9*tvco",
+                  f"  meas tran tck when v({prefix}.ck{(k + 1) % 4})=$&vmid rise=1 td=$&back",
+                  "  let back = tck - 1.5*tvco",
+                  f"  meas tran tx when v({prefix}.xs{(k + 1) % 4}.x)=$&vmid rise=1 td=$&back",
+                  "  let gap = (tck - tx)*1e12",
+                  "  if gap < clear",
+                  "    let clear = gap",
+                  "  end",
                   "  let n = n + 1",
                   "end"]
-    lines += ["echo \"window_slack_t = $&slack\"", "echo \"deselect_slack_t = $&desel\""]
+    lines += ["echo \"window_slack_t = $&slack\"", "echo \"deselect_slack_t = $&desel\"",
+              "echo \"clear_setup_ps = $&clear\""]
     return lines
 
 
@@ -156,6 +237,44 @@ def edges_control(signal, name, expected):
             "end"]
 
 
+def wire_loads():
+    """Wire loads of the prescaler and divider levels on the nets between the blocks."""
+    text = "* wiring of the prescaler and divider levels\n"
+    for k in range(4):
+        text += f"cw_ph{k} ph{k} 0 5f\n"
+    return text + "cw_clk clk 0 10f\ncw_d1 d1 0 10f\ncw_d1b d1b 0 10f\n"
+
+
+def timing_control():
+    """ngspice lines: the phases' timing as the blocks see it, to hold against the chain's."""
+    lines = ["* stimulus check: each phase's rise after its D1 edge, its high time and its spacing from",
+             "* the phase before; the high time of d1 and d1b and the rise of d1b after d1",
+             f"let settle = {(FIRST_D1 + 8 * T) * 1e9:.3f}n"]
+    for k in range(4):
+        clock = "d1" if k % 2 == 0 else "d1b"
+        lines += [f"meas tran ph{k}_rise when v(ph{k})=$&vmid rise=1 td=$&settle",
+                  f"meas tran ph{k}_fall when v(ph{k})=$&vmid fall=1 td=$&ph{k}_rise",
+                  f"let back = ph{k}_rise - {T:.4e}",
+                  f"meas tran ph{k}_clock when v({clock})=$&vmid rise=1 td=$&back",
+                  f"let phase_delay{k}_ps = (ph{k}_rise - ph{k}_clock)*1e12",
+                  f"let phase_high{k}_t = (ph{k}_fall - ph{k}_rise)/tvco",
+                  f"echo \"phase_delay{k}_ps = $&phase_delay{k}_ps\"",
+                  f"echo \"phase_high{k}_t = $&phase_high{k}_t\""]
+    for k in range(4):
+        lines += [f"meas tran ph{k}_next when v(ph{(k + 1) % 4})=$&vmid rise=1 td=$&ph{k}_rise",
+                  f"let phase_step{k}_ps = (ph{k}_next - ph{k}_rise)*1e12",
+                  f"echo \"phase_step{k}_ps = $&phase_step{k}_ps\""]
+    for net in ["d1", "d1b"]:
+        lines += [f"meas tran {net}_rise when v({net})=$&vmid rise=1 td=$&settle",
+                  f"meas tran {net}_fall when v({net})=$&vmid fall=1 td=$&{net}_rise",
+                  f"let {net}_high_t = ({net}_fall - {net}_rise)/tvco",
+                  f"echo \"{net}_high_t = $&{net}_high_t\""]
+    lines += ["meas tran d1b_after when v(d1b)=$&vmid rise=1 td=$&d1_rise",
+              "let d1b_rise_ps = (d1b_after - d1_rise)*1e12",
+              "echo \"d1b_rise_ps = $&d1b_rise_ps\""]
+    return lines
+
+
 def header(title, generator_note):
     return (f"{title}\n* written by benches/blocks/divider_decks.py; {generator_note}\n\n"
             ".option method=trap\n"
@@ -167,17 +286,18 @@ def header(title, generator_note):
 def mux_deck():
     model = Divider()
     rises, switches = model.run_mux(MC_PATTERN)
-    mc_times = [rise + 0.8 * T for rise in rises]
+    mc_times = [rises[0] - T] + [rise + MC_AFTER_RISE for rise in rises[:-1]]
     stop = rises[-1] + 3 * T
     text = header("phase_mux block deck", "edit the script, not this file")
     text += clock_sources()
-    text += "* mc changes 0.8T after each mux rising edge, as the counter's does\n"
+    text += "* mc for each mux cycle changes half a period after the fall that ends the cycle before, as the counter's does\n"
     text += source("mc", "mc", [0] + MC_PATTERN, mc_times)
     text += "\n* divider core, the counter loading the mux output\n"
     text += "xmux core 0 ph0 ph1 ph2 ph3 mc rst clk par phase_mux\n"
     text += "xcnt core 0 clk 0 core core 0 0 core 0 core rst d1 d1b par ph0 mc_count fb lorclk pcount\n"
     text += "xpfd fb vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1\n"
-    text += "cfb fb 0 10f\nclor lorclk 0 10f\n\n"
+    text += "cfb fb 0 10f\nclor lorclk 0 10f\n"
+    text += wire_loads() + "\n"
     expected = [round((b - a) / T, 4) for a, b in zip(rises, rises[1:])]
     lines = [".control",
              f"tran 1p {stop * 1e9:.3f}n 0 5p",
@@ -200,6 +320,7 @@ def mux_deck():
               "end",
               "echo \"cycle_errors = $&errors\""]
     lines += window_control(switches, "xmux")
+    lines += timing_control()
     lines += [".endc", ".end"]
     return text + "\n".join(lines) + "\n"
 
@@ -211,7 +332,8 @@ def counter_deck():
     periods = [round((b - a) / T, 4) for a, b in zip(fb, fb[1:])]
     assert periods == [float(r) for r in RATIOS], periods
     changes = [edge + CODE_DELAY for edge in fb[:-1]]
-    stop = fb[-1] + 4 * T
+    # the last fb_raw falls 4T after it rises and a D1 edge after the model's fb: 8T leaves room
+    stop = fb[-1] + 8 * T
     text = header("pcount block deck", "edit the script, not this file")
     text += clock_sources()
     text += f"* codes from the modulator, changing {CODE_DELAY * 1e9:g} ns after each fb rising edge\n"
@@ -228,7 +350,8 @@ def counter_deck():
     text += "xcnt core 0 clk p0 p1 p2 s0 s1 pre0 pre1 pre2 rst d1 d1b par ph0 mc fb lorclk pcount\n"
     text += "* PFD clock pin and wire on fb, wire on lorclk\n"
     text += "xpfd fb vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1\n"
-    text += "cfb fb 0 10f\nclor lorclk 0 10f\n\n"
+    text += "cfb fb 0 10f\nclor lorclk 0 10f\n"
+    text += wire_loads() + "\n"
     lines = [".control",
              f"tran 1p {stop * 1e9:.3f}n 0 5p",
              "let vmid = v(vdd)[0]/2",
@@ -260,6 +383,7 @@ def counter_deck():
               f"let first = (fb_t[0] - {FIRST_D1:.4e})/tvco",
               "echo \"first_fb_t = $&first\""]
     lines += window_control(switches, "xmux")
+    lines += timing_control()
     lines += ["* retiming: fb_raw against the D1 edges of its parity",
               "let setup = 10",
               "let hold = 10",

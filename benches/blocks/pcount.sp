@@ -6,31 +6,49 @@ vdd vdd 0 {vdd}
 * the blocks' own supply, for their current
 vcore core 0 {vdd}
 
-* D1 and D2 outputs, static in reset, free-running after release
-vd1 d1_s 0 pulse({vdd} 0 4.4000n 40p 40p 340.0p 760.0p)
-vd1b d1b_s 0 pulse(0 {vdd} 4.4000n 40p 40p 340.0p 760.0p)
-vph0 ph0_s 0 pulse({vdd} 0 4.5700n 40p 40p 720.0p 1520.0p)
-vph1 ph1_s 0 pulse({vdd} 0 5.0200n 40p 40p 720.0p 1520.0p)
-vph2 ph2_s 0 pulse(0 {vdd} 4.5700n 40p 40p 720.0p 1520.0p)
-vph3 ph3_s 0 pulse(0 {vdd} 5.0200n 40p 40p 720.0p 1520.0p)
-xid1 d1_s 0 0 vdd vdd d1 sky130_fd_sc_hd__inv_2
-xid1b d1b_s 0 0 vdd vdd d1b sky130_fd_sc_hd__inv_2
-xiph0 ph0_s 0 0 vdd vdd ph0 sky130_fd_sc_hd__inv_2
-xiph1 ph1_s 0 0 vdd vdd ph1 sky130_fd_sc_hd__inv_2
-xiph2 ph2_s 0 0 vdd vdd ph2 sky130_fd_sc_hd__inv_2
-xiph3 ph3_s 0 0 vdd vdd ph3 sky130_fd_sc_hd__inv_2
+* prescaler timing of the corner, as in the chain; the sources lead for their inverters
+.param phase_source_delay0 = {vdd < 1.75 ? 58p : (vdd > 1.85 ? 35p : 48p)}
+.param phase_source_delay1 = {vdd < 1.75 ? 56p : (vdd > 1.85 ? 34p : 47p)}
+.param phase_source_delay2 = {vdd < 1.75 ? 49p : (vdd > 1.85 ? 31p : 42p)}
+.param phase_source_delay3 = {vdd < 1.75 ? 47p : (vdd > 1.85 ? 27p : 41p)}
+.param d1b_early = {vdd < 1.75 ? 4p : (vdd > 1.85 ? 2p : 3p)}
+.param phase_source_low0 = {vdd < 1.75 ? 723p : (vdd > 1.85 ? 880p : 793p)}
+.param phase_source_low1 = {vdd < 1.75 ? 720p : (vdd > 1.85 ? 870p : 790p)}
+.param phase_source_low2 = {vdd < 1.75 ? 725p : (vdd > 1.85 ? 873p : 794p)}
+.param phase_source_low3 = {vdd < 1.75 ? 726p : (vdd > 1.85 ? 873p : 793p)}
+.param d1_source_low = {vdd < 1.75 ? 330p : (vdd > 1.85 ? 483p : 412p)}
+.param d1b_source_low = {vdd < 1.75 ? 337p : (vdd > 1.85 ? 489p : 419p)}
+
+* D1 and D2 outputs through kit inverters, static in reset, free-running after release
+.param d1b_source_high = {760.0p - d1b_source_low - 80p}
+vd1 d1_s 0 pulse({vdd} 0 4400.0p 40p 40p {d1_source_low} 760.0p)
+vd1b d1b_s 0 pulse(0 {vdd} {4740.0p - d1b_early - d1b_source_high} 40p 40p {d1b_source_high} 760.0p)
+.param phase_source_high0 = {1520.0p - phase_source_low0 - 80p}
+.param phase_source_high1 = {1520.0p - phase_source_low1 - 80p}
+.param phase_source_high2 = {1520.0p - phase_source_low2 - 80p}
+.param phase_source_high3 = {1520.0p - phase_source_low3 - 80p}
+vph0 ph0_s 0 pulse({vdd} 0 {4400.0p + phase_source_delay0} 40p 40p {phase_source_low0} 1520.0p)
+vph1 ph1_s 0 pulse({vdd} 0 {4780.0p + phase_source_delay1 - d1b_early} 40p 40p {phase_source_low1} 1520.0p)
+vph2 ph2_s 0 pulse(0 {vdd} {5120.0p + phase_source_delay2 - phase_source_high2} 40p 40p {phase_source_high2} 1520.0p)
+vph3 ph3_s 0 pulse(0 {vdd} {5500.0p + phase_source_delay3 - d1b_early - phase_source_high3} 40p 40p {phase_source_high3} 1520.0p)
+xid1 d1_s 0 0 vdd vdd d1 sky130_fd_sc_hd__inv_1
+xid1b d1b_s 0 0 vdd vdd d1b sky130_fd_sc_hd__inv_1
+xiph0 ph0_s 0 0 vdd vdd ph0 sky130_fd_sc_hd__inv_1
+xiph1 ph1_s 0 0 vdd vdd ph1 sky130_fd_sc_hd__inv_1
+xiph2 ph2_s 0 0 vdd vdd ph2 sky130_fd_sc_hd__inv_1
+xiph3 ph3_s 0 0 vdd vdd ph3 sky130_fd_sc_hd__inv_1
 vrst rst_s 0 pwl(0 0 4.0000n 0 4.0400n {vdd})
 xirst rst_s 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
-* codes from the modulator, changing 3 ns after each fb rising edge
-vp0 p0_s 0 pwl(0 {vdd} 15.7600n {vdd} 15.8000n 0 104.6800n 0 104.7200n {vdd} 144.2000n {vdd} 144.2400n 0 154.0800n 0 154.1200n {vdd} 173.8400n {vdd} 173.8800n 0 183.3400n 0 183.3800n {vdd} 194.7400n {vdd} 194.7800n 0)
+* codes from the modulator, changing 0.6 ns after each fb rising edge
+vp0 p0_s 0 pwl(0 {vdd} 13.3600n {vdd} 13.4000n 0 102.2800n 0 102.3200n {vdd} 141.8000n {vdd} 141.8400n 0 151.6800n 0 151.7200n {vdd} 171.4400n {vdd} 171.4800n 0 180.9400n 0 180.9800n {vdd} 192.3400n {vdd} 192.3800n 0)
 xip0 p0_s 0 0 vdd vdd p0 sky130_fd_sc_hd__inv_2
-vp1 p1_s 0 pwl(0 0 15.7600n 0 15.8000n {vdd} 25.6400n {vdd} 25.6800n 0 34.0000n 0 34.0400n {vdd} 45.4000n {vdd} 45.4400n 0 53.7600n 0 53.8000n {vdd} 65.1600n {vdd} 65.2000n 0 73.9000n 0 73.9400n {vdd} 84.9200n {vdd} 84.9600n 0 93.6600n 0 93.7000n {vdd} 104.6800n {vdd} 104.7200n 0 144.2000n 0 144.2400n {vdd} 154.0800n {vdd} 154.1200n 0 194.7400n 0 194.7800n {vdd})
+vp1 p1_s 0 pwl(0 0 13.3600n 0 13.4000n {vdd} 23.2400n {vdd} 23.2800n 0 31.6000n 0 31.6400n {vdd} 43.0000n {vdd} 43.0400n 0 51.3600n 0 51.4000n {vdd} 62.7600n {vdd} 62.8000n 0 71.5000n 0 71.5400n {vdd} 82.5200n {vdd} 82.5600n 0 91.2600n 0 91.3000n {vdd} 102.2800n {vdd} 102.3200n 0 141.8000n 0 141.8400n {vdd} 151.6800n {vdd} 151.7200n 0 192.3400n 0 192.3800n {vdd})
 xip1 p1_s 0 0 vdd vdd p1 sky130_fd_sc_hd__inv_2
 vp2 p2_s 0 pwl(0 0)
 xip2 p2_s 0 0 vdd vdd p2 sky130_fd_sc_hd__inv_2
-vs0 s0_s 0 pwl(0 {vdd} 53.7600n {vdd} 53.8000n 0 93.6600n 0 93.7000n {vdd} 104.6800n {vdd} 104.7200n 0 123.3000n 0 123.3400n {vdd} 163.2000n {vdd} 163.2400n 0 173.8400n 0 173.8800n {vdd} 183.3400n {vdd} 183.3800n 0 194.7400n 0 194.7800n {vdd})
+vs0 s0_s 0 pwl(0 {vdd} 51.3600n {vdd} 51.4000n 0 91.2600n 0 91.3000n {vdd} 102.2800n {vdd} 102.3200n 0 120.9000n 0 120.9400n {vdd} 160.8000n {vdd} 160.8400n 0 171.4400n 0 171.4800n {vdd} 180.9400n {vdd} 180.9800n 0 192.3400n 0 192.3800n {vdd})
 xis0 s0_s 0 0 vdd vdd s0 sky130_fd_sc_hd__inv_2
-vs1 s1_s 0 pwl(0 0 53.7600n 0 53.8000n {vdd} 65.1600n {vdd} 65.2000n 0 73.9000n 0 73.9400n {vdd} 84.9200n {vdd} 84.9600n 0 93.6600n 0 93.7000n {vdd} 104.6800n {vdd} 104.7200n 0 113.8000n 0 113.8400n {vdd} 133.5600n {vdd} 133.6000n 0 144.2000n 0 144.2400n {vdd} 163.2000n {vdd} 163.2400n 0 183.3400n 0 183.3800n {vdd} 194.7400n {vdd} 194.7800n 0)
+vs1 s1_s 0 pwl(0 0 51.3600n 0 51.4000n {vdd} 62.7600n {vdd} 62.8000n 0 71.5000n 0 71.5400n {vdd} 82.5200n {vdd} 82.5600n 0 91.2600n 0 91.3000n {vdd} 102.2800n {vdd} 102.3200n 0 111.4000n 0 111.4400n {vdd} 131.1600n {vdd} 131.2000n 0 141.8000n 0 141.8400n {vdd} 160.8000n {vdd} 160.8400n 0 180.9400n 0 180.9800n {vdd} 192.3400n {vdd} 192.3800n 0)
 xis1 s1_s 0 0 vdd vdd s1 sky130_fd_sc_hd__inv_2
 * first count after release: 5
 vpre0 pre0_s 0 pwl(0 0)
@@ -47,9 +65,17 @@ xcnt core 0 clk p0 p1 p2 s0 s1 pre0 pre1 pre2 rst d1 d1b par ph0 mc fb lorclk pc
 xpfd fb vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1
 cfb fb 0 10f
 clor lorclk 0 10f
+* wiring of the prescaler and divider levels
+cw_ph0 ph0 0 5f
+cw_ph1 ph1 0 5f
+cw_ph2 ph2 0 5f
+cw_ph3 ph3 0 5f
+cw_clk clk 0 10f
+cw_d1 d1 0 10f
+cw_d1b d1b 0 10f
 
 .control
-tran 1p 211.880n 0 5p
+tran 1p 213.400n 0 5p
 let vmid = v(vdd)[0]/2
 let tvco = 3.8000e-10
 compose ratios values 26 22 30 22 30 23 29 23 29 24 25 27 28 26 24 28 25 30 27 22
@@ -85,14 +111,16 @@ meas tran lor_first when v(lorclk)=$&vmid rise=2
 meas tran lor_last when v(lorclk)=$&vmid rise=12
 let lorclk_period = (lor_last - lor_first)/10/tvco
 echo "lorclk_period_t = $&lorclk_period"
-meas tran core_current avg i(vcore) from=14n to=211.880n
+meas tran core_current avg i(vcore) from=14n to=213.400n
 let core_ma = -core_current*1e3
 echo "core_ma = $&core_ma"
 let first = (fb_t[0] - 4.4000e-09)/tvco
 echo "first_fb_t = $&first"
-* window slack: new select at the mux to the rise of its phase
+* window slack: new select at the mux to the rise of its phase; deselect slack: cleared
+* select to the rise of its phase; clear setup: the clearing flip-flop's x to its clock
 let slack = 10
 let desel = 10
+let clear = 1000
 let n = 1
 while n <= 8
   meas tran tsel when v(xmux.sel0)=$&vmid rise=$&n td=4n
@@ -106,6 +134,14 @@ while n <= 8
   let gap = (tph - tdes)/tvco
   if gap < desel
     let desel = gap
+  end
+  let back = tdes - 0.9*tvco
+  meas tran tck when v(xmux.ck1)=$&vmid rise=1 td=$&back
+  let back = tck - 1.5*tvco
+  meas tran tx when v(xmux.xs1.x)=$&vmid rise=1 td=$&back
+  let gap = (tck - tx)*1e12
+  if gap < clear
+    let clear = gap
   end
   let n = n + 1
 end
@@ -123,6 +159,14 @@ while n <= 8
   if gap < desel
     let desel = gap
   end
+  let back = tdes - 0.9*tvco
+  meas tran tck when v(xmux.ck2)=$&vmid rise=1 td=$&back
+  let back = tck - 1.5*tvco
+  meas tran tx when v(xmux.xs2.x)=$&vmid rise=1 td=$&back
+  let gap = (tck - tx)*1e12
+  if gap < clear
+    let clear = gap
+  end
   let n = n + 1
 end
 let n = 1
@@ -138,6 +182,14 @@ while n <= 8
   let gap = (tph - tdes)/tvco
   if gap < desel
     let desel = gap
+  end
+  let back = tdes - 0.9*tvco
+  meas tran tck when v(xmux.ck3)=$&vmid rise=1 td=$&back
+  let back = tck - 1.5*tvco
+  meas tran tx when v(xmux.xs3.x)=$&vmid rise=1 td=$&back
+  let gap = (tck - tx)*1e12
+  if gap < clear
+    let clear = gap
   end
   let n = n + 1
 end
@@ -155,10 +207,77 @@ while n <= 8
   if gap < desel
     let desel = gap
   end
+  let back = tdes - 0.9*tvco
+  meas tran tck when v(xmux.ck0)=$&vmid rise=1 td=$&back
+  let back = tck - 1.5*tvco
+  meas tran tx when v(xmux.xs0.x)=$&vmid rise=1 td=$&back
+  let gap = (tck - tx)*1e12
+  if gap < clear
+    let clear = gap
+  end
   let n = n + 1
 end
 echo "window_slack_t = $&slack"
 echo "deselect_slack_t = $&desel"
+echo "clear_setup_ps = $&clear"
+* stimulus check: each phase's rise after its D1 edge, its high time and its spacing from
+* the phase before; the high time of d1 and d1b and the rise of d1b after d1
+let settle = 7.440n
+meas tran ph0_rise when v(ph0)=$&vmid rise=1 td=$&settle
+meas tran ph0_fall when v(ph0)=$&vmid fall=1 td=$&ph0_rise
+let back = ph0_rise - 3.8000e-10
+meas tran ph0_clock when v(d1)=$&vmid rise=1 td=$&back
+let phase_delay0_ps = (ph0_rise - ph0_clock)*1e12
+let phase_high0_t = (ph0_fall - ph0_rise)/tvco
+echo "phase_delay0_ps = $&phase_delay0_ps"
+echo "phase_high0_t = $&phase_high0_t"
+meas tran ph1_rise when v(ph1)=$&vmid rise=1 td=$&settle
+meas tran ph1_fall when v(ph1)=$&vmid fall=1 td=$&ph1_rise
+let back = ph1_rise - 3.8000e-10
+meas tran ph1_clock when v(d1b)=$&vmid rise=1 td=$&back
+let phase_delay1_ps = (ph1_rise - ph1_clock)*1e12
+let phase_high1_t = (ph1_fall - ph1_rise)/tvco
+echo "phase_delay1_ps = $&phase_delay1_ps"
+echo "phase_high1_t = $&phase_high1_t"
+meas tran ph2_rise when v(ph2)=$&vmid rise=1 td=$&settle
+meas tran ph2_fall when v(ph2)=$&vmid fall=1 td=$&ph2_rise
+let back = ph2_rise - 3.8000e-10
+meas tran ph2_clock when v(d1)=$&vmid rise=1 td=$&back
+let phase_delay2_ps = (ph2_rise - ph2_clock)*1e12
+let phase_high2_t = (ph2_fall - ph2_rise)/tvco
+echo "phase_delay2_ps = $&phase_delay2_ps"
+echo "phase_high2_t = $&phase_high2_t"
+meas tran ph3_rise when v(ph3)=$&vmid rise=1 td=$&settle
+meas tran ph3_fall when v(ph3)=$&vmid fall=1 td=$&ph3_rise
+let back = ph3_rise - 3.8000e-10
+meas tran ph3_clock when v(d1b)=$&vmid rise=1 td=$&back
+let phase_delay3_ps = (ph3_rise - ph3_clock)*1e12
+let phase_high3_t = (ph3_fall - ph3_rise)/tvco
+echo "phase_delay3_ps = $&phase_delay3_ps"
+echo "phase_high3_t = $&phase_high3_t"
+meas tran ph0_next when v(ph1)=$&vmid rise=1 td=$&ph0_rise
+let phase_step0_ps = (ph0_next - ph0_rise)*1e12
+echo "phase_step0_ps = $&phase_step0_ps"
+meas tran ph1_next when v(ph2)=$&vmid rise=1 td=$&ph1_rise
+let phase_step1_ps = (ph1_next - ph1_rise)*1e12
+echo "phase_step1_ps = $&phase_step1_ps"
+meas tran ph2_next when v(ph3)=$&vmid rise=1 td=$&ph2_rise
+let phase_step2_ps = (ph2_next - ph2_rise)*1e12
+echo "phase_step2_ps = $&phase_step2_ps"
+meas tran ph3_next when v(ph0)=$&vmid rise=1 td=$&ph3_rise
+let phase_step3_ps = (ph3_next - ph3_rise)*1e12
+echo "phase_step3_ps = $&phase_step3_ps"
+meas tran d1_rise when v(d1)=$&vmid rise=1 td=$&settle
+meas tran d1_fall when v(d1)=$&vmid fall=1 td=$&d1_rise
+let d1_high_t = (d1_fall - d1_rise)/tvco
+echo "d1_high_t = $&d1_high_t"
+meas tran d1b_rise when v(d1b)=$&vmid rise=1 td=$&settle
+meas tran d1b_fall when v(d1b)=$&vmid fall=1 td=$&d1b_rise
+let d1b_high_t = (d1b_fall - d1b_rise)/tvco
+echo "d1b_high_t = $&d1b_high_t"
+meas tran d1b_after when v(d1b)=$&vmid rise=1 td=$&d1_rise
+let d1b_rise_ps = (d1b_after - d1_rise)*1e12
+echo "d1b_rise_ps = $&d1b_rise_ps"
 * retiming: fb_raw against the D1 edges of its parity
 let setup = 10
 let hold = 10

@@ -46,8 +46,9 @@ BLEED_LAG = 0.12 / F_REF             # fb lags ref by the bleed's share of a per
 VCTRL_OFFSET = 0.030
 PHASE_STEP = 1e-9                    # fb starts this much ahead of its locked place
 
-# the short transistor run starts in lock with fb this much late, so the pump must raise vctrl
-SHORT_OFFSET = 0.5e-9
+# the short transistor run starts at the lock voltage with fb this much later than the bleed's lag, so the
+# pump must put net charge into the filter; 3 ns is about 300 fC a period above the lock's balance
+SHORT_OFFSET = 3e-9
 SHORT_CYCLES = 10
 
 # timing
@@ -156,9 +157,15 @@ def write_deck(folder, name, title, body, extra=()):
     return path
 
 
-def transient(stop, max_step, saved, table):
-    return [".option method=trap klu", f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames",
-            f"tran 2p {stop:.4e} 0 {max_step:.3e}", "rusage totaltime", f"wrdata {table} {saved}", ".endc"]
+# Decks with the transistor oscillator use the Sparse solver: under KLU the kit varactor's internal nodes
+# went out of range (cosh of 1.8e5) at a 25 fs step forced by a code change from d_cosim, at 72 ns of the
+# short run at tt, and the step collapsed (docs/failures/loop-varactor-klu.md, div-klu-varactor-step.md).
+OSCILLATOR_METHOD = ".option method=trap sparse"
+
+
+def transient(stop, max_step, saved, table, method=OSCILLATOR_METHOD):
+    return [method, f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran 2p {stop:.4e} 0 {max_step:.3e}", f"wrdata {table} {saved}", ".endc"]
 
 
 # ---------------------------------------------------------------- running
@@ -168,16 +175,20 @@ ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|.*sim
 
 
 def ngspice(path):
-    """Run a deck; return its output and the CPU seconds of its analysis."""
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(text)
+    """Run a deck; return its output and the CPU seconds of the ngspice process (user and system), taken from
+    the operating system (ngspice's own `rusage` printed nothing in these decks, which run d_cosim)."""
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
     problem = ERROR_LINE.search(text)
-    if done.returncode != 0 or problem:
+    if process.returncode != 0 or problem:
         raise BenchError(f"ngspice failed on {path.name}: "
-                         f"{problem.group(0).strip() if problem else 'exit ' + str(done.returncode)}")
-    found = re.findall(r"Total analysis time \(seconds\) = ([\d.]+)", text)
-    return text, float(found[-1]) if found else float("nan")
+                         f"{problem.group(0).strip() if problem else 'exit ' + str(process.returncode)}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def values(text, names):
@@ -209,7 +220,7 @@ def divider_deck(folder, vdd, vctrl):
             "btank tank 0 v=v(p)-v(n)"]
     body += driven(core_inputs(BAND, 13, PRESET_COUNT) | constant_codes(), vdd)
     body += reset_and_reference(vdd)
-    body += [".option method=trap klu", ".ic v(p)=1.08 v(n)=0.98",
+    body += [OSCILLATOR_METHOD, ".ic v(p)=1.08 v(n)=0.98",
              f".tran 2p {TIMING_STOP:.4e} 0 {MAX_STEP:.3e}",
              f".meas tran fb_first when v(fb)={vdd / 2:.4f} rise=1",
              f".meas tran fb_second when v(fb)={vdd / 2:.4f} rise=2",
@@ -232,6 +243,21 @@ def varactor_deck(folder, vdd, vctrl):
     return write_deck(folder, "varactor_load", "oscillator load on vctrl", body)
 
 
+def lock_voltage(points, frequency, target):
+    """vctrl where a quadratic through the measured points reaches the target frequency, inside the control
+    range and nearest the guess, with the quadratic's coefficients about the guess."""
+    points, frequency = np.asarray(points, float), np.asarray(frequency, float)
+    if len(points) < 3 or not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise BenchError(f"oscillator fit needs three positive frequencies, got {list(frequency)}")
+    coefficients = np.polyfit(points - FIT_GUESS, frequency, 2)
+    roots = [r.real + FIT_GUESS for r in np.roots(coefficients - np.array([0, 0, target])) if abs(r.imag) < 1e-12]
+    inside = [r for r in roots if 0.3 <= r <= 1.4]
+    if not inside:
+        raise BenchError(f"band {BAND} does not reach {target / 1e9:.4f} GHz inside the control range "
+                         f"(f = {', '.join(f'{f / 1e9:.4f}' for f in frequency)} GHz at {list(points)} V)")
+    return min(inside, key=lambda r: abs(r - FIT_GUESS)), coefficients
+
+
 def fit(folder, vdd):
     """f(vctrl) of the preset band near lock and the first feedback edge after release, from the transistor
     oscillator, bias, prescaler and counter at this corner."""
@@ -240,14 +266,7 @@ def fit(folder, vdd):
         texts = [text for text, _ in pool.map(lambda v: ngspice(divider_deck(folder, vdd, v)), points)]
     found = [values(text, ("fb_first", "fb_second", "tank_start", "tank_end")) for text in texts]
     frequency = np.array([TANK_WINDOW[1] / (f["tank_end"] - f["tank_start"]) for f in found])
-    coefficients = np.polyfit(np.array(points) - FIT_GUESS, frequency, 2)
-    target = N_TARGET * F_REF
-    roots = [r.real + FIT_GUESS for r in np.roots(coefficients - np.array([0, 0, target])) if abs(r.imag) < 1e-12]
-    inside = [r for r in roots if 0.3 <= r <= 1.4]
-    if not inside:
-        raise BenchError(f"band {BAND} does not reach {target / 1e9:.4f} GHz inside the control range "
-                         f"(f = {', '.join(f'{f / 1e9:.4f}' for f in frequency)} GHz at {points} V)")
-    vlock = min(inside, key=lambda r: abs(r - FIT_GUESS))
+    vlock, coefficients = lock_voltage(points, frequency, N_TARGET * F_REF)
     curvature, gain, offset = coefficients
     first = np.array([f["fb_first"] for f in found])
     period = np.array([f["fb_second"] - f["fb_first"] for f in found])
@@ -297,7 +316,8 @@ def settle(folder, vdd, corner_name, oscillator, divider, icode):
     body += reset_and_reference(vdd, first_reference(divider["fb_first"], BLEED_LAG - PHASE_STEP))
     # chgtol is lowered so that the charge of a few fF on a switching node sets the step at each edge
     body += [".option chgtol=1e-15"]
-    body += transient(SETTLE_STOP, SETTLE_MAX_STEP, "v(ref) v(fb) v(vctrl) i(vdd)", "settle_wave.txt")
+    body += transient(SETTLE_STOP, SETTLE_MAX_STEP, "v(ref) v(fb) v(vctrl) i(vdd)", "settle_wave.txt",
+                      ".option method=trap klu")
     _, cpu = ngspice(write_deck(folder, "settle", "settling run, behavioural oscillator and dividers", body,
                                 extra=(BEHAVIOURAL,)))
     wave = measure.read_wave(folder / "settle_wave.txt")
@@ -329,13 +349,13 @@ def short(folder, vdd, corner_name, oscillator, divider, icode):
     folder.mkdir(exist_ok=True)
     first_ref = first_reference(divider["fb_first"], BLEED_LAG + SHORT_OFFSET)
     stop = divider["fb_first"] + (SHORT_CYCLES + 0.3) / F_REF
-    saved = "v(fb) v(vctrl) i(vdd) " + " ".join(TANK_COLUMNS)
+    saved = "v(fb) i(vdd) " + " ".join(shortrun.FILTER_COLUMNS + TANK_COLUMNS)
     path = core_deck(folder, "short", "ten reference cycles on transistors", vdd, corner_name, icode,
                      oscillator["vctrl_lock"], first_ref, stop, saved, "short_wave.txt")
     _, cpu = ngspice(path)
     wave = measure.read_wave(folder / "short_wave.txt", shortrun.SHORT_COLUMNS)
     log = measure.read_log(folder / cosim.LOG_NAME)
-    figures = shortrun.judge(wave, log, N_INT, RESET_MODULUS, F_REF, vdd, oscillator["vctrl_lock"], +1)
+    figures = shortrun.judge(wave, log, N_INT, RESET_MODULUS, F_REF, vdd, +1, oscillator["varactor_load"])
     return figures, cpu, stop
 
 
@@ -357,11 +377,12 @@ def whole(folder, vdd, corner_name, oscillator, divider, icode, stop):
 
 # ---------------------------------------------------------------- main
 
-def report(run, figures):
+def report(run, figures, prefix=""):
+    """Print a run's figures as name = value; names starting with _ are records, not figures."""
     print(f"# run: {run}")
     for name, value in figures.items():
         if not name.startswith("_"):
-            print(f"{name} = {value:.6g}")
+            print(f"{prefix}{name} = {value:.6g}")
 
 
 def main():
@@ -412,15 +433,16 @@ def main():
         short_figures, short_cpu, short_stop = transistors.result()
 
     report("settle (behavioural oscillator and dividers; transistor bias, PFD, pump and filter)",
-           {f"settle_{name}": value for name, value in settle_figures.items()} | {"settle_cpu_s": settle_cpu})
-    gap = {"start_vctrl_gap_mv": (oscillator["vctrl_lock"] - settle_figures["vctrl_v"]) * 1e3,
-           "start_lag_gap_ps": (BLEED_LAG * 1e12 - settle_figures["pfd_offset_ps"])}
-    report("short (every analog block as transistors, ten reference cycles from lock, fb 0.5 ns late)",
-           {f"short_{name}": value for name, value in short_figures.items()} | gap |
-           {"short_cpu_s_per_us": short_cpu / (short_stop * 1e6)})
+           settle_figures | {"cpu_s": settle_cpu}, "settle_")
+    report(f"short (every analog block as transistors, ten reference cycles from lock, "
+           f"fb {SHORT_OFFSET * 1e9:g} ns later than the bleed's lag)",
+           short_figures | {"cpu_s_per_us": short_cpu / (short_stop * 1e6)}, "short_")
+    # how far the short run's start lies from the lock that the settling run found
+    report("split (settle and short together)",
+           {"start_vctrl_gap_mv": (oscillator["vctrl_lock"] - settle_figures["vctrl_v"]) * 1e3,
+            "start_lag_gap_ps": (BLEED_LAG + SHORT_OFFSET) * 1e12 - settle_figures["pfd_offset_ps"]})
     locked = int(settle_figures["locked"] == 1 and short_figures["periods"] >= SHORT_CYCLES
                  and short_figures["count_errors"] == 0 and short_figures["correction_right"] == 1)
-    print("# run: split (settle and short together)")
     print(f"locked = {locked}")
     print(f"power_mw = {short_figures['power_mw']:.6g}")
 

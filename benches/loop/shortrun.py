@@ -7,10 +7,17 @@ import numpy as np
 from measure import (ARM_LEVEL, EDGE_LEVEL, LATENCY, MeasureError, ModulatorLog, check_log, match_log,
                      rising_edges, time_mean)
 
-SHORT_COLUMNS = ("time", "v(fb)", "v(vctrl)", "i(vdd)", "v(xcore.p)", "v(xcore.n)")
+# The correction is the net charge that the pump put into the filter, summed over its capacitors: read on C1
+# alone it misses what still sits on C2 (R1 C2 is 31 ns), and vctrl alone carries each pulse's ripple.
+# Nodes and capacitances of analog/lpf.sp (C1, C2, C3 at their drawn values); the oscillator's varactor
+# load on vctrl is added from the bench's own AC fit.
+FILTER_COLUMNS = ("v(xcore.xlpf.zero)", "v(vcp)", "v(vctrl)")
+FILTER_CAPACITANCE = (120e-12, 3e-12, 1.5e-12)
+SHORT_COLUMNS = ("time", "v(fb)", "i(vdd)", "v(xcore.p)", "v(xcore.n)") + FILTER_COLUMNS
 
-# the correction must stand clear of the modulator pattern left in a ten-cycle mean of vctrl
-CORRECTION_FLOOR = 5e-3
+# the correction must stand clear of the modulator's pattern, whose charge over the run stays within about
+# two VCO periods of pump current (0.1 pC)
+CORRECTION_FLOOR = 0.6e-12
 
 
 def tank_edges(time, p, n, amplitude_share=0.25):
@@ -53,20 +60,28 @@ def expected_lengths(fb_edges, log: ModulatorLog, nint, reset_modulus, fref, lat
     return np.array(expected)
 
 
-def correction(time, vctrl, fb_edges, start_vctrl, offset_sign, skip=2):
-    """Mean vctrl over the feedback periods after the first `skip`, less its starting value, and
-    whether it moved the way that cancels a phase offset of the given sign (positive: fb late, so the
-    oscillator must speed up and vctrl rise)."""
+def filter_charge(wave, varactor_load):
+    """Charge on the filter's capacitors and the varactor load, node by node, against ground."""
+    capacitance = list(FILTER_CAPACITANCE)
+    capacitance[-1] += varactor_load
+    return sum(c * np.asarray(wave[name], dtype=np.float64) for c, name in zip(capacitance, FILTER_COLUMNS))
+
+
+def correction(time, charge, fb_edges, offset_sign, skip=2):
+    """Net charge into the filter from feedback edge `skip` to the last edge, and whether it has the sign that
+    cancels a phase offset of the given sign (positive: fb late, so the oscillator must speed up and vctrl
+    rise). Read at feedback edges, the same place in each period."""
     if offset_sign not in (-1, 1):
         raise MeasureError("the phase offset's sign is -1 or +1")
     if len(fb_edges) < skip + 2:
         raise MeasureError("too few feedback edges to judge the correction")
-    moved = time_mean(time, vctrl, fb_edges[skip], fb_edges[-1]) - start_vctrl
+    start, end = np.interp([fb_edges[skip], fb_edges[-1]], time, charge)
+    moved = end - start
     right = moved * offset_sign >= CORRECTION_FLOOR
     return moved, right
 
 
-def judge(wave: dict, log: ModulatorLog, nint, reset_modulus, fref, vdd, start_vctrl, offset_sign,
+def judge(wave: dict, log: ModulatorLog, nint, reset_modulus, fref, vdd, offset_sign, varactor_load,
           latency=LATENCY) -> dict:
     """Figures of the short transistor run."""
     for name in SHORT_COLUMNS:
@@ -78,13 +93,15 @@ def judge(wave: dict, log: ModulatorLog, nint, reset_modulus, fref, vdd, start_v
     vco = tank_edges(time, wave["v(xcore.p)"], wave["v(xcore.n)"])
     counted = period_counts(fb, vco)
     expected = expected_lengths(fb, log, nint, reset_modulus, fref, latency)
-    moved, right = correction(time, wave["v(vctrl)"], fb, start_vctrl, offset_sign)
+    if not varactor_load >= 0:
+        raise MeasureError(f"short run: varactor load {varactor_load} is not a capacitance")
+    moved, right = correction(time, filter_charge(wave, varactor_load), fb, offset_sign)
     tail = fb[-1] - 5.0 / fref
     power = time_mean(time, -wave["i(vdd)"], max(tail, fb[0]), fb[-1]) * vdd
     return {
         "periods": len(counted),
         "count_errors": int(np.count_nonzero(counted != expected)),
-        "correction_mv": moved * 1e3,
+        "correction_fc": moved * 1e15,
         "correction_right": int(right),
         "power_mw": power * 1e3,
         "_counted": counted,

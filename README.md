@@ -37,12 +37,12 @@ on the open list, `signoff/pending`, which CI prints.
 | jitter_stretch | ≤ 1.2 ps rms (stretch) | not built yet | | model |
 | relock | ≤ 2 µs at 125 °C | not built yet | | model |
 | spur | ≤ −45 dBc | not built yet | | schematic |
-| divider | 0 wrong periods | LOOP_DIVIDER | `signoff sim signoff/echlo.toml div --corner tt` | schematic |
+| divider | 0 wrong periods | 0 of 13 periods wrong at tt, slow and fast (N_inst 22 to 30, a new code every period) | `signoff sim signoff/echlo.toml div --corner tt` (and slow, fast) | schematic |
 | gate_pulse | ≥ 40% of a period | not built yet (the buffer's own deck gives 51% at tt, slow and fast) | `signoff sim signoff/echlo.toml blk_outbuf --corner tt` | schematic |
-| lock_tt | locked = 1 at tt | LOOP_LOCKED | `make lock` (split run, see below) | schematic and bench models |
+| lock_tt | locked = 1 at tt | 1: settling run locked (corrected error within ±6.6 ps of its mean over the last 50 periods, vctrl drift −0.18 mV), ten transistor cycles counted right with 1.86 pC of correction of the right sign | `make lock` (split run, see below; `docs/plots/lock_tt.png`) | schematic and bench models |
 | lock | locked = 1 at every corner | tt only; slow and fast wait for the corners work | `signoff run signoff/echlo.toml` | schematic and bench models |
 | model_agreement | ≤ 20% | not built yet | | model and schematic |
-| power | ≤ 90 mW at tt | LOOP_POWER | `make lock` (ten transistor cycles in lock) | schematic |
+| power | ≤ 90 mW at tt | 19.3 mW, the analog core only (the logic is not built yet) | `make lock` (ten transistor cycles) | schematic |
 | logic_bench | 0 failures | not built yet | | logic |
 | cal_fail | flagged | not built yet | | logic |
 | lor | ≤ 4 reference periods | not built yet | | logic |
@@ -53,7 +53,7 @@ on the open list, `signoff/pending`, which CI prints.
 
 ### How lock is judged
 
-The whole transistor loop takes about RUNTIME_HOURS hours of CPU a corner (`docs/runtime.md`), far over the 30
+The whole transistor loop takes 7 to 11 hours of CPU a corner (`docs/runtime.md`), far over the 30
 minutes that a corner may take in CI, so the loop bench (`benches/loop/run.py`) runs the specification's split
 run at each corner:
 
@@ -65,9 +65,11 @@ run at each corner:
    30 mV off in vctrl with a 1 ns phase step and run for 3 µs. Lock is judged on the corrected phase error
    t_fb − t_ref − T_vco·Σ(y − frac): every error of the last 50 reference periods within ±20 ps of their
    mean, vctrl settled within 2 mV, and a first error at least 500 ps away (`benches/loop/measure.py`).
-3. **Ten reference cycles on transistors alone**, started in lock (vctrl at the fitted lock voltage) with fb
-   0.5 ns late: every feedback period must count exactly N_int + y VCO cycles of the tank, and vctrl must rise
-   (the correction's sign) (`benches/loop/shortrun.py`). The supply power comes from this run.
+3. **Ten reference cycles on transistors alone**, started at the fitted lock voltage with fb 3 ns later than
+   the bleed's 1.2 ns lag: every feedback period must count exactly N_int + y VCO cycles of the tank, and the
+   net charge that the pump puts into the filter (C1, C2, C3 and the varactor load, read at the second and the
+   last feedback edges) must be at least 0.6 pC of the sign that cancels the offset (`benches/loop/shortrun.py`).
+   The supply power comes from this run.
 
 `locked` is 1 only when all three hold. Each printed figure names its run (`settle_*`, `short_*`, `fit_*`).
 

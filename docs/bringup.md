@@ -1,10 +1,12 @@
 # Loop bring-up
 
 We closed the loop first on behavioural blocks and then put the transistor blocks in one at a time: the pump,
-filter and bias in step b, and the phase-frequency detector in step c. The oscillator and dividers stay
-behavioural in all three steps. Each step is a plain deck in `benches/bringup/`, registered as the bench
-`bringup_a`, `bringup_b` or `bringup_c`, and every figure of the results table was printed by that deck at tt
-(1.8 V, 27 °C).
+filter and bias in step b, the phase-frequency detector in step c, and the LC oscillator with its coil in
+step d, where only the divider is behavioural (`benches/models/div_behav.sp`, which counts the tank's own
+cycles). Each step is a plain deck in `benches/bringup/`, registered as the bench `bringup_a` to `bringup_d`,
+and every figure of the results table was printed by that deck at tt (1.8 V, 27 °C). Step e, the whole loop
+on transistors, is the loop bench's `whole` mode (`make whole-tt`), which takes 7 to 11 hours
+(`docs/runtime.md`) and has not been run to the end; the loop bench's split run stands in for it.
 
 Every step runs the same case. N is 26.35 (N_int 26, frac 0.35), with the MASH 1-1-1 modulator in d_cosim
 (`benches/loop/mash_cosim.sv`, compiled into the run folder by `benches/loop/cosim.py`). The reference is a
@@ -21,19 +23,31 @@ of their mean, vctrl settled within 2 mV, and a first error at least 500 ps from
 | a | oscillator and dividers, PFD, pump, filter (ideal R and C) | none | 1 | 5.4 | 1224 | 0.8506 | 39 | 53,218 |
 | b | oscillator and dividers, PFD | `cp`, `lpf`, `bias` | 1 | 6.1 | 1260 | 0.8507 | 869 | 75,508 |
 | c | oscillator and dividers | `pfd`, `cp`, `lpf`, `bias` | 1 | 6.4 | 1385 | 0.8508 | 1603 | 105,536 |
+| d | divider | `vco`, `coil`, `pfd`, `cp`, `lpf`, `bias` | 1 | 1.3 | 1346 | 0.9607 | 7798 | 480,335 |
 
-Spread is the largest distance of a corrected error from the window's mean (error_spread_ps). In all three
-steps it is set by the slow tail of the C1-R1 zero, which still moves the error by a few ps over the last
+Spread is the largest distance of a corrected error from the window's mean (error_spread_ps). In steps a to
+c it is set by the slow tail of the C1-R1 zero, which still moves the error by a few ps over the last
 0.5 us. Earlier runs of 4 us (with `chgtol=1e-16`) gave 2.1 ps in step a and 2.3 ps in step b. CPU is the
 user time of the whole signoff command. "fb behind ref" is the mean PFD error (pfd_offset_ps), which the bleed
 of 0.12 I_cp sets to 1.2 ns with an ideal pump. The transistor pump and bias move it to 1.26 ns, and the
 transistor PFD adds 125 ps more. vctrl is its mean over the window.
+
+Step d runs at a 7 ps maximum step (about 54 a VCO cycle) to follow the tank, so it takes about five times
+the CPU of step c. Its oscillator starts at band 12 with vctrl 1.010 V and pump code 11, from scratch runs of
+the oscillator at held vctrl (docs/failures/bringup-step-d-compatibility-mode.md); it locked at 0.961 V with the
+tank at 2.635 GHz over the last 100 ns (`tank_ghz`) and 1.07 V peak across the tank, 17 mV below the 0.978 V that
+the loop bench's fits find with the transistor divider on the tank. The model's input capacitance (27 fF a side)
+stands for D1's load and was set at band 12 and tt, not fitted in this run.
 
 The commands were:
 
     signoff sim signoff/echlo.toml bringup_a --corner tt --out build/signoff/bringup_a
     signoff sim signoff/echlo.toml bringup_b --corner tt --out build/signoff/bringup_b
     signoff sim signoff/echlo.toml bringup_c --corner tt --out build/signoff/bringup_c
+    signoff sim signoff/echlo.toml bringup_d --corner tt --out build/signoff/bringup_d
+
+For step d the user time was read with `/usr/bin/time -v` around that command (7,798 s, 2 h 11 min of wall
+time).
 
 Step c needs about 27 minutes of CPU time, at the edge of signoff's default limit of 30 minutes a bench, and the
 registered command stopped it before the end of an earlier, longer version
@@ -68,6 +82,17 @@ part of the project. With `minutes = 60` on bringup_c in `signoff/echlo.toml` th
     step_ps = -1718.3
     vctrl_drift_mv = -0.346841
     pfd_offset_ps = 1384.88
+
+### Step d log
+
+    locked = 1
+    error_spread_ps = 1.33974
+    static_offset_ps = 1742.64
+    step_ps = -1493.36
+    vctrl_drift_mv = 0.0268379
+    vctrl_v = 0.960739
+    pfd_offset_ps = 1346.05
+    tank_ghz = 2.63498
 
 ## Bench models
 
@@ -125,7 +150,8 @@ the fb-to-reference spacing within 0.3 ps.
 
 ## Simulator settings
 
-All three decks use trap with a 200 ps maximum step (50 a reference cycle) and `chgtol=1e-15`. With the default
+Steps a to c use trap with a 200 ps maximum step (50 a reference cycle) and `chgtol=1e-15`; step d uses the
+same with a 7 ps maximum step for the tank. With the default
 chgtol the truncation-error control never shortens the step for a node of a few fF, and switching inverters
 were solved at the maximum step (`docs/failures/bringup-edge-time-step.md`). The lower chgtol puts the steps at
 the edges. `chgtol=1e-16` brought step a's spread at 4 us from 3.2 ps to 2.0 ps, but with 44% more time points
@@ -133,8 +159,8 @@ the edges. `chgtol=1e-16` brought step a's spread at 4 us from 3.2 ps to 2.0 ps,
 
 ## Open items
 
-- The model's defaults are the plan's figures, not fits. f0, kvco and kcurv must come from the vco bench and tlat
-  from the div bench at each corner before the split run uses the model.
+- `vco_div_behav`'s defaults are the plan's figures; the loop bench fits f0, kvco and kcurv and the first fb edge
+  at its corner from the transistor oscillator and divider before the settling run uses the model, but tlat and
+  `div_behav`'s input capacitance are not fitted per corner yet.
 - The model checks above ran on scratch decks and are not registered benches.
 - Only tt was run.
-- Step c is at the edge of signoff's 30-minute limit, as said above.

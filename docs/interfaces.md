@@ -29,8 +29,8 @@ ports (the coil has no supply, so it starts with `vss`). Levels above the leaves
 | vco | vdd vss p n vctrl b0 b1 b2 b3 b4 en ib | complementary cross-coupled pair; frequency rises with vctrl; a band bit at 1 switches its MIM pair in, so frequency falls as the band code rises |
 | cml_div2 | vdd vss inp inn ip in qp qn rst en ib | two CML latches; I (ip, in) changes on the clock's rising edge, Q (qp, qn) on its falling edge; `rst` forces I low and Q low; D1 and D2 are two instances with their own size parameters |
 | cml2cmos | vdd vss inp inn out en ib | out follows inp − inn |
-| phase_mux | vdd vss ph0 ph1 ph2 ph3 mc rst out par | ph(k+1) lags ph(k) by one VCO period; on each falling edge of `out` with `mc` high the selection steps from ph(k) to the leading phase ph(k−1); `par` is high while ph1 or ph3 is selected; `rst` selects ph0 |
-| pcount | vdd vss clk p0 p1 p2 s0 s1 pre0 pre1 pre2 rst d1 d1b par ph0 mc out lorclk | `p` = P − 1 (5 to 7) and `s` = S (0 to 3) are latched at load; `pre` is the first count after `rst`; `out` is the feedback clock, retimed on the D1 edge whose parity matches the phase selected when it was launched; `lorclk` = ph0 / 2 |
+| phase_mux | vdd vss ph0 ph1 ph2 ph3 mc rst out par | ph(k+1) lags ph(k) by one VCO period; at the fall of the selected phase ph(k) with `mc` high, sel(k−1) (the leading phase) is set, and sel(k) clears at the fall of ph(k+1) without looking at `mc`, so `mc` need only hold around the selected phase's fall; `par` is high while ph1 or ph3 is selected; `rst` selects ph0 |
+| pcount | vdd vss clk p0 p1 p2 s0 s1 pre0 pre1 pre2 rst d1 d1b par ph0 mc out lorclk | `p` = P − 1 (5 to 7) and `s` = S (0 to 3) are latched at load; `pre` is the first count after `rst`; `out` is the feedback clock, retimed on the D1 edge whose parity matches the phase selected when it was launched; the counter tracks that parity itself (a flip-flop toggled on every cycle with `mc` high), so its `par` input is wired but not read; `mc` is decoded two cycles ahead and changes at the fall of `clk`, half a cycle before the mux samples it; `lorclk` = ph0 / 2 |
 | pfd | vdd vss ref fb up dn upb dnb updn en | kit `dfrtp_1` flip-flops, NAND reset through a 150 to 250 ps delay; `updn` = up or dn |
 | cp | vdd vss up dn upb dnb out en i0 i1 i2 i3 i4 force vmid ib | current steering with a replica amplifier; I_cp = 4 uA × (20 + icode), from vdd over a poly reference; bleed of 0.12·I_cp from `out` to vss; `en` low cuts the sources; `force` ties `out` to `vmid` (an output, about 0.85 V) |
 | lpf | vss vcp vctrl | C1 120 pF in series with R1 11 kOhm and C2 3 pF at `vcp`; R3 15 kOhm to `vctrl` with C3 1.5 pF |
@@ -56,6 +56,17 @@ modulator computed one feedback period earlier.
 | fb | pcount out | pfd fb, modulator clock |
 | vcp | cp out | lpf vcp |
 | vctrl | lpf | vco |
+
+## Divider timing in the chain
+
+The phases and D1 clocks that the prescaler's converters give are not ideal, and the mux and counter are timed
+against them as they are. In the div bench's tables (`benches/div/div.sp`, oscillator near 2.63 GHz, 20 to
+60 ns) the phases rise some tens of ps after their D1 edges, ph0 about 20 ps later than the others; they are
+high about 2.0 T at tt, 1.85 T at slow and 2.23 T at fast; and at slow the rising edges are spaced 355, 378,
+380 and 408 ps from ph0 to ph1 and on round, with d1 high 0.82 T (1.21 T at fast). The block decks
+(`benches/blocks/divider_decks.py`) drive the mux and counter with that timing at each corner and print the
+stimulus they produced, to be held against the div bench; if the converters or the loads change, the trims in
+that script must be taken again from a div bench run.
 
 ## Running a block deck
 

@@ -13,11 +13,11 @@ yet" names the part of the work that will cover it; those parts are on the open 
 | R5 | no headroom for drift | `analog/vco.sp` has the 5-bit bank and segmented varactors; the tuning sweep (`make vco-tuning`) prints each band's span; the drift run over temperature is not covered yet (corners) | built; drift not covered yet |
 | R6 | range lost to MIM corners | tuning sweep at tt (`docs/tables/vco_tuning_tt.csv`); the range rows at slow and fast wait for the vco bench | partly covered |
 | R7 | loop bench can pass a dead loop | `tests/test_measure.py`: dead-loop, wrong-sign and no-step records give locked = 0; the loop bench starts 30 mV off with a 1 ns step and judges the corrected error | covered |
-| R8 | transistor loop may exceed 30 minutes | `docs/runtime.md`: CPU seconds per simulated µs of the whole transistor loop at tt, and the split run that the loop bench uses | covered |
-| R9 | P and S hand-off untimed | `pcount` latches P and S at load; its block deck counts every feedback period with codes changing each period, 22↔30 and 23↔29 included; the div bench is listed separately | built; div bench open |
+| R8 | transistor loop may exceed 30 minutes | `docs/runtime.md`: the whole transistor loop at tt took 740 s of CPU for 0.1 µs (about 7 hours for the 3.5 µs a corner needs), so the loop bench runs the split run (fits, settling run with the bench models, ten transistor cycles) | covered |
+| R9 | P and S hand-off untimed | `pcount` latches P and S at load; the div bench (`benches/div/div.sp`: transistor oscillator, prescaler and counter, codes from an Icarus pattern clocked by fb with the modulator's flip-flop delay) counts every feedback period on its own for N_inst 22 to 30, with 22↔30 and 23↔29: ratio_errors 0 over 13 periods at tt, slow and fast (`signoff sim signoff/echlo.toml div --corner C --out build/signoff/div_C`; window slack 0.45, 0.48 and 0.32 T) | covered |
 | R10 | loss-of-reference detector aliases | `pcount` gives lorclk = f_vco/8; the detector is not covered yet (logic) | not covered yet |
 | R11 | lock detector flaps | `pfd` gives updn; the detector is not covered yet (logic) | not covered yet |
 | R12 | jitter budget short | one-sided bleed of 0.12·I_cp in `cp`; counter output retimed on the D1 edge of matching parity in `pcount`; the model's folding test is not covered yet (model) | built into the blocks |
-| R13 | phase-mux select too slow | TSPC select flops in `phase_mux`, switching while both phases are low; the block decks print the window slack (0.42 T at slow, 0.53 T at tt) | covered at block level |
+| R13 | phase-mux select too slow | TSPC select flops in `phase_mux`, switching while both phases are low, the select logic inside each flop's input stage; the block decks, driven with the chain's phase timing, print the window slack and the clear's setup (blk_phase_mux: 0.454 T and 201 ps at tt, 0.476 T and 146 ps at slow, 0.344 T and 237 ps at fast), and the div bench prints the window slack of the real chain | covered |
 | R14 | output gate cannot synchronise | `outbuf` synchronises gate_en in TSPC flops on ph0 and gates through a latch; its block deck sweeps the enable over a period (shortest pulse 51% of a period at tt, slow and fast) | covered at block level; the gate bench is open |
 | R15 | N write tears | not covered yet (logic: regs) | not covered yet |
