@@ -164,21 +164,9 @@ def judge(wave, vdd, release):
         "phase_delay_max_ps": max(delays) * 1e12,
         "phase_high_min_t": min(highs),
         "phase_high_max_t": max(highs),
+        # each period's fb edge in ns, wanted and measured cycles, for a look at a failing run
+        "_periods": list(zip(fb_edges[:-1] * 1e9, wanted, cycles)),
     }
-
-
-def period_table(wave, vdd, release):
-    """Rows of (fb edge in ns, wanted, measured cycles) for a look at a failing run."""
-    time = wave["time"]
-    tank_edges = crossings(time, wave["tank"], 0.0)
-    fb_edges = crossings(time, wave["fb"], vdd / 2)
-    fb_edges = fb_edges[fb_edges > release]
-    cycles = np.diff(cycle_phase(tank_edges[tank_edges > release], fb_edges))
-    rows = []
-    for edge, measured in zip(fb_edges, cycles):
-        p_m1, s = code_bits(wave, edge, vdd)
-        rows.append((edge * 1e9, 4 * (p_m1 + 1) - s, measured))
-    return rows
 
 
 def main(argv=None):
@@ -192,9 +180,8 @@ def main(argv=None):
         wave = read_wave(arguments.wave)
         figures = judge(wave, arguments.vdd, arguments.release)
         if arguments.table:
-            rows = period_table(wave, arguments.vdd, arguments.release)
             Path(arguments.table).write_text("fb_ns wanted cycles\n" + "".join(
-                f"{edge:.4f} {wanted} {measured:.4f}\n" for edge, wanted, measured in rows))
+                f"{edge:.4f} {wanted} {measured:.4f}\n" for edge, wanted, measured in figures["_periods"]))
     except MeasureError as error:
         print(f"div measure: {error}", file=sys.stderr)
         return 1

@@ -377,6 +377,9 @@ def whole(folder, vdd, corner_name, oscillator, divider, icode, stop):
 
 # ---------------------------------------------------------------- main
 
+SETTLE_RUN = "settle (behavioural oscillator and dividers; transistor bias, PFD, pump and filter)"
+
+
 def report(run, figures, prefix=""):
     """Print a run's figures as name = value; names starting with _ are records, not figures."""
     print(f"# run: {run}")
@@ -406,8 +409,7 @@ def main():
         return
     if mode == "settle":
         figures, cpu = settle(folder, vdd, corner_name, oscillator, divider, icode)
-        report("settle (behavioural oscillator and dividers; transistor bias, PFD, pump and filter)",
-               {f"settle_{name}": value for name, value in figures.items()} | {"settle_cpu_s": cpu})
+        report(SETTLE_RUN, figures | {"cpu_s": cpu}, "settle_")
         return
     if mode == "timing":
         stop = float(os.environ.get("ECHLO_WHOLE_US", "0.06")) * 1e-6
@@ -432,8 +434,7 @@ def main():
         settle_figures, settle_cpu = settling.result()
         short_figures, short_cpu, short_stop = transistors.result()
 
-    report("settle (behavioural oscillator and dividers; transistor bias, PFD, pump and filter)",
-           settle_figures | {"cpu_s": settle_cpu}, "settle_")
+    report(SETTLE_RUN, settle_figures | {"cpu_s": settle_cpu}, "settle_")
     report(f"short (every analog block as transistors, ten reference cycles from lock, "
            f"fb {SHORT_OFFSET * 1e9:g} ns later than the bleed's lag)",
            short_figures | {"cpu_s_per_us": short_cpu / (short_stop * 1e6)}, "short_")
