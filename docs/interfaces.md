@@ -60,8 +60,8 @@ modulator computed one feedback period earlier.
 ## Divider timing in the chain
 
 The phases and D1 clocks that the prescaler's converters give are not ideal, and the mux and counter are timed
-against them as they are. In the div bench's tables (`benches/div/div.sp`, oscillator near 2.63 GHz, 20 to
-60 ns) the phases rise some tens of ps after their D1 edges, ph0 about 20 ps later than the others; they are
+against them as they are. In the div bench's tables (schematic; `signoff sim signoff/echlo.toml div --corner C
+--out build/signoff/div_C` for C = tt, slow, fast, oscillator near 2.63 GHz, 20 to 60 ns) the phases rise some tens of ps after their D1 edges, ph0 about 20 ps later than the others; they are
 high about 2.0 T at tt, 1.85 T at slow and 2.23 T at fast; and at slow the rising edges are spaced 355, 378,
 380 and 408 ps from ph0 to ph1 and on round, with d1 high 0.82 T (1.21 T at fast). The block decks
 (`benches/blocks/divider_decks.py`) drive the mux and counter with that timing at each corner and print the
