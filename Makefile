@@ -17,12 +17,15 @@ build/.deps: requirements.txt
 # the test command: own tests, the whole sign-off, and the open items
 test: deps
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # the main job: the closed loop at tt, with its lock-transient plot
 lock: deps
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/signoff/lock_tt
-	cp build/signoff/lock_tt/spec/loop/tt/lock_transient.png docs/plots/lock_tt.png
+	cp build/signoff/lock_tt/spec/loop/tt/lock_transient.png doc/plots/lock_tt.png
 
 # the whole-transistor loop at one corner, timed (long)
 whole-tt: deps
@@ -32,12 +35,12 @@ whole-tt: deps
 tables:
 	for corner in tt slow fast; do \
 	  $(SIGNOFF) sim $(CONFIG) char_gmid --corner $$corner --out build/signoff/char_gmid_$$corner || exit 1; \
-	  cp build/signoff/char_gmid_$$corner/spec/char_gmid/$$corner/gmid_$$corner.csv docs/tables/; \
+	  cp build/signoff/char_gmid_$$corner/spec/char_gmid/$$corner/gmid_$$corner.csv doc/tables/; \
 	done
 
 # oscillator tuning curves at one corner
 vco-tuning: deps
-	VCO_TUNING_DOCS=$(CURDIR)/docs $(SIGNOFF) sim $(CONFIG) char_vco --corner $(CORNER) --out build/signoff/char_vco_$(CORNER)
+	VCO_TUNING_DOCS=$(CURDIR)/doc $(SIGNOFF) sim $(CONFIG) char_vco --corner $(CORNER) --out build/signoff/char_vco_$(CORNER)
 
 # every block deck at one corner
 BLOCKS := bias vco cml_div2 cml2cmos phase_mux pcount pfd cp lpf outbuf mash

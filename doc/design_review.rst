@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before and during the first loop's design. Reviewers who had no part in the plan
 got only the requirements and the plan, and worked concrete cases through it by hand. Each finding below gives
 the failing case, its severity, the fix in the plan (or the reason for none) and the test or run that covers it.
-The coverage of each first-round finding in the project is tracked in ``docs/review.md``.
+The coverage of each first-round finding in the project is tracked in ``doc/review.md``.
 
 First round (R1 to R15)
 -----------------------
@@ -60,7 +60,7 @@ First round (R1 to R15)
      - The whole transistor loop may take over 30 minutes a corner.
      - medium
      - Time it at tt first; use the split run where it is too slow.
-     - ``docs/runtime.md``
+     - ``doc/runtime.md``
    * - R9
      - A live S changing mid-count gives a wrong modulus.
      - high

@@ -15,7 +15,7 @@ vib_cp ib_cp 0 0
 vib_ob ib_ob 0 0
 
 * oscillator at a held vctrl, in the band that puts it near 2.63 GHz at this corner
-* (docs/tables/vco_tuning_tt.csv and the char_vco runs at slow and fast: bands 12, 7 and 18 at 0.95 V)
+* (doc/tables/vco_tuning_tt.csv and the char_vco runs at slow and fast: bands 12, 7 and 18 at 0.95 V)
 .param band = {vdd < 1.75 ? 7 : (vdd > 1.85 ? 18 : 12)}
 vband0 band0 0 {vdd*(1 - (floor(band/1) - 2*floor(band/2)))}
 vband1 band1 0 {vdd*(1 - (floor(band/2) - 2*floor(band/4)))}
@@ -89,7 +89,7 @@ cw_s1 s1 0 10f
 cw_s0 s0 0 10f
 
 * Sparse, not KLU: under KLU the fast run diverged inside the kit varactors' charge model on a 25 fs
-* step forced by a code edge (docs/failures/div-klu-varactor-step.md); Sparse takes the same step.
+* step forced by a code edge (doc/failures/div-klu-varactor-step.md); Sparse takes the same step.
 .option method=trap sparse
 
 .control

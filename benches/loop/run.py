@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop bench: fit the oscillator and divider at this corner, then run and judge the loop.
 
-The whole transistor loop takes hours a corner (docs/runtime.md), so the bench runs the specification's split
+The whole transistor loop takes hours a corner (doc/runtime.md), so the bench runs the specification's split
 run: a settling run with the behavioural oscillator and dividers fitted at this corner, and ten reference
 cycles on transistors alone, started in lock. ECHLO_LOOP_MODE chooses another run: whole (the whole
 transistor loop for ECHLO_WHOLE_US, default 3.5), timing (the same for ECHLO_WHOLE_US, default 0.06, only
@@ -36,7 +36,7 @@ N_TARGET = N_INT + FRAC
 RESET_MODULUS = 26                   # the modulator's reset code, P = 7 and S = 2
 
 # presets at start
-BAND = 12                            # centres 2.635 GHz at vctrl 0.85 V at tt (docs/tables/vco_tuning_tt.csv)
+BAND = 12                            # centres 2.635 GHz at vctrl 0.85 V at tt (doc/tables/vco_tuning_tt.csv)
 PRESET_COUNT = 6                     # first count after release, in mux cycles
 LOOP_GAIN = 133e-6 * 75e6            # I_cp·K_vco of the loop design, A·Hz/V
 UNIT_CURRENT = 4e-6                  # pump current a code step, with 20 steps of offset
@@ -159,7 +159,7 @@ def write_deck(folder, name, title, body, extra=()):
 
 # Decks with the transistor oscillator use the Sparse solver: under KLU the kit varactor's internal nodes
 # went out of range (cosh of 1.8e5) at a 25 fs step forced by a code change from d_cosim, at 72 ns of the
-# short run at tt, and the step collapsed (docs/failures/loop-varactor-klu.md, div-klu-varactor-step.md).
+# short run at tt, and the step collapsed (doc/failures/loop-varactor-klu.md, div-klu-varactor-step.md).
 OSCILLATOR_METHOD = ".option method=trap sparse"
 
 

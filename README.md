@@ -39,7 +39,7 @@ on the open list, `signoff/pending`, which CI prints.
 | spur | ≤ −45 dBc | not built yet | | schematic |
 | divider | 0 wrong periods | 0 of 13 periods wrong at tt, slow and fast (N_inst 22 to 30, a new code every period) | `signoff sim signoff/echlo.toml div --corner tt` (and slow, fast) | schematic |
 | gate_pulse | ≥ 40% of a period | not built yet (the buffer's own deck gives 51% at tt, slow and fast) | `signoff sim signoff/echlo.toml blk_outbuf --corner tt` | schematic |
-| lock_tt | locked = 1 at tt | 1: settling run locked (corrected error within ±6.6 ps of its mean over the last 50 periods, vctrl drift −0.18 mV), ten transistor cycles counted right with 1.86 pC of correction of the right sign | `make lock` (split run, see below; `docs/plots/lock_tt.png`) | schematic and bench models |
+| lock_tt | locked = 1 at tt | 1: settling run locked (corrected error within ±6.6 ps of its mean over the last 50 periods, vctrl drift −0.18 mV), ten transistor cycles counted right with 1.86 pC of correction of the right sign | `make lock` (split run, see below; `doc/plots/lock_tt.png`) | schematic and bench models |
 | lock | locked = 1 at every corner | tt only; slow and fast wait for the corners work | `signoff run signoff/echlo.toml` | schematic and bench models |
 | model_agreement | ≤ 20% | not built yet | | model and schematic |
 | power | ≤ 90 mW at tt | 19.3 mW, the analog core only (the logic is not built yet) | `make lock` (ten transistor cycles) | schematic |
@@ -53,7 +53,7 @@ on the open list, `signoff/pending`, which CI prints.
 
 ### How lock is judged
 
-The whole transistor loop takes 7 to 11 hours of CPU a corner (`docs/runtime.md`), far over the 30
+The whole transistor loop takes 7 to 11 hours of CPU a corner (`doc/runtime.md`), far over the 30
 minutes that a corner may take in CI, so the loop bench (`benches/loop/run.py`) runs the specification's split
 run at each corner:
 
@@ -85,7 +85,7 @@ is on the open list.
 
 On a fresh machine with the tools above, from the repository's root:
 
-    make lock     # the main job: the closed loop at tt, with its lock-transient plot in docs/plots/lock_tt.png
+    make lock     # the main job: the closed loop at tt, with its lock-transient plot in doc/plots/lock_tt.png
     make test     # the tests that CI runs: pytest, then `signoff run signoff/echlo.toml`, then the open list
 
 Both install the Python packages they need first (`requirements.txt`). CI runs `.ci/run`, which does the same as
@@ -103,4 +103,4 @@ sweep, `make tables` the kit's gm/ID tables, `make whole-tt` the whole transisto
 | `rtl/` | the MASH 1-1-1 modulator |
 | `tests/` | pytest tests of the measurement scripts and the modulator; `cases/` and `fixtures/` for their inputs |
 | `signoff/` | the configuration, the locked limits and the open list |
-| `doc/`, `docs/` | the design review, interfaces, bring-up, run time, review coverage, failures, tables and plots |
+| `doc/` | the design review, interfaces, bring-up, run time, review coverage, failures, tables and plots |

@@ -19,7 +19,7 @@ The CPU figure of that run is the ngspice process's CPU time as `ps` showed it, 
 process ended (last reading 12 min 20 s at 12 min 22 s of wall time), so it is good to about 5 s. The bench
 printed `whole_cpu_s = nan`: it then parsed ngspice's `rusage` line, which these decks, with d_cosim, never
 print. The bench now takes the CPU time of the ngspice process from the operating system. That run used
-`.option method=trap klu`; the transistor decks now use the Sparse solver (docs/failures/loop-varactor-klu.md),
+`.option method=trap klu`; the transistor decks now use the Sparse solver (doc/failures/loop-varactor-klu.md),
 and the split run's ten transistor cycles, the same netlist under Sparse, took 11,001 s a µs (below).
 
 The bench needs about 3.5 µs at a corner: the 1 ns phase step settles to within 20 ps in about 3 µs with the

@@ -6,7 +6,7 @@ step d, where only the divider is behavioural (`benches/models/div_behav.sp`, wh
 cycles). Each step is a plain deck in `benches/bringup/`, registered as the bench `bringup_a` to `bringup_d`,
 and every figure of the results table was printed by that deck at tt (1.8 V, 27 °C). Step e, the whole loop
 on transistors, is the loop bench's `whole` mode (`make whole-tt`), which takes 7 to 11 hours
-(`docs/runtime.md`) and has not been run to the end; the loop bench's split run stands in for it.
+(`doc/runtime.md`) and has not been run to the end; the loop bench's split run stands in for it.
 
 Every step runs the same case. N is 26.35 (N_int 26, frac 0.35), with the MASH 1-1-1 modulator in d_cosim
 (`benches/loop/mash_cosim.sv`, compiled into the run folder by `benches/loop/cosim.py`). The reference is a
@@ -34,7 +34,7 @@ transistor PFD adds 125 ps more. vctrl is its mean over the window.
 
 Step d runs at a 7 ps maximum step (about 54 a VCO cycle) to follow the tank, so it takes about five times
 the CPU of step c. Its oscillator starts at band 12 with vctrl 1.010 V and pump code 11, from scratch runs of
-the oscillator at held vctrl (docs/failures/bringup-step-d-compatibility-mode.md); it locked at 0.961 V with the
+the oscillator at held vctrl (doc/failures/bringup-step-d-compatibility-mode.md); it locked at 0.961 V with the
 tank at 2.635 GHz over the last 100 ns (`tank_ghz`) and 1.07 V peak across the tank, 17 mV below the 0.978 V that
 the loop bench's fits find with the transistor divider on the tank. The model's input capacitance (27 fF a side)
 stands for D1's load and was set at band 12 and tt, not fitted in this run.
@@ -51,7 +51,7 @@ time).
 
 Step c needs about 27 minutes of CPU time, at the edge of signoff's default limit of 30 minutes a bench, and the
 registered command stopped it before the end of an earlier, longer version
-(`docs/failures/bringup-step-c-time-out.md`). The figures above for step c come from the same deck under a copy of
+(`doc/failures/bringup-step-c-time-out.md`). The figures above for step c come from the same deck under a copy of
 `signoff/echlo.toml` that only adds `minutes = 90` to the benches bringup_b and bringup_c, run as
 `signoff sim build/scratch/bringup.toml bringup_c --corner tt --out build/signoff/bringup_c`. That copy is not
 part of the project. With `minutes = 60` on bringup_c in `signoff/echlo.toml` the registered command would serve.
@@ -153,7 +153,7 @@ the fb-to-reference spacing within 0.3 ps.
 Steps a to c use trap with a 200 ps maximum step (50 a reference cycle) and `chgtol=1e-15`; step d uses the
 same with a 7 ps maximum step for the tank. With the default
 chgtol the truncation-error control never shortens the step for a node of a few fF, and switching inverters
-were solved at the maximum step (`docs/failures/bringup-edge-time-step.md`). The lower chgtol puts the steps at
+were solved at the maximum step (`doc/failures/bringup-edge-time-step.md`). The lower chgtol puts the steps at
 the edges. `chgtol=1e-16` brought step a's spread at 4 us from 3.2 ps to 2.0 ps, but with 44% more time points
 (75% more in step c), so the decks keep 1e-15.
 

@@ -76,4 +76,4 @@ Each block has a short deck in `benches/blocks/NAME.sp`, registered in `signoff/
     signoff sim signoff/echlo.toml blk_NAME --corner tt --out build/signoff/blk_NAME
 
 Two runs of the same bench at once need separate `--out` folders. gm/ID tables for the core devices are in
-`docs/tables/` (made by `make tables`).
+`doc/tables/` (made by `make tables`).
