@@ -1,25 +1,36 @@
-"""Loop bench's own arithmetic: lock voltage from the fit, pump code from the gain, reference placement."""
+"""Loop bench's own arithmetic and plumbing: lock voltage, fit points, the value parser, the error scan with a
+stand-in simulator, the `locked` formula, and the netlist helpers."""
+import os
+import stat
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from scripts import load
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "loop"))
 
-import run  # noqa: E402
+import parts  # noqa: E402
+
+# several benches have a run.py, so this one is loaded under a name of its own
+run = load("loop_run", "benches/loop/run.py")
 
 TARGET = 2.635e9
 
 
-def curve(vctrl, f0=2.62e9, gain=80e6, curvature=-5e6):
-    x = np.asarray(vctrl) - run.FIT_GUESS
+def curve(vctrl, f0=2.62e9, gain=80e6, curvature=-5e6, centre=0.85):
+    x = np.asarray(vctrl) - centre
     return f0 + gain * x + curvature * x**2
 
 
+# ---------------------------------------------------------------- lock voltage and fit points
+
 def test_lock_voltage_known_answer():
-    points = [0.75, 0.85, 0.95]
-    vlock, (curvature, gain, offset) = run.lock_voltage(points, curve(points), TARGET)
+    points = [0.65, 0.75, 0.85, 0.95, 1.05]
+    vlock, (curvature, gain, offset), centre = run.lock_voltage(points, curve(points), TARGET)
+    assert centre == pytest.approx(0.85)
     assert curve(vlock) == pytest.approx(TARGET, rel=1e-9)
     assert gain == pytest.approx(80e6, rel=1e-6)
     assert curvature == pytest.approx(-5e6, rel=1e-6)
@@ -27,42 +38,190 @@ def test_lock_voltage_known_answer():
 
 
 def test_lock_voltage_falls_with_a_faster_oscillator():
-    points = [0.75, 0.85, 0.95]
-    slow, _ = run.lock_voltage(points, curve(points, f0=2.60e9), TARGET)
-    fast, _ = run.lock_voltage(points, curve(points, f0=2.64e9), TARGET)
+    points = [0.65, 0.85, 1.05]
+    slow, _, _ = run.lock_voltage(points, curve(points, f0=2.625e9), TARGET)
+    fast, _, _ = run.lock_voltage(points, curve(points, f0=2.64e9), TARGET)
     assert slow > 0.85 > fast
 
 
 def test_points_in_either_order_give_the_same_answer():
-    points = [0.75, 0.85, 0.95]
-    forward, _ = run.lock_voltage(points, curve(points), TARGET)
-    backward, _ = run.lock_voltage(points[::-1], curve(points[::-1]), TARGET)
+    points = [0.65, 0.85, 1.05]
+    forward, _, _ = run.lock_voltage(points, curve(points), TARGET)
+    backward, _, _ = run.lock_voltage(points[::-1], curve(points[::-1]), TARGET)
     assert forward == pytest.approx(backward, abs=1e-12)
 
 
-def test_target_out_of_reach_fails():
-    points = [0.75, 0.85, 0.95]
+@pytest.mark.parametrize("f0", [2.40e9, 2.85e9])
+def test_target_out_of_reach_fails(f0):
+    points = [0.65, 0.85, 1.05]
     with pytest.raises(run.BenchError):
-        run.lock_voltage(points, curve(points, f0=2.40e9), TARGET)
+        run.lock_voltage(points, curve(points, f0=f0), TARGET)
+
+
+def test_root_outside_the_fitted_span_is_refused():
+    # the quadratic reaches the target at 1.2 V, inside the control range but outside the points
+    points = [0.75, 0.85, 0.95]
+    f0 = TARGET - 80e6 * 0.35 + 5e6 * 0.35**2
+    assert curve(1.2, f0=f0) == pytest.approx(TARGET)
+    with pytest.raises(run.BenchError):
+        run.lock_voltage(points, curve(points, f0=f0), TARGET)
 
 
 @pytest.mark.parametrize("bad", [[2.6e9, float("nan"), 2.62e9], [2.6e9, 0.0, 2.62e9], [2.6e9, 2.61e9]])
 def test_garbled_frequencies_fail(bad):
     with pytest.raises(run.BenchError):
-        run.lock_voltage([0.75, 0.85, 0.95][: len(bad)], bad, TARGET)
+        run.lock_voltage([0.75, 0.85, 0.95][: len(bad)] if len(bad) == 3 else [0.75, 0.85, 0.95], bad, TARGET)
 
 
-def test_pump_code_known_answer():
-    # 133 uA for 75 MHz/V is code 13; half the gain asks for twice the current, clipped at 31
-    assert run.pump_code(75e6) == 13
-    assert run.pump_code(100e6) == 5
-    assert run.pump_code(37.5e6) == 31
-    assert run.pump_code(300e6) == 0
+@pytest.mark.parametrize("estimate, low, high", [(0.85, 0.65, 1.05), (0.35, 0.3, 0.55), (1.35, 1.15, 1.4)])
+def test_fit_points_span_the_swing_inside_the_control_range(estimate, low, high):
+    points = run.fit_points(estimate)
+    assert len(points) == run.FIT_POINTS
+    assert points.min() == pytest.approx(low) and points.max() == pytest.approx(high)
 
 
-def test_first_reference_leads_fb_by_the_lag():
-    edge = run.first_reference(30e-9, 1.2e-9)
-    assert edge == pytest.approx(28.8e-9)
-    # a lag that would put the edge before the release moves it a whole period later
-    late = run.first_reference(run.RELEASE + 1e-9, 1.2e-9)
-    assert late == pytest.approx(run.RELEASE + 1e-9 - 1.2e-9 + 1 / run.F_REF)
+# ---------------------------------------------------------------- values and the error scan
+
+def test_values_known_answer():
+    text = "noise\nvmid_v = 8.4965e-01\n  fb_first = 2.1e-08\n"
+    assert run.values(text, ("vmid_v", "fb_first")) == {"vmid_v": 0.84965, "fb_first": 2.1e-8}
+
+
+@pytest.mark.parametrize("text", ["other = 1\n", "vmid_v = nan\n", "vmid_v = 0.8x\n", "vmid_v = \n",
+                                  "vmid_v = 0.8\nvmid_v = 0.9\n", "vmid_v = inf\n"])
+def test_values_missing_or_garbled_fail(text):
+    with pytest.raises(run.BenchError):
+        run.values(text, ("vmid_v",))
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """A stand-in for ngspice on PATH that prints a chosen log and exits with a chosen code."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+
+    def make(output, code=0):
+        script.write_text(f"#!/bin/sh\ncat <<'END'\n{output}\nEND\nexit {code}\n")
+        script.chmod(script.stat().st_mode | stat.S_IEXEC)
+        deck = tmp_path / "deck.sp"
+        deck.write_text("stand-in deck\n.end\n")
+        return deck
+
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return make
+
+
+def test_clean_run_gives_its_text(stand_in):
+    text, cpu = run.ngspice(stand_in("vmid_v = 0.85\n"))
+    assert run.values(text, ("vmid_v",))["vmid_v"] == 0.85
+    assert cpu >= 0
+
+
+@pytest.mark.parametrize("line", ["Error: no such device xvco", "Timestep too small; time = 1e-9",
+                                  "doAnalyses: TRAN:  simulation(s) aborted", "Unable to open file",
+                                  "Error on line 4", "ERROR: singular matrix",
+                                  "vctrl is not a valid node"])
+def test_error_line_fails_the_run(stand_in, line):
+    with pytest.raises(run.BenchError):
+        run.ngspice(stand_in(f"start\n{line}\nvmid_v = 0.85\n"))
+
+
+def test_nonzero_exit_fails_the_run(stand_in):
+    with pytest.raises(run.BenchError):
+        run.ngspice(stand_in("vmid_v = 0.85\n", code=1))
+
+
+# ---------------------------------------------------------------- locked
+
+def evidence(**changes):
+    base = dict(settle_locked=1, swing=(0.80, 1.02), fit_span=(0.75, 1.15), periods=10, count_errors=0,
+                corrections_right=1, vctrl_gap=0.5e-3, lag_gap=-4e-12)
+    return run.Evidence(**(base | changes))
+
+
+def test_locked_when_every_condition_holds():
+    found = evidence()
+    assert run.locked(found) == 1
+    assert found.failed == []
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"settle_locked": 0}, "settling run locked"),
+    ({"swing": (0.74, 1.02)}, "settling run inside the fitted span"),
+    ({"swing": (0.80, 1.16)}, "settling run inside the fitted span"),
+    ({"periods": 9}, "ten periods counted"),
+    ({"count_errors": 1}, "every period counted right"),
+    ({"corrections_right": 0}, "each step's correction cancels it"),
+    ({"vctrl_gap": 2.5e-3}, "short run starts at the settled vctrl"),
+    ({"vctrl_gap": -2.5e-3}, "short run starts at the settled vctrl"),
+    ({"lag_gap": 21e-12}, "short run starts at the settled lag"),
+    ({"lag_gap": -21e-12}, "short run starts at the settled lag"),
+])
+def test_each_failing_condition_unlocks(change, reason):
+    found = evidence(**change)
+    assert run.locked(found) == 0
+    assert found.failed == [reason]
+
+
+# ---------------------------------------------------------------- netlist helpers
+
+NETLIST = """* two cells
+.subckt bias vdd vss pd ib_vco ib_cp
++ tref
+m1 a b c d nfet
+.ends bias
+.subckt vco vdd vss p n vctrl en ib tref w=1
+.ends vco
+.subckt lpf vss vcp vctrl
+xr1 vcp zero vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.41
+xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=70.56
++ l=70.56
+cw_vcp vcp vss 30f ; wire
+xr3 vcp vctrl vss sky130_fd_pr__res_xhigh_po w=1.41 l=10.12
+.ends lpf
+"""
+
+
+@pytest.fixture
+def library(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    return parts.Library(path)
+
+
+def test_place_follows_port_names(library):
+    assert library.ports("vco") == ["vdd", "vss", "p", "n", "vctrl", "en", "ib", "tref"]
+    line = library.place("xvco", "vco", vss="0", ib="ib_vco")
+    assert line == "xvco vdd 0 p n vctrl en ib_vco tref vco"
+
+
+def test_place_refuses_an_unknown_port(library):
+    with pytest.raises(parts.NetlistError):
+        library.place("xvco", "vco", bias="ib_vco")
+
+
+def test_unused_bias_outputs_are_sunk(library):
+    lines = library.bias({"ib_vco", "tref"})
+    assert lines[0] == "xbias vdd 0 pd ib_vco ib_cp tref bias"
+    assert lines[1:] == ["vsink_ib_cp ib_cp 0 0"]
+    with pytest.raises(parts.NetlistError):
+        library.bias({"ib_lor"})
+
+
+def test_missing_cell_fails(library):
+    with pytest.raises(parts.NetlistError):
+        library.ports("pfd")
+
+
+def test_filter_elements_by_kind():
+    ports, elements = parts.filter_elements(NETLIST)
+    assert ports == ["vss", "vcp", "vctrl"]
+    kinds = [(line.split()[0], nodes, kind) for line, nodes, kind in elements]
+    assert kinds == [("xr1", ["vcp", "zero"], "r"), ("xc1", ["zero", "vss"], "c"),
+                     ("cw_vcp", ["vcp", "vss"], "c"), ("xr3", ["vcp", "vctrl"], "r")]
+
+
+def test_filter_element_of_unknown_kind_fails():
+    with pytest.raises(parts.NetlistError):
+        parts.filter_elements(NETLIST.replace("sky130_fd_pr__res_xhigh_po w=1.41 l=10.12", "mystery_device"))

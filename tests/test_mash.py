@@ -277,7 +277,7 @@ def test_log_summary():
 
 
 def test_cosim_under_ngspice(tmp_path):
-    model, instance = cosim.compile_modulator(tmp_path, FRAC_035)
+    model, instance = cosim.compile_modulator(tmp_path, FRAC_035, delay=0.33e-9)
     (tmp_path / "run.sp").write_text(COSIM_DECK.format(model=model, instance=instance))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=300)
@@ -295,11 +295,12 @@ def test_cosim_under_ngspice(tmp_path):
     figures = dict(line.replace(" ", "").split("=", 1) for line in result.stdout.splitlines()
                    if line.startswith(("edge ", "code ")))
     delay = float(figures["code"]) - float(figures["edge"])
-    assert abs(delay - (cosim.CLOCK_TO_OUT_NS["tt"] + 0.05) * 1e-9) < 0.02e-9
+    assert abs(delay - (0.33 + 0.05) * 1e-9) < 0.02e-9
 
 
 def test_compile_rejects_bad_settings(tmp_path):
     for settings in [{"frac": 1 << 20}, {"frac": -1}, {"frac": 5, "n_int": 2}, {"frac": 5, "dither": 3},
-                     {"frac": 5, "seed": 1 << 23}]:
+                     {"frac": 5, "seed": 1 << 23}, {"frac": 5, "delay": None}, {"frac": 5, "delay": 0.0}]:
+        settings = {"delay": 0.33e-9} | settings
         with pytest.raises(ValueError):
             cosim.compile_modulator(tmp_path, **settings)

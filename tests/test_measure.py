@@ -183,6 +183,20 @@ def test_known_answer_recovers_step_and_offset_and_locks():
     assert abs(figures["vctrl_drift_mv"]) < 0.1
 
 
+@pytest.mark.parametrize("first, second", [(10e-3, 30e-3), (30e-3, 10e-3)])
+def test_power_is_the_mean_over_the_window_of_a_changing_current(first, second):
+    # the supply current steps halfway through the last 50 periods; before the window it is 100 mA,
+    # which must not count; a mean of 20 mA at 1.8 V is 36 mW whichever half draws more
+    wave, log, ref, _ = record(settling())
+    end = ref[-1]
+    middle = end - 25 * TREF
+    start = end - 50 * TREF
+    time = wave["time"]
+    wave["i(vdd)"] = -np.where(time < start, 100e-3, np.where(time < middle, first, second))
+    figures = measure.measure(wave, log, NINT, FRAC, FREF, VDD).figures
+    assert figures["power_mw"] == pytest.approx(36.0, rel=0.01)
+
+
 def test_uncorrected_pattern_is_far_outside_the_band():
     result = run(settling())
     ring = slice(-50, None)
@@ -226,6 +240,34 @@ def test_wrong_sign_loop_does_not_lock():
     result = run(phase, vctrl=lambda t: VMID + 0.03 * np.exp(t / (200 * TREF)))
     assert result.figures["locked"] == 0
     assert result.figures["error_spread_ps"] > 100.0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("tau, count", [(60.0, 240), (100.0, 340)])
+def test_slowly_settling_loop_does_not_lock(tau, count, sign):
+    # the last 50 periods fit the ±20 ps band, but the error still moves 15 to 25 ps across them
+    phase = settling(phase_step=sign * STEP, tau=tau, count=count)
+    figures = run(phase, vctrl=lambda t: VMID + 0.0 * t).figures
+    assert figures["error_spread_ps"] <= 20.0
+    assert 10.0 < -sign * figures["error_trend_ps"] < 30.0
+    assert figures["locked"] == 0
+
+
+def test_loop_settling_in_ten_periods_locks_with_no_trend():
+    figures = run(settling(tau=10.0), vctrl=lambda t: VMID + 0.0 * t).figures
+    assert abs(figures["error_trend_ps"]) < 0.1
+    assert figures["locked"] == 1
+
+
+@pytest.mark.parametrize("trend_ps, locked", [(4.0, 1), (6.0, 0), (-4.0, 1), (-6.0, 0)])
+def test_trend_bound_is_five_ps_either_way(trend_ps, locked):
+    # a ramp over the window: first and last 10-period means differ by (40 / 49) of the ramp
+    k = np.arange(PERIODS)
+    ramp = np.clip((k - (PERIODS - 50)) / 49.0, 0.0, 1.0) * trend_ps * 1e-12 * 49.0 / 40.0
+    phase = settling(tau=0.1) + ramp
+    figures = run(phase, vctrl=lambda t: VMID + 0.0 * t).figures
+    assert figures["error_trend_ps"] == pytest.approx(trend_ps, abs=0.05)
+    assert figures["locked"] == locked
 
 
 def test_run_without_initial_step_does_not_lock():

@@ -16,9 +16,10 @@ LOG_NAME = "mash_cosim.log"
 LOG_HEADER = "# fb_time_ns y p_m1 s"
 DEFAULT_SEED = 0x2D5A3C
 
-# Clock to output of the modulator's flip-flops, from the kit's sky130_fd_sc_hd__dfrtp_1 tables at the
-# lightest load (tt 025C 1v80, ss 100C 1v60, ff n40C 1v95), the slower of the rising and falling edges.
-CLOCK_TO_OUT_NS = {"tt": 0.33, "slow": 0.69, "fast": 0.21}
+# Clock to output of the modulator's flip-flops for the bring-up decks, which run at tt only: the kit's
+# sky130_fd_sc_hd__dfrtp_1 table at tt 025C 1v80 and the lightest load, the slower edge. The loop bench
+# measures the flip-flop at its own corner and passes that instead.
+BRINGUP_CLOCK_TO_OUT_NS = 0.33
 
 # Bridge timing
 # The fb threshold bridge adds the least delay that XSPICE accepts; the code bridges ramp in 100 ps.
@@ -26,11 +27,14 @@ BRIDGE_DELAY = "1e-12"
 CODE_EDGE = "100p"
 
 
-def compile_modulator(run_dir, frac, n_int=0, dither=0, seed=DEFAULT_SEED, corner="tt", fb="fb_digital",
+def compile_modulator(run_dir, frac, n_int=0, dither=0, seed=DEFAULT_SEED, delay=None, fb="fb_digital",
                       rst_n="rst_digital", codes=("p2_digital", "p1_digital", "p0_digital", "s1_digital",
                                                   "s0_digital"), name="mash"):
-    """Compile the wrapper into run_dir; return the d_cosim .model line and its instance line."""
+    """Compile the wrapper into run_dir; return the d_cosim .model line and its instance line. `delay` is the
+    flip-flops' clock to output in seconds."""
     frac = int(frac)
+    if delay is None or not 0 < delay < 5e-9:
+        raise ValueError(f"clock to output {delay} s is not a flip-flop's delay")
     if not 0 <= frac < 1 << 20:
         raise ValueError(f"frac {frac} outside 0 to 2^20 - 1")
     if n_int not in (0, 1) or dither not in (0, 1):
@@ -57,8 +61,7 @@ def compile_modulator(run_dir, frac, n_int=0, dither=0, seed=DEFAULT_SEED, corne
     if result.returncode != 0 or not vvp.is_file():
         raise RuntimeError(f"iverilog failed:\n{result.stdout}{result.stderr}")
 
-    delay = CLOCK_TO_OUT_NS[corner]
-    model = f'.model {name}_model d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay}n'
+    model = f'.model {name}_model d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay:.4e}'
     instance = f"a{name} [{fb} {rst_n}] [{' '.join(codes)}] {name}_model"
     return model, instance
 
@@ -110,7 +113,7 @@ def main():
     build.add_argument("--n-int", type=int, default=0)
     build.add_argument("--dither", type=int, default=0)
     build.add_argument("--seed", type=lambda text: int(text, 0), default=DEFAULT_SEED)
-    build.add_argument("--corner", default="tt", choices=sorted(CLOCK_TO_OUT_NS))
+    build.add_argument("--delay-ns", type=float, default=BRINGUP_CLOCK_TO_OUT_NS)
     summary = commands.add_parser("summary", help="print a log's figures as name = number")
     summary.add_argument("log")
     summary.add_argument("--n-int", type=int, default=0)
@@ -118,7 +121,7 @@ def main():
 
     if arguments.command == "compile":
         model, instance = compile_modulator(arguments.run_dir, arguments.frac, arguments.n_int,
-                                            arguments.dither, arguments.seed, arguments.corner)
+                                            arguments.dither, arguments.seed, arguments.delay_ns * 1e-9)
         print(model)
         print(instance)
     else:

@@ -11,6 +11,8 @@ import numpy as np
 
 # lock criteria (the specification's)
 SPREAD_LIMIT = 20e-12
+TREND_LIMIT = 5e-12
+TREND_PERIODS = 10
 DRIFT_LIMIT = 2e-3
 STEP_MINIMUM = 500e-12
 VCTRL_PERIODS = 10
@@ -32,6 +34,7 @@ ARM_LEVEL = 0.25
 FIGURES = (
     "locked",
     "error_spread_ps",
+    "error_trend_ps",
     "static_offset_ps",
     "step_ps",
     "vctrl_drift_mv",
@@ -298,8 +301,10 @@ def lock_decision(ref_used, fb_used, error, wave, fref, vdd, window=50) -> dict:
     """Figures and lock decision over the last `window` reference periods (design review R7).
 
     Locked needs (a) a long enough record with one fb edge a period to its end, (b) every e within
-    20 ps of the window's mean, (c) vctrl's first and last 10-period means within 2 mV, and (d) a
-    first e at least 500 ps from that mean, so that a run already in lock does not pass.
+    20 ps of the window's mean, (c) the first and last 10-period means of e within 5 ps of each
+    other and vctrl's within 2 mV, and (d) a first e at least 500 ps from the window's mean, so that
+    a run already in lock does not pass. The trend bound in (c) stops a loop that is still settling
+    slowly from passing on a spread that happens to fit the band (design review T7).
     """
     period = 1.0 / fref
     time = wave["time"]
@@ -326,6 +331,7 @@ def lock_decision(ref_used, fb_used, error, wave, fref, vdd, window=50) -> dict:
     offset = float(np.mean(settled))
     deviation = settled - offset
     spread = float(np.max(np.abs(deviation)))
+    trend = float(np.mean(settled[-TREND_PERIODS:]) - np.mean(settled[:TREND_PERIODS]))
 
     # (c) vctrl settled
     block = min(VCTRL_PERIODS * period, span_end - span_start)
@@ -341,11 +347,12 @@ def lock_decision(ref_used, fb_used, error, wave, fref, vdd, window=50) -> dict:
     # mean PFD error: the offset the bleed sets, free of the point e is referenced to
     raw_offset = float(np.mean(fb_used[judged] - ref_used[judged]))
 
-    locked = (long_enough and fb_present and spread <= SPREAD_LIMIT
+    locked = (long_enough and fb_present and spread <= SPREAD_LIMIT and abs(trend) <= TREND_LIMIT
               and abs(drift) <= DRIFT_LIMIT and abs(step) >= STEP_MINIMUM)
     return {
         "locked": int(locked),
         "error_spread_ps": spread * 1e12,
+        "error_trend_ps": trend * 1e12,
         "static_offset_ps": offset * 1e12,
         "step_ps": step * 1e12,
         "vctrl_drift_mv": drift * 1e3,

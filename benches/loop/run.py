@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: fit the oscillator and divider at this corner, then run and judge the loop.
+"""Closed-loop bench: band, pump code and fits at this corner, then the split run and its judgement.
 
 The whole transistor loop takes hours a corner (doc/runtime.md), so the bench runs the specification's split
-run: a settling run with the behavioural oscillator and dividers fitted at this corner, and ten reference
-cycles on transistors alone, started in lock. ECHLO_LOOP_MODE chooses another run: whole (the whole
-transistor loop for ECHLO_WHOLE_US, default 3.5), timing (the same for ECHLO_WHOLE_US, default 0.06, only
-timed), fit or settle (stop after the fits or after the settling run).
+run. ECHLO_LOOP_MODE chooses another run: whole (the whole transistor loop for ECHLO_WHOLE_US, default 3.5),
+timing (the same for ECHLO_WHOLE_US, default 0.06, only timed), fit or settle (stop after the fits or after the
+settling run).
 """
 from __future__ import annotations
 
@@ -14,7 +13,7 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -22,9 +21,12 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
+sys.path.insert(0, str(ROOT))
 
 import cosim  # noqa: E402
 import measure  # noqa: E402
+import parts  # noqa: E402
 import shortrun  # noqa: E402
 
 # frequency plan
@@ -34,32 +36,43 @@ FRAC_CODE = 367002                   # 0.35 × 2^20
 FRAC = FRAC_CODE / 2**20
 N_TARGET = N_INT + FRAC
 RESET_MODULUS = 26                   # the modulator's reset code, P = 7 and S = 2
-
-# presets at start
-BAND = 12                            # centres 2.635 GHz at vctrl 0.85 V at tt (doc/tables/vco_tuning_tt.csv)
 PRESET_COUNT = 6                     # first count after release, in mux cycles
-LOOP_GAIN = 133e-6 * 75e6            # I_cp·K_vco of the loop design, A·Hz/V
-UNIT_CURRENT = 4e-6                  # pump current a code step, with 20 steps of offset
-BLEED_LAG = 0.12 / F_REF             # fb lags ref by the bleed's share of a period in lock
+BLEED_RATIO = 0.12
 
-# starting error of the settling and whole runs
-VCTRL_OFFSET = 0.030
-PHASE_STEP = 1e-9                    # fb starts this much ahead of its locked place
+# control range
+V_LOW, V_HIGH = 0.3, 1.4
 
-# the short transistor run starts at the lock voltage with fb this much later than the bleed's lag, so the
-# pump must put net charge into the filter; 3 ns is about 300 fC a period above the lock's balance
-SHORT_OFFSET = 3e-9
+# Starting error of the settling and whole runs: every filter node 30 mV under the fitted lock voltage and
+# fb 1.5 ns behind the design's lag. The modulator's first periods after reset (the reset modulus and its
+# pipeline's fill) pull fb about 0.5 ns the other way, so about 1 ns of phase is left to remove. Both errors
+# ask the loop to speed up, which keeps the integral path's slow tail small: the run settles in 2.5 us
+# where a start with fb early and vctrl high left a 10 ps trend at 3 us.
+VCTRL_OFFSET = -0.030
+PHASE_STEP = -1.5e-9                 # fb this much ahead of the design's lag (negative: behind)
+
+# The ten transistor cycles start from the settling run's final filter state and phase offset, and the
+# reference steps by +100 ps from its second edge and by -200 ps from its sixth (design review U4).
 SHORT_CYCLES = 10
+SHORT_STEPS = ((1, 100e-12), (5, -200e-12))
+# the net charge after a step must cancel it and be at least this share of what the step alone asks
+CORRECTION_SHARE = 0.5
+# largest gaps between the settling run's end and the ten cycles' start
+START_VCTRL_GAP = 2e-3
+START_LAG_GAP = 20e-12
 
 # timing
-RELEASE = 12e-9                      # divider and modulator reset released
-FIT_POINTS = (-0.1, 0.0, 0.1)        # about the expected lock voltage
-FIT_GUESS = 0.85
-TIMING_STOP = 40e-9
-TANK_WINDOW = (14e-9, 40)            # start and cycles of the tank's frequency count
+RELEASE = 12e-9                      # divider and modulator reset released, the tank running since 0
+ENABLE_LEAD = 5e-9                   # pump enabled on the reference's falling edge before its first edge
+FIT_HALF_SPAN = 0.2                  # fit points about the lock estimate; the settling run must stay inside
+FIT_POINTS = 5
+LEVEL_TIME = 5e-9                    # each held vctrl level in an oscillator run
+LEVEL_WINDOW = 3e-9                  # frequency timed over the level's last part
+START_TIME = 10e-9                   # tank start-up before the first level
+DIVIDER_STOP = RELEASE + 15e-9       # past the first fb edge (the preset count, 24 VCO cycles, and the latency)
 MAX_STEP = 7e-12                     # about 50 steps a VCO cycle
-SETTLE_STOP = 3e-6
+SETTLE_STOP = 2.8e-6
 SETTLE_MAX_STEP = 200e-12            # 50 steps a reference cycle; edges set their own steps
+READ_DELAY = 1.5e-9                  # filter charge read this long after an fb edge, the pulse over
 
 TOP = [ROOT / "analog" / "top" / name for name in ("prescaler.sp", "divider.sp", "pll_core.sp")]
 BEHAVIOURAL = ROOT / "benches" / "models" / "vco_div_behav.sp"
@@ -79,14 +92,21 @@ def bits(value, width):
 
 def driven(named, vdd, cell="sky130_fd_sc_hd__inv_1"):
     """Static inputs from sources through kit inverters (a low source sets a bit)."""
-    lines = [f"vtie0 tie0 0 0", f"vtie1 tie1 0 {vdd}"]
+    lines = ["vtie0 tie0 0 0", f"vtie1 tie1 0 {vdd}"]
     lines += [f"xtie_{name} tie{1 - value} 0 0 vdd vdd {name} {cell}" for name, value in named.items()]
     return lines
 
 
+def band_bits(band):
+    return {f"b{k}": v for k, v in enumerate(bits(band, 5))}
+
+
+def pump_bits(icode):
+    return {f"i{k}": v for k, v in enumerate(bits(icode, 5))}
+
+
 def core_inputs(band, icode, pre):
-    named = {f"b{k}": v for k, v in enumerate(bits(band, 5))}
-    named |= {f"i{k}": v for k, v in enumerate(bits(icode, 5))}
+    named = band_bits(band) | pump_bits(icode)
     named |= {f"pre{k}": v for k, v in enumerate(bits(pre, 3))}
     return named | {"pd": 0, "en": 1, "force": 0, "gate_en": 1}
 
@@ -96,10 +116,11 @@ def constant_codes(p_m1=6, s=2):
     return dict(zip(("p0", "p1", "p2"), bits(p_m1, 3))) | dict(zip(("s0", "s1"), bits(s, 2)))
 
 
-def modulator(folder, corner_name, buffered=True):
+def modulator(folder, corner_name, delay, buffered=True):
     """The co-simulated MASH, clocked by fb, driving the counter codes (through kit inverters)."""
     model, instance = cosim.compile_modulator(folder, FRAC_CODE, n_int=N_INT - 25, dither=1,
-                                              corner=corner_name, fb="fb_digital", rst_n="rst_digital")
+                                              fb="fb_digital", rst_n="rst_digital",
+                                              delay=delay)
     lines = ["* modulator in d_cosim", model, instance,
              "abridge [fb rst_n] [fb_digital rst_digital] threshold",
              ".model threshold adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
@@ -115,20 +136,40 @@ def modulator(folder, corner_name, buffered=True):
     return lines
 
 
-def reset_and_reference(vdd, first_ref=None):
-    """Divider and modulator reset, and the 100 MHz reference, from sources through kit inverters."""
-    lines = [f"vrst rst_src 0 pwl(0 0 {RELEASE - 0.1e-9:.4e} 0 {RELEASE:.4e} {vdd})",
-             "xrsta rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__inv_4",
-             "xrstb rst_src 0 0 vdd vdd rst_n_bar sky130_fd_sc_hd__inv_1",
-             "xrstc rst_n_bar 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1"]
-    if first_ref is None:
-        return lines + ["vref ref 0 0"]
-    # two kit inverters take about 60 ps at tt; the measurement times the ref node itself
-    return lines + [
-        f"vref ref_src 0 pulse(0 {vdd} {first_ref - 60e-12:.6e} 50p 50p {0.5 / F_REF - 50e-12:.4e} {1 / F_REF:.4e})",
-        "xrefa ref_src 0 0 vdd vdd ref_bar sky130_fd_sc_hd__inv_2",
-        "xrefb ref_bar 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4",
-        "cw_ref ref 0 20f"]
+def reference_edges(first, count, steps=()):
+    """Rising edges of the reference: one a period from `first`, each step moving every edge from its index on."""
+    edges = first + np.arange(count) / F_REF
+    for index, delay in steps:
+        edges[index:] += delay
+    return edges
+
+
+def reference_source(vdd, edges, slope=50e-12):
+    """A PWL square wave through two kit inverters (about 60 ps at tt; the measurement times the ref node)."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        rise = edge - 60e-12
+        fall = rise + 0.5 / F_REF
+        points += [(rise - slope / 2, 0.0), (rise + slope / 2, vdd), (fall - slope / 2, vdd), (fall + slope / 2, 0.0)]
+    text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return [f"vref ref_src 0 pwl({text})",
+            "xrefa ref_src 0 0 vdd vdd ref_bar sky130_fd_sc_hd__inv_2",
+            "xrefb ref_bar 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4",
+            "cw_ref ref 0 20f"]
+
+
+def reset_lines(vdd):
+    """Divider and modulator reset, released at RELEASE, from a source through kit inverters."""
+    return [f"vrst rst_src 0 pwl(0 0 {RELEASE - 0.1e-9:.4e} 0 {RELEASE:.4e} {vdd})",
+            "xrsta rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__inv_4",
+            "xrstb rst_src 0 0 vdd vdd rst_n_bar sky130_fd_sc_hd__inv_1",
+            "xrstc rst_n_bar 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1"]
+
+
+def pump_enable_lines(vdd, at):
+    """Pump and PFD enable, rising at `at` (a falling edge of the reference), through a kit inverter."""
+    return [f"vpump pump_en_bar 0 pwl(0 {vdd} {at - 50e-12:.6e} {vdd} {at + 50e-12:.6e} 0)",
+            "xpump pump_en_bar 0 0 vdd vdd pump_en sky130_fd_sc_hd__inv_1"]
 
 
 def kit_cells(folder, body, netlist):
@@ -136,15 +177,19 @@ def kit_cells(folder, body, netlist):
     wanted = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", "\n".join(body)))
     have = set(re.findall(r"(?im)^\.subckt\s+(sky130_fd_sc_hd__\w+)", Path(netlist).read_text()))
     library = KIT_CELLS.read_text()
-    parts = []
+    found_parts = []
     for name in sorted(wanted - have):
         found = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", library)
         if not found:
             raise BenchError(f"kit cell {name} is not in {KIT_CELLS}")
-        parts.append(found.group(0))
+        found_parts.append(found.group(0))
     path = Path(folder) / "bench_cells.spice"
-    path.write_text("* kit cells placed by the bench\n" + "\n\n".join(parts) + "\n")
+    path.write_text("* kit cells placed by the bench\n" + "\n\n".join(found_parts) + "\n")
     return path
+
+
+def library():
+    return parts.Library(os.environ["SIGNOFF_NETLIST"], *TOP)
 
 
 def write_deck(folder, name, title, body, extra=()):
@@ -164,7 +209,7 @@ OSCILLATOR_METHOD = ".option method=trap sparse"
 
 
 def transient(stop, max_step, saved, table, method=OSCILLATOR_METHOD):
-    return [method, f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames",
+    return [method, f".save {saved}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             f"tran 2p {stop:.4e} 0 {max_step:.3e}", f"wrdata {table} {saved}", ".endc"]
 
 
@@ -177,109 +222,490 @@ ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|.*sim
 def ngspice(path):
     """Run a deck; return its output and the CPU seconds of the ngspice process (user and system), taken from
     the operating system (ngspice's own `rusage` printed nothing in these decks, which run d_cosim)."""
+    path = Path(path)
     log = path.with_suffix(".log")
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+        returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     problem = ERROR_LINE.search(text)
-    if process.returncode != 0 or problem:
+    if returncode != 0 or problem:
         raise BenchError(f"ngspice failed on {path.name}: "
-                         f"{problem.group(0).strip() if problem else 'exit ' + str(process.returncode)}")
+                         f"{problem.group(0).strip() if problem else 'exit ' + str(returncode)}")
     return text, usage.ru_utime + usage.ru_stime
 
 
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
 def values(text, names):
+    """Values printed as `name = number`, each exactly once; anything else is an error."""
     found = {}
     for name in names:
-        match = re.search(rf"^{name}\s*=\s*([-+\d.eE]+)", text, re.M)
-        if not match:
+        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M)
+        if not matches:
             raise BenchError(f"ngspice printed no value for {name}")
-        found[name] = float(match.group(1))
+        if len(set(matches)) > 1:
+            raise BenchError(f"ngspice printed {name} more than once, with different values")
+        if not re.fullmatch(NUMBER, matches[0]):
+            raise BenchError(f"{name} = {matches[0]} is not a number")
+        value = float(matches[0])
+        if not np.isfinite(value):
+            raise BenchError(f"{name} = {matches[0]} is not finite")
+        found[name] = value
     return found
 
 
-# ---------------------------------------------------------------- oscillator and divider fits
+class Runs:
+    """The bench's ngspice runs, with their CPU time kept by stage."""
 
-def divider_deck(folder, vdd, vctrl):
-    """Transistor oscillator, bias, prescaler and counter with vctrl held and the codes at N = 26."""
-    body = ["* oscillator and divider, vctrl held",
-            "xbias vdd 0 pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob bias",
-            "vib_cp ib_cp 0 0", "vib_ob ib_ob 0 0",
-            "xcoil 0 p n coil", "xvco vdd 0 p n vctrl b0 b1 b2 b3 b4 en ib_vco vco",
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.cpu = {}
+        self.each = []
+
+    def run(self, stage, path):
+        text, cpu = ngspice(path)
+        self.cpu[stage] = self.cpu.get(stage, 0.0) + cpu
+        self.each.append((Path(path).stem, cpu))
+        return text
+
+    def name(self, stage, band):
+        return f"{stage}_band{band}_{len(self.each)}"
+
+
+# ---------------------------------------------------------------- corner set-up: kit timing, vmid
+
+def timing_deck(folder, vdd):
+    """Clock to output of the modulator's flip-flop (kit dfrtp_1) and the delay of the fb buffer that the
+    behavioural divider drives (kit inv_2 then inv_4 into the PFD's clock pin, from a 300 ps ramp as the
+    model's own), at this corner."""
+    body = ["* modulator flip-flop: D toggles between clocks, Q into a code buffer and its route",
+            f"vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)",
+            "xclka clk_src 0 0 vdd vdd clk_bar sky130_fd_sc_hd__inv_1",
+            "xclkb clk_bar 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2",
+            f"vdata data_src 0 pulse(0 {vdd} 0 50p 50p 9.95n 20n)",
+            "xdata data_src 0 0 vdd vdd data sky130_fd_sc_hd__inv_1",
+            "xff clk data tie1 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1",
+            "xqload q 0 0 vdd vdd q_bar sky130_fd_sc_hd__inv_2", "cw_q q 0 10f",
+            "* fb buffer of the behavioural divider, loaded as in the settling run",
+            f"vraw raw 0 pwl(0 0 30n 0 30.3n {vdd} 40n {vdd} 40.3n 0)",
+            "xbuffer raw 0 0 vdd vdd fbb sky130_fd_sc_hd__inv_2",
+            "xdriver fbb 0 0 vdd vdd fb sky130_fd_sc_hd__inv_4",
+            "xpfdclk fb tie1 tie1 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1", "cw_fb fb 0 10f"]
+    body += driven({}, vdd)
+    half = vdd / 2
+    body += [".option method=trap", ".control", "set num_threads=1", "tran 2p 32n 0 5p",
+             f"meas tran clk_rise when v(clk)={half} rise=2",
+             f"meas tran q_rise when v(q)={half} rise=1 td=10n",
+             f"meas tran clk_fall_edge when v(clk)={half} rise=3",
+             f"meas tran q_fall when v(q)={half} fall=1 td=20n",
+             f"meas tran raw_rise when v(raw)={half} rise=1",
+             f"meas tran fb_rise when v(fb)={half} rise=1",
+             "let q_up = q_rise - clk_rise", "let q_down = q_fall - clk_fall_edge",
+             "let buffer = fb_rise - raw_rise",
+             "echo clock_to_q_rise = $&q_up", "echo clock_to_q_fall = $&q_down", "echo fb_buffer = $&buffer",
+             ".endc"]
+    return write_deck(folder, "kit_timing", "kit timing at this corner", body)
+
+
+def vmid_deck(folder, vdd, lib):
+    """The pump's vmid at its operating point."""
+    body = ["* pump at its operating point", *lib.bias({"ib_cp"}),
+            lib.place("xcp", "cp", vss="0", out="vcp", en="pump_en", ib="ib_cp"), "vhold vcp 0 0.85"]
+    body += driven(pump_bits(13) | {"pd": 0, "pump_en": 0, "force": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1},
+                   vdd)
+    body += [".control", "set num_threads=1", "op", "let vmid_v = v(vmid)", "echo vmid_v = $&vmid_v", ".endc"]
+    return write_deck(folder, "vmid", "the pump's vmid at this corner", body)
+
+
+def setup(runs, vdd, lib):
+    found = values(runs.run("setup", timing_deck(runs.folder, vdd)),
+                   ("clock_to_q_rise", "clock_to_q_fall", "fb_buffer"))
+    for name, value in found.items():
+        if not 5e-12 < value < 5e-9:
+            raise BenchError(f"{name} = {value:.4g} s is not a gate delay")
+    vmid = values(runs.run("setup", vmid_deck(runs.folder, vdd, lib)), ("vmid_v",))["vmid_v"]
+    if not V_LOW < vmid < V_HIGH:
+        raise BenchError(f"vmid = {vmid:.4f} V lies outside the control range")
+    return {"vmid": vmid, "modulator_delay": max(found["clock_to_q_rise"], found["clock_to_q_fall"]),
+            "fb_buffer": found["fb_buffer"]}
+
+
+# ---------------------------------------------------------------- oscillator runs
+
+def oscillator_deck(folder, name, vdd, lib, band, levels):
+    """Transistor bias, oscillator and D1 (the tank's real load), vctrl held at each level for LEVEL_TIME."""
+    points = [(0.0, levels[0]), (START_TIME, levels[0])]
+    for index, level in enumerate(levels[1:], start=1):
+        at = START_TIME + index * LEVEL_TIME
+        points += [(at - 100e-12, levels[index - 1]), (at, level)]
+    stop = START_TIME + len(levels) * LEVEL_TIME
+    body = ["* oscillator with D1 running as its load",
+            *lib.bias({"ib_vco", "ib_d1", "tref"}),
+            "xcoil 0 p n coil", lib.place("xvco", "vco", vss="0", ib="ib_vco"),
             "cw_p p 0 10f", "cw_n n 0 10f",
-            "xdiv vdd 0 p n d1qp d1qn ph0 fb lorclk p0 p1 p2 s0 s1 pre0 pre1 pre2 rst en "
-            "ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 divider",
-            "* the output buffer's input on D1 Q, the PFD's clock pin on fb",
-            "cw_d1qp d1qp 0 7f", "cw_d1qn d1qn 0 7f", "cw_fb fb 0 15f",
-            "xlor lorclk 0 0 vdd vdd lor_bar sky130_fd_sc_hd__inv_1",
-            f"vhold vctrl 0 {vctrl:.5f}",
-            "* probe of the tank's differential voltage",
-            "btank tank 0 v=v(p)-v(n)"]
-    body += driven(core_inputs(BAND, 13, PRESET_COUNT) | constant_codes(), vdd)
-    body += reset_and_reference(vdd)
-    body += [OSCILLATOR_METHOD, ".ic v(p)=1.08 v(n)=0.98",
-             f".tran 2p {TIMING_STOP:.4e} 0 {MAX_STEP:.3e}",
-             f".meas tran fb_first when v(fb)={vdd / 2:.4f} rise=1",
-             f".meas tran fb_second when v(fb)={vdd / 2:.4f} rise=2",
-             f".meas tran tank_start when v(tank)=0 rise=1 td={TANK_WINDOW[0]:.4e}",
-             f".meas tran tank_end when v(tank)=0 rise={TANK_WINDOW[1] + 1} td={TANK_WINDOW[0]:.4e}"]
-    name = f"divider_fit_{vctrl:.3f}".replace(".", "p")
-    return write_deck(folder, name, f"oscillator and divider at vctrl {vctrl:.3f}", body)
+            lib.place("xd1", "cml_div2", vss="0", inp="p", inn="n", ip="d1ip", **{"in": "d1in"},
+                      qp="d1qp", qn="d1qn", rst="rst", en="en", ib="ib_d1"),
+            "cw_d1ip d1ip 0 15f", "cw_d1in d1in 0 15f", "cw_d1qp d1qp 0 10f", "cw_d1qn d1qn 0 10f",
+            f"vcontrol vctrl 0 pwl({' '.join(f'{t:.4e} {v:.5f}' for t, v in points)})"]
+    body += driven(band_bits(band) | {"pd": 0, "en": 1, "rst": 0}, vdd)
+    body += [".ic v(p)=1.08 v(n)=0.98"]
+    body += transient(stop, MAX_STEP, "v(p) v(n)", f"{name}.txt")
+    return write_deck(folder, name, f"oscillator, band {band}", body), stop
 
 
-def varactor_deck(folder, vdd, vctrl):
-    """Small-signal load of the oscillator on vctrl at the lock voltage (tank at rest)."""
-    body = ["* oscillator at its operating point, vctrl driven by an AC source",
-            "xbias vdd 0 pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob bias",
-            *(f"vib_{name} ib_{name} 0 0" for name in ("d1", "d2", "c0", "c1", "c2", "c3", "c4", "c5", "cp", "ob")),
-            "xcoil 0 p n coil", "xvco vdd 0 p n vctrl b0 b1 b2 b3 b4 en ib_vco vco",
-            f"vcontrol vctrl 0 dc {vctrl:.5f} ac 1"]
-    body += driven({f"b{k}": v for k, v in enumerate(bits(BAND, 5))} | {"pd": 0, "en": 1}, vdd)
-    body += [".control", "ac lin 1 1meg 1meg", "let load = abs(imag(i(vcontrol)))/(2*pi*1e6)",
-             "print load", ".endc"]
-    return write_deck(folder, "varactor_load", "oscillator load on vctrl", body)
+def level_frequencies(wave, levels):
+    """Tank frequency over the last LEVEL_WINDOW of each held level."""
+    time = wave["time"]
+    edges = shortrun.tank_edges(time, wave["v(p)"], wave["v(n)"])
+    found = []
+    for index in range(len(levels)):
+        end = START_TIME + (index + 1) * LEVEL_TIME
+        inside = edges[(edges > end - LEVEL_WINDOW) & (edges <= end)]
+        if len(inside) < 4:
+            raise BenchError(f"level {index}: only {len(inside)} tank edges in its window")
+        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return np.array(found)
+
+
+def oscillator(runs, stage, vdd, lib, band, levels):
+    name = runs.name(stage, band)
+    path, _ = oscillator_deck(runs.folder, name, vdd, lib, band, levels)
+    runs.run(stage, path)
+    wave = measure.read_wave(runs.folder / f"{name}.txt", ("time", "v(p)", "v(n)"))
+    return level_frequencies(wave, levels)
+
+
+# ---------------------------------------------------------------- band, pump code and lock point
+
+def choose(runs, vdd, lib, vmid, n_target=N_TARGET):
+    """Band and pump code by the logic's own rules (benches/logic/rules.py, reading rtl/echlo_pkg.sv), on
+    counts of the transistor oscillator's frequency at this corner. A window's count is the whole cntclk
+    cycles that it holds."""
+    import rules
+
+    def count(frequency, window):
+        return int(np.floor(rules.expected_count(frequency, window)))
+
+    counted = {}
+
+    def count_at_band(band):
+        if band not in counted:
+            counted[band] = count(oscillator(runs, "search", vdd, lib, band, [vmid])[0], rules.SEARCH_WINDOW)
+        return counted[band]
+
+    target = rules.target_count(n_target)
+    band = rules.search(count_at_band, target)
+    step = rules.GAIN_STEP_MV * 1e-3
+    points = np.array([vmid - step, vmid, vmid + step])
+    frequency = oscillator(runs, "gain", vdd, lib, band, list(points))
+    low, high = count(frequency[0], rules.GAIN_WINDOW), count(frequency[2], rules.GAIN_WINDOW)
+    if not rules.reaches(low, high, target):
+        raise BenchError(f"band {band} does not reach N = {n_target} inside the control range at this corner "
+                         f"(cal_fail; gain counts {low} and {high})")
+    return {"band": band, "icode": rules.gain_code(low, high), "searched": dict(counted),
+            "gain_points": points, "gain_frequency": frequency}
 
 
 def lock_voltage(points, frequency, target):
-    """vctrl where a quadratic through the measured points reaches the target frequency, inside the control
-    range and nearest the guess, with the quadratic's coefficients about the guess."""
+    """vctrl where a quadratic through the measured points reaches the target frequency, inside the fitted
+    span (no extrapolation, design review T8), with the quadratic's coefficients about the span's centre."""
     points, frequency = np.asarray(points, float), np.asarray(frequency, float)
-    if len(points) < 3 or not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
-        raise BenchError(f"oscillator fit needs three positive frequencies, got {list(frequency)}")
-    coefficients = np.polyfit(points - FIT_GUESS, frequency, 2)
-    roots = [r.real + FIT_GUESS for r in np.roots(coefficients - np.array([0, 0, target])) if abs(r.imag) < 1e-12]
-    inside = [r for r in roots if 0.3 <= r <= 1.4]
+    if len(points) < 3 or len(points) != len(frequency):
+        raise BenchError(f"oscillator fit needs three or more points, got {len(points)} and {len(frequency)}")
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise BenchError(f"oscillator fit needs positive frequencies, got {list(frequency)}")
+    low, high = float(points.min()), float(points.max())
+    centre = 0.5 * (low + high)
+    coefficients = np.polyfit(points - centre, frequency, 2)
+    roots = [r.real + centre for r in np.roots(coefficients - np.array([0, 0, target])) if abs(r.imag) < 1e-12]
+    inside = [r for r in roots if low <= r <= high]
     if not inside:
-        raise BenchError(f"band {BAND} does not reach {target / 1e9:.4f} GHz inside the control range "
-                         f"(f = {', '.join(f'{f / 1e9:.4f}' for f in frequency)} GHz at {list(points)} V)")
-    return min(inside, key=lambda r: abs(r - FIT_GUESS)), coefficients
+        raise BenchError(f"{target / 1e9:.4f} GHz is not reached inside the fitted span {low:.3f} to "
+                         f"{high:.3f} V (f = {', '.join(f'{f / 1e9:.4f}' for f in frequency)} GHz)")
+    return min(inside, key=lambda r: abs(r - centre)), coefficients, centre
 
 
-def fit(folder, vdd):
-    """f(vctrl) of the preset band near lock and the first feedback edge after release, from the transistor
-    oscillator, bias, prescaler and counter at this corner."""
-    points = [round(FIT_GUESS + delta, 4) for delta in FIT_POINTS]
-    with ThreadPoolExecutor(max_workers=len(points)) as pool:
-        texts = [text for text, _ in pool.map(lambda v: ngspice(divider_deck(folder, vdd, v)), points)]
-    found = [values(text, ("fb_first", "fb_second", "tank_start", "tank_end")) for text in texts]
-    frequency = np.array([TANK_WINDOW[1] / (f["tank_end"] - f["tank_start"]) for f in found])
-    vlock, coefficients = lock_voltage(points, frequency, N_TARGET * F_REF)
-    curvature, gain, offset = coefficients
-    first = np.array([f["fb_first"] for f in found])
-    period = np.array([f["fb_second"] - f["fb_first"] for f in found])
-    load = values(ngspice(varactor_deck(folder, vdd, vlock))[0], ("load",))["load"]
-    return {"vctrl_lock": vlock, "kvco": 2 * curvature * (vlock - FIT_GUESS) + gain,
-            "f0": offset, "k1": gain, "k2": curvature, "varactor_load": load,
-            "fb_first": float(np.interp(vlock, points, first)), "fb_period": float(np.interp(vlock, points, period)),
-            "frequency": frequency, "points": points}
+def fit_points(estimate):
+    """Points spanning the settling run's swing about the lock estimate, inside the control range."""
+    low = max(V_LOW, estimate - FIT_HALF_SPAN)
+    high = min(V_HIGH, estimate + FIT_HALF_SPAN)
+    return np.round(np.linspace(low, high, FIT_POINTS), 4)
 
 
-def pump_code(kvco):
-    """Pump code that sets I_cp·K_vco to the loop design, from the measured gain."""
-    return int(min(31, max(0, round(LOOP_GAIN / kvco / UNIT_CURRENT - 20))))
+def fit(runs, vdd, lib, chosen, target):
+    """f(vctrl) of the chosen band about its lock point, from the transistor oscillator with D1 as its load."""
+    estimate, _, _ = lock_voltage(chosen["gain_points"], chosen["gain_frequency"], target)
+    points = fit_points(estimate)
+    frequency = oscillator(runs, "fit", vdd, lib, chosen["band"], list(points))
+    vlock, (k2, k1, f0), centre = lock_voltage(points, frequency, target)
+    return {"vctrl_lock": vlock, "kvco": 2 * k2 * (vlock - centre) + k1, "f0": f0, "k1": k1, "k2": k2,
+            "centre": centre, "span": (float(points.min()), float(points.max())),
+            "points": points, "frequency": frequency}
+
+
+# ---------------------------------------------------------------- divider latency, loads and pump currents
+
+def divider_deck(folder, vdd, lib, band, vctrl):
+    """Transistor oscillator, bias, prescaler and counter with vctrl held and the codes at N = 26."""
+    body = ["* oscillator and divider, vctrl held",
+            *lib.bias({"ib_vco", "ib_d1", "ib_d2", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4", "ib_c5", "tref"}),
+            "xcoil 0 p n coil", lib.place("xvco", "vco", vss="0", ib="ib_vco"),
+            "cw_p p 0 10f", "cw_n n 0 10f",
+            lib.place("xdiv", "divider", vss="0", inp="p", inn="n"),
+            "* the output buffer's input on D1 Q, the PFD's clock pin on fb",
+            "cw_d1qp d1qp 0 7f", "cw_d1qn d1qn 0 7f", "cw_fb fb 0 15f",
+            "xlor lorclk 0 0 vdd vdd lor_bar sky130_fd_sc_hd__inv_1",
+            f"vhold vctrl 0 {vctrl:.5f}"]
+    body += driven(band_bits(band) | {f"pre{k}": v for k, v in enumerate(bits(PRESET_COUNT, 3))}
+                   | {"pd": 0, "en": 1} | constant_codes(), vdd)
+    body += reset_lines(vdd) + ["vref ref 0 0"]
+    half = vdd / 2
+    body += [OSCILLATOR_METHOD, ".ic v(p)=1.08 v(n)=0.98", ".save v(p) v(n) v(fb) v(xdiv.d1)",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"tran 2p {DIVIDER_STOP:.4e} 0 {MAX_STEP:.3e}",
+             "wrdata divider_wave.txt v(p) v(n) v(fb) v(xdiv.d1)",
+             f"meas tran fb_first when v(fb)={half} rise=1",
+             ".endc"]
+    return write_deck(folder, "divider_fit", f"oscillator and divider at vctrl {vctrl:.3f}", body)
+
+
+def latest_before(edges, times):
+    """For each time, the last edge at or before it."""
+    index = np.searchsorted(edges, times, side="right") - 1
+    if np.any(index < 0):
+        raise BenchError("an edge has no earlier edge to time it from")
+    return edges[index]
+
+
+def divider(runs, vdd, lib, band, vctrl):
+    """First fb edge after release, and the divider's latency from the tank's edge to fb, at this corner.
+
+    The latency is the tank's edge to the D1 edge that retimes fb, plus that D1 edge to fb; each part is
+    shorter than its clock's period, so each is timed from the latest edge before."""
+    text = runs.run("divider", divider_deck(runs.folder, vdd, lib, band, vctrl))
+    found = values(text, ("fb_first",))
+    wave = measure.read_wave(runs.folder / "divider_wave.txt", ("time", "v(p)", "v(n)", "v(fb)", "v(xdiv.d1)"))
+    time = wave["time"]
+    half, arm = measure.EDGE_LEVEL * vdd, measure.ARM_LEVEL * vdd
+    fb = measure.rising_edges(time, wave["v(fb)"], half, arm)
+    d1_rising = measure.rising_edges(time, wave["v(xdiv.d1)"], half, arm)
+    d1_falling = -measure.rising_edges(time[::-1] * -1, wave["v(xdiv.d1)"][::-1], half, arm)[::-1]
+    d1 = np.sort(np.concatenate((d1_rising, d1_falling)))
+    tank = shortrun.tank_edges(time, wave["v(p)"], wave["v(n)"])
+    if len(fb) != 1 or abs(fb[0] - found["fb_first"]) > 5e-12:
+        raise BenchError(f"divider run: {len(fb)} fb edges, the first at {found['fb_first']:.4e} s")
+    retiming = latest_before(d1, fb)
+    latency = (retiming - latest_before(tank, retiming)) + (fb - retiming)
+    return {"fb_first": found["fb_first"], "latency": float(latency[0])}
+
+
+def varactor_deck(folder, vdd, lib, band, vctrl):
+    """Small-signal load of the oscillator on vctrl at the lock voltage (tank at rest)."""
+    body = ["* oscillator at its operating point, vctrl driven by an AC source",
+            *lib.bias({"ib_vco", "tref"}),
+            "xcoil 0 p n coil", lib.place("xvco", "vco", vss="0", ib="ib_vco"),
+            f"vcontrol vctrl 0 dc {vctrl:.5f} ac 1"]
+    body += driven(band_bits(band) | {"pd": 0, "en": 1}, vdd)
+    body += [".control", "set num_threads=1", "ac lin 1 1meg 1meg",
+             "let load = abs(imag(i(vcontrol)))/(2*pi*1e6)", "echo varactor_load = $&load", ".endc"]
+    return write_deck(folder, "varactor_load", "oscillator load on vctrl", body)
+
+
+def filter_deck(folder, text, vctrl):
+    """The filter's elements from its own subcircuit, each node driven in turn with the others held, for the
+    capacitance on each node and the two resistors at this corner."""
+    ports, elements = parts.filter_elements(text)
+    ground = ports[0]
+    nodes = sorted({node for _, pair, _ in elements for node in pair if node != ground})
+    rename = {ground: "0"} | {node: f"n_{node}" for node in nodes}
+    body = ["* the filter's elements, nodes renamed"]
+    for line, pair, _ in elements:
+        words = line.split()
+        head = [words[0] + "_f"]
+        rest = words[1:]
+        positional = [w for w in rest if "=" not in w]
+        # every node of the element (the kit devices' third terminal too) takes its renamed net
+        count = len(positional) - 1 if words[0].lower().startswith("x") else 2
+        renamed = [rename.get(word, word) for word in rest[:count]]
+        body.append(" ".join(head + renamed + rest[count:]))
+    body += [f"v_{node} n_{node} 0 dc {vctrl:.5f} ac 0" for node in nodes]
+    control = [".control", "set num_threads=1"]
+    for node in nodes:
+        control += [*(f"alter v_{other} ac = {1 if other == node else 0}" for other in nodes),
+                    "ac lin 1 1k 1k",
+                    f"let c_{node} = -imag(i(v_{node}))/(2*pi*1e3)", f"echo cap_{node} = $&c_{node}",
+                    f"let g_{node} = -real(i(v_{node}))", f"echo conductance_{node} = $&g_{node}"]
+    body += control + [".endc"]
+    return write_deck(folder, "filter_values", "loop filter at this corner", body), nodes
+
+
+def filter_values(runs, vctrl):
+    path, nodes = filter_deck(runs.folder, Path(os.environ["SIGNOFF_NETLIST"]).read_text(), vctrl)
+    text = runs.run("loads", path)
+    names = [f"cap_{n}" for n in nodes] + [f"conductance_{n}" for n in nodes]
+    found = values(text, names)
+    expected = {"zero", "vcp", "vctrl"}
+    if set(nodes) != expected:
+        raise BenchError(f"filter nodes {nodes}, expected {sorted(expected)}")
+    return {"c1": found["cap_zero"], "c2": found["cap_vcp"], "c3": found["cap_vctrl"],
+            "r1": 1 / found["conductance_zero"], "r3": 1 / found["conductance_vctrl"]}
+
+
+def pump_deck(folder, vdd, lib, icode, vctrl):
+    """Pump currents into vctrl held at the lock voltage: UP alone, DN alone, and neither (the bleed)."""
+    body = ["* pump with its output held", *lib.bias({"ib_cp"}),
+            lib.place("xcp", "cp", vss="0", out="vcp", en="pump_en", ib="ib_cp"),
+            f"vhold vcp 0 {vctrl:.5f}",
+            "vup up_src 0 0", "vdn dn_src 0 0",
+            "xupa up_src 0 0 vdd vdd upb sky130_fd_sc_hd__inv_1", "xupb upb 0 0 vdd vdd up sky130_fd_sc_hd__inv_1",
+            "xdna dn_src 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_1", "xdnb dnb 0 0 vdd vdd dn sky130_fd_sc_hd__inv_1"]
+    body += driven(pump_bits(icode) | {"pd": 0, "pump_en": 1, "force": 0}, vdd)
+    body += [".control", "set num_threads=1",
+             "op", "let none = i(vhold)", "echo out_none = $&none",
+             f"alter vup dc = {vdd}", "op", "let upward = i(vhold)", "echo out_up = $&upward",
+             "alter vup dc = 0", f"alter vdn dc = {vdd}", "op", "let downward = i(vhold)",
+             "echo out_dn = $&downward", ".endc"]
+    return write_deck(folder, "pump_currents", "pump currents at the lock voltage", body)
+
+
+def pump_currents(runs, vdd, lib, icode, vctrl):
+    text = runs.run("loads", pump_deck(runs.folder, vdd, lib, icode, vctrl))
+    found = values(text, ("out_none", "out_up", "out_dn"))
+    # ngspice gives the current through the holding source from its + node, so the pump's current into vcp
+    i_up = found["out_up"] - found["out_none"]
+    i_dn = found["out_none"] - found["out_dn"]
+    bleed = -found["out_none"]
+    if not (i_up > 0 and i_dn > 0 and bleed > 0):
+        raise BenchError(f"pump currents of the wrong sign: up {i_up:.4g}, dn {i_dn:.4g}, bleed {bleed:.4g} A")
+    return {"i_up": i_up, "i_dn": i_dn, "i_bleed": bleed}
+
+
+# ---------------------------------------------------------------- settling run (behavioural oscillator and dividers)
+
+def settle_deck(folder, vdd, lib, corner_name, fitted, timing, icode, filter_start):
+    fnom = N_TARGET * F_REF
+    first = first_reference(timing["fb_first"], BLEED_RATIO / F_REF - PHASE_STEP)
+    edges = reference_edges(first, int((SETTLE_STOP - first) * F_REF) + 1)
+    body = ["* transistor bias, detector, pump and filter, with the wire loads of pll_core",
+            *lib.bias({"ib_cp"}),
+            lib.place("xpfd", "pfd", vss="0", en="pump_en"),
+            "cw_up up 0 5f", "cw_dn dn 0 5f", "cw_upb upb 0 5f", "cw_dnb dnb 0 5f",
+            "xupdn updn 0 0 vdd vdd updn_bar sky130_fd_sc_hd__inv_1",
+            lib.place("xcp", "cp", vss="0", out="vcp", en="pump_en", ib="ib_cp"),
+            lib.place("xlpf", "lpf", vss="0"), "cw_vctrl vctrl 0 20f",
+            "* varactor load of the oscillator on vctrl",
+            f"cvaractor vctrl 0 {fitted['varactor_load']:.4e}",
+            "* behavioural oscillator and dividers, fitted at this corner",
+            f"xvco vdd 0 vctrl p0 p1 p2 s0 s1 fb vco_div_behav f0={fitted['f0']:.6e} "
+            f"kvco={fitted['k1']:.6e} kcurv={fitted['k2']:.6e} vmid={fitted['centre']:.5f} fnom={fnom:.6e} "
+            f"tfirst={timing['fb_first']:.6e} tlat={timing['latency']:.6e} tbuf={timing['fb_buffer']:.6e}",
+            "cw_fb fb 0 10f",
+            f".ic v(vcp)={filter_start:.5f} v(xlpf.zero)={filter_start:.5f} v(vctrl)={filter_start:.5f}"]
+    body += driven(pump_bits(icode) | {"pd": 0, "force": 0}, vdd)
+    body += pump_enable_lines(vdd, edges[0] - ENABLE_LEAD)
+    body += modulator(folder, corner_name, timing["modulator_delay"], buffered=False)
+    body += reset_lines(vdd) + reference_source(vdd, edges)
+    body += transient(SETTLE_STOP, SETTLE_MAX_STEP, "v(ref) v(fb) v(vctrl) v(vcp) v(xlpf.zero) i(vdd)",
+                      "settle_wave.txt", ".option method=trap klu")
+    return write_deck(folder, "settle", "settling run, behavioural oscillator and dividers", body,
+                      extra=(BEHAVIOURAL,))
+
+
+SETTLE_COLUMNS = measure.WAVE_COLUMNS + ("v(vcp)", "v(xlpf.zero)")
+
+
+def settle(runs, vdd, lib, corner_name, fitted, timing, icode):
+    folder = runs.folder / "settle"
+    folder.mkdir(exist_ok=True)
+    start = fitted["vctrl_lock"] + VCTRL_OFFSET
+    runs.run("settle", settle_deck(folder, vdd, lib, corner_name, fitted, timing, icode, start))
+    wave = measure.read_wave(folder / "settle_wave.txt", SETTLE_COLUMNS)
+    log = measure.read_log(folder / cosim.LOG_NAME)
+    result = measure.measure(wave, log, N_INT, FRAC, F_REF, vdd)
+    measure.plot(result, runs.folder / "lock_transient.png")
+    return result, wave
+
+
+def final_state(wave, result, vdd):
+    """Filter node voltages at the reference's last falling edge of the settling run, and the lock's lag
+    (the mean PFD offset over the judged window)."""
+    ref = measure.rising_edges(wave["time"], wave["v(ref)"], measure.EDGE_LEVEL * vdd, measure.ARM_LEVEL * vdd)
+    at = ref[-1] - ENABLE_LEAD
+    state = {name: float(np.interp(at, wave["time"], wave[column]))
+             for name, column in (("zero", "v(xlpf.zero)"), ("vcp", "v(vcp)"), ("vctrl", "v(vctrl)"))}
+    return state, result.figures["pfd_offset_ps"] * 1e-12
+
+
+def swing(wave, result):
+    """Lowest and highest vctrl of the settling run from its first corrected edge."""
+    inside = wave["time"] >= result.edge_time[0]
+    return float(wave["v(vctrl)"][inside].min()), float(wave["v(vctrl)"][inside].max())
+
+
+# ---------------------------------------------------------------- ten cycles on transistors
+
+def core_lines(lib, band, icode, vdd):
+    body = ["* analog core",
+            lib.place("xcore", "pll_core", vss="0"),
+            "cload fabric_clk 0 200f", "cw_fb fb 0 5f",
+            "xupdn updn 0 0 vdd vdd updn_bar sky130_fd_sc_hd__inv_1",
+            "xlor lorclk 0 0 vdd vdd lor_bar sky130_fd_sc_hd__inv_1"]
+    named = core_inputs(band, icode, PRESET_COUNT)
+    return body + driven(named, vdd)
+
+
+def short_deck(folder, vdd, lib, corner_name, chosen, timing, state, lag):
+    first = first_reference(timing["fb_first"], lag)
+    edges = reference_edges(first, SHORT_CYCLES + 3, SHORT_STEPS)
+    stop = timing["fb_first"] + (SHORT_CYCLES + 0.3) / F_REF
+    body = core_lines(lib, chosen["band"], chosen["icode"], vdd)
+    body += [f".ic v(xcore.xlpf.zero)={state['zero']:.5f} v(vcp)={state['vcp']:.5f} "
+             f"v(vctrl)={state['vctrl']:.5f} v(xcore.p)=1.08 v(xcore.n)=0.98"]
+    body += pump_enable_lines(vdd, edges[0] - ENABLE_LEAD)
+    body += modulator(folder, corner_name, timing["modulator_delay"]) + reset_lines(vdd)
+    body += reference_source(vdd, edges)
+    saved = "v(ref) v(fb) i(vdd) " + " ".join(shortrun.FILTER_COLUMNS + TANK_COLUMNS)
+    body += transient(stop, MAX_STEP, saved, "short_wave.txt")
+    return write_deck(folder, "short", "ten reference cycles on transistors", body), edges, stop
+
+
+def short(runs, vdd, lib, corner_name, chosen, timing, state, lag, capacitance, currents):
+    folder = runs.folder / "short"
+    folder.mkdir(exist_ok=True)
+    path, edges, stop = short_deck(folder, vdd, lib, corner_name, chosen, timing, state, lag)
+    runs.run("short", path)
+    wave = measure.read_wave(folder / "short_wave.txt", shortrun.SHORT_COLUMNS + ("v(ref)",))
+    log = measure.read_log(folder / cosim.LOG_NAME)
+    figures = shortrun.judge(wave, log, N_INT, RESET_MODULUS, F_REF, vdd, capacitance, currents["i_up"],
+                             currents["i_bleed"], SHORT_STEPS, lag, state["vctrl"], N_TARGET, READ_DELAY, CORRECTION_SHARE)
+    return figures, stop
+
+
+# ---------------------------------------------------------------- whole transistor loop
+
+def whole(runs, vdd, lib, corner_name, chosen, fitted, timing, stop):
+    first = first_reference(timing["fb_first"], BLEED_RATIO / F_REF - PHASE_STEP)
+    edges = reference_edges(first, int((stop - first) * F_REF) + 1)
+    start = fitted["vctrl_lock"] + VCTRL_OFFSET
+    body = core_lines(lib, chosen["band"], chosen["icode"], vdd)
+    body += [f".ic v(vctrl)={start:.5f} v(vcp)={start:.5f} v(xcore.xlpf.zero)={start:.5f} "
+             "v(xcore.p)=1.08 v(xcore.n)=0.98"]
+    body += pump_enable_lines(vdd, edges[0] - ENABLE_LEAD)
+    body += modulator(runs.folder, corner_name, timing["modulator_delay"]) + reset_lines(vdd)
+    body += reference_source(vdd, edges)
+    body += transient(stop, MAX_STEP, "v(ref) v(fb) v(vctrl) i(vdd)", "whole_wave.txt")
+    path = write_deck(runs.folder, "whole", "closed loop, every block as transistors", body)
+    started = time.time()
+    runs.run("whole", path)
+    wave = measure.read_wave(runs.folder / "whole_wave.txt")
+    log = measure.read_log(runs.folder / cosim.LOG_NAME)
+    result = measure.measure(wave, log, N_INT, FRAC, F_REF, vdd)
+    measure.plot(result, runs.folder / "lock_transient.png")
+    return result.figures, time.time() - started
 
 
 def first_reference(fb_first, fb_lag):
@@ -290,94 +716,37 @@ def first_reference(fb_first, fb_lag):
     return edge
 
 
-# ---------------------------------------------------------------- settling run (behavioural oscillator and dividers)
+# ---------------------------------------------------------------- judgement
 
-def settle(folder, vdd, corner_name, oscillator, divider, icode):
-    folder = Path(folder) / "settle"
-    folder.mkdir(exist_ok=True)
-    start = oscillator["vctrl_lock"] + VCTRL_OFFSET
-    fnom = N_TARGET * F_REF
-    body = ["* transistor bias, detector, pump and filter",
-            "xbias vdd 0 pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob bias",
-            *(f"vib_{name} ib_{name} 0 0" for name in ("vco", "d1", "d2", "c0", "c1", "c2", "c3", "c4", "c5", "ob")),
-            "xpfd vdd 0 ref fb up dn upb dnb updn pump_en pfd",
-            "xupdn updn 0 0 vdd vdd updn_bar sky130_fd_sc_hd__inv_1",
-            "xcp vdd 0 up dn upb dnb vcp pump_en i0 i1 i2 i3 i4 force vmid ib_cp cp",
-            "xlpf 0 vcp vctrl lpf",
-            "* varactor load of the oscillator on vctrl",
-            f"cvaractor vctrl 0 {oscillator['varactor_load']:.4e}",
-            "* behavioural oscillator and dividers, fitted at this corner",
-            f"xvco vdd 0 vctrl p0 p1 p2 s0 s1 fb vco_div_behav f0={oscillator['f0']:.6e} "
-            f"kvco={oscillator['k1']:.6e} kcurv={oscillator['k2']:.6e} vmid={FIT_GUESS} fnom={fnom:.6e} "
-            f"tfirst={divider['fb_first']:.6e}",
-            f".ic v(vcp)={start:.5f} v(xlpf.zero)={start:.5f} v(vctrl)={start:.5f}"]
-    body += driven({f"i{k}": v for k, v in enumerate(bits(icode, 5))} | {"pd": 0, "force": 0, "pump_en": 1}, vdd)
-    body += modulator(folder, corner_name, buffered=False)
-    body += reset_and_reference(vdd, first_reference(divider["fb_first"], BLEED_LAG - PHASE_STEP))
-    # chgtol is lowered so that the charge of a few fF on a switching node sets the step at each edge
-    body += [".option chgtol=1e-15"]
-    body += transient(SETTLE_STOP, SETTLE_MAX_STEP, "v(ref) v(fb) v(vctrl) i(vdd)", "settle_wave.txt",
-                      ".option method=trap klu")
-    _, cpu = ngspice(write_deck(folder, "settle", "settling run, behavioural oscillator and dividers", body,
-                                extra=(BEHAVIOURAL,)))
-    wave = measure.read_wave(folder / "settle_wave.txt")
-    log = measure.read_log(folder / cosim.LOG_NAME)
-    result = measure.measure(wave, log, N_INT, FRAC, F_REF, vdd)
-    measure.plot(result, Path(folder).parent / "lock_transient.png")
-    return result.figures, cpu
+@dataclass
+class Evidence:
+    """What `locked` is decided on, from the three runs."""
+
+    settle_locked: int
+    swing: tuple
+    fit_span: tuple
+    periods: int
+    count_errors: int
+    corrections_right: int
+    vctrl_gap: float
+    lag_gap: float
+    failed: list = field(default_factory=list)
 
 
-# ---------------------------------------------------------------- ten cycles on transistors
-
-def core_deck(folder, name, title, vdd, corner_name, icode, vctrl_start, first_ref, stop, saved, table):
-    body = ["* analog core",
-            "xcore vdd 0 ref fb fabric_clk vctrl vcp vmid updn lorclk p0 p1 p2 s0 s1 pre0 pre1 pre2 "
-            "b0 b1 b2 b3 b4 i0 i1 i2 i3 i4 pd en pump_en rst force gate_en pll_core",
-            "cload fabric_clk 0 200f", "cw_fb fb 0 5f",
-            "xupdn updn 0 0 vdd vdd updn_bar sky130_fd_sc_hd__inv_1",
-            "xlor lorclk 0 0 vdd vdd lor_bar sky130_fd_sc_hd__inv_1",
-            f".ic v(vctrl)={vctrl_start:.5f} v(vcp)={vctrl_start:.5f} v(xcore.xlpf.zero)={vctrl_start:.5f} "
-            "v(xcore.p)=1.08 v(xcore.n)=0.98"]
-    body += driven(core_inputs(BAND, icode, PRESET_COUNT) | {"pump_en": 1}, vdd)
-    body += modulator(folder, corner_name) + reset_and_reference(vdd, first_ref)
-    body += transient(stop, MAX_STEP, saved, table)
-    return write_deck(folder, name, title, body)
-
-
-def short(folder, vdd, corner_name, oscillator, divider, icode):
-    folder = Path(folder) / "short"
-    folder.mkdir(exist_ok=True)
-    first_ref = first_reference(divider["fb_first"], BLEED_LAG + SHORT_OFFSET)
-    stop = divider["fb_first"] + (SHORT_CYCLES + 0.3) / F_REF
-    saved = "v(fb) i(vdd) " + " ".join(shortrun.FILTER_COLUMNS + TANK_COLUMNS)
-    path = core_deck(folder, "short", "ten reference cycles on transistors", vdd, corner_name, icode,
-                     oscillator["vctrl_lock"], first_ref, stop, saved, "short_wave.txt")
-    _, cpu = ngspice(path)
-    wave = measure.read_wave(folder / "short_wave.txt", shortrun.SHORT_COLUMNS)
-    log = measure.read_log(folder / cosim.LOG_NAME)
-    figures = shortrun.judge(wave, log, N_INT, RESET_MODULUS, F_REF, vdd, +1, oscillator["varactor_load"])
-    return figures, cpu, stop
-
-
-# ---------------------------------------------------------------- whole transistor loop
-
-def whole(folder, vdd, corner_name, oscillator, divider, icode, stop):
-    first_ref = first_reference(divider["fb_first"], BLEED_LAG - PHASE_STEP)
-    path = core_deck(folder, "whole", "closed loop, every block as transistors", vdd, corner_name, icode,
-                     oscillator["vctrl_lock"] + VCTRL_OFFSET, first_ref, stop,
-                     "v(ref) v(fb) v(vctrl) i(vdd)", "whole_wave.txt")
-    started = time.time()
-    _, cpu = ngspice(path)
-    wave = measure.read_wave(Path(folder) / "whole_wave.txt")
-    log = measure.read_log(Path(folder) / cosim.LOG_NAME)
-    result = measure.measure(wave, log, N_INT, FRAC, F_REF, vdd)
-    measure.plot(result, Path(folder) / "lock_transient.png")
-    return result.figures, cpu, time.time() - started
-
-
-# ---------------------------------------------------------------- main
-
-SETTLE_RUN = "settle (behavioural oscillator and dividers; transistor bias, PFD, pump and filter)"
+def locked(evidence: Evidence) -> int:
+    """1 when every condition of the split run holds; the names of those that fail go into evidence.failed."""
+    conditions = {
+        "settling run locked": evidence.settle_locked == 1,
+        "settling run inside the fitted span": (evidence.fit_span[0] <= evidence.swing[0]
+                                                and evidence.swing[1] <= evidence.fit_span[1]),
+        "ten periods counted": evidence.periods >= SHORT_CYCLES,
+        "every period counted right": evidence.count_errors == 0,
+        "each step's correction cancels it": evidence.corrections_right == 1,
+        "short run starts at the settled vctrl": abs(evidence.vctrl_gap) <= START_VCTRL_GAP,
+        "short run starts at the settled lag": abs(evidence.lag_gap) <= START_LAG_GAP,
+    }
+    evidence.failed = [name for name, held in conditions.items() if not held]
+    return int(not evidence.failed)
 
 
 def report(run, figures, prefix=""):
@@ -388,69 +757,90 @@ def report(run, figures, prefix=""):
             print(f"{prefix}{name} = {value:.6g}")
 
 
+SETTLE_RUN = "settle (behavioural oscillator and dividers; transistor bias, PFD, pump and filter)"
+SHORT_RUN = ("short (every analog block as transistors, ten reference cycles from the settled state, "
+             "reference steps of +100 ps and -200 ps)")
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    runs = Runs(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner_name = os.environ.get("SIGNOFF_CORNER", "tt")
     mode = os.environ.get("ECHLO_LOOP_MODE", "split")
     if mode not in ("split", "whole", "fit", "settle", "timing"):
         raise BenchError(f"unknown loop mode {mode}")
+    lib = library()
 
-    fitted = fit(folder, vdd)
-    icode = pump_code(fitted["kvco"])
-    report("fit (transistor oscillator, bias and divider, vctrl held, three points)", {
+    # band, pump code and fits at this corner
+    corner = setup(runs, vdd, lib)
+    target = N_TARGET * F_REF
+    chosen = choose(runs, vdd, lib, corner["vmid"])
+    fitted = fit(runs, vdd, lib, chosen, target)
+    timing = corner | divider(runs, vdd, lib, chosen["band"], fitted["vctrl_lock"])
+    fitted["varactor_load"] = values(runs.run("loads", varactor_deck(runs.folder, vdd, lib, chosen["band"],
+                                                                     fitted["vctrl_lock"])),
+                                     ("varactor_load",))["varactor_load"]
+    loop_filter = filter_values(runs, fitted["vctrl_lock"])
+    currents = pump_currents(runs, vdd, lib, chosen["icode"], fitted["vctrl_lock"])
+    report("fit (transistor oscillator, bias, divider, pump and filter at this corner)", {
+        "fit_band": chosen["band"], "fit_icode": chosen["icode"], "fit_vmid_v": corner["vmid"],
         "fit_vctrl_lock_v": fitted["vctrl_lock"], "fit_kvco_mhz_v": fitted["kvco"] / 1e6,
-        "fit_f0_ghz": fitted["f0"] / 1e9, "fit_fb_first_ns": fitted["fb_first"] * 1e9,
-        "fit_fb_period_ns": fitted["fb_period"] * 1e9, "fit_varactor_pf": fitted["varactor_load"] * 1e12,
-        "preset_icode": icode})
-    oscillator = divider = fitted
-
+        "fit_span_low_v": fitted["span"][0], "fit_span_high_v": fitted["span"][1],
+        "fit_fb_first_ns": timing["fb_first"] * 1e9, "fit_latency_ns": timing["latency"] * 1e9,
+        "fit_fb_buffer_ps": timing["fb_buffer"] * 1e12, "fit_modulator_delay_ps": timing["modulator_delay"] * 1e12,
+        "fit_varactor_pf": fitted["varactor_load"] * 1e12, "fit_i_up_ua": currents["i_up"] * 1e6,
+        "fit_i_dn_ua": currents["i_dn"] * 1e6, "fit_i_bleed_ua": currents["i_bleed"] * 1e6,
+        "fit_c1_pf": loop_filter["c1"] * 1e12, "fit_c2_pf": loop_filter["c2"] * 1e12,
+        "fit_c3_pf": loop_filter["c3"] * 1e12, "fit_r1_kohm": loop_filter["r1"] / 1e3,
+        "fit_r3_kohm": loop_filter["r3"] / 1e3})
     if mode == "fit":
+        report("cpu", {f"cpu_{stage}_s": cpu for stage, cpu in runs.cpu.items()})
+        for name, cpu in runs.each:
+            print(f"# cpu of {name}: {cpu:.1f} s")
         return
+
+    if mode in ("timing", "whole"):
+        default = "0.06" if mode == "timing" else "3.5"
+        stop = float(os.environ.get("ECHLO_WHOLE_US", default)) * 1e-6
+        figures, wall = whole(runs, vdd, lib, corner_name, chosen, fitted, timing, stop)
+        cpu = runs.cpu["whole"]
+        if mode == "timing":
+            report(f"timing (whole transistor loop for {stop * 1e6:g} us, not judged)",
+                   {"whole_cpu_s_per_us": cpu / (stop * 1e6), "whole_cpu_s": cpu})
+        else:
+            report("whole (every analog block as transistors, modulator in d_cosim)",
+                   figures | {"cpu_s_per_us": cpu / (stop * 1e6), "wall_s": wall})
+        return
+
+    result, wave = settle(runs, vdd, lib, corner_name, fitted, timing, chosen["icode"])
+    settle_swing = swing(wave, result)
+    report(SETTLE_RUN, result.figures | {"swing_low_v": settle_swing[0], "swing_high_v": settle_swing[1],
+                                         "cpu_s": runs.cpu["settle"]}, "settle_")
     if mode == "settle":
-        figures, cpu = settle(folder, vdd, corner_name, oscillator, divider, icode)
-        report(SETTLE_RUN, figures | {"cpu_s": cpu}, "settle_")
-        return
-    if mode == "timing":
-        stop = float(os.environ.get("ECHLO_WHOLE_US", "0.06")) * 1e-6
-        first_ref = first_reference(divider["fb_first"], BLEED_LAG - PHASE_STEP)
-        path = core_deck(folder, "timing", "closed loop, every block as transistors, timed", vdd, corner_name,
-                         icode, oscillator["vctrl_lock"] + VCTRL_OFFSET, first_ref, stop,
-                         "v(ref) v(fb) v(vctrl) i(vdd)", "timing_wave.txt")
-        _, cpu = ngspice(path)
-        report(f"timing (whole transistor loop for {stop * 1e6:g} us, not judged)",
-               {"whole_cpu_s_per_us": cpu / (stop * 1e6), "whole_cpu_s": cpu})
-        return
-    if mode == "whole":
-        stop = float(os.environ.get("ECHLO_WHOLE_US", "3.5")) * 1e-6
-        figures, cpu, wall = whole(folder, vdd, corner_name, oscillator, divider, icode, stop)
-        figures |= {"cpu_s_per_us": cpu / (stop * 1e6), "wall_s": wall}
-        report("whole (every analog block as transistors, modulator in d_cosim)", figures)
         return
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settle, folder, vdd, corner_name, oscillator, divider, icode)
-        transistors = pool.submit(short, folder, vdd, corner_name, oscillator, divider, icode)
-        settle_figures, settle_cpu = settling.result()
-        short_figures, short_cpu, short_stop = transistors.result()
+    state, lag = final_state(wave, result, vdd)
+    capacitance = {name: loop_filter[key] for name, key in (("zero", "c1"), ("vcp", "c2"), ("vctrl", "c3"))}
+    capacitance["vctrl"] += fitted["varactor_load"]
+    short_figures, short_stop = short(runs, vdd, lib, corner_name, chosen, timing, state, lag, capacitance,
+                                      currents)
+    report(SHORT_RUN, short_figures | {"cpu_s": runs.cpu["short"]}, "short_")
 
-    report(SETTLE_RUN, settle_figures | {"cpu_s": settle_cpu}, "settle_")
-    report(f"short (every analog block as transistors, ten reference cycles from lock, "
-           f"fb {SHORT_OFFSET * 1e9:g} ns later than the bleed's lag)",
-           short_figures | {"cpu_s_per_us": short_cpu / (short_stop * 1e6)}, "short_")
-    # how far the short run's start lies from the lock that the settling run found
-    report("split (settle and short together)",
-           {"start_vctrl_gap_mv": (oscillator["vctrl_lock"] - settle_figures["vctrl_v"]) * 1e3,
-            "start_lag_gap_ps": (BLEED_LAG + SHORT_OFFSET) * 1e12 - settle_figures["pfd_offset_ps"]})
-    locked = int(settle_figures["locked"] == 1 and short_figures["periods"] >= SHORT_CYCLES
-                 and short_figures["count_errors"] == 0 and short_figures["correction_right"] == 1)
-    print(f"locked = {locked}")
+    evidence = Evidence(settle_locked=result.figures["locked"], swing=settle_swing, fit_span=fitted["span"],
+                        periods=short_figures["periods"], count_errors=short_figures["count_errors"],
+                        corrections_right=short_figures["corrections_right"],
+                        vctrl_gap=short_figures["_vctrl_gap"], lag_gap=short_figures["_lag_gap"])
+    decision = locked(evidence)
+    report("cpu", {f"cpu_{stage}_s": cpu for stage, cpu in runs.cpu.items()})
+    for name in evidence.failed:
+        print(f"# not met: {name}")
+    print(f"locked = {decision}")
     print(f"power_mw = {short_figures['power_mw']:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, OSError, ValueError, KeyError) as exc:
+    except (BenchError, measure.MeasureError, parts.NetlistError, OSError, ValueError, KeyError) as exc:
         print(f"loop bench: {exc}", file=sys.stderr)
         sys.exit(1)

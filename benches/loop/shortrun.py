@@ -8,16 +8,11 @@ from measure import (ARM_LEVEL, EDGE_LEVEL, LATENCY, MeasureError, ModulatorLog,
                      rising_edges, time_mean)
 
 # The correction is the net charge that the pump put into the filter, summed over its capacitors: read on C1
-# alone it misses what still sits on C2 (R1 C2 is 31 ns), and vctrl alone carries each pulse's ripple.
-# Nodes and capacitances of analog/lpf.sp (C1, C2, C3 at their drawn values); the oscillator's varactor
-# load on vctrl is added from the bench's own AC fit.
-FILTER_COLUMNS = ("v(xcore.xlpf.zero)", "v(vcp)", "v(vctrl)")
-FILTER_CAPACITANCE = (120e-12, 3e-12, 1.5e-12)
+# alone it misses what still sits on C2 (R1 C2 is 31 ns), and vctrl alone carries each pulse's ripple. The
+# capacitance on each node is measured by the bench at its corner, the varactor load included.
+FILTER_NODES = {"zero": "v(xcore.xlpf.zero)", "vcp": "v(vcp)", "vctrl": "v(vctrl)"}
+FILTER_COLUMNS = tuple(FILTER_NODES.values())
 SHORT_COLUMNS = ("time", "v(fb)", "i(vdd)", "v(xcore.p)", "v(xcore.n)") + FILTER_COLUMNS
-
-# the correction must stand clear of the modulator's pattern, whose charge over the run stays within about
-# two VCO periods of pump current (0.1 pC)
-CORRECTION_FLOOR = 0.6e-12
 
 
 def tank_edges(time, p, n, amplitude_share=0.25):
@@ -60,50 +55,92 @@ def expected_lengths(fb_edges, log: ModulatorLog, nint, reset_modulus, fref, lat
     return np.array(expected)
 
 
-def filter_charge(wave, varactor_load):
+def filter_charge(wave, capacitance):
     """Charge on the filter's capacitors and the varactor load, node by node, against ground."""
-    capacitance = list(FILTER_CAPACITANCE)
-    capacitance[-1] += varactor_load
-    return sum(c * np.asarray(wave[name], dtype=np.float64) for c, name in zip(capacitance, FILTER_COLUMNS))
+    missing = set(FILTER_NODES) - set(capacitance)
+    if missing:
+        raise MeasureError(f"short run: no capacitance for node {', '.join(sorted(missing))}")
+    for node, value in capacitance.items():
+        if not (np.isfinite(value) and value > 0):
+            raise MeasureError(f"short run: capacitance {value} on {node} is not a capacitance")
+    return sum(capacitance[node] * np.asarray(wave[column], dtype=np.float64)
+               for node, column in FILTER_NODES.items())
 
 
-def correction(time, charge, fb_edges, offset_sign, skip=2):
-    """Net charge into the filter from feedback edge `skip` to the last edge, and whether it has the sign that
-    cancels a phase offset of the given sign (positive: fb late, so the oscillator must speed up and vctrl
-    rise). Read at feedback edges, the same place in each period."""
-    if offset_sign not in (-1, 1):
-        raise MeasureError("the phase offset's sign is -1 or +1")
-    if len(fb_edges) < skip + 2:
-        raise MeasureError("too few feedback edges to judge the correction")
-    start, end = np.interp([fb_edges[skip], fb_edges[-1]], time, charge)
-    moved = end - start
-    right = moved * offset_sign >= CORRECTION_FLOOR
-    return moved, right
+def pattern(lengths, n_target, fref):
+    """The modulator's own phase at each fb edge from the first, T_vco·Σ(n_j − N), which the corrected
+    error removes (design review R4)."""
+    period_vco = 1.0 / (fref * n_target)
+    return period_vco * np.concatenate(([0.0], np.cumsum(np.asarray(lengths, float) - n_target)))
 
 
-def judge(wave: dict, log: ModulatorLog, nint, reset_modulus, fref, vdd, offset_sign, varactor_load,
-          latency=LATENCY) -> dict:
-    """Figures of the short transistor run."""
-    for name in SHORT_COLUMNS:
+def step_corrections(charge, raw_pattern, i_up, i_bleed, steps, count, share):
+    """Net charge after each reference step, with the charge of the modulator's pattern removed, against the
+    charge that the step alone asks.
+
+    charge[k] is the filter's charge read after fb edge k. From the read after edge k - 1 to the one after
+    edge k (k >= 1), the pulse at edge k adds I_up·(e_k + p_k) and the bleed takes I_bleed over the fb period,
+    T_ref + p_k - p_(k-1). Taking off I_up·p_k and the bleed's pattern part leaves I_up·e_k - I_bleed·T_ref,
+    which is zero in lock. A reference moved later by s makes e smaller by s, so every period after the step
+    asks -I_up·s, and the correction must have that sign and at least `share` of that size.
+    Returns one (net, asked, right) a step."""
+    if count < 2 or len(charge) < count or len(raw_pattern) < count:
+        raise MeasureError("too few feedback edges to judge the corrections")
+    if not (np.isfinite(i_bleed) and i_bleed >= 0):
+        raise MeasureError(f"bleed current {i_bleed} is not a current")
+    phase = np.asarray(raw_pattern[:count], float)
+    corrected = np.diff(charge[:count]) - i_up * phase[1:] + i_bleed * np.diff(phase)
+    results = []
+    shift = 0.0
+    for number, (index, delay) in enumerate(steps):
+        shift += delay
+        end = steps[number + 1][0] if number + 1 < len(steps) else count
+        if not 1 <= index < end <= count:
+            raise MeasureError(f"step at reference edge {index} leaves no period to judge")
+        net = float(np.sum(corrected[index - 1:end - 1]))
+        asked = -i_up * shift * (end - index)
+        right = net * np.sign(asked) >= share * abs(asked)
+        results.append((net, asked, bool(right)))
+    return results
+
+
+def judge(wave: dict, log: ModulatorLog, nint, reset_modulus, fref, vdd, capacitance, i_up, i_bleed, steps, lag,
+          vctrl_start, n_target, read_delay, share, latency=LATENCY) -> dict:
+    """Figures of the short transistor run: every period's count, the correction after each reference step,
+    the start's gaps to the settled state, and the supply power."""
+    for name in SHORT_COLUMNS + ("v(ref)",):
         if name not in wave:
             raise MeasureError(f"short run: missing column {name}")
     check_log(log, "short run modulator log", nint=nint)
+    if not (i_up > 0 and np.isfinite(i_up)):
+        raise MeasureError(f"short run: pump current {i_up} is not a current")
     time = wave["time"]
     fb = rising_edges(time, wave["v(fb)"], EDGE_LEVEL * vdd, ARM_LEVEL * vdd)
+    ref = rising_edges(time, wave["v(ref)"], EDGE_LEVEL * vdd, ARM_LEVEL * vdd)
     vco = tank_edges(time, wave["v(xcore.p)"], wave["v(xcore.n)"])
     counted = period_counts(fb, vco)
     expected = expected_lengths(fb, log, nint, reset_modulus, fref, latency)
-    if not varactor_load >= 0:
-        raise MeasureError(f"short run: varactor load {varactor_load} is not a capacitance")
-    moved, right = correction(time, filter_charge(wave, varactor_load), fb, offset_sign)
+
+    # fb edge k against reference edge k
+    if len(ref) < len(fb) or abs(fb[0] - ref[0]) > 0.5 / fref:
+        raise MeasureError("short run: the first fb edge has no reference edge within half a period")
+    raw = fb - ref[:len(fb)]
+    phase = pattern(expected, n_target, fref)
+    readable = fb + read_delay <= time[-1]
+    count = int(np.count_nonzero(readable))
+    charge = np.interp(fb[:count] + read_delay, time, filter_charge(wave, capacitance))
+    corrections = step_corrections(charge, phase, i_up, i_bleed, steps, count, share)
+
+    vctrl_gap = float(np.interp(ref[0], time, wave["v(vctrl)"])) - vctrl_start
+    lag_gap = float(raw[0]) - lag
     tail = fb[-1] - 5.0 / fref
     power = time_mean(time, -wave["i(vdd)"], max(tail, fb[0]), fb[-1]) * vdd
-    return {
-        "periods": len(counted),
-        "count_errors": int(np.count_nonzero(counted != expected)),
-        "correction_fc": moved * 1e15,
-        "correction_right": int(right),
-        "power_mw": power * 1e3,
-        "_counted": counted,
-        "_expected": expected,
-    }
+    figures = {"periods": len(counted), "count_errors": int(np.count_nonzero(counted != expected))}
+    for number, (net, asked, _) in enumerate(corrections, start=1):
+        figures[f"correction_{number}_fc"] = net * 1e15
+        figures[f"correction_{number}_asked_fc"] = asked * 1e15
+    figures |= {"corrections_right": int(all(right for _, _, right in corrections)),
+                "start_vctrl_gap_mv": vctrl_gap * 1e3, "start_lag_gap_ps": lag_gap * 1e12,
+                "power_mw": power * 1e3, "_vctrl_gap": vctrl_gap, "_lag_gap": lag_gap,
+                "_counted": counted, "_expected": expected}
+    return figures
