@@ -4,7 +4,9 @@
 // whose error is shaped by (1 - z^-1)^3. Each stage adds the registered residue of the one before, so the
 // carries of the first two stages are delayed to line up with the third before they are combined into y
 // (-3 to +4). The divide ratio N = 25 + n_int + y is then split into the counter's codes, P = ceil(N / 4)
-// and S = 4P - N, which are registered on the feedback clock for the counter to latch at its next load.
+// and S = 4P - N, which are registered on the feedback clock for the counter to latch at its next load. The
+// residue, -(1 - z^-1)^2 E3, is the sum of y - frac up to the y just registered, in units of 2^-20 VCO
+// cycles: it is how far the fb edge after next sits from the ideal fractional divider, which parking needs.
 
 module mash111 #(
   parameter logic [22:0] SEED = 23'h2D_5A3C
@@ -16,7 +18,8 @@ module mash111 #(
   input  logic              dither,
   output logic [2:0]        p_m1,
   output logic [1:0]        s,
-  output logic signed [3:0] y
+  output logic signed [3:0] y,
+  output logic signed [22:0] residue
 );
 
   localparam int WIDTH = 20;
@@ -73,6 +76,21 @@ module mash111 #(
       {carry1_z1, carry1_z2} <= {carry1, carry1_z1};
       {carry2_z1, carry2_z2} <= {carry2, carry2_z1};
       {carry3_z1, carry3_z2} <= {carry3, carry3_z1};
+    end
+  end
+
+  // Residue
+  // sum(y - frac) = -(e3[n-1] - 2 e3[n-2] + e3[n-3]) with y registered at edge n, e3 = residue3 / 2^20
+  logic [WIDTH-1:0] residue3_z1, residue3_z2;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      {residue3_z1, residue3_z2} <= '0;
+      residue <= '0;
+    end else begin
+      {residue3_z1, residue3_z2} <= {residue3, residue3_z1};
+      residue <= 23'(signed'({1'b0, residue3_z1, 1'b0}) - signed'({3'b000, residue3})
+                     - signed'({3'b000, residue3_z2}));
     end
   end
 

@@ -1,0 +1,93 @@
+// Constants of the Echlo logic
+// benches/logic/rules.py parses this file: every value is an integer expression of literals and of names
+// defined above it, with only + - * / % << >> ( ), $clog2 and the casts int'() and longint'().
+
+// Each module uses a few of these.
+/* verilator lint_off UNUSEDPARAM */
+package echlo_pkg;
+
+  // Frequency plan
+  localparam int REF_KHZ      = 100000;
+  localparam int COUNT_DIVIDE = 8;        // cntclk = f_vco / 8
+  localparam int N_BASE       = 25;       // N = N_BASE + n_int + frac / 2^FRAC_BITS
+  localparam int FRAC_BITS    = 20;
+  localparam int N_WIDTH      = FRAC_BITS + 5;
+
+  // Start-up waits, in reference periods
+  // The force reaches vcp through 17 kOhm and C1 charges through R1 as well, a 3.4 us time constant, so
+  // vctrl needs several of them after the filter starts from 0 V or leaves a lock point.
+  localparam int BIAS_WAIT    = 64;
+  localparam int VCO_WAIT     = 2048;     // oscillator start and vctrl forced up from 0 V
+  localparam int FORCE_SETTLE = 1024;     // before a search that starts from a lock point, and each gain count
+  localparam int RELEASE_WAIT = 1024;     // C1 back at vmid after the +0.2 V count, before the pump starts
+  localparam int COUNT_GAP    = 4;        // after a band change, before its count
+
+  // Band search
+  localparam int BAND_BITS     = 5;
+  localparam int BAND_MAX      = (1 << BAND_BITS) - 1;
+  localparam int SEARCH_WINDOW = 256;
+  localparam int COUNT_BITS    = 14;
+  localparam int TARGET_FRAC   = 5;       // fraction bits of a target count
+  localparam int TARGET_SHIFT  = FRAC_BITS - TARGET_FRAC - $clog2(SEARCH_WINDOW / COUNT_DIVIDE);
+  localparam int TARGET_WIDTH  = N_WIDTH - TARGET_SHIFT;
+  localparam int RESEARCH_KHZ  = 15000;   // W: distance from the band's own f(vmid) that calls a new search
+  localparam int RESEARCH_LIMIT =
+    (RESEARCH_KHZ * SEARCH_WINDOW * (1 << TARGET_FRAC) + COUNT_DIVIDE * REF_KHZ / 2) / (COUNT_DIVIDE * REF_KHZ);
+
+  // Gain calibration
+  // icode minimises |(ICP_OFFSET + icode) * (count_high - count_low) - GAIN_TARGET / 2^GAIN_FRAC|, which holds
+  // I_cp * K_vco at DESIGN_ICP_UA * DESIGN_KVCO_MHZ with I_cp = ICP_UNIT_UA * (ICP_OFFSET + icode).
+  localparam int GAIN_WINDOW     = 2048;
+  localparam int GAIN_STEP_MV    = 200;   // counts at vmid - 0.2 V and vmid + 0.2 V
+  localparam int RANGE_LOW_MV    = 550;   // control range 0.3 to 1.4 V about vmid = 0.85 V
+  localparam int RANGE_HIGH_MV   = 550;
+  localparam int ICP_UNIT_UA     = 4;
+  localparam int ICP_OFFSET      = 20;
+  localparam int ICODE_BITS      = 5;
+  localparam int ICODE_MAX       = (1 << ICODE_BITS) - 1;
+  localparam int DESIGN_ICP_UA   = 133;
+  localparam int DESIGN_KVCO_MHZ = 75;
+  localparam int GAIN_FRAC       = 4;
+  localparam longint GAIN_NUMERATOR =
+    longint'(DESIGN_ICP_UA) * DESIGN_KVCO_MHZ * GAIN_WINDOW * 2 * GAIN_STEP_MV * (1 << GAIN_FRAC);
+  localparam longint GAIN_DENOMINATOR = longint'(ICP_UNIT_UA) * COUNT_DIVIDE * REF_KHZ;
+  localparam int GAIN_TARGET = int'((GAIN_NUMERATOR + GAIN_DENOMINATOR / 2) / GAIN_DENOMINATOR);
+
+  // Lock detection, in reference samples
+  localparam int LOCK_SAMPLES      = 256;
+  localparam int WAKE_LOCK_SAMPLES = 64;
+  localparam int UNLOCK_WINDOW     = 16;
+  localparam int UNLOCK_SLIPS      = 2;
+  localparam int LOCK_TIMEOUT      = 16384;   // reference periods without lock before a new search
+
+  // Loss of reference, in wdclk samples
+  // The quiet threshold is taken from the ring's own period against the reference: the wdclk cycles of
+  // LOR_CAL_CHANGES toggle changes, plus a margin of LOR_CAL_MARGIN, in whole reference periods, plus one.
+  localparam int LOR_CAL_CHANGES    = 8;
+  localparam int LOR_CAL_MARGIN     = 2;
+  localparam int LOR_QUIET_DEFAULT  = 6;  // until the first calibration: never flags below 600 MHz
+  localparam int LOR_RETURN_CHANGES = 4;
+
+  // Standby and wake
+  // One fb period is at least 22 VCO cycles, 11 fabric cycles, so one period of wait after the gate's own
+  // synchroniser covers the 8 fabric cycles that the gate needs to close.
+  localparam int GATE_WAIT_FB   = 1;
+  localparam int PARK_LIMIT     = 16;     // fb cycles at most waiting for a small residue
+  localparam int PARK_TOLERANCE = (1 << FRAC_BITS) / 8;
+  localparam int WAKE_HOLD      = 12;     // reference periods with the dividers held, at least 100 ns
+
+  // Lock lag: fb sits LAG_PERCENT of a reference period behind it in lock (the bleed), 0.12 N VCO cycles
+  localparam int LAG_PERCENT = 12;
+  localparam int LAG_SHIFT   = 16;
+  localparam int LAG_NUMBER  = (LAG_PERCENT * (1 << LAG_SHIFT) + 50) / 100;
+
+  // First count after a wake: FIRST_COUNT_BASE + n_int + round(residue + lag) VCO cycles
+  // RELEASE_LATENCY is the VCO cycles from the release latch to the counter's first counted cycle. It is a
+  // placeholder of 3 until the transistor restart measurement gives it.
+  localparam int RELEASE_LATENCY  = 3;
+  localparam int FIRST_COUNT_BASE = N_BASE - RELEASE_LATENCY;
+  localparam int FIRST_COUNT_MIN  = 1;
+  localparam int FIRST_COUNT_MAX  = 32;
+
+endpackage
+/* verilator lint_on UNUSEDPARAM */
