@@ -1,5 +1,5 @@
 * Echlo bias: beta multiplier with start-up and power-down, eleven 20 uA outputs
-.subckt bias vdd vss pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob
+.subckt bias vdd vss pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob ib_lor tref
 
 * core: 10 uA a branch, I = dVgs / Rs with M2 four times M1
 xm1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; 1 uA/um, vgs 0.67 V
@@ -9,19 +9,36 @@ xm3 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.
 xm4 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
 xcvp vp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF holds the mirror gates
 
+* second core for the oscillator: I = Vgs(mq1) / Rq, 10 uA at 27 C, falling with temperature
+* xhigh_po is flat over temperature on this kit, so the current takes the falling Vgs alone
+xmq1 qa qr vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  ; 0.25 uA/um, weak inversion for a steep vgs
+xmq2 qg qa qr vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; holds qr at vgs of mq1
+xrq qr vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.4  ; Rq 47 kOhm
+xmq3 qa qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
+xmq4 qg qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
+xcqg qg vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF holds the mirror gates
+xcqa qa vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 0.2 pF, the loop's dominant pole
+
 * start-up: st stays high while vn is low and pulls the mirror gates down
 xms1 st pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; weak pull-up, under 1 uA
 xms2 st vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; overpowers ms1 once the core runs
 xms3 vp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xms4 st pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; holds st low in power-down
+xqs1 qst pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqs2 qst qr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; lvt, so the 0.5 V of a hot qr still overpowers qs1
+xqs3 qg qst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqs4 qst pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * power-down: mirror gates to vdd, core gate to vss
 xpdb pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_1
 xmpd1 vp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpd2 vn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd3 qg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd4 qa pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * outputs: 20 uA each, twice the core branch
-xmo_vco ib_vco vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+xmo_vco ib_vco vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+xmq_vco ib_vco qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xmo_d1 ib_d1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 xmo_d2 ib_d2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 xmo_c0 ib_c0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
@@ -32,10 +49,15 @@ xmo_c4 ib_c4 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 
 xmo_c5 ib_c5 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 xmo_cp ib_cp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 xmo_ob ib_ob vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+xmo_lor ib_lor vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+xmo_tref tref vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq_tref tref qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=39 l=2 nf=4 ad=5.66 as=8.48 pd=42.16 ps=63.24
 
 * wiring
 cw_vp vp vss 30f
 cw_vn vn vss 5f
+cw_qg qg vss 10f
+cw_qa qa vss 5f
 cw_ib_vco ib_vco vss 20f
 cw_ib_d1 ib_d1 vss 20f
 cw_ib_d2 ib_d2 vss 20f
@@ -47,4 +69,6 @@ cw_ib_c4 ib_c4 vss 20f
 cw_ib_c5 ib_c5 vss 20f
 cw_ib_cp ib_cp vss 20f
 cw_ib_ob ib_ob vss 20f
+cw_ib_lor ib_lor vss 20f
+cw_tref tref vss 20f
 .ends bias

@@ -1,19 +1,19 @@
 * LC oscillator: complementary cross-coupled pair, varactor fine tuning, 5-bit MIM band bank
-.subckt vco vdd vss p n vctrl b0 b1 b2 b3 b4 en ib
+.subckt vco vdd vss p n vctrl b0 b1 b2 b3 b4 en ib tref
 
-* tail mirror, 20 uA in, 4.4 mA out
+* tail mirror, 20 uA in, 3.9 mA out
 * gm/ID 11 at L = 0.3, 11 uA/um: the tail's drain sits at 0.42 V, 0.25 V clear of saturation
 xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.3 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
 * 5 kOhm and 20 pF filter the reference above 1.5 MHz and hold the tail gate through a wake
 xfilter ib tg vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.76
 xdecap tg vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* 240 fingers of the diode's 1.7 um: 4.4 mA with the tail's drain 0.4 V under the diode's; the
-* low bands need all of it for 0.35 V of swing at the slow corner
-xtaila td tg vss vss sky130_fd_pr__nfet_01v8 w=204 l=0.3 nf=120 ad=29.58 as=30.07 pd=238.8 ps=242.8
-xtailb td tg vss vss sky130_fd_pr__nfet_01v8 w=204 l=0.3 nf=120 ad=29.58 as=30.07 pd=238.8 ps=242.8
+* 212 fingers of the diode's 1.7 um: 3.9 mA with the tail's drain 0.4 V under the diode's. The
+* coil's Q of 10 for the whole model gives the swing back that the old 240 fingers bought.
+xtaila td tg vss vss sky130_fd_pr__nfet_01v8 w=180.2 l=0.3 nf=106 ad=26.13 as=26.13 pd=210.9 ps=210.9
+xtailb td tg vss vss sky130_fd_pr__nfet_01v8 w=180.2 l=0.3 nf=106 ad=26.13 as=26.13 pd=210.9 ps=210.9
 * The park switch sits at the tail's drain, so the tail gate stays biased and the tail restarts within a
 * nanosecond of en. A source switch lets the source rise 0.65 V and pulls the gate down through Cgs.
-* 200 um: 2 Ohm, 9 mV at 4.4 mA
+* 200 um: 2 Ohm, 8 mV at 3.9 mA
 xpark t en td vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 
 * cross-coupled pairs
@@ -24,90 +24,102 @@ xn2 n p t vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd
 xp1 p n vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 xp2 n p vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 
-* varactor offset ladder
-* Taps at vdd and at 0.72, 0.43 and 0.15 of it (1.80, 1.29, 0.78, 0.27 V): 27 kOhm units over 14 kOhm,
-* 19 uA while enabled. The top tap sits on vdd because the edges move 0.15 V lower at the slow corner.
-* Parking opens both ends, so the taps float with the tank's common mode while parked and return with
-* it at wake, instead of being recharged through the ladder.
-xenb en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
-xladtop v4 enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrl1 v4 v3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.0
-xrl2 v3 v2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.0
-xrl3 v2 v1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.0
-xrl4 v1 lc vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.13
-xladbot lc en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* varactor taps
+* The bias block's tref current runs down a poly ladder to vss, so the taps follow neither vdd nor,
+* beyond the reference's own coefficient, temperature (xhigh_po is flat over temperature on this kit).
+* Each tap is bypassed by 1 pF.
+xrl5 tref t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.10  ; 30.0 kOhm
+xrl4 t4 t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.87  ; 6.2 kOhm
+xrl3 t3 t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.93  ; 28.7 kOhm
+xrl2 t2 t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.72  ; 12.4 kOhm
+xrl1 t1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.50  ; 3.1 kOhm
+xct1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xct2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xct3 t3 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xct4 t4 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xct5 tref vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * varactor segments
-* Wells on vctrl and gates on offset taps, so capacitance falls as vctrl rises; the four offsets spread
-* the steep accumulation edge over the control range. l = 0.35 keeps Q near 7 mid-edge.
-* 1.36 pF coupling (3x the segment's largest capacitance)
-* 6.2 kOhm bias: 4% of the tank loss; the gate bias settles in about 10 ns after start-up
-xcc1p p g1p sky130_fd_pr__cap_mim_m3_1 w=25.89 l=25.89
-xcc1n n g1n sky130_fd_pr__cap_mim_m3_1 w=25.89 l=25.89
-xrb1p g1p v1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.94
-xrb1n g1n v1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.94
-xvar1p g1p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=114
-xvar1n g1n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=114
-xcc2p p g2p sky130_fd_pr__cap_mim_m3_1 w=25.89 l=25.89
-xcc2n n g2n sky130_fd_pr__cap_mim_m3_1 w=25.89 l=25.89
-xrb2p g2p v2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.94
-xrb2n g2n v2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.94
-xvar2p g2p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=114
-xvar2n g2n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=114
-xcc3p p g3p sky130_fd_pr__cap_mim_m3_1 w=25.89 l=25.89
-xcc3n n g3n sky130_fd_pr__cap_mim_m3_1 w=25.89 l=25.89
-xrb3p g3p v3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.94
-xrb3n g3n v3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.94
-xvar3p g3p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=114
-xvar3n g3n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=114
-xcc4p p g4p sky130_fd_pr__cap_mim_m3_1 w=25.89 l=25.89
-xcc4n n g4n sky130_fd_pr__cap_mim_m3_1 w=25.89 l=25.89
-xrb4p g4p v4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.94
-xrb4n g4n v4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.94
-xvar4p g4p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=114
-xvar4n g4n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=114
+* Wells on vctrl and gates on the taps, so capacitance falls as vctrl rises; the offsets spread the steep
+* accumulation edge over the control range. Coupling MIM 3x the segment's largest capacitance; gate bias
+* resistors set for about 8 ns with it.
+* segment 1: tap 0.061 V at 20 uA, 116 units
+xcc1p p g1p sky130_fd_pr__cap_mim_m3_1 w=26.30 l=26.30
+xcc1n n g1n sky130_fd_pr__cap_mim_m3_1 w=26.30 l=26.30
+xrb1p g1p t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.92
+xrb1n g1n t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.92
+xvar1p g1p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=116
+xvar1n g1n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=116
+* segment 2: tap 0.308 V at 20 uA, 86 units
+xcc2p p g2p sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+xcc2n n g2n sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
+xrb2p g2p t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.25
+xrb2n g2n t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.25
+xvar2p g2p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=86
+xvar2n g2n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=86
+* segment 3: tap 0.880 V at 20 uA, 79 units
+xcc3p p g3p sky130_fd_pr__cap_mim_m3_1 w=21.71 l=21.71
+xcc3n n g3n sky130_fd_pr__cap_mim_m3_1 w=21.71 l=21.71
+xrb3p g3p t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.36
+xrb3n g3n t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.36
+xvar3p g3p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=79
+xvar3n g3n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=79
+* segment 4: tap 1.003 V at 20 uA, 71 units
+xcc4p p g4p sky130_fd_pr__cap_mim_m3_1 w=20.58 l=20.58
+xcc4n n g4n sky130_fd_pr__cap_mim_m3_1 w=20.58 l=20.58
+xrb4p g4p t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.51
+xrb4n g4n t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.51
+xvar4p g4p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=71
+xvar4n g4n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=71
+* segment 5: tap 1.600 V at 20 uA, 178 units
+xcc5p p g5p sky130_fd_pr__cap_mim_m3_1 w=32.58 l=32.58
+xcc5n n g5n sky130_fd_pr__cap_mim_m3_1 w=32.58 l=32.58
+xrb5p g5p tref vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.60
+xrb5n g5n tref vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.60
+xvar5p g5p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=178
+xvar5n g5n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=178
 
 * band bank
 * Each bit: a MIM on each side and an NMOS switch between them. The switch nodes are biased through
 * 50 kOhm from the bit's complement, so an off switch sits at VGS = -vdd with reverse-biased junctions.
-* 95 fF unit, squares sized for exact binary ratios with the edge term
+* 77 fF unit, squares sized for exact binary ratios with the edge term
 * 36 um of switch per unit, about 17 Ohm: bit Q near 70 at 2.6 GHz. Narrower switches cost 15% of the
 * swing at the slow corner.
 xbb0 b0 vss vss vdd vdd bb0 sky130_fd_sc_hd__inv_1
-xcb0p p s0p sky130_fd_pr__cap_mim_m3_1 w=6.70 l=6.70
-xcb0n n s0n sky130_fd_pr__cap_mim_m3_1 w=6.70 l=6.70
+xcb0p p s0p sky130_fd_pr__cap_mim_m3_1 w=6.03 l=6.03
+xcb0n n s0n sky130_fd_pr__cap_mim_m3_1 w=6.03 l=6.03
 xsw0 s0p b0 s0n vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
 xgnd0p s0p b0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgnd0n s0n b0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrs0p s0p bb0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.4
 xrs0n s0n bb0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.4
 xbb1 b1 vss vss vdd vdd bb1 sky130_fd_sc_hd__inv_1
-xcb1p p s1p sky130_fd_pr__cap_mim_m3_1 w=9.56 l=9.56
-xcb1n n s1n sky130_fd_pr__cap_mim_m3_1 w=9.56 l=9.56
+xcb1p p s1p sky130_fd_pr__cap_mim_m3_1 w=8.60 l=8.60
+xcb1n n s1n sky130_fd_pr__cap_mim_m3_1 w=8.60 l=8.60
 xsw1 s1p b1 s1n vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8
 xgnd1p s1p b1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xgnd1n s1n b1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrs1p s1p bb1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.4
 xrs1n s1n bb1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.4
 xbb2 b2 vss vss vdd vdd bb2 sky130_fd_sc_hd__inv_1
-xcb2p p s2p sky130_fd_pr__cap_mim_m3_1 w=13.60 l=13.60
-xcb2n n s2n sky130_fd_pr__cap_mim_m3_1 w=13.60 l=13.60
+xcb2p p s2p sky130_fd_pr__cap_mim_m3_1 w=12.24 l=12.24
+xcb2n n s2n sky130_fd_pr__cap_mim_m3_1 w=12.24 l=12.24
 xsw2 s2p b2 s2n vss sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
 xgnd2p s2p b2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgnd2n s2n b2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrs2p s2p bb2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.4
 xrs2n s2n bb2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.4
 xbb3 b3 vss vss vdd vdd bb3 sky130_fd_sc_hd__inv_1
-xcb3p p s3p sky130_fd_pr__cap_mim_m3_1 w=19.30 l=19.30
-xcb3n n s3n sky130_fd_pr__cap_mim_m3_1 w=19.30 l=19.30
+xcb3p p s3p sky130_fd_pr__cap_mim_m3_1 w=17.37 l=17.37
+xcb3n n s3n sky130_fd_pr__cap_mim_m3_1 w=17.37 l=17.37
 xsw3 s3p b3 s3n vss sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.9 ps=317.5
 xgnd3p s3p b3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xgnd3n s3n b3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xrs3p s3p bb3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.4
 xrs3n s3n bb3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.4
 xbb4 b4 vss vss vdd vdd bb4 sky130_fd_sc_hd__inv_1
-xcb4p p s4p sky130_fd_pr__cap_mim_m3_1 w=27.38 l=27.38
-xcb4n n s4n sky130_fd_pr__cap_mim_m3_1 w=27.38 l=27.38
+xcb4p p s4p sky130_fd_pr__cap_mim_m3_1 w=24.64 l=24.64
+xcb4n n s4n sky130_fd_pr__cap_mim_m3_1 w=24.64 l=24.64
 xsw4 s4p b4 s4n vss sky130_fd_pr__nfet_01v8 w=576 l=0.15 nf=144 ad=83.52 as=84.68 pd=617.8 ps=626.3
 xgnd4p s4p b4 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xgnd4n s4n b4 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
@@ -115,9 +127,9 @@ xrs4p s4p bb4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.4
 xrs4n s4n bb4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.4
 
 * fixed tank capacitance
-* Sets code 0 near 2.9 GHz. Two MIMs in opposite orientation keep the bottom plates symmetric.
-xcfp p n sky130_fd_pr__cap_mim_m3_1 w=19.56 l=19.56
-xcfn n p sky130_fd_pr__cap_mim_m3_1 w=19.56 l=19.56
+* Sets code 0 near 2.87 GHz at tt. Two MIMs in opposite orientation keep the bottom plates symmetric.
+xcfp p n sky130_fd_pr__cap_mim_m3_1 w=20.10 l=20.10
+xcfn n p sky130_fd_pr__cap_mim_m3_1 w=20.10 l=20.10
 
 * wiring
 cw_p p vss 30f

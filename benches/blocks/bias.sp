@@ -4,7 +4,7 @@ vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vpdsrc pdsrc 0 dc {vdd} pwl(0 {vdd} 30u {vdd} 30.1u 0 40u 0 40.1u {vdd})
 xpdi pdsrc 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 
-xbias vdd 0 pd o_vco o_d1 o_d2 o_c0 o_c1 o_c2 o_c3 o_c4 o_c5 o_cp o_ob bias
+xbias vdd 0 pd o_vco o_d1 o_d2 o_c0 o_c1 o_c2 o_c3 o_c4 o_c5 o_cp o_ob o_lor o_tref bias
 
 * each output into a consumer's diode-connected NMOS, current read by a zero source
 .subckt load in vss
@@ -22,6 +22,10 @@ xl_c4 o_c4 0 load
 xl_c5 o_c5 0 load
 xl_cp o_cp 0 load
 xl_ob o_ob 0 load
+xl_lor o_lor 0 load
+* tap reference into the oscillator's 80 kOhm ladder
+vm_tref o_tref tl dc 0
+xl_tref tl 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=10.9
 
 .control
 set num_threads=1
@@ -37,7 +41,7 @@ let k = 0
 foreach s 171 180 189
   let imin = 1
   let imax = 0
-  foreach o vco d1 d2 c0 c1 c2 c3 c4 c5 cp ob
+  foreach o vco d1 d2 c0 c1 c2 c3 c4 c5 cp ob lor
     let i = i(v.xl_{$o}.vm)[k]
     if i < imin
       let imin = i
@@ -55,7 +59,11 @@ foreach s 171 180 189
   echo "ib_max_ua_v$s = $&hi"
   echo "ib_cp_ua_v$s = $&cp"
   echo "ib_cp_node_v_v$s = $&vcp"
+  let tref = i(vm_tref)[k]*1e6
+  let vtref = v(o_tref)[k]
   echo "supply_ua_v$s = $&total"
+  echo "tref_ua_v$s = $&tref"
+  echo "tref_node_v_v$s = $&vtref"
   let k = k + 1
 end
 
@@ -78,5 +86,19 @@ meas tran t_start when i(v.xl_cp.vm)=18u rise=1
 meas tran t_wake when i(v.xl_cp.vm)=18u rise=1 td=40u
 let wake_us = (t_wake - 40.05u)*1e6
 echo "wake_us = $&wake_us"
+* tap reference and oscillator bias at -40 and 125 C, last because the sweep leaves the temperature moved
+dc temp -40 125 165
+let tref_m40 = i(vm_tref)[0]*1e6
+let tref_125 = i(vm_tref)[1]*1e6
+let vco_m40 = i(v.xl_vco.vm)[0]*1e6
+let vco_125 = i(v.xl_vco.vm)[1]*1e6
+let cp_m40 = i(v.xl_cp.vm)[0]*1e6
+let cp_125 = i(v.xl_cp.vm)[1]*1e6
+echo "tref_ua_m40c = $&tref_m40"
+echo "tref_ua_125c = $&tref_125"
+echo "ib_vco_ua_m40c = $&vco_m40"
+echo "ib_vco_ua_125c = $&vco_125"
+echo "ib_cp_ua_m40c = $&cp_m40"
+echo "ib_cp_ua_125c = $&cp_125"
 .endc
 .end

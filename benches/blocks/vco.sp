@@ -4,12 +4,20 @@ vco block bench: band 16, start-up, tuning ends, supply current and park
 vsupply vdd 0 {vdd}
 vdriver vdrv 0 {vdd}
 vdivider vdiv 0 {vdd}
-vbias vbias 0 {vdd}
-* bias currents from a PMOS mirror, as the bias block sources them; its output cannot rise past vbias
-iref pref 0 20u
-xpref pref pref vbias vbias sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xpvco ib pref vbias vbias sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xpd1 ibd1 pref vbias vbias sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* bias block, powered up; the outputs of other blocks sunk at 0 V
+vpdb pdb 0 {vdd}
+xpd pdb 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
+xbias vdd 0 pd ib ibd1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob ib_lor tref bias
+vsink_d2 ib_d2 0 0
+vsink_c0 ib_c0 0 0
+vsink_c1 ib_c1 0 0
+vsink_c2 ib_c2 0 0
+vsink_c3 ib_c3 0 0
+vsink_c4 ib_c4 0 0
+vsink_c5 ib_c5 0 0
+vsink_cp ib_cp 0 0
+vsink_ob ib_ob 0 0
+vsink_lor ib_lor 0 0
 
 * band 16 and enable from kit inverters
 vbit0 bitb0 0 {vdd}
@@ -22,6 +30,14 @@ xbit1 bitb1 0 0 vdrv vdrv b1 sky130_fd_sc_hd__inv_1
 xbit2 bitb2 0 0 vdrv vdrv b2 sky130_fd_sc_hd__inv_1
 xbit3 bitb3 0 0 vdrv vdrv b3 sky130_fd_sc_hd__inv_1
 xbit4 bitb4 0 0 vdrv vdrv b4 sky130_fd_sc_hd__inv_1
+* the larger switches' gates want more than one inv_1
+xbit2b bitb2 0 0 vdrv vdrv b2 sky130_fd_sc_hd__inv_1
+xbit3b bitb3 0 0 vdrv vdrv b3 sky130_fd_sc_hd__inv_1
+xbit3c bitb3 0 0 vdrv vdrv b3 sky130_fd_sc_hd__inv_1
+xbit3d bitb3 0 0 vdrv vdrv b3 sky130_fd_sc_hd__inv_1
+xbit4b bitb4 0 0 vdrv vdrv b4 sky130_fd_sc_hd__inv_1
+xbit4c bitb4 0 0 vdrv vdrv b4 sky130_fd_sc_hd__inv_1
+xbit4d bitb4 0 0 vdrv vdrv b4 sky130_fd_sc_hd__inv_1
 * en falls at 32 ns and rises again at 62 ns
 venb enb 0 pulse(0 {vdd} 32n 50p 50p 30n 1u)
 xen enb 0 0 vdrv vdrv en sky130_fd_sc_hd__inv_1
@@ -31,7 +47,7 @@ vcontrol vc 0 0.85
 r3 vc vctrl 15k
 c3 vctrl 0 1.5p
 
-xvco vdd 0 p n vctrl b0 b1 b2 b3 b4 en ib vco
+xvco vdd 0 p n vctrl b0 b1 b2 b3 b4 en ib tref vco
 xcoil 0 p n coil
 
 * divider D1 as the tank's load, running, 10 fF on each output

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * bias, powered up from the start; the outputs other than the pump's are sunk to vss
 vpd_source pd_source 0 {vdd}
 xpd pd_source 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
-xbias vdd 0 pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob bias
+xbias vdd 0 pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob ib_lor tref bias
 vib_vco ib_vco 0 0
 vib_d1 ib_d1 0 0
 vib_d2 ib_d2 0 0

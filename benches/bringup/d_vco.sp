@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 * bias, powered up from the start; ib_vco feeds the oscillator, the dividers' outputs are sunk to vss
 vpd_source pd_source 0 {vdd}
 xpd pd_source 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
-xbias vdd 0 pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob bias
+xbias vdd 0 pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob ib_lor tref bias
 vib_d1 ib_d1 0 0
 vib_d2 ib_d2 0 0
 vib_c0 ib_c0 0 0
@@ -61,7 +61,7 @@ xb2 b2_source 0 0 vdd vdd b2 sky130_fd_sc_hd__inv_1
 xb3 b3_source 0 0 vdd vdd b3 sky130_fd_sc_hd__inv_1
 xb4 b4_source 0 0 vdd vdd b4 sky130_fd_sc_hd__inv_1
 xcoil 0 p n coil
-xvco vdd 0 p n vctrl b0 b1 b2 b3 b4 en ib_vco vco
+xvco vdd 0 p n vctrl b0 b1 b2 b3 b4 en ib_vco tref vco
 cw_p p 0 10f
 cw_n n 0 10f
 

@@ -1,0 +1,15 @@
+# vco bench: a band step moved vctrl
+
+**Seen.** After the step to band 31 in a stepped run at vctrl 0.3 V (tt), vctrl read 0.318 V and the
+frequency was still falling 1.5 MHz a nanosecond.
+
+**Run.** As in vco-band-driver-edges.md.
+
+**Cause.** Each band has its own swing and so its own tank common mode, and the common mode reaches the
+varactor wells through the coupling and varactor capacitance. With only R3 and C3 between vctrl and its
+source, the charge leaves in about 40 ns, far longer than a band's dwell. In the loop C1 takes it.
+
+**Fix.** The bench reads vctrl in every window and takes the frequency back to the set voltage with the
+band's mean gain (two passes). It prints the largest kick and fails above 50 mV. Two bands reached by
+stepping are also run alone from their own operating point, and the bench fails if they differ from the
+stepped result by more than 2 MHz.
