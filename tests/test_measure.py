@@ -197,6 +197,14 @@ def test_power_is_the_mean_over_the_window_of_a_changing_current(first, second):
     assert figures["power_mw"] == pytest.approx(36.0, rel=0.01)
 
 
+def test_period_lengths_follow_the_modulator():
+    # the period from corrected edge i (edge i + 1) to the next is N_int + y[i] in the synthetic record
+    y = mash111(PERIODS)
+    result = run(settling(), y=y)
+    assert len(result.lengths) == len(result.error) - 1
+    assert np.array_equal(result.lengths, NINT + y[:len(result.lengths)])
+
+
 def test_uncorrected_pattern_is_far_outside_the_band():
     result = run(settling())
     ring = slice(-50, None)

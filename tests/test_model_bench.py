@@ -203,20 +203,6 @@ def test_runner_fails_on_an_ngspice_error(tmp_path):
     assert set(runner.cpu) == {"good", "bad"}
 
 
-def test_recovered_cosh_overflow_only():
-    recovered = ["Error: -774.92 out of range for cosh", "    in line b.xvco.xvar5n.bcg", "",
-                 "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed", "point 8 1 2 3"]
-    assert bench.without_recovered(recovered) == ["", "Note: Starting dynamic gmin stepping",
-                                                  "Note: Dynamic gmin stepping completed", "point 8 1 2 3"]
-    failed = recovered[:4] + ["Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping",
-                              "Note: True gmin stepping completed"]
-    assert failed[0] in bench.without_recovered(failed)
-    alone = ["Error: -774.92 out of range for cosh", "    in line b.xvco.xvar5n.bcg", "doAnalyses: TRAN: aborted"]
-    assert alone[0] in bench.without_recovered(alone)
-    other = ["Error: no such vector v(x)", "Note: Dynamic gmin stepping completed"]
-    assert bench.without_recovered(other) == other
-
-
 def test_pump_codes_between_measured(tmp_path):
     up_ua = lambda code: 4 * (20 + code)
     dn_on = pump_files(tmp_path, [7, 10, 13], 10, up_ua)

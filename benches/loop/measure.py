@@ -68,6 +68,7 @@ class Result:
     window_end: float  # s
     vctrl_time: np.ndarray = field(repr=False, default=None)
     vctrl: np.ndarray = field(repr=False, default=None)
+    lengths: np.ndarray = field(repr=False, default=None)  # VCO cycles of the period after each edge
 
 
 # ---------------------------------------------------------------- readers
@@ -268,7 +269,8 @@ def corrected_error(ref_time, fb_time, line, y, nint, frac, fref, latency=LATENC
     summed over the periods before edge k. The y logged at edge k sets the period from edge
     k + latency to k + latency + 1, so the first periods of a record are unknown: e starts at the
     first edge after them and is referenced to it. ref_time, fb_time are the paired edges, line the
-    log line of each fb edge. Returns (first, e) with e[i] at edge first + i.
+    log line of each fb edge. Returns (first, e, n) with e[i] at edge first + i and n[i] the length in
+    VCO cycles of the period from that edge to the next.
     """
     period_vco = 1.0 / (fref * (nint + frac))
     known = np.flatnonzero(line >= latency)
@@ -282,7 +284,7 @@ def corrected_error(ref_time, fb_time, line, y, nint, frac, fref, latency=LATENC
     length = nint + y[source]
     pattern = period_vco * np.concatenate(([0.0], np.cumsum(length - (nint + frac))))
     raw = fb_time[first:] - ref_time[first:]
-    return first, raw - pattern
+    return first, raw - pattern, length
 
 
 # ---------------------------------------------------------------- lock decision
@@ -389,7 +391,7 @@ def measure(wave: dict, log: ModulatorLog, nint, frac, fref, vdd, window=50,
     line = match_log(fb_edges, log.time, 0.25 * period)
     ref_index, fb_index = pair_edges(ref_edges, fb_edges)
     ref_time, fb_time = ref_edges[ref_index], fb_edges[fb_index]
-    first, error = corrected_error(ref_time, fb_time, line[fb_index], log.y, nint, frac, fref, latency)
+    first, error, lengths = corrected_error(ref_time, fb_time, line[fb_index], log.y, nint, frac, fref, latency)
     ref_used, fb_used = ref_time[first:], fb_time[first:]
 
     figures = lock_decision(ref_used, fb_used, error, wave, fref, vdd, window)
@@ -399,7 +401,7 @@ def measure(wave: dict, log: ModulatorLog, nint, frac, fref, vdd, window=50,
             raise MeasureError(f"{name} is not finite")
     return Result(figures=figures, edge_time=ref_used, error=error, raw=fb_used - ref_used,
                   window_start=span[0], window_end=span[1], vctrl_time=wave["time"],
-                  vctrl=wave["v(vctrl)"])
+                  vctrl=wave["v(vctrl)"], lengths=lengths)
 
 
 # ---------------------------------------------------------------- report

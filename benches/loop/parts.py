@@ -2,12 +2,25 @@
 """Netlist helpers for the loop bench: block instances by port name, and the filter's own elements."""
 from __future__ import annotations
 
+import importlib.util
 import re
+import sys
 from pathlib import Path
 
 
 class NetlistError(ValueError):
     """A subcircuit that is missing or cannot be read."""
+
+
+def load_script(name, path):
+    """A bench's script imported as module `name` (several benches have a run.py or a measure.py)."""
+    if name in sys.modules:
+        return sys.modules[name]
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module
+    spec.loader.exec_module(module)
+    return module
 
 
 def joined_lines(text):

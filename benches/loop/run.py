@@ -10,7 +10,6 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -21,9 +20,12 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 sys.path.insert(0, str(ROOT))
 
+import agreement  # noqa: E402
+import ngspice_run  # noqa: E402
 import cosim  # noqa: E402
 import measure  # noqa: E402
 import parts  # noqa: E402
@@ -37,18 +39,17 @@ FRAC = FRAC_CODE / 2**20
 N_TARGET = N_INT + FRAC
 RESET_MODULUS = 26                   # the modulator's reset code, P = 7 and S = 2
 PRESET_COUNT = 6                     # first count after release, in mux cycles
-BLEED_RATIO = 0.12
 
 # control range
 V_LOW, V_HIGH = 0.3, 1.4
 
 # Starting error of the settling and whole runs: every filter node 30 mV under the fitted lock voltage and
-# fb 1.5 ns behind the design's lag. The modulator's first periods after reset (the reset modulus and its
+# fb 1.5 ns behind the lag that the pump transfer run finds. The modulator's first periods after reset (the reset modulus and its
 # pipeline's fill) pull fb about 0.5 ns the other way, so about 1 ns of phase is left to remove. Both errors
 # ask the loop to speed up, which keeps the integral path's slow tail small: the run settles in 2.5 us
 # where a start with fb early and vctrl high left a 10 ps trend at 3 us.
 VCTRL_OFFSET = -0.030
-PHASE_STEP = -1.5e-9                 # fb this much ahead of the design's lag (negative: behind)
+PHASE_STEP = -1.5e-9                 # fb this much ahead of the lock's lag (negative: behind)
 
 # The ten transistor cycles start from the settling run's final filter state and phase offset, and the
 # reference steps by +100 ps from its second edge and by -200 ps from its sixth (design review U4).
@@ -144,18 +145,18 @@ def reference_edges(first, count, steps=()):
     return edges
 
 
-def reference_source(vdd, edges, slope=50e-12):
-    """A PWL square wave through two kit inverters (about 60 ps at tt; the measurement times the ref node)."""
+def reference_source(vdd, edges, slope=50e-12, name="ref"):
+    """A PWL square wave through two kit inverters (about 60 ps at tt; the measurement times the node itself)."""
     points = [(0.0, 0.0)]
     for edge in edges:
         rise = edge - 60e-12
         fall = rise + 0.5 / F_REF
         points += [(rise - slope / 2, 0.0), (rise + slope / 2, vdd), (fall - slope / 2, vdd), (fall + slope / 2, 0.0)]
     text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
-    return [f"vref ref_src 0 pwl({text})",
-            "xrefa ref_src 0 0 vdd vdd ref_bar sky130_fd_sc_hd__inv_2",
-            "xrefb ref_bar 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4",
-            "cw_ref ref 0 20f"]
+    return [f"v{name} {name}_src 0 pwl({text})",
+            f"x{name}a {name}_src 0 0 vdd vdd {name}_bar sky130_fd_sc_hd__inv_2",
+            f"x{name}b {name}_bar 0 0 vdd vdd {name} sky130_fd_sc_hd__inv_4",
+            f"cw_{name} {name} 0 20f"]
 
 
 def reset_lines(vdd):
@@ -215,26 +216,12 @@ def transient(stop, max_step, saved, table, method=OSCILLATOR_METHOD):
 
 # ---------------------------------------------------------------- running
 
-ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|.*simulation\(s\) aborted.*|"
-                        r"Unable to open.*|.*no such vector.*|.* is not a valid .*", re.M)
-
-
 def ngspice(path):
-    """Run a deck; return its output and the CPU seconds of the ngspice process (user and system), taken from
-    the operating system (ngspice's own `rusage` printed nothing in these decks, which run d_cosim)."""
-    path = Path(path)
-    log = path.with_suffix(".log")
-    with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
-    problem = ERROR_LINE.search(text)
-    if returncode != 0 or problem:
-        raise BenchError(f"ngspice failed on {path.name}: "
-                         f"{problem.group(0).strip() if problem else 'exit ' + str(returncode)}")
-    return text, usage.ru_utime + usage.ru_stime
+    """Run a deck; return its output and the CPU seconds of the ngspice process."""
+    try:
+        return ngspice_run.run_deck(path)
+    except ngspice_run.NgspiceError as exc:
+        raise BenchError(str(exc)) from None
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -331,7 +318,23 @@ def setup(runs, vdd, lib):
     if not V_LOW < vmid < V_HIGH:
         raise BenchError(f"vmid = {vmid:.4f} V lies outside the control range")
     return {"vmid": vmid, "modulator_delay": max(found["clock_to_q_rise"], found["clock_to_q_fall"]),
-            "fb_buffer": found["fb_buffer"]}
+            "fb_buffer": found["fb_buffer"], "reset_delay": reset_delay(runs, vdd)}
+
+
+def reset_delay(runs, vdd):
+    """The PFD's reset delay at this corner: the DN pulse's width with fb lagging, from the model bench's
+    detector deck (PFD loaded by the pump's steering switches)."""
+    model_decks = parts.load_script("model_decks", ROOT / "benches" / "model" / "decks.py")
+    decks = model_decks.Decks(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+    path = runs.folder / "detector.sp"
+    path.write_text(decks.detector_deck())
+    found = re.findall(rf"^detector\s+({NUMBER})\s+({NUMBER})\s*$", runs.run("setup", path), re.M)
+    if len(found) != 1:
+        raise BenchError("the detector deck printed no pulse widths")
+    up, dn = (float(value) for value in found[0])
+    if not 0 < dn < up < 5e-9:
+        raise BenchError(f"detector widths up {up:.4g} s, dn {dn:.4g} s")
+    return dn
 
 
 # ---------------------------------------------------------------- oscillator runs
@@ -584,11 +587,65 @@ def pump_currents(runs, vdd, lib, icode, vctrl):
     return {"i_up": i_up, "i_dn": i_dn, "i_bleed": bleed}
 
 
+TRANSFER_WIDTHS = (0.6e-9, 1.0e-9, 1.4e-9, 1.8e-9, 2.2e-9, 2.6e-9)
+TRANSFER_START = 20e-9                # first reference edge; the first period warms the pump and is not fitted
+
+
+def transfer_deck(folder, vdd, lib, icode, vctrl):
+    """PFD and pump with the output held at the lock voltage and fb lagging the reference by a set width each
+    period, both through kit inverters as in the loop."""
+    widths = (TRANSFER_WIDTHS[0], *TRANSFER_WIDTHS)
+    ref = TRANSFER_START + np.arange(len(widths)) / F_REF
+    fb = ref + np.array(widths)
+    body = ["* detector and pump, output held", *lib.bias({"ib_cp"}),
+            lib.place("xpfd", "pfd", vss="0", en="pump_en"),
+            "cw_up up 0 5f", "cw_dn dn 0 5f", "cw_upb upb 0 5f", "cw_dnb dnb 0 5f",
+            "xupdn updn 0 0 vdd vdd updn_bar sky130_fd_sc_hd__inv_1",
+            lib.place("xcp", "cp", vss="0", out="vcp", en="pump_en", ib="ib_cp"),
+            f"vhold vcp 0 {vctrl:.5f}"]
+    body += driven(pump_bits(icode) | {"pd": 0, "force": 0, "pump_en": 1}, vdd)
+    body += reference_source(vdd, ref)
+    body += reference_source(vdd, fb, name="fb")
+    stop = ref[-1] + 0.9 / F_REF
+    body += transient(stop, 20e-12, "v(ref) v(fb) i(vhold)", "transfer.txt", ".option method=trap")
+    return write_deck(folder, "pump_transfer", "pump transfer at the lock voltage", body)
+
+
+def pump_transfer(runs, vdd, lib, icode, vctrl):
+    """Charge that the pump puts into the filter in a reference period against the time fb lags the
+    reference: Q = I_eff·w + Q_0, fitted over the set widths. I_eff is the pump's gain as the loop sees it
+    (switching included) and -Q_0 / I_eff the lag that balances it, the lock's own lag."""
+    runs.run("loads", transfer_deck(runs.folder, vdd, lib, icode, vctrl))
+    wave = measure.read_wave(runs.folder / "transfer.txt", ("time", "v(ref)", "v(fb)", "i(vhold)"))
+    return transfer_fit(wave, vdd)
+
+
+def transfer_fit(wave, vdd):
+    half, arm = measure.EDGE_LEVEL * vdd, measure.ARM_LEVEL * vdd
+    time = wave["time"]
+    ref = measure.rising_edges(time, wave["v(ref)"], half, arm)
+    fb = measure.rising_edges(time, wave["v(fb)"], half, arm)
+    if len(ref) != len(TRANSFER_WIDTHS) + 1 or len(fb) != len(ref):
+        raise BenchError(f"pump transfer: {len(ref)} reference and {len(fb)} fb edges, "
+                         f"expected {len(TRANSFER_WIDTHS) + 1} of each")
+    width = (fb - ref)[1:]
+    bounds = ref - 0.3 / F_REF
+    bounds = np.append(bounds, ref[-1] + 0.7 / F_REF)
+    charge = np.array([measure.time_mean(time, wave["i(vhold)"], start, end) * (end - start)
+                       for start, end in zip(bounds[1:-1], bounds[2:])])
+    slope, offset = np.polyfit(width, charge, 1)
+    residual = charge - (slope * width + offset)
+    if not slope > 0 or np.max(np.abs(residual)) > 0.02 * slope * np.ptp(width):
+        raise BenchError(f"pump transfer is not a straight line of positive slope: {slope:.4g} A, "
+                         f"residuals up to {np.max(np.abs(residual)):.3g} C")
+    return {"i_eff": float(slope), "charge_offset": float(offset), "lag": float(-offset / slope)}
+
+
 # ---------------------------------------------------------------- settling run (behavioural oscillator and dividers)
 
-def settle_deck(folder, vdd, lib, corner_name, fitted, timing, icode, filter_start):
+def settle_deck(folder, vdd, lib, corner_name, fitted, timing, icode, filter_start, lag):
     fnom = N_TARGET * F_REF
-    first = first_reference(timing["fb_first"], BLEED_RATIO / F_REF - PHASE_STEP)
+    first = first_reference(timing["fb_first"], lag - PHASE_STEP)
     edges = reference_edges(first, int((SETTLE_STOP - first) * F_REF) + 1)
     body = ["* transistor bias, detector, pump and filter, with the wire loads of pll_core",
             *lib.bias({"ib_cp"}),
@@ -618,16 +675,54 @@ def settle_deck(folder, vdd, lib, corner_name, fitted, timing, icode, filter_sta
 SETTLE_COLUMNS = measure.WAVE_COLUMNS + ("v(vcp)", "v(xlpf.zero)")
 
 
-def settle(runs, vdd, lib, corner_name, fitted, timing, icode):
+def settle(runs, vdd, lib, corner_name, fitted, timing, icode, lag):
     folder = runs.folder / "settle"
     folder.mkdir(exist_ok=True)
     start = fitted["vctrl_lock"] + VCTRL_OFFSET
-    runs.run("settle", settle_deck(folder, vdd, lib, corner_name, fitted, timing, icode, start))
+    runs.run("settle", settle_deck(folder, vdd, lib, corner_name, fitted, timing, icode, start, lag))
     wave = measure.read_wave(folder / "settle_wave.txt", SETTLE_COLUMNS)
     log = measure.read_log(folder / cosim.LOG_NAME)
     result = measure.measure(wave, log, N_INT, FRAC, F_REF, vdd)
     measure.plot(result, runs.folder / "lock_transient.png")
     return result, wave
+
+
+def model_response(result, wave, vdd, fitted, timing, loop_filter, currents):
+    """The model's corrected error for the settling run's start, with every parameter this run measured:
+    the fitted oscillator, the filter's elements and the varactor load, the pump's currents, the PFD's
+    reset delay, and the modulator's pattern as the run logged it. Both start at the run's first fb edge,
+    whose period is the modulator's reset modulus; the model's error from the next edge on lines up with
+    the run's corrected error."""
+    from model.network import Filter
+    from model.phasestep import lock_lag, phase_step_response
+
+    half, arm = measure.EDGE_LEVEL * vdd, measure.ARM_LEVEL * vdd
+    ref = measure.rising_edges(wave["time"], wave["v(ref)"], half, arm)
+    fb = measure.rising_edges(wave["time"], wave["v(fb)"], half, arm)
+    ref_index, fb_index = measure.pair_edges(ref, fb)
+    first_raw = fb[fb_index[0]] - ref[ref_index[0]]
+
+    centre, k1, k2 = fitted["centre"], fitted["k1"], fitted["k2"]
+
+    def tuning(vctrl):
+        offset = np.asarray(vctrl, float) - centre
+        return fitted["f0"] + k1 * offset + k2 * offset**2
+
+    network = Filter(loop_filter["c1"], loop_filter["r1"], loop_filter["c2"], loop_filter["r3"],
+                     loop_filter["c3"], c_var=fitted["varactor_load"])
+    # the pump's gain and the lag that balances it as the transfer run measured them, switching included:
+    # the model's bleed is set so that its own charge per period, I·(w + t_r) − I_dn·t_r − I_bleed·T, is
+    # that run's straight line
+    i_up, i_dn, reset = currents["i_eff"], currents["i_dn"], timing["reset_delay"]
+    i_bleed = (i_up * reset - i_dn * reset - currents["charge_offset"]) * F_REF
+    lag = lock_lag(F_REF, reset, i_up, i_dn, i_bleed)
+    periods = len(result.error) + 1
+    counts = [RESET_MODULUS, *(int(n) for n in result.lengths)]
+    counts += [counts[-1]] * (periods + 2 - len(counts))
+    response = phase_step_response(network, tuning, i_up, vctrl_lock=fitted["vctrl_lock"],
+                                   vctrl_offset=VCTRL_OFFSET, phase_step=lag - first_raw, periods=periods,
+                                   f_ref=F_REF, reset_delay=reset, i_dn=i_dn, i_bleed=i_bleed, counts=counts)
+    return response.error[1:]
 
 
 def final_state(wave, result, vdd):
@@ -687,8 +782,8 @@ def short(runs, vdd, lib, corner_name, chosen, timing, state, lag, capacitance, 
 
 # ---------------------------------------------------------------- whole transistor loop
 
-def whole(runs, vdd, lib, corner_name, chosen, fitted, timing, stop):
-    first = first_reference(timing["fb_first"], BLEED_RATIO / F_REF - PHASE_STEP)
+def whole(runs, vdd, lib, corner_name, chosen, fitted, timing, stop, lag):
+    first = first_reference(timing["fb_first"], lag - PHASE_STEP)
     edges = reference_edges(first, int((stop - first) * F_REF) + 1)
     start = fitted["vctrl_lock"] + VCTRL_OFFSET
     body = core_lines(lib, chosen["band"], chosen["icode"], vdd)
@@ -782,14 +877,17 @@ def main():
                                      ("varactor_load",))["varactor_load"]
     loop_filter = filter_values(runs, fitted["vctrl_lock"])
     currents = pump_currents(runs, vdd, lib, chosen["icode"], fitted["vctrl_lock"])
+    currents |= pump_transfer(runs, vdd, lib, chosen["icode"], fitted["vctrl_lock"])
     report("fit (transistor oscillator, bias, divider, pump and filter at this corner)", {
         "fit_band": chosen["band"], "fit_icode": chosen["icode"], "fit_vmid_v": corner["vmid"],
         "fit_vctrl_lock_v": fitted["vctrl_lock"], "fit_kvco_mhz_v": fitted["kvco"] / 1e6,
         "fit_span_low_v": fitted["span"][0], "fit_span_high_v": fitted["span"][1],
         "fit_fb_first_ns": timing["fb_first"] * 1e9, "fit_latency_ns": timing["latency"] * 1e9,
         "fit_fb_buffer_ps": timing["fb_buffer"] * 1e12, "fit_modulator_delay_ps": timing["modulator_delay"] * 1e12,
+        "fit_reset_delay_ps": timing["reset_delay"] * 1e12,
         "fit_varactor_pf": fitted["varactor_load"] * 1e12, "fit_i_up_ua": currents["i_up"] * 1e6,
         "fit_i_dn_ua": currents["i_dn"] * 1e6, "fit_i_bleed_ua": currents["i_bleed"] * 1e6,
+        "fit_i_eff_ua": currents["i_eff"] * 1e6, "fit_lag_ps": currents["lag"] * 1e12,
         "fit_c1_pf": loop_filter["c1"] * 1e12, "fit_c2_pf": loop_filter["c2"] * 1e12,
         "fit_c3_pf": loop_filter["c3"] * 1e12, "fit_r1_kohm": loop_filter["r1"] / 1e3,
         "fit_r3_kohm": loop_filter["r3"] / 1e3})
@@ -802,7 +900,7 @@ def main():
     if mode in ("timing", "whole"):
         default = "0.06" if mode == "timing" else "3.5"
         stop = float(os.environ.get("ECHLO_WHOLE_US", default)) * 1e-6
-        figures, wall = whole(runs, vdd, lib, corner_name, chosen, fitted, timing, stop)
+        figures, wall = whole(runs, vdd, lib, corner_name, chosen, fitted, timing, stop, currents["lag"])
         cpu = runs.cpu["whole"]
         if mode == "timing":
             report(f"timing (whole transistor loop for {stop * 1e6:g} us, not judged)",
@@ -812,10 +910,14 @@ def main():
                    figures | {"cpu_s_per_us": cpu / (stop * 1e6), "wall_s": wall})
         return
 
-    result, wave = settle(runs, vdd, lib, corner_name, fitted, timing, chosen["icode"])
+    result, wave = settle(runs, vdd, lib, corner_name, fitted, timing, chosen["icode"], currents["lag"])
     settle_swing = swing(wave, result)
     report(SETTLE_RUN, result.figures | {"swing_low_v": settle_swing[0], "swing_high_v": settle_swing[1],
                                          "cpu_s": runs.cpu["settle"]}, "settle_")
+    predicted = model_response(result, wave, vdd, fitted, timing, loop_filter, currents)
+    step_error = agreement.step_error_pct(result.error, predicted)
+    print("# run: model (the phase-domain model with this run's measured parameters, against the settling run)")
+    print(f"step_error_pct = {step_error:.6g}")
     if mode == "settle":
         return
 

@@ -8,7 +8,6 @@ from __future__ import annotations
 
 import json
 import os
-import subprocess
 import sys
 import threading
 import time
@@ -21,8 +20,10 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import decks as deck_text  # noqa: E402
+import ngspice_run  # noqa: E402
 import extract  # noqa: E402
 from model import noise  # noqa: E402
 from model.loop import LockPoint  # noqa: E402
@@ -64,27 +65,6 @@ class BenchError(RuntimeError):
 
 # ---------------------------------------------------------------- running ngspice
 
-def without_recovered(lines):
-    """ngspice's output less the kit varactor's cosh overflows that an operating point recovered from.
-
-    A Newton iterate of the first operating point can throw the varactor's internal node far out
-    (doc/failures/model-bench-varactor-cosh.md); ngspice reports it, steps gmin and converges. Such a report
-    is dropped only when gmin stepping completes within the next few lines."""
-    kept, skip = [], 0
-    for index, line in enumerate(lines):
-        if skip:
-            skip -= 1
-            continue
-        if "out of range for cosh" in line:
-            following = lines[index + 1:index + 6]
-            if any("gmin stepping completed" in later for later in following) and not any(
-                    "failed" in later.lower() for later in following):
-                skip = 1 if index + 1 < len(lines) and lines[index + 1].strip().startswith("in line") else 0
-                continue
-        kept.append(line)
-    return kept
-
-
 class Runner:
     """Runs decks in the bench's folder, at most two at once, and keeps the CPU time of each."""
 
@@ -96,19 +76,12 @@ class Runner:
     def run(self, name, text):
         path = self.folder / f"{name}.sp"
         path.write_text(text)
-        log = path.with_suffix(".log")
-        with self.slots, open(log, "w") as out:
-            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=out,
-                                       stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-        self.cpu[name] = usage.ru_utime + usage.ru_stime
-        output = log.read_text(errors="replace")
-        failed = [line for line in without_recovered(output.splitlines())
-                  if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line
-                  or line.rstrip().endswith("failed!") or "timestep too small" in line.lower()
-                  or "not available or has zero length" in line]
-        if os.waitstatus_to_exitcode(status) != 0 or failed:
-            raise BenchError(f"ngspice failed on {name}: {failed[0].strip() if failed else 'exit status'}")
+        with self.slots:
+            try:
+                output, self.cpu[name] = ngspice_run.run_deck(path)
+            except ngspice_run.NgspiceError as exc:
+                self.cpu[name] = exc.cpu
+                raise BenchError(str(exc)) from None
         return output
 
     def parallel(self, jobs):
