@@ -36,7 +36,7 @@ def codes(lengths):
     return np.array(p) - 1, np.array([4 * q - n for q, n in zip(p, lengths)])
 
 
-def record(periods=10, late=None, gain=1.0, lag=LAG, steps=STEPS, vstart=VSTART, pattern=PATTERN):
+def record(periods=10, late=None, gain=1.0, lag=LAG, steps=STEPS, vstart=VSTART, pattern=PATTERN, catch=False):
     """Tank sine, feedback edges after the set number of VCO cycles, the reference with its steps, and a
     filter whose charge jumps by gain·I_up·(t_fb − t_ref) at each fb edge and falls with the bleed."""
     period = 1 / FVCO
@@ -50,6 +50,8 @@ def record(periods=10, late=None, gain=1.0, lag=LAG, steps=STEPS, vstart=VSTART,
     ref = START - lag + TREF * np.arange(len(fb) + 2)
     for index, delay in steps:
         ref[index:] += delay
+    # the edge that released the dividers, a period and some before the first compared one
+    released = [ref[0] - TREF - 0.7e-9] if catch else []
     end = fb[-1] + 5e-9
     time = np.sort(np.concatenate([np.arange(0, end, 3e-12), np.arange(1e-12, end, 7e-12)]))
     # tank crosses zero upward 20 ps before each counted edge time
@@ -69,7 +71,7 @@ def record(periods=10, late=None, gain=1.0, lag=LAG, steps=STEPS, vstart=VSTART,
         charge += gain * I_UP * (f - r) * (time >= f)
     charge -= gain * BLEED * np.clip(time - ref[0], 0, None)
     level = charge / TOTAL
-    wave = {"time": time, "v(fb)": pulses(fb, 1.2e-9), "v(ref)": pulses(ref, 0.5 * TREF),
+    wave = {"time": time, "v(fb)": pulses(fb, 1.2e-9), "v(ref)": pulses(np.concatenate((released, ref)), 0.5 * TREF),
             "i(vdd)": -0.01 * np.ones_like(time), "v(xcore.p)": p, "v(xcore.n)": n,
             **{name: level.copy() for name in shortrun.FILTER_COLUMNS}}
     y = np.array(pattern[: len(fb)])
@@ -240,6 +242,15 @@ def test_log_starting_late_fails():
 def test_codes_disagreeing_with_y_fail():
     wave, log, _, _ = record()
     log.s[3] = (log.s[3] + 1) % 4
+    with pytest.raises(MeasureError):
+        judge(wave, log)
+
+
+def test_catch_edge_is_skipped_when_told():
+    wave, log, _, _ = record(catch=True)
+    figures = judge(wave, log, uncompared=1)
+    assert figures["corrections_right"] == 1
+    assert figures["start_lag_gap_ps"] == pytest.approx(0.0, abs=0.5)
     with pytest.raises(MeasureError):
         judge(wave, log)
 

@@ -38,7 +38,7 @@ FRAC_CODE = 367002                   # 0.35 × 2^20
 FRAC = FRAC_CODE / 2**20
 N_TARGET = N_INT + FRAC
 RESET_MODULUS = 26                   # the modulator's reset code, P = 7 and S = 2
-PRESET_COUNT = 6                     # first count after release, in mux cycles
+PRESET_COUNT = (6, 2)                # first count after release, P - 1 and S: 4P - S = 26 VCO cycles
 
 # control range
 V_LOW, V_HIGH = 0.3, 1.4
@@ -63,13 +63,14 @@ START_LAG_GAP = 20e-12
 
 # timing
 RELEASE = 12e-9                      # divider and modulator reset released, the tank running since 0
+CATCH_EDGE = RELEASE + 2e-9          # the reference edge whose catch releases the dividers (pcount)
 ENABLE_LEAD = 5e-9                   # pump enabled on the reference's falling edge before its first edge
 FIT_HALF_SPAN = 0.2                  # fit points about the lock estimate; the settling run must stay inside
 FIT_POINTS = 5
 LEVEL_TIME = 5e-9                    # each held vctrl level in an oscillator run
 LEVEL_WINDOW = 3e-9                  # frequency timed over the level's last part
 START_TIME = 10e-9                   # tank start-up before the first level
-DIVIDER_STOP = RELEASE + 15e-9       # past the first fb edge (the preset count, 24 VCO cycles, and the latency)
+DIVIDER_STOP = CATCH_EDGE + 16e-9    # past the first fb edge: the catch, the preset count and the latency
 MAX_STEP = 7e-12                     # about 50 steps a VCO cycle
 SETTLE_STOP = 2.8e-6
 SETTLE_MAX_STEP = 200e-12            # 50 steps a reference cycle; edges set their own steps
@@ -108,7 +109,7 @@ def pump_bits(icode):
 
 def core_inputs(band, icode, pre):
     named = band_bits(band) | pump_bits(icode)
-    named |= {f"pre{k}": v for k, v in enumerate(bits(pre, 3))}
+    named |= {f"pre_p{k}": v for k, v in enumerate(bits(pre[0], 3))} | {f"pre_s{k}": v for k, v in enumerate(bits(pre[1], 2))}
     return named | {"pd": 0, "en": 1, "force": 0, "gate_en": 1}
 
 
@@ -461,11 +462,12 @@ def divider_deck(folder, vdd, lib, band, vctrl):
             lib.place("xdiv", "divider", vss="0", inp="p", inn="n"),
             "* the output buffer's input on D1 Q, the PFD's clock pin on fb",
             "cw_d1qp d1qp 0 7f", "cw_d1qn d1qn 0 7f", "cw_fb fb 0 15f",
-            "xlor lorclk 0 0 vdd vdd lor_bar sky130_fd_sc_hd__inv_1",
+            "xlor cntclk 0 0 vdd vdd lor_bar sky130_fd_sc_hd__inv_1",
             f"vhold vctrl 0 {vctrl:.5f}"]
-    body += driven(band_bits(band) | {f"pre{k}": v for k, v in enumerate(bits(PRESET_COUNT, 3))}
+    body += driven(band_bits(band) | {f"pre_p{k}": v for k, v in enumerate(bits(PRESET_COUNT[0], 3))}
+                   | {f"pre_s{k}": v for k, v in enumerate(bits(PRESET_COUNT[1], 2))}
                    | {"pd": 0, "en": 1} | constant_codes(), vdd)
-    body += reset_lines(vdd) + ["vref ref 0 0"]
+    body += reset_lines(vdd) + reference_source(vdd, CATCH_EDGE + np.arange(3) / F_REF)
     half = vdd / 2
     body += [OSCILLATOR_METHOD, ".ic v(p)=1.08 v(n)=0.98", ".save v(p) v(n) v(fb) v(xdiv.d1)",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -748,19 +750,30 @@ def core_lines(lib, band, icode, vdd):
             lib.place("xcore", "pll_core", vss="0"),
             "cload fabric_clk 0 200f", "cw_fb fb 0 5f",
             "xupdn updn 0 0 vdd vdd updn_bar sky130_fd_sc_hd__inv_1",
-            "xlor lorclk 0 0 vdd vdd lor_bar sky130_fd_sc_hd__inv_1"]
+            "xlor cntclk 0 0 vdd vdd lor_bar sky130_fd_sc_hd__inv_1"]
     named = core_inputs(band, icode, PRESET_COUNT)
     return body + driven(named, vdd)
 
 
+def counted_edges(fb_first, lag, count, steps=()):
+    """The reference for a transistor divider: the edge whose catch releases the dividers, as in the divider's
+    fit run, then the edges that the PFD compares, placed so that the first fb edge (the fit run's, the same
+    catch and count) lags the first of them by `lag`. The PFD and pump are enabled between the two, so the
+    catch edge itself is never compared; the gap between them differs from a period by under a few ns."""
+    counted = reference_edges(fb_first - lag, count, steps)
+    if not CATCH_EDGE + 0.6 / F_REF < counted[0] < CATCH_EDGE + 1.5 / F_REF:
+        raise BenchError(f"the first compared reference edge at {counted[0] * 1e9:.3f} ns is not about a period "
+                         f"after the catch at {CATCH_EDGE * 1e9:.3f} ns")
+    return np.concatenate(([CATCH_EDGE], counted))
+
+
 def short_deck(folder, vdd, lib, corner_name, chosen, timing, state, lag):
-    first = first_reference(timing["fb_first"], lag)
-    edges = reference_edges(first, SHORT_CYCLES + 3, SHORT_STEPS)
+    edges = counted_edges(timing["fb_first"], lag, SHORT_CYCLES + 3, SHORT_STEPS)
     stop = timing["fb_first"] + (SHORT_CYCLES + 0.3) / F_REF
     body = core_lines(lib, chosen["band"], chosen["icode"], vdd)
     body += [f".ic v(xcore.xlpf.zero)={state['zero']:.5f} v(vcp)={state['vcp']:.5f} "
              f"v(vctrl)={state['vctrl']:.5f} v(xcore.p)=1.08 v(xcore.n)=0.98"]
-    body += pump_enable_lines(vdd, edges[0] - ENABLE_LEAD)
+    body += pump_enable_lines(vdd, edges[1] - ENABLE_LEAD)
     body += modulator(folder, corner_name, timing["modulator_delay"]) + reset_lines(vdd)
     body += reference_source(vdd, edges)
     saved = "v(ref) v(fb) i(vdd) " + " ".join(shortrun.FILTER_COLUMNS + TANK_COLUMNS)
@@ -776,20 +789,20 @@ def short(runs, vdd, lib, corner_name, chosen, timing, state, lag, capacitance, 
     wave = measure.read_wave(folder / "short_wave.txt", shortrun.SHORT_COLUMNS + ("v(ref)",))
     log = measure.read_log(folder / cosim.LOG_NAME)
     figures = shortrun.judge(wave, log, N_INT, RESET_MODULUS, F_REF, vdd, capacitance, currents["i_up"],
-                             currents["i_bleed"], SHORT_STEPS, lag, state["vctrl"], N_TARGET, READ_DELAY, CORRECTION_SHARE)
+                             currents["i_bleed"], SHORT_STEPS, lag, state["vctrl"], N_TARGET, READ_DELAY, CORRECTION_SHARE,
+                             uncompared=1)
     return figures, stop
 
 
 # ---------------------------------------------------------------- whole transistor loop
 
 def whole(runs, vdd, lib, corner_name, chosen, fitted, timing, stop, lag):
-    first = first_reference(timing["fb_first"], lag - PHASE_STEP)
-    edges = reference_edges(first, int((stop - first) * F_REF) + 1)
+    edges = counted_edges(timing["fb_first"], lag - PHASE_STEP, int((stop - timing["fb_first"]) * F_REF) + 2)
     start = fitted["vctrl_lock"] + VCTRL_OFFSET
     body = core_lines(lib, chosen["band"], chosen["icode"], vdd)
     body += [f".ic v(vctrl)={start:.5f} v(vcp)={start:.5f} v(xcore.xlpf.zero)={start:.5f} "
              "v(xcore.p)=1.08 v(xcore.n)=0.98"]
-    body += pump_enable_lines(vdd, edges[0] - ENABLE_LEAD)
+    body += pump_enable_lines(vdd, edges[1] - ENABLE_LEAD)
     body += modulator(runs.folder, corner_name, timing["modulator_delay"]) + reset_lines(vdd)
     body += reference_source(vdd, edges)
     body += transient(stop, MAX_STEP, "v(ref) v(fb) v(vctrl) i(vdd)", "whole_wave.txt")

@@ -105,9 +105,10 @@ def step_corrections(charge, raw_pattern, i_up, i_bleed, steps, count, share):
 
 
 def judge(wave: dict, log: ModulatorLog, nint, reset_modulus, fref, vdd, capacitance, i_up, i_bleed, steps, lag,
-          vctrl_start, n_target, read_delay, share, latency=LATENCY) -> dict:
+          vctrl_start, n_target, read_delay, share, latency=LATENCY, uncompared=0) -> dict:
     """Figures of the short transistor run: every period's count, the correction after each reference step,
-    the start's gaps to the settled state, and the supply power."""
+    the start's gaps to the settled state, and the supply power. The first `uncompared` reference edges
+    precede the first fb edge's own and are not compared."""
     for name in SHORT_COLUMNS + ("v(ref)",):
         if name not in wave:
             raise MeasureError(f"short run: missing column {name}")
@@ -121,7 +122,8 @@ def judge(wave: dict, log: ModulatorLog, nint, reset_modulus, fref, vdd, capacit
     counted = period_counts(fb, vco)
     expected = expected_lengths(fb, log, nint, reset_modulus, fref, latency)
 
-    # fb edge k against reference edge k
+    # fb edge k against reference edge k after the uncompared ones (the edge whose catch released the dividers)
+    ref = ref[uncompared:]
     if len(ref) < len(fb) or abs(fb[0] - ref[0]) > 0.5 / fref:
         raise MeasureError("short run: the first fb edge has no reference edge within half a period")
     raw = fb - ref[:len(fb)]
