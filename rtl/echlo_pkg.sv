@@ -56,8 +56,6 @@ package echlo_pkg;
   // Lock detection, in reference samples
   localparam int LOCK_SAMPLES      = 256;
   localparam int WAKE_LOCK_SAMPLES = 64;
-  localparam int UNLOCK_WINDOW     = 16;
-  localparam int UNLOCK_SLIPS      = 2;
   localparam int LOCK_TIMEOUT      = 16384;   // reference periods without lock before a new search
 
   // Loss of reference, in wdclk samples

@@ -2,7 +2,8 @@
 //
 // UP or DN is sampled at each falling edge of the reference, where both are low in lock, through a two-flop
 // synchroniser. Lock is declared after LOCK_SAMPLES clean samples in a row, or WAKE_LOCK_SAMPLES after a wake,
-// and dropped when UNLOCK_SLIPS of the last UNLOCK_WINDOW samples are dirty, so a single late edge does not.
+// and dropped at the first dirty sample. In lock the pulses end within a few ns of the rising edge, so a pulse
+// still high at the falling edge means fb is over half a period off: a slip, which a tristate PFD shows once.
 
 module lock_detect
   import echlo_pkg::*;
@@ -25,34 +26,22 @@ module lock_detect
     else        {dirty, updn_meta} <= {updn_meta, updn};
   end
 
-  // Clean run and slip window
-  logic [COUNT_WIDTH-1:0]   clean;
-  logic [UNLOCK_WINDOW-2:0] window;
-  logic [UNLOCK_WINDOW-1:0] window_next;
-  logic [COUNT_WIDTH-1:0]   needed;
+  // Clean run
+  logic [COUNT_WIDTH-1:0] clean;
+  logic [COUNT_WIDTH-1:0] needed;
 
-  assign window_next = {window, dirty};
-  assign needed      = wake ? COUNT_WIDTH'(WAKE_LOCK_SAMPLES) : COUNT_WIDTH'(LOCK_SAMPLES);
+  assign needed = wake ? COUNT_WIDTH'(WAKE_LOCK_SAMPLES) : COUNT_WIDTH'(LOCK_SAMPLES);
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       clean  <= '0;
-      window <= '0;
       locked <= 1'b0;
-    end else if (!enable) begin
+    end else if (!enable || dirty) begin
       clean  <= '0;
-      window <= '0;
       locked <= 1'b0;
-    end else if (locked) begin
-      window <= window_next[UNLOCK_WINDOW-2:0];
-      if ($countones(window_next) >= UNLOCK_SLIPS) begin
-        locked <= 1'b0;
-        clean  <= '0;
-      end
-    end else begin
-      window <= '0;
-      clean  <= dirty ? '0 : clean + 1'b1;
-      locked <= !dirty && clean + 1'b1 >= needed;
+    end else if (!locked) begin
+      clean  <= clean + 1'b1;
+      locked <= clean + 1'b1 >= needed;
     end
   end
 

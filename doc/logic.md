@@ -136,7 +136,10 @@ from the band's own count kept from the search (S6, U3).
 ## Lock detector
 
 UP or DN is sampled at every falling edge of the reference through a two-flop synchroniser. Lock is declared
-after 256 clean samples in a row, 64 after a wake, and dropped when 2 of the last 16 samples are dirty (R11).
+after 256 clean samples in a row, 64 after a wake, and dropped at the first dirty sample. In lock the pulses end
+within a few ns of the reference's rising edge, so a sample taken mid-period with either still high means fb is
+over half a period off. A tristate PFD shows such a slip (a swallowed fb pulse, say) in one sample only, which is
+why the first plan's rule of 2 dirty samples in 16 (R11) was dropped: it could never see a single slip.
 
 ## Loss of reference
 
@@ -227,7 +230,7 @@ tt tuning table, lor_osc at 150 and 450 MHz as set by the bench; 238 s of CPU, 1
 | losses of reference | lor after 3.30, 1.08, 1.21, 2.78, 1.12 and 2.99 periods (lock, lock, search, gain calibration, standby, wake hold); a search after the two losses during calibration, a wake after the others |
 | no band reaches the target | cal_fail raised, gate and pump off, a later write searches again |
 | 1 ms in lock with dither | no lor, no lock drop |
-| swallowed fb pulse | missed: lock is held (doc/failures/logic-swallowed-pulse.md) |
+| swallowed fb pulse | lock dropped at the next falling edge (doc/failures/logic-swallowed-pulse.md) |
 | −40 °C search at 26.00, write 26.16 | missed: no tuning table at the fast corner yet |
 
 The sweep's worst is 3.00 periods (200 MHz ring, stuck high). With the deliberate fault

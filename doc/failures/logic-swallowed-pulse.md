@@ -11,6 +11,8 @@ resets the PFD, the loop takes about 1.3 pC of extra charge and stays within a f
 every later sample is clean. One dirty sample in 16 is below the detector's rule of 2 in 16 (R11), which is there
 so that single late edges do not flap the flag. The rule and the case's expectation disagree.
 
-**Fix.** Not fixed. Either the detector drops lock on a single sample with UP or DN high for a whole period
-(which needs the PFD's state, not only updn at the falling edge), or the case expects a swallowed pulse to be
-seen as one dirty sample. The choice belongs to the architecture's lock rule.
+**Fix.** The detector drops lock at the first dirty sample. The falling edge of the reference lies 5 ns from
+the rising edge, where the locked loop's pulses (the bleed's lag, the modulator's pattern and the reset delay,
+under 2.5 ns in all) have long ended, so a dirty sample is always a slip and never a late edge; the window of
+R11 guarded against flapping that sampling there cannot give. The bench's case now sees lock drop at the falling
+edge after the swallowed pulse (`signoff sim signoff/echlo.toml logic --out build/me/logic`).
