@@ -1,4 +1,4 @@
-* Echlo charge pump: steered UP and DN sources, replica amplifier, tracking bleed
+* Echlo charge pump: steered UP and DN sources, regulated UP cascode, replica amplifier, tracking bleed
 .subckt cp vdd vss up dn upb dnb out en i0 i1 i2 i3 i4 force vmid ib
 
 * amplifier bias: 20 uA from the bias block
@@ -32,11 +32,14 @@ xmpr npr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=5 ad=20.9 as=20.9 
 xmpcr vbp vbcp npr vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=17.4 as=17.4 pd=122 ps=122  ; main near 0.16 V
 xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF against code switching
 
-* DN reference: a copy of the UP reference into a cascoded NMOS diode
-xmpn npn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=5 ad=20.9 as=20.9 pd=146 ps=146
-xmpcn vbn vbcp npn vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=17.4 as=17.4 pd=122 ps=122
-xmncr vbn vbcn nnr vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=49.7 ps=49.7  ; 0.5 uA/um
-xmnr nnr vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=5 ad=6.96 as=6.96 pd=49.7 ps=49.7  ; gm/ID 19, vdsat near 0.1 V
+* DN reference: four times the UP reference into a cascoded NMOS diode
+* The copy's lvt threshold mismatch (10.9 mV um) set most of the up/down mismatch at 120 um2, so the copy and
+* the diode are four times the area at the same density. Its cascode is regulated like the UP cascode: on
+* vbcp its drain sat 8 mV under npr, 1% more current, because the two cascodes' drains are 0.7 V apart.
+xmpn npn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=20 ad=69.6 as=76.56 pd=485.8 ps=534.38  ; 80 uA
+xmpcn vbn vgn npn vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
+xmncr vbn vbcn nnr vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38  ; 0.5 uA/um
+xmnr nnr vbn vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38  ; gm/ID 19, vdsat near 0.1 V
 xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * cascode gate biases: 5 uA across 36 kOhm sets each main 0.16 to 0.22 V from its rail
@@ -61,40 +64,41 @@ xon3 onb_3 vss vss vdd vdd on_3 sky130_fd_sc_hd__inv_1
 xnd4 en i4 vss vss vdd vdd onb_4 sky130_fd_sc_hd__nand2_1
 xon4 onb_4 vss vss vdd vdd on_4 sky130_fd_sc_hd__inv_1
 
-* UP segments: main on a switched gate, cascode to pu; bleed replica into rep
+* UP segments: mains on switched gates into npu, one regulated cascode to pu; bleed replica into rep
 * At lock UP runs 0.12 T longer than DN, so rep loses 0.12 I_cp on average. A source of the bleed's size
 * into rep returns that charge and leaves the amplifier only the mismatch to carry.
 * The gate is passed by a PMOS because vbp sits near 1.3 V, where an NMOS pass would be off.
-xmpu_base npu_base gp_base vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=20 ad=69.6 as=76.6 pd=486 ps=534  ; 20 units of 4 uA
-xmpc_base pu vbcp npu_base vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=406 ps=446
+xmpu_base npu gp_base vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=20 ad=69.6 as=76.6 pd=486 ps=534  ; 20 units of 4 uA
 xmgp_base gp_base onb_base vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgpo_base gp_base on_base vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbr_base nbr gp_base vdd vdd sky130_fd_pr__pfet_01v8_lvt w=57.6 l=1 nf=5 ad=10 as=10 pd=70.9 ps=70.9
-xmpu_0 npu_0 gp_0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.6 ps=48.6  ; one unit
-xmpc_0 pu vbcp npu_0 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xmpu_0 npu gp_0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.6 ps=48.6  ; one unit
 xmgp_0 gp_0 onb_0 vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgpo_0 gp_0 on_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbr_0 nbr gp_0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.88 l=1 ad=0.835 as=0.835 pd=6.34 ps=6.34
-xmpu_1 npu_1 gp_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=2 ad=6.96 as=13.9 pd=48.6 ps=97.2
-xmpc_1 pu vbcp npu_1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+xmpu_1 npu gp_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=2 ad=6.96 as=13.9 pd=48.6 ps=97.2
 xmgp_1 gp_1 onb_1 vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgpo_1 gp_1 on_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbr_1 nbr gp_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.76 l=1 ad=1.67 as=1.67 pd=12.1 ps=12.1
-xmpu_2 npu_2 gp_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=4 ad=13.9 as=20.9 pd=97.2 ps=146
-xmpc_2 pu vbcp npu_2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122
+xmpu_2 npu gp_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=4 ad=13.9 as=20.9 pd=97.2 ps=146
 xmgp_2 gp_2 onb_2 vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgpo_2 gp_2 on_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbr_2 nbr gp_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.5 l=1 ad=3.34 as=3.34 pd=23.6 ps=23.6
-xmpu_3 npu_3 gp_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=8 ad=27.8 as=34.8 pd=194 ps=243
-xmpc_3 pu vbcp npu_3 vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162 ps=203
+xmpu_3 npu gp_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=8 ad=27.8 as=34.8 pd=194 ps=243
 xmgp_3 gp_3 onb_3 vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgpo_3 gp_3 on_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbr_3 nbr gp_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=1 nf=2 ad=3.34 as=6.68 pd=23.6 ps=47.2
-xmpu_4 npu_4 gp_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=16 ad=55.7 as=62.6 pd=389 ps=437
-xmpc_4 pu vbcp npu_4 vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=16 ad=46.4 as=52.2 pd=325 ps=365
+xmpu_4 npu gp_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=16 ad=55.7 as=62.6 pd=389 ps=437
 xmgp_4 gp_4 onb_4 vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgpo_4 gp_4 on_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbr_4 nbr gp_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=46.1 l=1 nf=4 ad=6.68 as=10 pd=47.2 ps=70.9
+
+* The cascode's gate is driven so that npu sits at npr, the reference main's drain, so every main keeps the
+* reference's drain voltage even where out near 1.4 V at 1.71 V pushes the cascode into triode.
+xmpc pu vgc npu vdd sky130_fd_pr__pfet_01v8_lvt w=1020 l=1 nf=51 ad=150.8 as=150.8 pd=1055 ps=1055  ; the six segments' 0.2 uA/um
+xcvgc vgc vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF, dominant pole of the regulation loop
+* With en low the mains are off and npu floats, so the regulator's tail is cut and vgc holds its working
+* value on the 1 pF. Left running, it rails vgc low and takes 300 ns to return after en.
 
 xmbrc rep vbcp nbr vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=6 ad=17.4 as=23.2 pd=122 ps=162  ; bleed replica cascode
 
@@ -140,6 +144,38 @@ xmsur rep up pu vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 
 xmsdo out dn nd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xmsdr rep dnb nd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
+* UP cascode regulator: followers shift npu and npr down 0.8 V, NMOS pair, mirrors to a wide-swing output
+* Its offset moves the mains' drain off the reference's, where 1 mV is 0.13% of current, so every device is
+* 16 um2 or more and the PMOS are standard Vt, whose threshold matches twice as well as lvt.
+xmfs1 vdd npu sf1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfs2 vdd npr sf2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfb1 sf1 ib vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=2 ad=0.783 as=0.783 pd=5.98 ps=5.98  ; 5 uA
+xmfb2 sf2 ib vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=2 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xmrt rtt ib vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98  ; 10 uA tail
+xmrts rt on_base rtt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; off with en
+xmr1 ra1 sf1 rt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr2 ra2 sf2 rt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrl1 ra1 ra1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; ra near vdd - 0.85 V
+xmrl2 ra2 ra2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmro1 rc1 ra1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmrn1 rc1 rc1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrn2 vgc rc1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; npu up pulls vgc down
+xmro2 vgc ra2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* DN copy cascode regulator: the same amplifier on npn, with npr's follower shared
+xmfs3 vdd npn sf3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfb3 sf3 ib vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=2 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xmqt qt ib vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xmq1 qa1 sf3 qt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmq2 qa2 sf2 qt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmql1 qa1 qa1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmql2 qa2 qa2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmqo1 qc1 qa1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmqn1 qc1 qc1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqn2 vgn qc1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqo2 vgn qa2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcvgn vgn vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF
+
 * replica amplifier: rail-to-rail pairs summed in mirrors, rep follows out
 * Source into rep is I1n + I2p and sink is I2n + I1p, so each pair works alone near its rail.
 xmtn tn ib vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=1 ad=1.57 as=1.57 pd=11.4 ps=11.4  ; 20 uA
@@ -169,6 +205,10 @@ xrmb vmid vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=21.6
 cw_out out vss 20f
 cw_rep rep vss 20f
 cw_pu pu vss 10f
+cw_npu npu vss 10f
+cw_vgc vgc vss 5f
+cw_rt rt vss 2f
+cw_vgn vgn vss 5f
 cw_nd nd vss 10f
 cw_vbp vbp vss 15f
 cw_vbn vbn vss 15f

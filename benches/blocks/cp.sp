@@ -49,9 +49,11 @@ xlpf 0 vcp vctrl lpf
 * varactor load of the oscillator
 xcvar vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 .ic v(vcp)=0.85 v(xlpf.zero)=0.85 v(vctrl)=0.85
-* The filter has no DC path, so the DC analyses hold vcp here; the transient opens it to 1 TOhm.
+* The filter has no DC path, so the DC analyses hold vcp and vctrl here; the transient opens both to 1 TOhm.
+* Holding vcp alone let a gmin-stepping iterate put a huge voltage across R3 at the slow corner.
 vlockhold lockhold 0 dc 0.85
 rlockhold lockhold vcp 1k
+rctrlhold lockhold vctrl 1k
 
 .control
 set num_threads=1
@@ -88,14 +90,14 @@ foreach code 0 13 31
 * idle, UP on, DN on
   alter vupsrc dc=0
   alter vdnsrc dc=0
-  dc vhold 0.3 1.4 0.55
+  dc vhold 0.3 1.4 0.275
   set pidle = $curplot
   alter vupsrc dc=$vhi
-  dc vhold 0.3 1.4 0.55
+  dc vhold 0.3 1.4 0.275
   set pup = $curplot
   alter vupsrc dc=0
   alter vdnsrc dc=$vhi
-  dc vhold 0.3 1.4 0.55
+  dc vhold 0.3 1.4 0.275
   set pdn = $curplot
   alter vdnsrc dc=0
 
@@ -104,8 +106,16 @@ foreach code 0 13 31
   let ibleed = -{$pidle}.vhold#branch*1e6
   let mis = 200*(iup - idn)/(iup + idn)
   let ratio = ibleed/idn
-  let k = 0
   foreach vo 030 085 140
+    if $vo = 030
+      let k = 0
+    end
+    if $vo = 085
+      let k = 2
+    end
+    if $vo = 140
+      let k = 4
+    end
     let a = iup[k]
     let b = idn[k]
     let c = mis[k]
@@ -116,8 +126,13 @@ foreach code 0 13 31
     echo "mismatch_pct_c{$code}_v$vo = $&c"
     echo "bleed_ua_c{$code}_v$vo = $&d"
     echo "bleed_ratio_c{$code}_v$vo = $&e"
-    let k = k + 1
   end
+
+* extremes of the mismatch over the whole range, 0.275 V steps
+  let hi = vecmax(mis)
+  let lo = vecmin(mis)
+  echo "mismatch_max_pct_c$code = $&hi"
+  echo "mismatch_min_pct_c$code = $&lo"
 end
 
 * leakage at out with en low, code 31, force low
@@ -147,6 +162,7 @@ alter ven dc=0
 
 * lock transient, code 13
 alter rlockhold = 1e12
+alter rctrlhold = 1e12
 option method=trap
 tran 20p 250n 0 20p
 let t1 = 234n

@@ -68,7 +68,9 @@ echo "slope_full = $&slope_full"
 
 * reset pulse and delay line, at zero offset
 meas tran reset_width trig v(xpfd.rstb) val=$&half td=123n fall=1 targ v(xpfd.rstb) val=$&half td=123n rise=1
-meas tran delay_line trig v(xpfd.both) val=$&half td=123n fall=1 targ v(xpfd.d6) val=$&half td=123n fall=1
+meas tran delay_line trig v(xpfd.both) val=$&half td=123n fall=1 targ v(xpfd.dly) val=$&half td=123n fall=1
+let reset_delay = delay_line*1e12
+echo "reset_delay_ps = $&reset_delay"
 meas tran min_pulse trig v(dn) val=$&half td=123n rise=1 targ v(dn) val=$&half td=123n fall=1
 
 * true and complement crossings at zero offset

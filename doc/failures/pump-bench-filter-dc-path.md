@@ -12,3 +12,8 @@ back to true gmin stepping.
 
 **Fix.** A 1 kOhm resistor to a 0.85 V source holds vcp during the DC analyses and is raised to 1 TOhm with
 `alter` before the transient. The fast, tt and slow runs are now free of errors.
+
+It came back at the slow corner in the code 31 sweep after the regulated UP cascode was added ("4.69754e+230,
+2 out of range for ^ in line b.xlpf.xr3.brbody", `signoff sim signoff/echlo.toml blk_cp --corner slow --out
+build/pump/cp_slow`). vctrl is now held through 1 kOhm to the same source as well, and opened with vcp before
+the transient; the slow run is free of errors since.

@@ -9,5 +9,11 @@ and −3.4% at code 31, against 2%. Everywhere else, and at tt and fast over the
 **Cause.** At 1.71 V and out = 1.4 V the UP main, its cascode and the switch share 0.31 V. The main needs
 about 0.16 V, so the cascode is left near 0.12 V and starts to leave saturation at full current.
 
-**Fix.** Not done. Candidates are a regulated cascode on the UP side, or a control range whose top tracks
-the supply (1.4 V at 1.8 V, 1.3 V at 1.71 V), which the loop's range rows would have to accept.
+**Fix.** The UP mains now share one drain node and one cascode, and a small amplifier drives that cascode's
+gate so that the mains' common drain sits at the drain of the reference main (followers shift both down by
+about 0.8 V into an NMOS pair, and mirrors give an output that can swing to 0.15 V). Where out near 1.4 V
+pushes the cascode into triode, its gate is pulled down and every main keeps the reference's drain voltage.
+The control range stays 0.3 to 1.4 V. With the changes of pump-mismatch-samples.md as well,
+`signoff sim signoff/echlo.toml blk_cp --corner slow --out build/pump/cp3_slow` (schematic) gives −0.02% to
++1.14% over 0.3 to 1.4 V at codes 0, 13 and 31; at code 31 and 1.4 V, I_up is 167.0 uA and I_dn 167.1 uA. The
+largest figure is now at 0.3 V, where the DN side has the least headroom.
