@@ -37,8 +37,10 @@ xmpd3 qg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xmpd4 qa pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * outputs: 20 uA each, twice the core branch
-xmo_vco ib_vco vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
-xmq_vco ib_vco qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+* ib_vco at L = 8 as well, mixed flat (20.0 to 20.2 uA over -40 to 125 C at tt): at L = 2 its rise with
+* the supply pushed the oscillator 5 MHz/V at fast
+xmo_vco ib_vco vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=8 nf=8 ad=12.76 as=15.31 pd=91.2 ps=109.5
+xmq_vco ib_vco qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=94 l=8 nf=8 ad=13.63 as=16.36 pd=97.4 ps=116.9
 xmo_d1 ib_d1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 xmo_d2 ib_d2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 xmo_c0 ib_c0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
@@ -50,8 +52,12 @@ xmo_c5 ib_c5 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 
 xmo_cp ib_cp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 xmo_ob ib_ob vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 xmo_lor ib_lor vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
-xmo_tref tref vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmq_tref tref qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=39 l=2 nf=4 ad=5.66 as=8.48 pd=42.16 ps=63.24
+* tref at L = 8: at L = 2 its current rose 6.6% from 1.71 to 1.89 V under the 1.4 V top tap, which
+* pushed the oscillator 26 MHz/V at fast; at L = 8 it rises 1.5%. The mix falls about 500 ppm/K, which
+* holds f(vmid) within 2 MHz over -40 to 125 C at tt with the top-biased core; at -1070 ppm/K the taps
+* overcompensated by 16 MHz.
+xmo_tref tref vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=61 l=8 nf=4 ad=8.85 as=13.27 pd=65.3 ps=97.9
+xmq_tref tref qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=121 l=8 nf=8 ad=17.55 as=21.05 pd=126 ps=151.1
 
 * wiring
 cw_vp vp vss 30f

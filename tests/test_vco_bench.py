@@ -13,60 +13,48 @@ CASES = ROOT / "tests" / "cases" / "vco"
 bench = load("vco_bench", "benches/vco/run.py")
 
 
-def wave(codes, f_ghz, amp=0.5, vcm=1.0, idd=4e-3, vctrl=0.85, step_ps=5.0):
-    """A stepped run's waveform: a sine per code at its frequency, phase continuous, sampled every step_ps."""
-    _, stop = bench.schedule(codes)
-    starts, _ = bench.schedule(codes)
-    time = np.arange(0, stop * 1e-9, step_ps * 1e-12)
-    freq = np.zeros_like(time)
-    for start, f in zip(starts, f_ghz):
-        freq[time >= start * 1e-9] = f * 1e9
-    phase = 2 * np.pi * np.cumsum(freq) * step_ps * 1e-12
+def wave(f_ghz, stop_ns=4.0, amp=0.5, vcm=0.55, idd=3.7e-3, vctrl=0.85, chirp_mhz_ns=0.0, step_ps=5.0):
+    """One run's waveform: a sine at f_ghz, optionally drifting at chirp_mhz_ns, sampled every step_ps."""
+    time = np.arange(0, stop_ns * 1e-9, step_ps * 1e-12)
+    phase = 2 * np.pi * (f_ghz * 1e9 * time + 0.5 * chirp_mhz_ns * 1e15 * time ** 2)
     vd = 2 * amp * np.sin(phase)
     return np.column_stack([time, vcm + vd / 2, vcm - vd / 2, -idd * np.ones_like(time), vctrl * np.ones_like(time)])
 
 
-# stepped runs
-
-def test_band_chains_cover_every_code_once_and_only_switch_bits_on():
-    chains = bench.chains()
-    assert len(chains) == 10
-    assert sorted(code for chain in chains for code in chain) == list(range(32))
-    for chain in chains:
-        for before, after in zip(chain, chain[1:]):
-            assert before & after == before and after != before
-
+# one run
 
 def test_measure_run_known_answer():
-    codes = [0, 1, 3]
-    found = bench.measure_run(wave(codes, [2.80, 2.60, 2.40]), codes)
-    assert [p["band"] for p in found] == codes
-    assert [p["f_ghz"] for p in found] == pytest.approx([2.80, 2.60, 2.40], abs=2e-4)
-    assert found[0]["amp_v"] == pytest.approx(0.5, abs=0.01)
-    assert found[0]["vcm_v"] == pytest.approx(1.0, abs=1e-3)
-    assert found[0]["idd_ma"] == pytest.approx(4.0, rel=1e-3)
-    assert all(abs(p["settle_mhz"]) < 0.5 for p in found)
+    found = bench.measure_run(wave(2.60))
+    assert found["f_ghz"] == pytest.approx(2.60, abs=2e-4)
+    assert found["amp_v"] == pytest.approx(0.5, abs=0.01)
+    assert found["vcm_v"] == pytest.approx(0.55, abs=1e-3)
+    assert found["idd_ma"] == pytest.approx(3.7, rel=1e-3)
+    assert found["vctrl_v"] == pytest.approx(0.85, abs=1e-6)
+    assert abs(found["settle_mhz"]) < 0.1
 
 
-def test_measure_run_sees_a_frequency_still_moving():
-    codes = [0, 1]
-    _, stop = bench.schedule(codes)
-    data = wave(codes, [2.6, 2.6])
-    # a 20 MHz/ns drift over the whole run
-    time = data[:, 0]
-    phase = 2 * np.pi * (2.6e9 * time + 0.5 * 20e6 / 1e-9 * time ** 2)
-    vd = np.sin(phase)
-    data[:, 1], data[:, 2] = 1 + vd / 2, 1 - vd / 2
-    found = bench.measure_run(data, codes)
-    assert found[-1]["settle_mhz"] == pytest.approx(20.0 * bench.WINDOW_NS, rel=0.1)
+@pytest.mark.parametrize("f_ghz", [2.30, 2.90])
+def test_measure_run_reads_either_end_of_the_range(f_ghz):
+    assert bench.measure_run(wave(f_ghz))["f_ghz"] == pytest.approx(f_ghz, abs=2e-4)
 
 
-def test_measure_rejects_a_dead_window():
-    codes = [0]
-    data = wave(codes, [2.6])
-    data[:, 1] = data[:, 2] = 1.0
+@pytest.mark.parametrize("sign", [1, -1])
+def test_measure_run_sees_a_frequency_still_moving(sign):
+    # the two windows lie one period apart: a drift of 20 MHz/ns shows as 20 MHz/ns times a period
+    found = bench.measure_run(wave(2.5, chirp_mhz_ns=sign * 20.0))
+    assert found["settle_mhz"] == pytest.approx(sign * 20.0 / found["f_ghz"], rel=0.1)
+
+
+def test_measure_rejects_a_dead_run():
+    data = wave(2.6)
+    data[:, 1] = data[:, 2] = 0.55
     with pytest.raises(bench.BenchError):
-        bench.measure_run(data, codes)
+        bench.measure_run(data)
+
+
+def test_measure_rejects_a_run_too_short_for_its_windows():
+    with pytest.raises(bench.BenchError):
+        bench.measure_run(wave(2.3, stop_ns=bench.SETTLE_NS + 2.5 / 2.3))
 
 
 def test_read_wave_rejects_missing_and_garbled_files(tmp_path):
@@ -79,8 +67,69 @@ def test_read_wave_rejects_missing_and_garbled_files(tmp_path):
 
 def test_read_wave_reads_a_good_file(tmp_path):
     path = tmp_path / "good.txt"
-    np.savetxt(path, wave([5], [2.55]))
+    np.savetxt(path, wave(2.55))
     assert bench.read_wave(path).shape[1] == 5
+
+
+@pytest.mark.parametrize("band", [0, 16, 31])
+def test_each_run_is_long_enough_and_finely_stepped_for_its_band(band):
+    low, high = bench.band_limits_ghz(band)
+    run = dict(band=band)
+    assert bench.stop_ns(run) >= bench.SETTLE_NS + (bench.WINDOW_PERIODS + 2) / low
+    assert bench.max_step_ps(band) <= 1e3 / (bench.STEPS_A_PERIOD * high)
+    found = bench.measure_run(wave(low, stop_ns=bench.stop_ns(run)))
+    assert found["f_ghz"] == pytest.approx(low, abs=2e-4)
+
+
+# plan
+
+def test_plan_asks_every_band_at_both_ends_and_shares_runs():
+    wanted, runs = bench.plan(27, 1.8, table=False)
+    ends = {(w["band"], w["vctrl"]) for w in wanted if w["kind"] == "tuning"}
+    assert {(b, v) for b in range(32) for v in (0.3, 1.4)} <= ends
+    names = [r["name"] for r in runs]
+    assert len(names) == len(set(names))
+    # the drift point at the corner's own temperature is the gain curve's middle point
+    drift = {w["temp"]: w["run"] for w in wanted if w["kind"] == "drift" and w["band"] == 16}
+    middle = next(w["run"] for w in wanted if w["kind"] == "tuning" and w["band"] == 16 and w["vctrl"] == 0.85)
+    assert drift[27] == middle and drift[-40] != middle
+    assert len(runs) == 64 + 9 + 6 + 4 + 1
+
+
+def test_plan_at_the_low_supply_shares_the_pushing_runs():
+    _, runs_slow = bench.plan(125, 1.71, table=False)
+    _, runs_tt = bench.plan(27, 1.8, table=False)
+    assert len(runs_slow) == len(runs_tt) - 2
+
+
+def test_deck_sets_each_run():
+    _, runs = bench.plan(27, 1.8, table=False)
+    run = next(r for r in runs if r["band"] == 5 and r["vctrl"] == 1.4)
+    text = bench.deck("header.spice", "cells.spice", 1.8, [run], corner="tt")
+    block = text[text.index(f"* {run['name']}"):]
+    # band 5 = bits 0 and 2 set: their inverters' inputs low
+    assert "alter vbit0 dc=0.0" in block and "alter vbit2 dc=0.0" in block
+    assert "alter vbit1 dc=1.8" in block and "alter vbit4 dc=1.8" in block
+    assert "alter vcontrol dc=1.4" in block
+    assert ".ic v(p)=0.535 v(n)=0.535" in text
+    _, charge = bench.start_volts(run, "tt")
+    assert f"alter @ikick[pulse] = [ 0 {1e3 * charge / bench.KICK_PS:.3f}m" in block
+
+
+def test_start_charge_known_answer():
+    # band 16 at tt and 27 C: swing 0.48 V a side, 0.96 V across the tank at the band's middle frequency
+    run = dict(band=16, temp=27)
+    vcm, charge = bench.start_volts(run, "tt")
+    omega = 2e9 * np.pi * np.mean(bench.band_limits_ghz(16))
+    assert vcm == pytest.approx(0.535)
+    assert charge == pytest.approx(1e12 * 0.96 / (omega ** 2 * 1.2e-9), rel=1e-6)
+    assert 2.5 < charge < 4.0
+
+
+def test_start_charge_follows_the_swing():
+    tt = bench.start_volts(dict(band=16, temp=27), "tt")[1]
+    assert bench.start_volts(dict(band=16, temp=27), "slow")[1] < tt < bench.start_volts(dict(band=16, temp=27), "fast")[1]
+    assert bench.start_volts(dict(band=16, temp=125), "tt")[1] < tt < bench.start_volts(dict(band=16, temp=-40), "tt")[1]
 
 
 # figures
@@ -160,16 +209,15 @@ def test_band_ends_needs_both_ends():
 
 # the report from a whole set of points
 
-def points_of(ends, drift=(0.0, 0.004, 0.008), push=(2.6, 2.6018), held=(2.6, 2.6009), settle=0.1):
+def points_of(ends, drift=(0.0, 0.004, 0.008), push=(2.6, 2.6018), held=(2.6, 2.6009), settle=0.1,
+              agree=0.0002):
     points = []
     for band, (bottom, top) in ends.items():
         for vctrl in bench.GAIN_POINTS:
             f = bottom + (top - bottom) * (vctrl - 0.3) / 1.1
             if vctrl in (0.3, 1.4) or band in bench.GAIN_BANDS:
-                points.append(dict(band=band, vctrl=vctrl, f_ghz=f, amp_v=0.5, vcm_v=1.0, idd_ma=4.0,
+                points.append(dict(band=band, vctrl=vctrl, f_ghz=f, amp_v=0.5, vcm_v=0.55, idd_ma=3.7,
                                    settle_mhz=settle, kind="tuning", temp=27, vcore=1.8))
-    for p in points:
-        p["vctrl_v"] = p["vctrl_before_v"] = p["vctrl"]
     for band in bench.GAIN_BANDS:
         mid = 0.5 * sum(ends[band])
         for temp, delta in zip(bench.DRIFT_TEMPS, drift):
@@ -178,16 +226,15 @@ def points_of(ends, drift=(0.0, 0.004, 0.008), push=(2.6, 2.6018), held=(2.6, 2.
     for kind, pair in (("push_moving", push), ("push_held", held)):
         for supply, f in zip(bench.PUSH_SUPPLIES, pair):
             points.append(dict(band=16, vctrl=0.85, f_ghz=f, settle_mhz=0.0, kind=kind, temp=27, vcore=supply))
-    for code in (23, 27):
-        points.append(dict(band=code, vctrl=0.3, f_ghz=ends[code][0] + 0.0005, settle_mhz=0.0, kind="alone",
-                           temp=27, vcore=1.8))
+    points.append(dict(band=bench.AGREE_BAND, vctrl=bench.AGREE_VCTRL, f_ghz=ends[bench.AGREE_BAND][0] + agree,
+                       settle_mhz=0.0, kind="agree", temp=27, vcore=1.8))
     for p in points:
-        p["vctrl_v"] = p["vctrl_before_v"] = p["vctrl"]
+        p["vctrl_v"] = p["vctrl"]
     return points
 
 
 def test_report_known_answer():
-    figures = bench.report(points_of(ladder()), 27)
+    figures = bench.report(points_of(ladder()))
     assert figures["fmax_ghz"] == pytest.approx(2.90)
     assert figures["fmin_ghz"] == pytest.approx(2.90 - 0.016 * 31 - 0.085)
     assert figures["span_min_mhz"] == pytest.approx(85.0)
@@ -196,47 +243,43 @@ def test_report_known_answer():
     assert figures["pushing_mhz_v"] == pytest.approx(10.0)
     assert figures["pushing_held_mhz_v"] == pytest.approx(5.0)
     assert figures["drift_max_mhz"] == pytest.approx(8.0)
-    assert figures["step_agreement_mhz"] == pytest.approx(0.5)
+    assert figures["settle_agreement_mhz"] == pytest.approx(0.2)
 
 
-def test_kick_is_taken_back_with_the_band_gain():
+@pytest.mark.parametrize("band", [0, 31])
+def test_report_picks_the_worst_drift_in_either_band(band):
     points = points_of(ladder())
-    kicked = next(p for p in points if p["band"] == 5 and p["vctrl"] == 0.3 and p["kind"] == "tuning")
-    true_f = kicked["f_ghz"]
-    kicked["vctrl_v"] = kicked["vctrl_before_v"] = 0.32
-    kicked["f_ghz"] += 0.085 / 1.1 * 0.02
-    assert bench.correct_kicks(points) == pytest.approx(20.0)
-    assert kicked["f_ghz"] == pytest.approx(true_f, abs=1e-6)
-
-
-def test_a_kick_too_large_fails():
-    points = points_of(ladder())
-    points[0]["vctrl_v"] = points[0]["vctrl"] + 1.5e-3 * bench.KICK_MV
-    with pytest.raises(bench.BenchError):
-        bench.correct_kicks(points)
+    for p in points:
+        if p["kind"] == "drift" and p["band"] == band and p["temp"] == 125:
+            p["f_ghz"] += 0.004
+    assert bench.report(points)["drift_max_mhz"] == pytest.approx(12.0)
 
 
 def test_report_fails_on_an_unsettled_point():
     with pytest.raises(bench.BenchError):
-        bench.report(points_of(ladder(), settle=5.0), 27)
+        bench.report(points_of(ladder(), settle=1.5 * bench.SETTLE_MHZ))
 
 
-def test_report_fails_when_stepped_and_separate_runs_disagree():
+def test_report_fails_when_vctrl_is_off_its_value():
     points = points_of(ladder())
-    for p in points:
-        if p["kind"] == "alone":
-            p["f_ghz"] += 0.005
+    points[3]["vctrl_v"] += 2e-3 * bench.VCTRL_ERROR_MV
     with pytest.raises(bench.BenchError):
-        bench.report(points, 27)
+        bench.report(points)
+
+
+def test_report_fails_when_short_and_long_runs_disagree():
+    with pytest.raises(bench.BenchError):
+        bench.report(points_of(ladder(), agree=2e-3 * bench.AGREE_MHZ))
 
 
 def test_report_fails_without_a_drift_temperature():
     points = [p for p in points_of(ladder()) if not (p["kind"] == "drift" and p["temp"] == 125)]
     with pytest.raises(bench.BenchError):
-        bench.report(points, 27)
+        bench.report(points)
 
 
-# whole bench against a stand-in simulator
+# whole bench against a stand-in simulator: 16 MHz a code, 75 MHz/V, 20 kHz/K, 10 MHz/V of the
+# oscillator's supply and 5 MHz/V of the bias block's
 
 FAKE = """\
 #!{python}
@@ -246,23 +289,19 @@ deck = open(sys.argv[-1]).read()
 mode = "{mode}"
 if mode == "crash":
     sys.exit(1)
-for block in re.findall(r"\\* (\\S+)\\n(.*?)destroy all", deck, re.S):
-    name, body = block
-    vctrl = float(re.search(r"alter vcontrol dc=(\\S+)", body).group(1))
+for name, body in re.findall(r"\\* (b\\S+)\\n(.*?)destroy all", deck, re.S):
+    value = lambda key: float(re.search(key + r"(\\S+)", body).group(1))
+    vctrl, temp = value("alter vcontrol dc="), value("option temp=")
+    vcore, vbias = value("alter vsupply dc="), value("alter vbsupply dc=")
     stop = float(re.search(r"tran 0.1p (\\S+)n", body).group(1)) * 1e-9
-    levels = [re.search(rf"alter @vbit{{k}}\\[pwl\\] = \\[ (.*?) \\]", body).group(1).split() for k in range(5)]
+    code = sum(1 << k for k in range(5) if value(rf"alter vbit{{k}} dc=") < 0.9)
+    f = 2.9e9 - 16e6 * code + 75e6 * (vctrl - 1.4) + 20e3 * (temp - 27) + 10e6 * (vcore - 1.8) + 5e6 * (vbias - 1.8)
     time = np.arange(0, stop, 5e-12)
-    code = np.zeros_like(time, dtype=int)
-    for k, pwl in enumerate(levels):
-        t = np.array(pwl[0::2], float); v = np.array(pwl[1::2], float)
-        code += (np.interp(time, t, v) < 0.9).astype(int) << k
-    f = 2.9e9 - 16e6 * code + 75e6 * (vctrl - 1.4)
-    phase = 2 * np.pi * np.cumsum(f) * 5e-12
-    vd = np.sin(phase)
-    if mode == "garbled" and name.startswith("ends_0.300_3"):
+    vd = np.sin(2 * np.pi * f * time)
+    if mode == "garbled" and name.startswith("b03_0.3000"):
         open(name + ".txt", "w").write("0 1 2\\nnot numbers\\n")
         continue
-    np.savetxt(name + ".txt", np.column_stack([time, 1 + vd / 2, 1 - vd / 2, -4e-3 + 0 * time, vctrl + 0 * time]))
+    np.savetxt(name + ".txt", np.column_stack([time, 0.55 + vd / 2, 0.55 - vd / 2, -3.7e-3 + 0 * time, vctrl + 0 * time]))
 """
 
 
@@ -277,8 +316,8 @@ def run_bench(tmp_path, mode):
     env = dict(os.environ, PATH=f"{bin_dir}{os.pathsep}{os.environ['PATH']}",
                SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
                SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
-    env.pop("VCO_TUNING_DOCS", None)
-    env.pop("VCO_TABLE", None)
+    for name in ("VCO_TUNING_DOCS", "VCO_TABLE", "VCO_REMEASURE"):
+        env.pop(name, None)
     return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=env, cwd=tmp_path)
 
 
@@ -294,7 +333,9 @@ def test_bench_known_answer(tmp_path):
     assert got["fmin_ghz"] == pytest.approx(2.9 - 0.016 * 31 - 0.075 * 1.1, abs=2e-4)
     assert got["span_min_mhz"] == pytest.approx(82.5, abs=0.3)
     assert got["overlap_pct"] == pytest.approx(100 * (82.5 - 16) / 16, abs=2)
-    assert got["pushing_mhz_v"] == pytest.approx(0.0, abs=0.5)
+    assert got["pushing_mhz_v"] == pytest.approx(15.0, abs=0.5)
+    assert got["pushing_held_mhz_v"] == pytest.approx(10.0, abs=0.5)
+    assert got["drift_max_mhz"] == pytest.approx(3.3, abs=0.2)
     table = (tmp_path / "vco_tuning_tt.csv").read_text().splitlines()
     assert table[0].startswith("# generated by benches/vco/run.py")
     assert table[1] == "band,vctrl,f_ghz,amp_v,vcm_v,idd_ma"

@@ -30,14 +30,6 @@ xbit1 bitb1 0 0 vdrv vdrv b1 sky130_fd_sc_hd__inv_1
 xbit2 bitb2 0 0 vdrv vdrv b2 sky130_fd_sc_hd__inv_1
 xbit3 bitb3 0 0 vdrv vdrv b3 sky130_fd_sc_hd__inv_1
 xbit4 bitb4 0 0 vdrv vdrv b4 sky130_fd_sc_hd__inv_1
-* the larger switches' gates want more than one inv_1
-xbit2b bitb2 0 0 vdrv vdrv b2 sky130_fd_sc_hd__inv_1
-xbit3b bitb3 0 0 vdrv vdrv b3 sky130_fd_sc_hd__inv_1
-xbit3c bitb3 0 0 vdrv vdrv b3 sky130_fd_sc_hd__inv_1
-xbit3d bitb3 0 0 vdrv vdrv b3 sky130_fd_sc_hd__inv_1
-xbit4b bitb4 0 0 vdrv vdrv b4 sky130_fd_sc_hd__inv_1
-xbit4c bitb4 0 0 vdrv vdrv b4 sky130_fd_sc_hd__inv_1
-xbit4d bitb4 0 0 vdrv vdrv b4 sky130_fd_sc_hd__inv_1
 * en falls at 32 ns and rises again at 62 ns
 venb enb 0 pulse(0 {vdd} 32n 50p 50p 30n 1u)
 xen enb 0 0 vdrv vdrv en sky130_fd_sc_hd__inv_1
@@ -63,8 +55,9 @@ cd1qn d1qn 0 10f
 
 * start
 * ngspice's transient has no device noise. Each run starts from a differential step around the running
-* common mode, and 5 fC into one side restarts the tank after the park.
-.ic v(p)={0.57 * vdd + 0.05} v(n)={0.57 * vdd - 0.05}
+* common mode (0.535 V at tt; the tank idles 0.16 V higher), and 5 fC into one side restarts the tank
+* after the park.
+.ic v(p)=0.585 v(n)=0.485
 ikick 0 p pulse(0 50u 63n 20p 20p 80p 1u)
 
 .option method=trap

@@ -66,7 +66,7 @@ cw_p p 0 10f
 cw_n n 0 10f
 
 * start: a differential kick around the running common mode, vctrl 30 mV above its locked 0.98 V
-.ic v(p)={0.57*vdd + 0.05} v(n)={0.57*vdd - 0.05}
+.ic v(p)=0.585 v(n)=0.485
 .ic v(vcp)=1.010 v(xlpf.zero)=1.010 v(vctrl)=1.010
 
 * feedback divider, behavioural, counting the tank's cycles from its release at 12 ns

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Tuning tables of the LC oscillator at one corner, from the vco bench's stepped runs with every band at
-the middle of the control range as well and nine control points on bands 0, 16 and 31."""
+"""Tuning tables of the LC oscillator at one corner: the vco bench's runs with every band at the middle of the
+control range as well, and nine control points on bands 0, 16 and 31."""
 import os
 import subprocess
 import sys
@@ -27,7 +27,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if not Path(netlist).is_file():
         sys.exit(f"missing {netlist or 'SIGNOFF_NETLIST'}")
-    env = dict(os.environ, SIGNOFF_NETLIST=str(netlist_with_cells(netlist, folder)), VCO_TABLE="1")
+    env = dict(os.environ, SIGNOFF_NETLIST=str(netlist_with_cells(netlist, folder)), VCO_TABLE="1",
+               VCO_RUN="signoff sim signoff/echlo.toml char_vco")
     sys.exit(subprocess.run([sys.executable, str(BENCH)], env=env).returncode)
 
 

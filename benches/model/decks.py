@@ -31,6 +31,8 @@ KICK_STEP = 7e-12               # about 55 steps a cycle, as the frequency runs
 PERIOD_BOUND = 0.46e-9          # longest period of a band in use (2.17 GHz)
 # D1's outputs drive D2's clock pair, two converters and wiring (I), and the output buffer (Q). A scratch run
 # with the whole prescaler in their place moved the frequency by 0.2 MHz at tt, so plain loads serve.
+# the tank starts 100 mV apart about its running common mode (about 0.53 V, set by the NMOS pair's gate)
+TANK_START = ".ic v(p)=0.585 v(n)=0.485"
 D1_LOADS = {"ip": 20e-15, "in": 20e-15, "qp": 15e-15, "qn": 15e-15}
 
 
@@ -122,7 +124,7 @@ class Decks:
         """Frequency at each (band, vctrl, supply) point; then, at the nominal supply and the first point's
         band, the oscillator's load on vctrl at rest at each voltage in `loads` ('varactor vctrl farads')."""
         band = points[0][0]
-        body = self.oscillator(band) + [".ic v(p)={:.3f} v(n)={:.3f}".format(0.6 * self.vdd, 0.55 * self.vdd)]
+        body = self.oscillator(band) + [TANK_START]
         control = self.frequency_runs(points)
         if loads:
             control += [self.set_input(f"b{k}", (band >> k) & 1, self.vdd) for k in range(5)]
@@ -148,7 +150,7 @@ class Decks:
             peak = 2 * charge / width
             points += [f"{time - width / 2:.6e} 0", f"{time:.6e} {peak:.6e}", f"{time + width / 2:.6e} 0"]
         body += [f"ikick n p pwl({' '.join(points)})",
-                 ".ic v(p)={:.3f} v(n)={:.3f}".format(0.6 * self.vdd, 0.55 * self.vdd)]
+                 TANK_START]
         control = [f"alter vcontrol dc={vctrl:.5f}", f"tran 0.1p {stop:.4e} 0 {KICK_STEP:.2e}",
                    f"wrdata {table} v(p) v(n)"]
         return self.deck("oscillator impulse sensitivity", body, control)

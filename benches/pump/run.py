@@ -221,7 +221,7 @@ def oscillator_deck(folder, netlist_text, vdd, band, levels):
             "cw_d1ip d1ip 0 15f", "cw_d1in d1in 0 15f", "cw_d1qp d1qp 0 10f", "cw_d1qn d1qn 0 10f",
             f"vcontrol vctrl 0 dc {levels[0]:.5f} ac 1 pwl({' '.join(f'{t:.4e} {v:.5f}' for t, v in points)})"]
     body += driven({f"b{k}": v for k, v in enumerate(bits(band, 5))} | {"pd": 0, "en": 1, "rst": 0}, vdd)
-    body += [".ic v(p)=1.08 v(n)=0.98", ".option method=trap", ".control", "set num_threads=1",
+    body += [".ic v(p)=0.585 v(n)=0.485", ".option method=trap", ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames"]
     # varactor load on vctrl at each level, tank at rest
     for index, level in enumerate(levels):

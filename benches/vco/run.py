@@ -10,28 +10,42 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[2]
 BANDS = 32
 LOW, MID, HIGH = 0.3, 0.85, 1.4
 GAIN_BANDS = (0, 16, 31)
 GAIN_POINTS = (0.3, 0.575, 0.85, 1.125, 1.4)
 TABLE_GAIN_POINTS = tuple(round(v, 4) for v in np.linspace(LOW, HIGH, 9))
 DRIFT_TEMPS = (-40, 27, 125)
+PUSH_BAND = 16
 PUSH_SUPPLIES = (1.71, 1.89)
 RANGE_GHZ = (2.535, 2.665)
 
-# timing of a stepped run: first code from the operating point, then one code a dwell
-START_NS = 4.0
-DWELL_NS = 4.2
-WINDOW_NS = 1.2
-MAXSTEP_PS = 7
-# a point may still move 4 MHz between its last two windows (5% of a band's 80 MHz span): the vctrl kick's
-# tail through R3 is taken out only to the accuracy of the band's mean gain
-SETTLE_MHZ = 4.0
-KICK_MV = 100
-# kit inverters in parallel on each band bit, for edges under 0.3 ns into the larger switches' gates
-DRIVERS = (1, 1, 2, 4, 8)
-AGREE_MHZ = 2.0
+# Every point is its own transient from its own operating point. A vctrl or band step would save the start,
+# but the varactor gates and the off switches' nodes take 10 to 40 ns to follow one (vco-bench-vctrl-step.md).
+# A run lasts SETTLE_NS and four periods of the lowest frequency its band can reach; the figures come from
+# its last two whole periods, and the two periods one period earlier are the settling check. Two periods
+# take out D1's load, which alternates from one period to the next.
+SETTLE_NS = 1.1
+WINDOW_PERIODS = 2
+# The start leaves a 3 MHz error that decays with about 0.9 ns: the last window reads 0.2 MHz low on
+# average (0.5 at most) against a 7 ns run, and moves up to 0.5 MHz against the window before it.
+SETTLE_MHZ = 0.8
+# 50 steps a period of the highest frequency a band can reach
+STEPS_A_PERIOD = 50
+# one point again over a long run, against its short run
+AGREE_BAND, AGREE_VCTRL = 16, LOW
+AGREE_NS = 6.0
+AGREE_MHZ = 0.5
+# vctrl through a real source impedance, with the filter's C3 on the pin
+VCTRL_OHM = 200
+VCTRL_ERROR_MV = 5
+# Each run starts on its corner's running common mode, with the coil current that gives the tank the energy
+# of its expected swing: swing (V, one side) at band 0 and 27 C, its change a code and a kelvin
+START = {"tt": (0.535, 0.52, -0.0025), "slow": (0.555, 0.43, -0.0033), "fast": (0.545, 0.55, -0.0025)}
+SWING_PER_K = -0.00027
+# the coil model's inductance, and the kick's length
+COIL_H = 1.2e-9
+KICK_PS = 100
 PARALLEL = 2
 
 
@@ -39,65 +53,64 @@ class BenchError(Exception):
     pass
 
 
-# ---------------------------------------------------------------- band order
-
-def chains(bits=5):
-    """Symmetric chain decomposition of the band codes: every step of a chain only switches bits on.
-
-    A bit switched on settles within two nanoseconds (its switch nodes are grounded), but one switched off
-    recharges its nodes through 50 kOhm for tens of ns, so each chain starts from its own operating point."""
-    result = [[0, 1]]
-    for bit in range(1, bits):
-        grown = []
-        for chain in result:
-            grown.append(chain + [chain[-1] | 1 << bit])
-            if len(chain) > 1:
-                grown.append([code | 1 << bit for code in chain[:-1]])
-        result = grown
-    return result
-
-
 # ---------------------------------------------------------------- decks
 
-def schedule(codes):
-    """Start time of each code in a stepped run, and the run's stop time (ns)."""
-    starts = [0.0] + [START_NS + DWELL_NS * k for k in range(len(codes) - 1)]
-    stop = START_NS + DWELL_NS * (len(codes) - 1)
-    return starts, stop
+def bit_levels(band, vdd):
+    """Inverter inputs giving the band code on b0 to b4."""
+    return [0.0 if band >> bit & 1 else vdd for bit in range(5)]
 
 
-def bit_pwl(codes, bit, vdd):
-    """Inverter input for one band bit over a stepped run (the kit inverter gives the bit)."""
-    starts, _ = schedule(codes)
-    levels = [0.0 if code >> bit & 1 else vdd for code in codes]
-    points = [f"0 {levels[0]}"]
-    for k in range(1, len(codes)):
-        points.append(f"{starts[k] * 1e-9:.4e} {levels[k - 1]} {starts[k] * 1e-9 + 50e-12:.4e} {levels[k]}")
-    return " ".join(points)
+def band_limits_ghz(band):
+    """Generous bounds on a band's frequency over corners, temperatures and the control range."""
+    return 2.55 - 0.0113 * band, 2.95 - 0.017 * band
 
 
-def deck(header, netlist, vdd, runs):
+def stop_ns(run):
+    return run.get("stop_ns", np.ceil(100 * (SETTLE_NS + (WINDOW_PERIODS + 2) / band_limits_ghz(run["band"])[0])) / 100)
+
+
+def max_step_ps(band):
+    return np.floor(100 * 1e3 / (STEPS_A_PERIOD * band_limits_ghz(band)[1])) / 100
+
+
+def start_volts(run, corner):
+    """Common mode of a run's start, and the charge (pC) of its kick: the charge that puts the differential
+    swing 2 A on the tank's capacitance 1 / (omega^2 L) at the band's middle frequency."""
+    vcm, swing, per_code = START.get(corner, START["tt"])
+    swing += per_code * run["band"] + SWING_PER_K * (run["temp"] - 27)
+    omega = 2e9 * np.pi * np.mean(band_limits_ghz(run["band"]))
+    return vcm, 1e12 * 2 * swing / (omega ** 2 * COIL_H)
+
+
+def deck(header, netlist, vdd, runs, corner="tt"):
     """One ngspice session: oscillator, coil, bias block and a running D1, one transient a run.
 
-    Each run is a dict with name, codes, vctrl, temp, vcore and vbias. The bias block has its own supply
-    so that pushing can be taken with the references held."""
+    Each run is a dict with name, band, vctrl, temp, vcore and vbias. The bias block has its own supply so
+    that pushing can be taken with the references held; the oscillator, D1 and the logic's drivers share
+    vcore."""
     first = runs[0]
-    bits = "\n".join(f"vbit{k} bitb{k} 0 pwl({bit_pwl(first['codes'], k, vdd)})\n" + "\n".join(
-        f"xbit{k}_{n} bitb{k} 0 0 vdrv vdrv b{k} sky130_fd_sc_hd__inv_1" for n in range(DRIVERS[k])) for k in range(5))
     steps = []
     for run in runs:
-        _, stop = schedule(run["codes"])
-        alters = [f"alter @vbit{k}[pwl] = [ {bit_pwl(run['codes'], k, vdd)} ]" for k in range(5)]
-        steps += ["", f"* {run['name']}", f"option temp={run['temp']}", f"alter vsupply dc={run['vcore']}",
-                  f"alter vbsupply dc={run['vbias']}", f"alter vcontrol dc={run['vctrl']}", *alters,
-                  f"tran 0.1p {stop:.2f}n 0 {MAXSTEP_PS}p",
+        levels = bit_levels(run["band"], run["vcore"])
+        _, charge = start_volts(run, corner)
+        steps += ["", f"* {run['name']}", f"option temp={run['temp']}",
+                  f"alter @ikick[pulse] = [ 0 {1e3 * charge / KICK_PS:.3f}m 0 10p 10p {KICK_PS - 10}p 1 ]",
+                  f"alter vsupply dc={run['vcore']}", f"alter vdriver dc={run['vcore']}",
+                  f"alter vpdb dc={run['vbias']}", f"alter vbsupply dc={run['vbias']}",
+                  f"alter vcontrol dc={run['vctrl']}",
+                  *[f"alter vbit{k} dc={level}" for k, level in enumerate(levels)],
+                  f"tran 0.1p {stop_ns(run):.2f}n 0 {max_step_ps(run['band'])}p",
                   f"wrdata {run['name']}.txt v(p) v(n) i(vsupply) v(vctrl)",
                   "destroy all"]
+    bits = "\n".join(f"vbit{k} bitb{k} 0 {level}\nxbit{k} bitb{k} 0 0 vdrv vdrv b{k} sky130_fd_sc_hd__inv_1"
+                     for k, level in enumerate(bit_levels(first["band"], vdd)))
+    sinks = "\n".join(f"vsink_{name} ib_{name} 0 0" for name in ("d2", "c0", "c1", "c2", "c3", "c4", "c5",
+                                                                   "cp", "ob", "lor"))
     return f"""vco bench
 .include {header}
 .include {netlist}
 
-* supplies: core, bias block and drivers
+* supplies: oscillator, bias block, and D1 with the logic's drivers
 vsupply vdd 0 {vdd}
 vbsupply vddb 0 {vdd}
 vdriver vdrv 0 {vdd}
@@ -106,16 +119,16 @@ vdriver vdrv 0 {vdd}
 vpdb pdb 0 {vdd}
 xpd pdb 0 0 vddb vddb pd sky130_fd_sc_hd__inv_1
 xbias vddb 0 pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob ib_lor tref bias
-{chr(10).join(f"vsink_{name} ib_{name} 0 0" for name in ("d2", "c0", "c1", "c2", "c3", "c4", "c5", "cp", "ob", "lor"))}
+{sinks}
 
 * band code and enable from kit inverters
 {bits}
 venb enb 0 0
 xen enb 0 0 vdrv vdrv en sky130_fd_sc_hd__inv_1
 
-* control voltage through the filter's R3 and C3
+* control voltage with the filter's C3 on the pin
 vcontrol vc 0 {first['vctrl']}
-r3 vc vctrl 15k
+rcontrol vc vctrl {VCTRL_OHM}
 c3 vctrl 0 1.5p
 
 xvco vdd 0 p n vctrl b0 b1 b2 b3 b4 en ib_vco tref vco
@@ -132,10 +145,13 @@ cd1in d1in 0 10f
 cd1qp d1qp 0 10f
 cd1qn d1qn 0 10f
 
-* A differential start around the running common mode replaces the device noise that ngspice's
-* transient lacks.
-.ic v(p)={0.57 * vdd + 0.05:.3f} v(n)={0.57 * vdd - 0.05:.3f}
-.option method=trap
+* A differential kick replaces the device noise that ngspice's transient lacks. The start sits on the running
+* common mode: the tank idles 0.16 V above it, and a start from the idle point drags every varactor gate
+* down through its coupling capacitor for tens of ns.
+.ic v(p)={start_volts(first, corner)[0]:.3f} v(n)={start_volts(first, corner)[0]:.3f}
+ikick n p pulse(0 1m 0 10p 10p {KICK_PS - 10}p 1)
+* reltol 0.005: the same frequencies to 10 kHz as the default, 25% less CPU
+.option method=trap reltol=0.005
 .control
 set num_threads=1
 set wr_singlescale
@@ -192,13 +208,10 @@ def rising_crossings(time, signal):
     return time[k] - signal[k] * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
 
 
-def window_figures(data, start, stop):
-    """Frequency (GHz), amplitude, common mode, supply current (mA) and vctrl over [start, stop] (s)."""
+def window_figures(data, edges):
+    """Frequency (GHz), amplitude, common mode, supply current (mA) and vctrl between the first and last of
+    a run of rising crossings (s)."""
     time, vp, vn, isupply, vctrl = data.T
-    edges = rising_crossings(time, vp - vn)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < 2:
-        raise BenchError(f"no whole period between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
     inside = (time >= edges[0]) & (time <= edges[-1])
     span = time[inside]
     return dict(f_ghz=(len(edges) - 1) / (edges[-1] - edges[0]) / 1e9,
@@ -208,20 +221,16 @@ def window_figures(data, start, stop):
                 vctrl_v=np.trapezoid(vctrl[inside], span) / (span[-1] - span[0]))
 
 
-def measure_run(data, codes):
-    """Figures of each code in a stepped run, from the last WINDOW_NS of its dwell, with the window before
-    it as the settling check."""
-    starts, stop = schedule(codes)
-    ends = starts[1:] + [stop]
-    found = []
-    for code, end in zip(codes, ends):
-        last = window_figures(data, (end - WINDOW_NS) * 1e-9, end * 1e-9)
-        before = window_figures(data, (end - 2 * WINDOW_NS) * 1e-9, (end - WINDOW_NS) * 1e-9)
-        last["band"] = code
-        last["settle_mhz"] = 1e3 * (last["f_ghz"] - before["f_ghz"])
-        last["vctrl_before_v"] = before["vctrl_v"]
-        found.append(last)
-    return found
+def measure_run(data, settle_ns=SETTLE_NS, periods=WINDOW_PERIODS):
+    """Figures of a run from its last whole periods, with the same number of periods one period earlier as
+    the settling check; both windows must lie after settle_ns."""
+    edges = rising_crossings(data[:, 0], data[:, 1] - data[:, 2])
+    if len(edges) < periods + 2 or edges[-periods - 2] < settle_ns * 1e-9:
+        raise BenchError(f"fewer than {periods + 1} whole periods after {settle_ns} ns")
+    last = window_figures(data, edges[-periods - 1:])
+    before = window_figures(data, edges[-periods - 2:-1])
+    last["settle_mhz"] = 1e3 * (last["f_ghz"] - before["f_ghz"])
+    return last
 
 
 # ---------------------------------------------------------------- figures
@@ -287,52 +296,66 @@ def pushing(f_low_ghz, f_high_ghz, v_low=PUSH_SUPPLIES[0], v_high=PUSH_SUPPLIES[
 # ---------------------------------------------------------------- runs
 
 def plan(corner_temp, vdd, table):
-    """Runs of the bench as (job, run) pairs; two jobs run side by side."""
-    runs = []
+    """Measurements of the bench, each naming the run that gives it; a run serves every measurement that
+    asks for its band, control voltage, temperature and supplies. Returns (measurements, runs)."""
+    wanted = []
     ends = (LOW, MID, HIGH) if table else (LOW, HIGH)
     for vctrl in ends:
-        for k, codes in enumerate(chains()):
-            runs.append(dict(name=f"ends_{vctrl:.3f}_{k}", codes=codes, vctrl=vctrl, temp=corner_temp,
-                             vcore=vdd, vbias=vdd, kind="tuning"))
-    points = TABLE_GAIN_POINTS if table else GAIN_POINTS
-    for vctrl in points:
-        if vctrl not in ends:
-            runs.append(dict(name=f"gain_{vctrl:.4f}", codes=list(GAIN_BANDS), vctrl=vctrl, temp=corner_temp,
-                             vcore=vdd, vbias=vdd, kind="tuning"))
+        for band in range(BANDS):
+            wanted.append(dict(kind="tuning", band=band, vctrl=vctrl, temp=corner_temp, vcore=vdd, vbias=vdd))
+    for vctrl in TABLE_GAIN_POINTS if table else GAIN_POINTS:
+        if vctrl in ends:
+            continue
+        for band in GAIN_BANDS:
+            wanted.append(dict(kind="tuning", band=band, vctrl=vctrl, temp=corner_temp, vcore=vdd, vbias=vdd))
     for temp in DRIFT_TEMPS:
-        runs.append(dict(name=f"drift_{temp}", codes=list(GAIN_BANDS), vctrl=MID, temp=temp,
-                         vcore=vdd, vbias=vdd, kind="drift"))
+        for band in GAIN_BANDS:
+            wanted.append(dict(kind="drift", band=band, vctrl=MID, temp=temp, vcore=vdd, vbias=vdd))
     for supply in PUSH_SUPPLIES:
-        runs.append(dict(name=f"push_moving_{supply}", codes=[16], vctrl=MID, temp=corner_temp,
-                         vcore=supply, vbias=supply, kind="push_moving"))
-        runs.append(dict(name=f"push_held_{supply}", codes=[16], vctrl=MID, temp=corner_temp,
-                         vcore=supply, vbias=vdd, kind="push_held"))
-    # two codes that the chains reach by stepping, each from its own operating point
-    for code in (23, 27):
-        runs.append(dict(name=f"alone_{code}", codes=[code], vctrl=LOW, temp=corner_temp,
-                         vcore=vdd, vbias=vdd, kind="alone"))
-    return runs
+        wanted.append(dict(kind="push_moving", band=PUSH_BAND, vctrl=MID, temp=corner_temp, vcore=supply,
+                           vbias=supply))
+        wanted.append(dict(kind="push_held", band=PUSH_BAND, vctrl=MID, temp=corner_temp, vcore=supply,
+                           vbias=vdd))
+    wanted.append(dict(kind="agree", band=AGREE_BAND, vctrl=AGREE_VCTRL, temp=corner_temp, vcore=vdd, vbias=vdd,
+                       stop_ns=AGREE_NS))
+
+    runs = {}
+    for want in wanted:
+        key = (want["band"], want["vctrl"], want["temp"], want["vcore"], want["vbias"], want.get("stop_ns"))
+        if key not in runs:
+            name = (f"b{want['band']:02d}_{want['vctrl']:.4f}_{want['temp']}_{want['vcore']:.3f}_{want['vbias']:.3f}"
+                    + ("_long" if want.get("stop_ns") else ""))
+            runs[key] = dict(name=name, **{k: want[k] for k in ("band", "vctrl", "temp", "vcore", "vbias")})
+            if want.get("stop_ns"):
+                runs[key]["stop_ns"] = want["stop_ns"]
+        want["run"] = runs[key]["name"]
+    return wanted, list(runs.values())
 
 
-def simulate(folder, header, netlist, vdd, runs, job, remeasure=False):
+def simulate(folder, header, netlist, vdd, runs, job, corner, remeasure=False):
     path = folder / f"vco_{job}.sp"
     cpu = 0.0
     if not remeasure:
-        path.write_text(deck(header, netlist, vdd, runs))
+        path.write_text(deck(header, netlist, vdd, runs, corner))
         _, cpu = ngspice(path)
-    measured = []
-    for run in runs:
-        for point in measure_run(read_wave(folder / f"{run['name']}.txt"), run["codes"]):
-            point.update(vctrl=run["vctrl"], temp=run["temp"], vcore=run["vcore"], kind=run["kind"])
-            measured.append(point)
-    return measured, cpu
+    return {run["name"]: measure_run(read_wave(folder / f"{run['name']}.txt")) for run in runs}, cpu
 
 
-def write_table(points, path, corner):
+def gather(wanted, measured):
+    """Measurements with the figures of their runs."""
+    points = []
+    for want in wanted:
+        if want["run"] not in measured:
+            raise BenchError(f"no run {want['run']}")
+        points.append({**want, **measured[want["run"]]})
+    return points
+
+
+def write_table(points, path, corner, run_text):
     rows = sorted({(p["band"], p["vctrl"]): p for p in points if p["kind"] == "tuning"}.values(),
                   key=lambda p: (p["band"], p["vctrl"]))
     with open(path, "w", newline="") as handle:
-        handle.write(f"# generated by benches/vco/run.py at corner {corner} (schematic)\n")
+        handle.write(f"# generated by benches/vco/run.py ({run_text}), corner {corner}, schematic\n")
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl", "f_ghz", "amp_v", "vcm_v", "idd_ma"])
         for p in rows:
@@ -364,34 +387,16 @@ def plot(points, path, corner):
     plt.close(fig)
 
 
-def correct_kicks(points):
-    """Frequencies at the set control voltage.
-
-    A band step moves the tank's common mode, which pushes vctrl through the varactors; through R3 alone it
-    recovers in about 40 ns, so each point is taken back to its set vctrl with its band's mean gain. Returns
-    the largest kick in mV."""
-    worst = max(abs(p["vctrl_v"] - p["vctrl"]) for p in points)
-    if 1e3 * worst > KICK_MV:
-        raise BenchError(f"vctrl moved {1e3 * worst:.1f} mV from its set value")
-    raw = [dict(p) for p in points]
-    gain = {}
-    for _ in range(2):
-        ends = band_ends([p for p in points if p["kind"] == "tuning"])
-        gain = {b: (top - bottom) / (HIGH - LOW) for b, (bottom, top) in ends.items()}
-        for p, r in zip(points, raw):
-            p["f_ghz"] = r["f_ghz"] - gain[p["band"]] * (r["vctrl_v"] - r["vctrl"])
-            p["settle_mhz"] = r["settle_mhz"] - 1e3 * gain[p["band"]] * (r["vctrl_v"] - r["vctrl_before_v"])
-    return 1e3 * worst
-
-
-def report(points, corner_temp):
+def report(points):
     """Figures of the bench from the measured points, printed as name = value."""
-    kick = correct_kicks(points)
     unsettled = [p for p in points if abs(p["settle_mhz"]) > SETTLE_MHZ]
     if unsettled:
         worst = max(unsettled, key=lambda p: abs(p["settle_mhz"]))
         raise BenchError(f"{len(unsettled)} points still moving, worst band {worst['band']} at "
                          f"{worst['vctrl']} V, {worst['temp']} C: {worst['settle_mhz']:.2f} MHz")
+    vctrl_error = max(abs(p["vctrl_v"] - p["vctrl"]) for p in points)
+    if 1e3 * vctrl_error > VCTRL_ERROR_MV:
+        raise BenchError(f"vctrl sat {1e3 * vctrl_error:.1f} mV from its set value")
     tuning = [p for p in points if p["kind"] == "tuning"]
     ends = band_ends(tuning)
     used = in_use(ends)
@@ -404,15 +409,15 @@ def report(points, corner_temp):
 
     gains = {}
     for band in GAIN_BANDS:
-        curve = sorted((p["vctrl"], p["f_ghz"]) for p in tuning if p["band"] == band)
+        curve = sorted({p["vctrl"]: p["f_ghz"] for p in tuning if p["band"] == band}.items())
         gains[band] = gain_spread(*zip(*curve))
 
     drift = {}
     for band in GAIN_BANDS:
-        values = [p["f_ghz"] for p in points if p["kind"] == "drift" and p["band"] == band]
-        if len(values) != len(DRIFT_TEMPS):
-            raise BenchError(f"band {band}: drift needs {len(DRIFT_TEMPS)} temperatures, has {len(values)}")
-        drift[band] = 1e3 * (max(values) - min(values))
+        values = {p["temp"]: p["f_ghz"] for p in points if p["kind"] == "drift" and p["band"] == band}
+        if sorted(values) != sorted(DRIFT_TEMPS):
+            raise BenchError(f"band {band}: drift needs {DRIFT_TEMPS} C, has {sorted(values)}")
+        drift[band] = 1e3 * (max(values.values()) - min(values.values()))
 
     def push(kind):
         found = {p["vcore"]: p["f_ghz"] for p in points if p["kind"] == kind}
@@ -420,13 +425,15 @@ def report(points, corner_temp):
             raise BenchError(f"{kind}: supplies {sorted(found)}")
         return pushing(found[PUSH_SUPPLIES[0]], found[PUSH_SUPPLIES[1]])
 
-    alone = {p["band"]: p["f_ghz"] for p in points if p["kind"] == "alone"}
-    stepped = {b: ends[b][0] for b in alone}
-    agreement = max(1e3 * abs(alone[b] - stepped[b]) for b in alone)
+    long_runs = [p["f_ghz"] for p in points if p["kind"] == "agree"]
+    short_runs = [p["f_ghz"] for p in tuning if p["band"] == AGREE_BAND and p["vctrl"] == AGREE_VCTRL]
+    if len(long_runs) != 1 or len(short_runs) != 1:
+        raise BenchError("the agreement check needs one long and one short run of the same point")
+    agreement = 1e3 * abs(long_runs[0] - short_runs[0])
     if agreement > AGREE_MHZ:
-        raise BenchError(f"stepped runs differ from separate runs by {agreement:.2f} MHz")
+        raise BenchError(f"the short run differs from the long run by {agreement:.2f} MHz")
 
-    figures = {
+    return {
         "fmin_ghz": min(bottom for bottom, _ in ends.values()),
         "fmax_ghz": max(top for _, top in ends.values()),
         "overlap_pct": overlap,
@@ -443,13 +450,12 @@ def report(points, corner_temp):
         "pushing_held_mhz_v": push("push_held"),
         **{f"drift_b{b}_mhz": drift[b] for b in GAIN_BANDS},
         "drift_max_mhz": max(drift.values()),
-        "step_agreement_mhz": agreement,
-        "vctrl_kick_max_mv": kick,
+        "settle_agreement_mhz": agreement,
         "settle_max_mhz": max(abs(p["settle_mhz"]) for p in points),
+        "vctrl_error_max_mv": 1e3 * vctrl_error,
         "amp_min_v": min(p["amp_v"] for p in tuning),
         "idd_max_ma": max(p["idd_ma"] for p in tuning),
     }
-    return figures
 
 
 def main():
@@ -469,25 +475,29 @@ def main():
     # VCO_REMEASURE=1 measures the waveforms that a finished run left in SIGNOFF_DIR, without simulating
     remeasure = os.environ.get("VCO_REMEASURE") == "1"
 
-    runs = plan(corner_temp if corner_temp != int(corner_temp) else int(corner_temp), vdd, table)
+    wanted, runs = plan(int(corner_temp) if corner_temp == int(corner_temp) else corner_temp, vdd, table)
     jobs = [runs[k::PARALLEL] for k in range(PARALLEL)]
     try:
         with ThreadPoolExecutor(PARALLEL) as pool:
-            done = list(pool.map(lambda k: simulate(folder, header, netlist, vdd, jobs[k], k, remeasure),
+            done = list(pool.map(lambda k: simulate(folder, header, netlist, vdd, jobs[k], k,
+                                                      corner, remeasure),
                                  range(PARALLEL)))
-        points = [p for found, _ in done for p in found]
-        figures = report(points, corner_temp)
+        measured = {name: figures for found, _ in done for name, figures in found.items()}
+        points = gather(wanted, measured)
+        figures = report(points)
     except BenchError as exc:
         sys.exit(f"vco bench failed: {exc}")
 
-    write_table(points, folder / f"vco_tuning_{corner}.csv", corner)
+    run_text = os.environ.get("VCO_RUN", "signoff sim signoff/echlo.toml vco")
+    write_table(points, folder / f"vco_tuning_{corner}.csv", corner, run_text)
     docs = os.environ.get("VCO_TUNING_DOCS")
     if docs:
-        write_table(points, Path(docs) / "tables" / f"vco_tuning_{corner}.csv", corner)
+        write_table(points, Path(docs) / "tables" / f"vco_tuning_{corner}.csv", corner, run_text)
         if corner == "tt":
             plot(points, Path(docs) / "plots" / "vco_tuning_tt.png", corner)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"runs = {len(runs)}")
     print(f"cpu_s = {sum(cpu for _, cpu in done):.1f}")
 
 

@@ -10,5 +10,6 @@ windows of the larger bits held the previous band.
 **Cause.** Each bit was driven by one kit inv_1, and the bank switches' gates grow with the bit: about
 0.9 pF on b4. A single inv_1 ramps that in nanoseconds.
 
-**Fix.** The bench drives b2, b3 and b4 through 2, 4 and 8 inv_1 in parallel. Note that the logic's band
-outputs see the same gates: b4 needs a driver of that strength or the search must wait for it.
+**Fix.** Each bit is now buffered inside the oscillator: an inv_1 for the logic's cell to drive, then a
+driver sized to the bit's switch (inv_1, inv_1, inv_2, inv_4, inv_8 on bits 0 to 4). The logic's band
+outputs see one inv_1 input each, and the bench drives every bit through one inv_1.

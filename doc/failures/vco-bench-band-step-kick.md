@@ -9,7 +9,6 @@ frequency was still falling 1.5 MHz a nanosecond.
 varactor wells through the coupling and varactor capacitance. With only R3 and C3 between vctrl and its
 source, the charge leaves in about 40 ns, far longer than a band's dwell. In the loop C1 takes it.
 
-**Fix.** The bench reads vctrl in every window and takes the frequency back to the set voltage with the
-band's mean gain (two passes). It prints the largest kick and fails above 50 mV. Two bands reached by
-stepping are also run alone from their own operating point, and the bench fails if they differ from the
-stepped result by more than 2 MHz.
+**Fix.** The bench no longer steps bands or vctrl inside a run (vco-bench-vctrl-step.md): each point is
+its own run from its own operating point, with vctrl through 200 Ohm and C3, and the bench fails when the
+mean vctrl over a window sits more than 5 mV from its source.
