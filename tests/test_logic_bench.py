@@ -10,8 +10,11 @@ sys.path.insert(0, str(ROOT / "benches" / "logic"))
 sys.path.insert(0, str(ROOT / "tests"))
 import fblog  # noqa: E402
 import rules  # noqa: E402
-import run  # noqa: E402
+from scripts import load  # noqa: E402
 from test_mash import mash_reference  # noqa: E402
+
+# several benches have a run.py, so this one is loaded under a name of its own
+run = load("logic_run", "benches/logic/run.py")
 
 M = 1 << rules.FRAC_BITS
 CASES = ROOT / "tests" / "cases" / "logic"

@@ -5,10 +5,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from scripts import load
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "pump"))
 
-import run  # noqa: E402
+# several benches have a run.py, so this one is loaded under a name of its own
+run = load("pump_run", "benches/pump/run.py")
 
 NETLIST = """* cells
 .subckt lpf vss vcp vctrl
