@@ -73,3 +73,14 @@ def test_too_short_fails():
     response = second_order(0.7e6, periods=60)
     with pytest.raises(MeasureError):
         agreement.step_error_pct(response, response)
+
+
+def test_record_writes_both_responses_about_their_settled_values(tmp_path):
+    time = np.arange(PERIODS) * TREF
+    transistor, model = second_order(0.7e6), second_order(0.8e6) + 5e-10
+    agreement.record(time, transistor, model, tmp_path / "step.txt", tmp_path / "step.png")
+    table = np.loadtxt(tmp_path / "step.txt")
+    assert table.shape == (PERIODS, 3)
+    assert np.allclose(table[:, 1], transistor - transistor[-50:].mean(), atol=1e-18)
+    assert np.allclose(table[:, 2], model - model[-50:].mean(), atol=1e-18)
+    assert (tmp_path / "step.png").stat().st_size > 1000

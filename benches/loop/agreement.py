@@ -32,3 +32,28 @@ def step_error_pct(transistor, model, settled=SETTLED_PERIODS):
     if not size > 0:
         raise MeasureError("the transistor run shows no step response")
     return float(100 * np.sqrt(np.sum((measured - predicted) ** 2)) / size)
+
+
+def record(time, transistor, model, table, picture):
+    """The two responses about their settled values, as a table and a plot."""
+    transistor = np.asarray(transistor, float) - np.mean(transistor[-SETTLED_PERIODS:])
+    model = np.asarray(model, float) - np.mean(model[-SETTLED_PERIODS:])
+    np.savetxt(table, np.column_stack((time, transistor, model)), fmt="%.6e",
+               header="reference_edge_s settling_run_error_s model_error_s")
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(7, 3.5), dpi=100)
+    axes.plot(np.asarray(time) * 1e6, transistor * 1e12, ".-", markersize=2, linewidth=0.8,
+              label="settling run (transistor PFD, pump, filter)")
+    axes.plot(np.asarray(time) * 1e6, model * 1e12, linewidth=1.2, label="phase-domain model")
+    axes.set_xlabel("time (µs)")
+    axes.set_ylabel("corrected error − settled (ps)")
+    axes.set_title(f"step response, {step_error_pct(transistor, model):.1f}% apart", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(picture)
+    plt.close(figure)

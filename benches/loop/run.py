@@ -80,6 +80,9 @@ TOP = [ROOT / "analog" / "top" / name for name in ("prescaler.sp", "divider.sp",
 BEHAVIOURAL = ROOT / "benches" / "models" / "vco_div_behav.sp"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TANK_COLUMNS = ("v(xcore.p)", "v(xcore.n)")
+# the tank starts 100 mV apart about its running common mode (the NMOS pair's gate, about 0.53 V), which does
+# not follow vdd; a start at the idle common mode misreads the frequency for tens of ns
+TANK_START = (0.585, 0.485)
 
 
 class BenchError(RuntimeError):
@@ -356,7 +359,7 @@ def oscillator_deck(folder, name, vdd, lib, band, levels):
             "cw_d1ip d1ip 0 15f", "cw_d1in d1in 0 15f", "cw_d1qp d1qp 0 10f", "cw_d1qn d1qn 0 10f",
             f"vcontrol vctrl 0 pwl({' '.join(f'{t:.4e} {v:.5f}' for t, v in points)})"]
     body += driven(band_bits(band) | {"pd": 0, "en": 1, "rst": 0}, vdd)
-    body += [".ic v(p)=1.08 v(n)=0.98"]
+    body += [f".ic v(p)={TANK_START[0]} v(n)={TANK_START[1]}"]
     body += transient(stop, MAX_STEP, "v(p) v(n)", f"{name}.txt")
     return write_deck(folder, name, f"oscillator, band {band}", body), stop
 
@@ -469,7 +472,7 @@ def divider_deck(folder, vdd, lib, band, vctrl):
                    | {"pd": 0, "en": 1} | constant_codes(), vdd)
     body += reset_lines(vdd) + reference_source(vdd, CATCH_EDGE + np.arange(3) / F_REF)
     half = vdd / 2
-    body += [OSCILLATOR_METHOD, ".ic v(p)=1.08 v(n)=0.98", ".save v(p) v(n) v(fb) v(xdiv.d1)",
+    body += [OSCILLATOR_METHOD, f".ic v(p)={TANK_START[0]} v(n)={TANK_START[1]}", ".save v(p) v(n) v(fb) v(xdiv.d1)",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran 2p {DIVIDER_STOP:.4e} 0 {MAX_STEP:.3e}",
              "wrdata divider_wave.txt v(p) v(n) v(fb) v(xdiv.d1)",
@@ -772,7 +775,7 @@ def short_deck(folder, vdd, lib, corner_name, chosen, timing, state, lag):
     stop = timing["fb_first"] + (SHORT_CYCLES + 0.3) / F_REF
     body = core_lines(lib, chosen["band"], chosen["icode"], vdd)
     body += [f".ic v(xcore.xlpf.zero)={state['zero']:.5f} v(vcp)={state['vcp']:.5f} "
-             f"v(vctrl)={state['vctrl']:.5f} v(xcore.p)=1.08 v(xcore.n)=0.98"]
+             f"v(vctrl)={state['vctrl']:.5f} v(xcore.p)={TANK_START[0]} v(xcore.n)={TANK_START[1]}"]
     body += pump_enable_lines(vdd, edges[1] - ENABLE_LEAD)
     body += modulator(folder, corner_name, timing["modulator_delay"]) + reset_lines(vdd)
     body += reference_source(vdd, edges)
@@ -801,7 +804,7 @@ def whole(runs, vdd, lib, corner_name, chosen, fitted, timing, stop, lag):
     start = fitted["vctrl_lock"] + VCTRL_OFFSET
     body = core_lines(lib, chosen["band"], chosen["icode"], vdd)
     body += [f".ic v(vctrl)={start:.5f} v(vcp)={start:.5f} v(xcore.xlpf.zero)={start:.5f} "
-             "v(xcore.p)=1.08 v(xcore.n)=0.98"]
+             f"v(xcore.p)={TANK_START[0]} v(xcore.n)={TANK_START[1]}"]
     body += pump_enable_lines(vdd, edges[1] - ENABLE_LEAD)
     body += modulator(runs.folder, corner_name, timing["modulator_delay"]) + reset_lines(vdd)
     body += reference_source(vdd, edges)
@@ -894,6 +897,8 @@ def main():
     report("fit (transistor oscillator, bias, divider, pump and filter at this corner)", {
         "fit_band": chosen["band"], "fit_icode": chosen["icode"], "fit_vmid_v": corner["vmid"],
         "fit_vctrl_lock_v": fitted["vctrl_lock"], "fit_kvco_mhz_v": fitted["kvco"] / 1e6,
+        "fit_f0_ghz": fitted["f0"] / 1e9, "fit_k1_mhz_v": fitted["k1"] / 1e6, "fit_k2_mhz_v2": fitted["k2"] / 1e6,
+        "fit_centre_v": fitted["centre"],
         "fit_span_low_v": fitted["span"][0], "fit_span_high_v": fitted["span"][1],
         "fit_fb_first_ns": timing["fb_first"] * 1e9, "fit_latency_ns": timing["latency"] * 1e9,
         "fit_fb_buffer_ps": timing["fb_buffer"] * 1e12, "fit_modulator_delay_ps": timing["modulator_delay"] * 1e12,
@@ -929,6 +934,8 @@ def main():
                                          "cpu_s": runs.cpu["settle"]}, "settle_")
     predicted = model_response(result, wave, vdd, fitted, timing, loop_filter, currents)
     step_error = agreement.step_error_pct(result.error, predicted)
+    agreement.record(result.edge_time, result.error, predicted, runs.folder / "step_response.txt",
+                     runs.folder / "step_response.png")
     print("# run: model (the phase-domain model with this run's measured parameters, against the settling run)")
     print(f"step_error_pct = {step_error:.6g}")
     if mode == "settle":
