@@ -21,17 +21,18 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) ab
 
 
 def without_recovered(lines):
-    """ngspice's output less the kit varactor's cosh overflows that an operating point recovered from.
+    """ngspice's output less the overflows that an operating point recovered from.
 
-    A Newton iterate of the first operating point can throw the varactor's internal node far out
-    (doc/failures/model-bench-varactor-cosh.md); ngspice reports it, steps gmin and converges. Such a report
-    is dropped only when gmin stepping completes within the next few lines."""
+    A Newton iterate of the first operating point can throw a kit device's internal node far out: the
+    varactor's cosh (doc/failures/model-bench-varactor-cosh.md) or the xhigh_po resistor's power law, which goes
+    negative far outside the rails. ngspice reports it, steps gmin and converges. Such a report is dropped only
+    when gmin stepping completes within the next few lines."""
     kept, skip = [], 0
     for index, line in enumerate(lines):
         if skip:
             skip -= 1
             continue
-        if "out of range for cosh" in line:
+        if re.search(r"out of range for (cosh|\^)\s*$", line):
             following = lines[index + 1:index + 6]
             if any("gmin stepping completed" in later for later in following) and not any(
                     "failed" in later.lower() for later in following):

@@ -21,6 +21,12 @@ def test_recovered_cosh_overflow_only():
     assert alone[0] in ngspice_run.without_recovered(alone)
     other = ["Error: no such vector v(x)", "Note: Dynamic gmin stepping completed"]
     assert ngspice_run.without_recovered(other) == other
+    power = ["Error: 1.86808e+156, 2 out of range for ^", "    in line b.xcore.xpfd.xrd.brbody", "",
+             "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
+    assert ngspice_run.without_recovered(power) == power[2:]
+    assert ngspice_run.failures("\n".join(power)) == []
+    other_range = ["Error: 3 out of range for log", "Note: Dynamic gmin stepping completed"]
+    assert ngspice_run.without_recovered(other_range) == other_range
 
 
 @pytest.mark.parametrize("line", ["Error: no such device xvco", "Timestep too small; time = 1e-9",

@@ -113,7 +113,7 @@ def pump_bits(icode):
 def core_inputs(band, icode, pre):
     named = band_bits(band) | pump_bits(icode)
     named |= {f"pre_p{k}": v for k, v in enumerate(bits(pre[0], 3))} | {f"pre_s{k}": v for k, v in enumerate(bits(pre[1], 2))}
-    return named | {"pd": 0, "en": 1, "force": 0, "gate_en": 1}
+    return named | {"pd": 0, "en": 1, "force": 0, "force_low": 0, "force_high": 0, "gate_en": 1}
 
 
 def constant_codes(p_m1=6, s=2):
@@ -306,7 +306,7 @@ def vmid_deck(folder, vdd, lib):
     """The pump's vmid at its operating point."""
     body = ["* pump at its operating point", *lib.bias({"ib_cp"}),
             lib.place("xcp", "cp", vss="0", out="vcp", en="pump_en", ib="ib_cp"), "vhold vcp 0 0.85"]
-    body += driven(pump_bits(13) | {"pd": 0, "pump_en": 0, "force": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1},
+    body += driven(pump_bits(13) | {"pd": 0, "pump_en": 0, "force": 0, "force_low": 0, "force_high": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1},
                    vdd)
     body += [".control", "set num_threads=1", "op", "let vmid_v = v(vmid)", "echo vmid_v = $&vmid_v", ".endc"]
     return write_deck(folder, "vmid", "the pump's vmid at this corner", body)
@@ -571,7 +571,7 @@ def pump_deck(folder, vdd, lib, icode, vctrl):
             "vup up_src 0 0", "vdn dn_src 0 0",
             "xupa up_src 0 0 vdd vdd upb sky130_fd_sc_hd__inv_1", "xupb upb 0 0 vdd vdd up sky130_fd_sc_hd__inv_1",
             "xdna dn_src 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_1", "xdnb dnb 0 0 vdd vdd dn sky130_fd_sc_hd__inv_1"]
-    body += driven(pump_bits(icode) | {"pd": 0, "pump_en": 1, "force": 0}, vdd)
+    body += driven(pump_bits(icode) | {"pd": 0, "pump_en": 1, "force": 0, "force_low": 0, "force_high": 0}, vdd)
     body += [".control", "set num_threads=1",
              "op", "let none = i(vhold)", "echo out_none = $&none",
              f"alter vup dc = {vdd}", "op", "let upward = i(vhold)", "echo out_up = $&upward",
@@ -608,7 +608,7 @@ def transfer_deck(folder, vdd, lib, icode, vctrl):
             "xupdn updn 0 0 vdd vdd updn_bar sky130_fd_sc_hd__inv_1",
             lib.place("xcp", "cp", vss="0", out="vcp", en="pump_en", ib="ib_cp"),
             f"vhold vcp 0 {vctrl:.5f}"]
-    body += driven(pump_bits(icode) | {"pd": 0, "force": 0, "pump_en": 1}, vdd)
+    body += driven(pump_bits(icode) | {"pd": 0, "force": 0, "force_low": 0, "force_high": 0, "pump_en": 1}, vdd)
     body += reference_source(vdd, ref)
     body += reference_source(vdd, fb, name="fb")
     stop = ref[-1] + 0.9 / F_REF
@@ -667,7 +667,7 @@ def settle_deck(folder, vdd, lib, corner_name, fitted, timing, icode, filter_sta
             f"tfirst={timing['fb_first']:.6e} tlat={timing['latency']:.6e} tbuf={timing['fb_buffer']:.6e}",
             "cw_fb fb 0 10f",
             f".ic v(vcp)={filter_start:.5f} v(xlpf.zero)={filter_start:.5f} v(vctrl)={filter_start:.5f}"]
-    body += driven(pump_bits(icode) | {"pd": 0, "force": 0}, vdd)
+    body += driven(pump_bits(icode) | {"pd": 0, "force": 0, "force_low": 0, "force_high": 0}, vdd)
     body += pump_enable_lines(vdd, edges[0] - ENABLE_LEAD)
     body += modulator(folder, corner_name, timing["modulator_delay"], buffered=False)
     body += reset_lines(vdd) + reference_source(vdd, edges)
