@@ -20,6 +20,10 @@ ven ensrc 0 dc 0
 xei ensrc 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 vforce forcesrc 0 dc {vdd}
 xfi forcesrc 0 0 vdd vdd force sky130_fd_sc_hd__inv_1
+vforcelow forcelowsrc 0 dc {vdd}
+xfli forcelowsrc 0 0 vdd vdd force_low sky130_fd_sc_hd__inv_1
+vforcehigh forcehighsrc 0 dc {vdd}
+xfhi forcehighsrc 0 0 vdd vdd force_high sky130_fd_sc_hd__inv_1
 vb0 b0src 0 dc {vdd}
 vb1 b1src 0 dc {vdd}
 vb2 b2src 0 dc {vdd}
@@ -31,7 +35,7 @@ xbi2 b2src 0 0 vdd vdd i2 sky130_fd_sc_hd__inv_1
 xbi3 b3src 0 0 vdd vdd i3 sky130_fd_sc_hd__inv_1
 xbi4 b4src 0 0 vdd vdd i4 sky130_fd_sc_hd__inv_1
 
-xcp vdd 0 up dn upb dnb out en i0 i1 i2 i3 i4 force vmid ib cp
+xcp vdd 0 up dn upb dnb out en i0 i1 i2 i3 i4 force vmid ib force_low force_high cp
 
 * at lock, code 13: PFD, pump and filter, fb 1.2 ns behind ref so the up pulse covers the bleed
 vddl vddl 0 {vdd}
@@ -44,7 +48,7 @@ xfi1 fbsrc 0 0 vdd vdd fbb sky130_fd_sc_hd__inv_1
 xfi2 fbb 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
 xpfd vdd 0 ref fb upl dnl upbl dnbl updn vdd pfd
 xlock updn 0 0 vdd vdd updnb sky130_fd_sc_hd__inv_1
-xcpl vddl 0 upl dnl upbl dnbl vcp vdd vdd 0 vdd vdd 0 0 vmidl ibl cp
+xcpl vddl 0 upl dnl upbl dnbl vcp vdd vdd 0 vdd vdd 0 0 vmidl ibl 0 0 cp
 xlpf 0 vcp vctrl lpf
 * varactor load of the oscillator
 xcvar vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2

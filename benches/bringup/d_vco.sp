@@ -44,7 +44,7 @@ xi2 i2_source 0 0 vdd vdd i2 sky130_fd_sc_hd__inv_1
 xi3 i3_source 0 0 vdd vdd i3 sky130_fd_sc_hd__inv_1
 xi4 i4_source 0 0 vdd vdd i4 sky130_fd_sc_hd__inv_1
 xforce force_source 0 0 vdd vdd force sky130_fd_sc_hd__inv_1
-xcp vdd 0 up dn upb dnb vcp en i0 i1 i2 i3 i4 force vmid ib_cp cp
+xcp vdd 0 up dn upb dnb vcp en i0 i1 i2 i3 i4 force vmid ib_cp 0 0 cp
 
 * filter; the oscillator's varactors load vctrl themselves
 xlpf 0 vcp vctrl lpf

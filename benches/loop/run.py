@@ -302,14 +302,49 @@ def timing_deck(folder, vdd):
     return write_deck(folder, "kit_timing", "kit timing at this corner", body)
 
 
-def vmid_deck(folder, vdd, lib):
-    """The pump's vmid at its operating point."""
-    body = ["* pump at its operating point", *lib.bias({"ib_cp"}),
-            lib.place("xcp", "cp", vss="0", out="vcp", en="pump_en", ib="ib_cp"), "vhold vcp 0 0.85"]
-    body += driven(pump_bits(13) | {"pd": 0, "pump_en": 0, "force": 0, "force_low": 0, "force_high": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1},
-                   vdd)
-    body += [".control", "set num_threads=1", "op", "let vmid_v = v(vmid)", "echo vmid_v = $&vmid_v", ".endc"]
-    return write_deck(folder, "vmid", "the pump's vmid at this corner", body)
+FORCES = ("force_low", "force", "force_high")
+IDLE = {"pd": 0, "pump_en": 0, "force": 0, "force_low": 0, "force_high": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1}
+
+
+def force_deck(folder, vdd, lib):
+    """The pump's three force levels at this corner. Each force in turn ties out, held by a source, to its level
+    on the ladder; the level is where the held source carries no current, found between two held voltages
+    (the force switch and ladder are linear there). out is never left to the force alone, where the kit
+    resistor's model admits operating points far outside the rails (doc/failures/pump-force-operating-point.md)."""
+    body = ["* pump with its output held", *lib.bias({"ib_cp"}),
+            lib.place("xcp", "cp", vss="0", out="vcp", en="pump_en", ib="ib_cp"), "vhold vcp 0 0.85",
+            *(f"v{name} {name}_src 0 0" for name in FORCES),
+            *(f"x{name}a {name}_src 0 0 vdd vdd {name}_bar sky130_fd_sc_hd__inv_1" for name in FORCES),
+            *(f"x{name}b {name}_bar 0 0 vdd vdd {name} sky130_fd_sc_hd__inv_1" for name in FORCES)]
+    body += driven(pump_bits(13) | {name: value for name, value in IDLE.items() if name not in FORCES}, vdd)
+    control = [".control", "set num_threads=1"]
+    for name, ratio in zip(FORCES, (13 / 36, 17 / 36, 21 / 36)):
+        guess = ratio * vdd
+        control += [f"alter v{name} dc = {vdd}"]
+        for side, held in (("below", guess - 0.02), ("above", guess + 0.02)):
+            control += [f"alter vhold dc = {held:.5f}", "op", f"let i_{name}_{side} = i(vhold)",
+                        f"echo {name}_{side}_v = {held:.5f}", f"echo {name}_{side}_a = $&i_{name}_{side}"]
+        control += [f"alter v{name} dc = 0"]
+    return write_deck(folder, "force_levels", "the pump's force levels at this corner", body + control + [".endc"])
+
+
+def force_levels(runs, vdd, lib):
+    """(low, mid, high) force levels in volts."""
+    text = runs.run("setup", force_deck(runs.folder, vdd, lib))
+    names = [f"{name}_{side}_{unit}" for name in FORCES for side in ("below", "above") for unit in ("v", "a")]
+    found = values(text, names)
+    levels = []
+    for name in FORCES:
+        (v0, i0), (v1, i1) = ((found[f"{name}_{side}_v"], found[f"{name}_{side}_a"]) for side in ("below", "above"))
+        if not i1 != i0:
+            raise BenchError(f"{name}: the held source's current does not move with its voltage")
+        level = v0 - i0 * (v1 - v0) / (i1 - i0)
+        if not v0 - 0.1 < level < v1 + 0.1:
+            raise BenchError(f"{name}: level {level:.4f} V lies far from its ladder ratio")
+        levels.append(level)
+    if not (V_LOW < levels[0] < levels[1] < levels[2] < V_HIGH):
+        raise BenchError(f"force levels {levels} are not in order inside the control range")
+    return tuple(levels)
 
 
 def setup(runs, vdd, lib):
@@ -318,10 +353,8 @@ def setup(runs, vdd, lib):
     for name, value in found.items():
         if not 5e-12 < value < 5e-9:
             raise BenchError(f"{name} = {value:.4g} s is not a gate delay")
-    vmid = values(runs.run("setup", vmid_deck(runs.folder, vdd, lib)), ("vmid_v",))["vmid_v"]
-    if not V_LOW < vmid < V_HIGH:
-        raise BenchError(f"vmid = {vmid:.4f} V lies outside the control range")
-    return {"vmid": vmid, "modulator_delay": max(found["clock_to_q_rise"], found["clock_to_q_fall"]),
+    levels = force_levels(runs, vdd, lib)
+    return {"vmid": levels[1], "force_levels": levels, "modulator_delay": max(found["clock_to_q_rise"], found["clock_to_q_fall"]),
             "fb_buffer": found["fb_buffer"], "reset_delay": reset_delay(runs, vdd)}
 
 
@@ -388,10 +421,11 @@ def oscillator(runs, stage, vdd, lib, band, levels):
 
 # ---------------------------------------------------------------- band, pump code and lock point
 
-def choose(runs, vdd, lib, vmid, n_target=N_TARGET):
+def choose(runs, vdd, lib, levels, n_target=N_TARGET):
     """Band and pump code by the logic's own rules (benches/logic/rules.py, reading rtl/echlo_pkg.sv), on
-    counts of the transistor oscillator's frequency at this corner. A window's count is the whole cntclk
-    cycles that it holds."""
+    counts of the transistor oscillator's frequency at this corner, with vctrl at the pump's own force levels
+    as the calibration holds it. A window's count is the whole cntclk cycles that it holds."""
+    low_level, vmid, high_level = levels
     import rules
 
     def count(frequency, window):
@@ -406,8 +440,7 @@ def choose(runs, vdd, lib, vmid, n_target=N_TARGET):
 
     target = rules.target_count(n_target)
     band = rules.search(count_at_band, target)
-    step = rules.GAIN_STEP_MV * 1e-3
-    points = np.array([vmid - step, vmid, vmid + step])
+    points = np.array([low_level, vmid, high_level])
     frequency = oscillator(runs, "gain", vdd, lib, band, list(points))
     low, high = count(frequency[0], rules.GAIN_WINDOW), count(frequency[2], rules.GAIN_WINDOW)
     if not rules.reaches(low, high, target):
@@ -885,7 +918,7 @@ def main():
     # band, pump code and fits at this corner
     corner = setup(runs, vdd, lib)
     target = N_TARGET * F_REF
-    chosen = choose(runs, vdd, lib, corner["vmid"])
+    chosen = choose(runs, vdd, lib, corner["force_levels"])
     fitted = fit(runs, vdd, lib, chosen, target)
     timing = corner | divider(runs, vdd, lib, chosen["band"], fitted["vctrl_lock"])
     fitted["varactor_load"] = values(runs.run("loads", varactor_deck(runs.folder, vdd, lib, chosen["band"],
@@ -896,6 +929,7 @@ def main():
     currents |= pump_transfer(runs, vdd, lib, chosen["icode"], fitted["vctrl_lock"])
     report("fit (transistor oscillator, bias, divider, pump and filter at this corner)", {
         "fit_band": chosen["band"], "fit_icode": chosen["icode"], "fit_vmid_v": corner["vmid"],
+        "fit_force_low_v": corner["force_levels"][0], "fit_force_high_v": corner["force_levels"][2],
         "fit_vctrl_lock_v": fitted["vctrl_lock"], "fit_kvco_mhz_v": fitted["kvco"] / 1e6,
         "fit_f0_ghz": fitted["f0"] / 1e9, "fit_k1_mhz_v": fitted["k1"] / 1e6, "fit_k2_mhz_v2": fitted["k2"] / 1e6,
         "fit_centre_v": fitted["centre"],

@@ -178,7 +178,7 @@ class Decks:
         lines = ["* bias and pump"]
         lines += self.library.bias(["ib_cp"])
         lines.append(self.library.place("xcp", "cp", vss="0", out=out, ib="ib_cp"))
-        lines += self.driven({"en": 1, "force": 0, "pd": 0} | {f"i{k}": 0 for k in range(5)})
+        lines += self.driven({"en": 1, "force": 0, "force_low": 0, "force_high": 0, "pd": 0} | {f"i{k}": 0 for k in range(5)})
         for name in ("up", "dn"):
             lines += [f"vk_{name} k_{name} 0 0", f"xk_{name}b k_{name} 0 0 vdd vdd {name}b {INVERTER}",
                       f"xk_{name} {name}b 0 0 vdd vdd {name} {INVERTER}"]

@@ -350,7 +350,7 @@ def pump_deck(folder, netlist_text, vdd, icode, vlock, varactor):
             "xpfdena pfd_en_src 0 0 vdd vdd pfd_en_bar sky130_fd_sc_hd__inv_1",
             "xpfdenb pfd_en_bar 0 0 vdd vdd pfd_en sky130_fd_sc_hd__inv_1",
             f".ic {start}"]
-    body += driven({f"i{k}": v for k, v in enumerate(bits(icode, 5))} | {"pd": 0, "force": 0, "pump_en": 1}, vdd)
+    body += driven({f"i{k}": v for k, v in enumerate(bits(icode, 5))} | {"pd": 0, "force": 0, "force_low": 0, "force_high": 0, "pump_en": 1}, vdd)
     control = [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     # idle, up, down at each end of the range; -i(vhold) is the current the pump draws from its output.
     # Each operating point opens a plot of its own, so the figures are carried in variables.

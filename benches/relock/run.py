@@ -191,7 +191,7 @@ def leakage_deck(text_of, band, icode):
              lib.place("xvco", "vco", vss="0", ib="ib_vco"),
              lib.place("xcoil", "coil", vss="0"),
              "vhold vcp 0 0.85"]
-    named = {"en": 0, "force": 0, "pd": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1}
+    named = {"en": 0, "force": 0, "force_low": 0, "force_high": 0, "pd": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1}
     named |= {f"i{k}": (icode >> k) & 1 for k in range(5)} | {f"b{k}": (band >> k) & 1 for k in range(5)}
     body += text_of.driven(named)
     low, high = CONTROL_RANGE
@@ -215,7 +215,7 @@ def detector_deck(text_of, vdd, lag=1.2e-9):
             lib.place("xcp", "cp", vss="0", out="vcp", ib="ib_cp"),
             "vhold vcp 0 0.85",
             f"xlock updn 0 0 vdd vdd updnb {decks.INVERTER}"]
-    body += text_of.driven({"en": 1, "force": 0, "pd": 0} | {f"i{k}": (13 >> k) & 1 for k in range(5)})
+    body += text_of.driven({"en": 1, "force": 0, "force_low": 0, "force_high": 0, "pd": 0} | {f"i{k}": (13 >> k) & 1 for k in range(5)})
     start = edge + period - 2e-9
     half = vdd / 2
     # Stop 7 ns after an edge: the model bench's deck, stopping at 23 ns, collapsed its last step at 125 C.

@@ -25,3 +25,15 @@ build/pump/pump_final`, schematic, pump codes 0 to 2 for the oscillator as it th
 85 uA more, 498 uA at tt in the block deck's lock transient. The rest is the lvt threshold mismatch of the UP
 mains and the DN copy; halving it again would mean standard-Vt mirrors, which the reference's 1.3 V gate bias
 does not allow as drawn.
+
+It came back when the enable and force changes added and removed devices, which gives each sample new draws:
+`signoff sim -j 1 signoff/echlo.toml pump --out build/cp2/pump_samples` (schematic, tt, pump code 0 in every
+sample) gave −2.08% to +2.29%, one sigma 1.38% at each end, three samples beyond 2%. Longer mirrors halved it
+without standard-Vt devices: every mirror device on vbp and vbn (the reference main, the DN copy, the UP mains
+and the bleed replica's, the DN diode, the DN mains and the bleed's) is now 2 um long at the W/L it had at 1 um,
+four times the area at the same current and the same gate voltages. The bleed devices needed 0.133 of their
+segments' width for 0.12 of the current at that length. `signoff sim -j 2 signoff/echlo.toml pump --out
+build/cp2/pump_samples_l2` gives −0.97% to +1.34% on the same draws, one sigma 0.74% at each end, and the supply
+current is unchanged. The same ten samples at the other corners (`--corner slow --samples 10`, `--corner fast
+--samples 10`) give −0.86% to +1.59% at slow (code 0) and −1.31% to +1.72% at fast (codes 1 to 8), so every
+sample lies within 2% at every corner.
