@@ -225,3 +225,34 @@ def test_filter_elements_by_kind():
 def test_filter_element_of_unknown_kind_fails():
     with pytest.raises(parts.NetlistError):
         parts.filter_elements(NETLIST.replace("sky130_fd_pr__res_xhigh_po w=1.41 l=10.12", "mystery_device"))
+
+
+# ---------------------------------------------------------------- release latch
+
+def square(time, rising, high, vdd=1.8, edge=20e-12):
+    wave = np.zeros_like(time)
+    for start in rising:
+        wave += vdd * np.clip((time - start) / edge + 0.5, 0, 1) * np.clip((start + high - time) / edge + 0.5, 0, 1)
+    return wave
+
+
+@pytest.mark.parametrize("delayed_edge, shift", [(12.50e-9, 0.07e-9), (12.70e-9, -0.13e-9), (12.40e-9, 0.17e-9)])
+def test_catch_shift_centres_the_delayed_reference_between_samples(delayed_edge, shift):
+    # the two delayed D1 clocks each rise every 760 ps, 380 ps apart: samples at 12.0 + 0.38 k ns
+    time = np.arange(0, 16e-9, 2e-12)
+    a = 12.0e-9 + 0.76e-9 * np.arange(-10, 6)
+    b = a + 0.38e-9
+    wave = {"time": time, run.CATCH_NODES[0]: square(time, [delayed_edge], 5e-9),
+            run.CATCH_NODES[1]: square(time, a, 0.38e-9), run.CATCH_NODES[2]: square(time, b, 0.38e-9)}
+    found, margin = run.catch_shift(wave, 1.8, 11e-9)
+    assert found == pytest.approx(shift, abs=2e-12)
+    assert margin == pytest.approx(0.19e-9, abs=2e-12)
+
+
+def test_catch_without_a_rise_fails():
+    time = np.arange(0, 16e-9, 2e-12)
+    a = 12.0e-9 + 0.76e-9 * np.arange(-10, 6)
+    wave = {"time": time, run.CATCH_NODES[0]: np.zeros_like(time),
+            run.CATCH_NODES[1]: square(time, a, 0.38e-9), run.CATCH_NODES[2]: square(time, a + 0.38e-9, 0.38e-9)}
+    with pytest.raises(run.BenchError):
+        run.catch_shift(wave, 1.8, 11e-9)

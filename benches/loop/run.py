@@ -505,13 +505,38 @@ def divider_deck(folder, vdd, lib, band, vctrl):
                    | {"pd": 0, "en": 1} | constant_codes(), vdd)
     body += reset_lines(vdd) + reference_source(vdd, CATCH_EDGE + np.arange(3) / F_REF)
     half = vdd / 2
-    body += [OSCILLATOR_METHOD, f".ic v(p)={TANK_START[0]} v(n)={TANK_START[1]}", ".save v(p) v(n) v(fb) v(xdiv.d1)",
+    saved = "v(p) v(n) v(fb) v(xdiv.d1) " + " ".join(CATCH_NODES)
+    body += [OSCILLATOR_METHOD, f".ic v(p)={TANK_START[0]} v(n)={TANK_START[1]}", f".save {saved}",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran 2p {DIVIDER_STOP:.4e} 0 {MAX_STEP:.3e}",
-             "wrdata divider_wave.txt v(p) v(n) v(fb) v(xdiv.d1)",
+             f"wrdata divider_wave.txt {saved}",
              f"meas tran fb_first when v(fb)={half} rise=1",
              ".endc"]
     return write_deck(folder, "divider_fit", f"oscillator and divider at vctrl {vctrl:.3f}", body)
+
+
+# the release latch in pcount: the reference delayed by two inverters, sampled on the rising edges of the two
+# delayed D1 clocks; the first sample that finds it high is the catch
+CATCH_NODES = ("v(xdiv.xcount.refd)", "v(xdiv.xcount.cka_s)", "v(xdiv.xcount.ckb_s)")
+
+
+def catch_shift(wave, vdd, reference_edge):
+    """How far to move the catch's reference edge so that the delayed reference rises halfway between the two
+    samples around it, keeping the same sample as the catch: the transistor decks that release the dividers on
+    a reference edge then catch the same D1 edge as this run, with half a VCO cycle of margin either way.
+    Returns (shift, margin)."""
+    half, arm = measure.EDGE_LEVEL * vdd, measure.ARM_LEVEL * vdd
+    time = wave["time"]
+    samples = np.sort(np.concatenate([measure.rising_edges(time, wave[node], half, arm) for node in CATCH_NODES[1:]]))
+    delayed = measure.rising_edges(time, wave[CATCH_NODES[0]], half, arm)
+    delayed = delayed[delayed > reference_edge]
+    if len(delayed) == 0:
+        raise BenchError("the delayed reference never rose after the catch edge")
+    caught = int(np.searchsorted(samples, delayed[0]))
+    if not 0 < caught < len(samples):
+        raise BenchError("no sample of the release latch on each side of the delayed reference")
+    before, after = samples[caught - 1], samples[caught]
+    return 0.5 * (before + after) - delayed[0], 0.5 * (after - before)
 
 
 def latest_before(edges, times):
@@ -529,7 +554,9 @@ def divider(runs, vdd, lib, band, vctrl):
     shorter than its clock's period, so each is timed from the latest edge before."""
     text = runs.run("divider", divider_deck(runs.folder, vdd, lib, band, vctrl))
     found = values(text, ("fb_first",))
-    wave = measure.read_wave(runs.folder / "divider_wave.txt", ("time", "v(p)", "v(n)", "v(fb)", "v(xdiv.d1)"))
+    wave = measure.read_wave(runs.folder / "divider_wave.txt", ("time", "v(p)", "v(n)", "v(fb)", "v(xdiv.d1)")
+                             + CATCH_NODES)
+    shift, margin = catch_shift(wave, vdd, CATCH_EDGE)
     time = wave["time"]
     half, arm = measure.EDGE_LEVEL * vdd, measure.ARM_LEVEL * vdd
     fb = measure.rising_edges(time, wave["v(fb)"], half, arm)
@@ -541,7 +568,8 @@ def divider(runs, vdd, lib, band, vctrl):
         raise BenchError(f"divider run: {len(fb)} fb edges, the first at {found['fb_first']:.4e} s")
     retiming = latest_before(d1, fb)
     latency = (retiming - latest_before(tank, retiming)) + (fb - retiming)
-    return {"fb_first": found["fb_first"], "latency": float(latency[0])}
+    return {"fb_first": found["fb_first"], "latency": float(latency[0]), "catch_shift": shift,
+            "catch_margin": margin}
 
 
 def varactor_deck(folder, vdd, lib, band, vctrl):
@@ -791,7 +819,7 @@ def core_lines(lib, band, icode, vdd):
     return body + driven(named, vdd)
 
 
-def counted_edges(fb_first, lag, count, steps=()):
+def counted_edges(fb_first, lag, count, steps=(), shift=0.0):
     """The reference for a transistor divider: the edge whose catch releases the dividers, as in the divider's
     fit run, then the edges that the PFD compares, placed so that the first fb edge (the fit run's, the same
     catch and count) lags the first of them by `lag`. The PFD and pump are enabled between the two, so the
@@ -800,11 +828,11 @@ def counted_edges(fb_first, lag, count, steps=()):
     if not CATCH_EDGE + 0.6 / F_REF < counted[0] < CATCH_EDGE + 1.5 / F_REF:
         raise BenchError(f"the first compared reference edge at {counted[0] * 1e9:.3f} ns is not about a period "
                          f"after the catch at {CATCH_EDGE * 1e9:.3f} ns")
-    return np.concatenate(([CATCH_EDGE], counted))
+    return np.concatenate(([CATCH_EDGE + shift], counted))
 
 
 def short_deck(folder, vdd, lib, corner_name, chosen, timing, state, lag):
-    edges = counted_edges(timing["fb_first"], lag, SHORT_CYCLES + 3, SHORT_STEPS)
+    edges = counted_edges(timing["fb_first"], lag, SHORT_CYCLES + 3, SHORT_STEPS, timing["catch_shift"])
     stop = timing["fb_first"] + (SHORT_CYCLES + 0.3) / F_REF
     body = core_lines(lib, chosen["band"], chosen["icode"], vdd)
     body += [f".ic v(xcore.xlpf.zero)={state['zero']:.5f} v(vcp)={state['vcp']:.5f} "
@@ -833,7 +861,8 @@ def short(runs, vdd, lib, corner_name, chosen, timing, state, lag, capacitance, 
 # ---------------------------------------------------------------- whole transistor loop
 
 def whole(runs, vdd, lib, corner_name, chosen, fitted, timing, stop, lag):
-    edges = counted_edges(timing["fb_first"], lag - PHASE_STEP, int((stop - timing["fb_first"]) * F_REF) + 2)
+    edges = counted_edges(timing["fb_first"], lag - PHASE_STEP, int((stop - timing["fb_first"]) * F_REF) + 2,
+                          shift=timing["catch_shift"])
     start = fitted["vctrl_lock"] + VCTRL_OFFSET
     body = core_lines(lib, chosen["band"], chosen["icode"], vdd)
     body += [f".ic v(vctrl)={start:.5f} v(vcp)={start:.5f} v(xcore.xlpf.zero)={start:.5f} "
@@ -935,6 +964,7 @@ def main():
         "fit_centre_v": fitted["centre"],
         "fit_span_low_v": fitted["span"][0], "fit_span_high_v": fitted["span"][1],
         "fit_fb_first_ns": timing["fb_first"] * 1e9, "fit_latency_ns": timing["latency"] * 1e9,
+        "fit_catch_shift_ps": timing["catch_shift"] * 1e12, "fit_catch_margin_ps": timing["catch_margin"] * 1e12,
         "fit_fb_buffer_ps": timing["fb_buffer"] * 1e12, "fit_modulator_delay_ps": timing["modulator_delay"] * 1e12,
         "fit_reset_delay_ps": timing["reset_delay"] * 1e12,
         "fit_varactor_pf": fitted["varactor_load"] * 1e12, "fit_i_up_ua": currents["i_up"] * 1e6,
