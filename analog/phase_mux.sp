@@ -1,7 +1,7 @@
 * Phase mux: 4:1 of the D2 phases, one-hot TSPC select stepping to the leading phase
 
-* Every device has L = 0.15 um: a new select must reach the mux within the both-low window, which
-* is 0.77 T (290 ps) at fast, where the converters hold the phases high 2.23 T.
+* Every device has L = 0.15 um: a new select must reach the mux within the both-low window of a
+* 3T cycle, about T (380 ps) with the phases high 2 T.
 * gmid_tt at L 0.15: nfet_01v8 106 uA/um, fT 71 GHz at VGS 1.1 V; pfet_01v8 43 uA/um at 1.2 V,
 * hence pMOS about twice the nMOS width where an edge is timed.
 * Junctions: ad = as = 0.29 w, pd = ps = 2 w + 0.58.
@@ -39,18 +39,6 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 xpa y a i vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 xpb i b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends phase_mux_nor2
-
-* y = not (a1 a2 + b1 b2); a1 and b1 are the late inputs, next to y
-.subckt phase_mux_aoi22 vdd vss a1 a2 b1 b2 y wn=0.42 wp=0.84
-xna1 y a1 i vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xna2 i a2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xnb1 y b1 k vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xnb2 k b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xpa1 j a1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xpa2 j a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb1 y b1 j vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb2 y b2 j vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-.ends phase_mux_aoi22
 
 * TSPC select flip-flop, rising edge, d = a1 a2 + b1 b2, with static set and clear for a stopped clock
 * The select logic is the input stage itself, so the clear of the old select (b1 falling) reaches x
@@ -93,13 +81,24 @@ xp9 qb clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * true output
 xn10 q qb vss vss sky130_fd_pr__nfet_01v8 w={wq} l=0.15 ad={0.29*wq} as={0.29*wq} pd={2*wq+0.58} ps={2*wq+0.58}
 xp10 q qb vdd vdd sky130_fd_pr__pfet_01v8 w={2*wq} l=0.15 ad={0.58*wq} as={0.58*wq} pd={4*wq+0.58} ps={4*wq+0.58}
+* wiring inside a 4 by 8 um cell
+cw_x x vss 0.4f
+cw_xb xb vss 0.3f
+cw_y y vss 0.3f
+cw_qb qb vss 0.3f
 .ends phase_mux_flop
 
-.subckt phase_mux vdd vss ph0 ph1 ph2 ph3 mc rst out par
+.subckt phase_mux vdd vss ph0 ph1 ph2 ph3 mc rst odd out
 
-* reset
+* reset, and the phase the mux starts from
+* odd high selects ph1 while held, low selects ph0
 xirst vdd vss rst rstb phase_mux_inv
 xirsti vdd vss rstb rsti phase_mux_inv
+xiodd vdd vss odd oddb phase_mux_inv
+xset0 vdd vss rstb odd set0 phase_mux_nor2 wn=0.42 wp=0.84
+xclr0 vdd vss rst odd clrb0 phase_mux_nand2 wn=0.42 wp=0.42
+xset1 vdd vss rstb oddb set1 phase_mux_nor2 wn=0.42 wp=0.84
+xclr1 vdd vss rst oddb clrb1 phase_mux_nand2 wn=0.42 wp=0.42
 
 * mux: out = ph0 sel0 + ph1 sel1 + ph2 sel2 + ph3 sel3
 * A NAND2 a phase and a NAND4, so every phase has the same gates and no inner node of a shared
@@ -124,23 +123,29 @@ xck0 vdd vss ph1 rsti ck0 phase_mux_nor2 wn=0.42 wp=2.5
 xck1 vdd vss ph2 rsti ck1 phase_mux_nor2 wn=0.42 wp=2.5
 xck2 vdd vss ph3 rsti ck2 phase_mux_nor2 wn=0.42 wp=2.5
 xck3 vdd vss ph0 rsti ck3 phase_mux_nor2 wn=0.42 wp=2.5
+cw_ck0 ck0 vss 1f
+cw_ck1 ck1 vss 1f
+cw_ck2 ck2 vss 1f
+cw_ck3 ck3 vss 1f
 
 * one-hot select
 * sel(k-1) is set at the fall of ph(k) when ph(k) is selected and mc is high. sel(k) clears at
 * the fall of ph(k+1), T later, once sel(k-1) is set. The clear does not look at mc, so mc need
 * only hold around the selected phase's fall and the counter can change it half a cycle early.
 * d(k) = mc sel(k+1) + sel(k) selb(k-1), in each flop's input stage. The clear path runs from
-* the fall of ph(k) to the fall of ph(k+1), which the converters bring as close as 355 ps (0.93 T)
-* at slow, ph0 to ph1.
-xs0 vdd vss ck0 mc sel1 selb3 sel0 sel0 selb0 rsti vdd phase_mux_flop
-xs1 vdd vss ck1 mc sel2 selb0 sel1 sel1 selb1 vss rstb phase_mux_flop
+* the fall of ph(k) to the fall of ph(k+1), which the converters bring as close as 0.93 T.
+xs0 vdd vss ck0 mc sel1 selb3 sel0 sel0 selb0 set0 clrb0 phase_mux_flop
+xs1 vdd vss ck1 mc sel2 selb0 sel1 sel1 selb1 set1 clrb1 phase_mux_flop
 xs2 vdd vss ck2 mc sel3 selb1 sel2 sel2 selb2 vss rstb phase_mux_flop
 xs3 vdd vss ck3 mc sel0 selb2 sel3 sel3 selb3 vss rstb phase_mux_flop
-
-* parity of the selected phase
-* while two selects overlap, the leading one counts
-xpo vdd vss sel1 selb0 sel3 selb2 parb phase_mux_aoi22
-xpar vdd vss parb par phase_mux_inv wn=0.64 wp=1.26
-cw_par par vss 2f
+* each select runs to its phase gate and two other flip-flops across the block
+cw_sel0 sel0 vss 2f
+cw_sel1 sel1 vss 2f
+cw_sel2 sel2 vss 2f
+cw_sel3 sel3 vss 2f
+cw_selb0 selb0 vss 1.5f
+cw_selb1 selb1 vss 1.5f
+cw_selb2 selb2 vss 1.5f
+cw_selb3 selb3 vss 1.5f
 
 .ends phase_mux

@@ -34,10 +34,12 @@ def ramp(time, edges, levels, start):
     return signal
 
 
-def record(ratios=PATTERN, shifts=None, switches=((60e-9, 0.5),), code_ratios=None, first=22.3e-9):
+def record(ratios=PATTERN, shifts=None, switches=((60e-9, 0.5),), code_ratios=None, first=22.3e-9,
+           delays=(PHASE_DELAY,) * 4, highs=(2.0,) * 4):
     """A div-bench record: the tank, fb edges ratios[j] cycles apart (fb edge j moved by shifts[j]
     VCO periods), the codes of code_ratios (default ratios) changing 0.6 ns after each fb edge,
-    and select switches (time, slack in T) from sel0 to sel3."""
+    select switches (time, slack in T[, deselect slack in T]) from sel0 to sel3, and each phase's
+    delay after its D1 edge and high time in T."""
     code_ratios = list(ratios if code_ratios is None else code_ratios)
     edges = [first]
     for ratio in ratios:
@@ -70,17 +72,20 @@ def record(ratios=PATTERN, shifts=None, switches=((60e-9, 0.5),), code_ratios=No
     wave["d1"] = ramp(time, sorted(list(d1_rises) + list(d1_rises + T)), [1, 0] * len(d1_rises), 0)
     wave["d1b"] = ramp(time, sorted(list(d1_rises + T) + list(d1_rises + 2 * T)), [1, 0] * len(d1_rises), 0)
     for k in range(4):
-        rises = np.arange(k * T, stop, 4 * T) + PHASE_DELAY
-        wave[f"ph{k}"] = ramp(time, sorted(list(rises) + list(rises + 2 * T)), [1, 0] * len(rises), 0)
+        rises = np.arange(k * T, stop, 4 * T) + delays[k]
+        wave[f"ph{k}"] = ramp(time, sorted(list(rises) + list(rises + highs[k] * T)), [1, 0] * len(rises), 0)
 
-    # selects: each switch sets sel3 the given slack ahead of a ph3 rise and clears sel0 then too
+    # selects: each switch sets sel3 the given slack ahead of a ph3 rise, and clears sel0 its deselect
+    # slack ahead of the ph0 rise T later
     sel0_times, sel0_levels, sel3_times, sel3_levels = [], [], [], []
-    ph3_rises = np.arange(3 * T, stop, 4 * T) + PHASE_DELAY
-    for when, slack in switches:
+    ph3_rises = np.arange(3 * T, stop, 4 * T) + delays[3]
+    for switch in switches:
+        when, slack = switch[:2]
+        deselect = switch[2] if len(switch) > 2 else slack
         rise = ph3_rises[ph3_rises > when][0]
         sel3_times += [rise - slack * T, rise + 2 * T]
         sel3_levels += [1, 0]
-        sel0_times += [rise - slack * T + T, rise + 2 * T]
+        sel0_times += [rise + T + delays[0] - delays[3] - deselect * T, rise + 2 * T]
         sel0_levels += [0, 1]
     wave["sel0"] = ramp(time, sel0_times, sel0_levels, 1)
     wave["sel3"] = ramp(time, sel3_times, sel3_levels, 0)
@@ -128,6 +133,35 @@ def test_prescaler_timing_known():
     assert result["phase_delay_min_ps"] == pytest.approx(PHASE_DELAY * 1e12, abs=2)
     assert result["phase_delay_max_ps"] == pytest.approx(PHASE_DELAY * 1e12, abs=2)
     assert result["phase_high_min_t"] == pytest.approx(2.0, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(0.5, 0.2), (0.2, 0.5)])
+def test_deselect_slack_takes_the_worst(order):
+    result = figures(record(switches=((50e-9, 0.6, order[0]), (90e-9, 0.6, order[1]))))
+    assert result["deselect_slack_t"] == pytest.approx(0.2, abs=0.01)
+    assert result["window_slack_t"] == pytest.approx(0.6, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [(30e-12, 70e-12), (70e-12, 30e-12)])
+def test_phase_delay_min_and_max(order):
+    delays = (PHASE_DELAY, order[0], PHASE_DELAY, order[1])
+    result = figures(record(delays=delays))
+    assert result["phase_delay_min_ps"] == pytest.approx(30, abs=2)
+    assert result["phase_delay_max_ps"] == pytest.approx(70, abs=2)
+
+
+@pytest.mark.parametrize("order", [(1.8, 2.2), (2.2, 1.8)])
+def test_phase_high_min_and_max(order):
+    result = figures(record(highs=(2.0, order[0], 2.0, order[1])))
+    assert result["phase_high_min_t"] == pytest.approx(1.8, abs=0.02)
+    assert result["phase_high_max_t"] == pytest.approx(2.2, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(0.04, -0.07), (-0.07, 0.04)])
+def test_period_deviation_takes_the_largest(order):
+    result = figures(record(shifts={3: order[0], 8: order[1]}))
+    assert result["period_deviation_t"] == pytest.approx(0.07, abs=0.005)
+    assert result["ratio_errors"] == 0
 
 
 def test_prescaler_timing_skips_the_start():

@@ -31,10 +31,10 @@ xr1 rsin 0 0 vddl vddl rsb sky130_fd_sc_hd__inv_1
 xr2 rsb 0 0 vddl vddl rst sky130_fd_sc_hd__inv_4
 cw_rst rst 0 10f
 
-* D1 and D2
+* D1 and D2: D1 runs from the start, as in the prescaler, and D2 is held until trel
 * D2 at 0.52 mA a latch into 0.96 kOhm; its clock divider (0.64 of D1's levels plus 0.36 of a 0.57 V
 * vb) puts the gates near 1.0 V, and 53 fF couples the edges.
-xd1 vdd1 0 ckp ckn ip in qp qn rst en ib1 cml_div2
+xd1 vdd1 0 ckp ckn ip in qp qn tielo en ib1 cml_div2
 xd2 vdd2 0 ip in i2p i2n q2p q2n rst en ib2 cml_div2
 + tail_fingers=26 load_length=4.7 clock_finger=3.5 sense_finger=2.5 hold_finger=3.5 reset_finger=3.5
 + coupling_side=5 series_length=2.4 bias_length=4.3 upper_length=27 lower_length=1.7
@@ -47,14 +47,15 @@ cw_i2n i2n 0 5f
 cw_q2p q2p 0 5f
 cw_q2n q2n 0 5f
 
-* converters: d1, d1b from D1 I; output buffer stand-in on D1 Q; the four phases from D2
-xcd1 vddc 0 ip in d1 en ibc0 cml2cmos
-xcd1b vddc 0 in ip d1b en ibc1 cml2cmos
-xcob vddc 0 qp qn ob en ibc2 cml2cmos
-xcp0 vddc 0 i2p i2n ph0 en ibc3 cml2cmos
-xcp1 vddc 0 q2p q2n ph1 en ibc4 cml2cmos
-xcp2 vddc 0 i2n i2p ph2 en ibc5 cml2cmos
-xcp3 vddc 0 q2n q2p ph3 en ibc6 cml2cmos
+* converters: d1, d1b from D1 I; output buffer stand-in on D1 Q; the four phases from D2, held low
+* with D2
+xcd1 vddc 0 ip in d1 tielo en ibc0 cml2cmos
+xcd1b vddc 0 in ip d1b tielo en ibc1 cml2cmos
+xcob vddc 0 qp qn ob tielo en ibc2 cml2cmos
+xcp0 vddc 0 i2p i2n ph0 rst en ibc3 cml2cmos
+xcp1 vddc 0 q2p q2n ph1 rst en ibc4 cml2cmos
+xcp2 vddc 0 i2n i2p ph2 rst en ibc5 cml2cmos
+xcp3 vddc 0 q2n q2p ph3 rst en ibc6 cml2cmos
 
 * a D1 with en low, for the current it leaves
 rsp0 sp ckp0 100
@@ -85,29 +86,22 @@ let dq2 = v(q2p) - v(q2n)
 
 * reset held: from 2 ns to the release, with the clock running
 let hold_end = 8n
-meas tran rst_i_max max di from=2n to=$&hold_end
-meas tran rst_q_max max dq from=2n to=$&hold_end
 meas tran rst_i2_max max di2 from=2n to=$&hold_end
 meas tran rst_q2_max max dq2 from=2n to=$&hold_end
 meas tran rst_ph0_max max v(ph0) from=2n to=$&hold_end
 meas tran rst_ph1_max max v(ph1) from=2n to=$&hold_end
-meas tran rst_ph2_min min v(ph2) from=2n to=$&hold_end
-meas tran rst_ph3_min min v(ph3) from=2n to=$&hold_end
-meas tran rst_d1_max max v(d1) from=2n to=$&hold_end
-meas tran rst_d1b_min min v(d1b) from=2n to=$&hold_end
-let rst_i_max_v = rst_i_max
-let rst_q_max_v = rst_q_max
+meas tran rst_ph2_max max v(ph2) from=2n to=$&hold_end
+meas tran rst_ph3_max max v(ph3) from=2n to=$&hold_end
 let rst_i2_max_v = rst_i2_max
 let rst_q2_max_v = rst_q2_max
 let low01 = (rst_ph0_max + rst_ph1_max + abs(rst_ph0_max - rst_ph1_max))/2
-let rst_low_outputs_max_v = (low01 + rst_d1_max + abs(low01 - rst_d1_max))/2
-let high23 = (rst_ph2_min + rst_ph3_min - abs(rst_ph2_min - rst_ph3_min))/2
-let rst_high_outputs_min_v = (high23 + rst_d1b_min - abs(high23 - rst_d1b_min))/2
+let low23 = (rst_ph2_max + rst_ph3_max + abs(rst_ph2_max - rst_ph3_max))/2
+let rst_phases_max_v = (low01 + low23 + abs(low01 - low23))/2
 
-* release: rst crossing, the next rising clock edge, the first rise of I
+* release: rst crossing, the next rising edge of D1 I, the first rise of D2 I
 meas tran t_release when v(rst)=0.9 fall=1
-meas tran t_clock_after when dck=0 rise=1 td=$&t_release
-meas tran t_i_first when di=0 rise=1 td=$&t_release
+meas tran t_clock_after when di=0 rise=1 td=$&t_release
+meas tran t_i_first when di2=0 rise=1 td=$&t_release
 let release_to_clock_ps = (t_clock_after - t_release)*1e12
 let first_i_after_clock_ps = (t_i_first - t_clock_after)*1e12
 
@@ -178,12 +172,9 @@ let idd_converters_ma = -i_conv*1e3
 meas tran i_off avg i(vdd0) from=$&ta to=$&tb
 let idd_off_ua = -i_off*1e6
 
-echo "rst_i_max_v = $&rst_i_max_v"
-echo "rst_q_max_v = $&rst_q_max_v"
 echo "rst_i2_max_v = $&rst_i2_max_v"
 echo "rst_q2_max_v = $&rst_q2_max_v"
-echo "rst_low_outputs_max_v = $&rst_low_outputs_max_v"
-echo "rst_high_outputs_min_v = $&rst_high_outputs_min_v"
+echo "rst_phases_max_v = $&rst_phases_max_v"
 echo "release_to_clock_ps = $&release_to_clock_ps"
 echo "first_i_after_clock_ps = $&first_i_after_clock_ps"
 echo "f_in_ghz = $&f_in_ghz"

@@ -3,30 +3,29 @@
 import argparse
 from pathlib import Path
 
-T = 380e-12  # VCO period
+T = 375e-12  # VCO period, the div bench's 2.665 GHz
 EDGE = 40e-12  # source edges into the kit inverters
 RELEASE = 4e-9  # rst falls
-FIRST_D1 = RELEASE + 0.4e-9  # first d1 rising edge after release
+CATCH = RELEASE + 0.6e-9  # the d1 edge that catches the reference edge, 100 ps after it
+PHASE_START = CATCH + 4 * T  # D2 starts on this d1 edge
 CODE_DELAY = 0.6e-9  # codes change this long after each fb rising edge, inverters included
 
-# Prescaler timing in the chain, from the div bench's tables (LC oscillator, D1, D2 and the converters
-# at about 2.63 GHz, 20 to 60 ns): each phase's rise after its D1 edge (ph0, ph2 after d1, ph1, ph3
-# after d1b), how much less than T d1b rises after d1, and the high times of d1, d1b and each phase
-# in T. The converters shorten every high time at slow and stretch it at fast, and ph0 comes late,
-# so the phases' rising edges are 355, 378, 379 and 408 ps apart at slow.
-PHASE_DELAY = {"tt": (61.3e-12, 43.8e-12, 39.1e-12, 41.7e-12),
-               "slow": (71.8e-12, 51.5e-12, 45.2e-12, 48.9e-12),
-               "fast": (48.8e-12, 31.3e-12, 28.3e-12, 29.8e-12)}
-D1B_EARLY = {"tt": 3.1e-12, "slow": 4.3e-12, "fast": 2.0e-12}
-D1_HIGH = {"tt": (1.039, 1.057), "slow": (0.823, 0.843), "fast": (1.214, 1.229)}
-PHASE_HIGH = {"tt": (2.019, 2.027, 2.038, 2.035),
-              "slow": (1.842, 1.846, 1.858, 1.858),
-              "fast": (2.230, 2.226, 2.233, 2.230)}
-# The kit inverters that drive the block rise later than they fall, and each carries its own load
-# (ph0 also drives the counter's lorclk gate). Their outputs are high this much shorter than their
-# sources are low (T), and the phase sources start this much ahead of the chain's delay (s), both
-# set from the mux deck's own phase_delay, phase_high and d1_high figures. A phase's load moves with
-# the selection, so its delay at the measured edge differs between the decks by up to 6 ps.
+# Prescaler timing in the chain, from the div bench's waves (the CML stage at 2.665 GHz, D1, D2 and the
+# converters, 40 to 100 ns): each phase's rise after its D1 edge (ph0, ph2 after d1, ph1, ph3 after
+# d1b), how much less than T d1b rises after d1, and the high times of d1, d1b and each phase in T.
+PHASE_DELAY = {"tt": (40.7e-12, 33.7e-12, 27.6e-12, 31.5e-12),
+               "slow": (55.0e-12, 47.8e-12, 39.1e-12, 44.4e-12),
+               "fast": (23.2e-12, 15.8e-12, 12.8e-12, 14.8e-12)}
+D1B_EARLY = {"tt": 3.6e-12, "slow": 5.6e-12, "fast": 1.9e-12}
+D1_HIGH = {"tt": (0.992, 1.010), "slow": (0.954, 0.981), "fast": (1.002, 1.012)}
+PHASE_HIGH = {"tt": (1.978, 1.981, 1.995, 1.994),
+              "slow": (1.923, 1.921, 1.942, 1.942),
+              "fast": (1.986, 1.991, 1.998, 1.998)}
+# The kit inverters that drive the block rise later than they fall, and each carries its own load.
+# Their outputs are high this much shorter than their sources are low (T), and the phase sources start
+# this much ahead of the chain's delay (s), both set from the mux deck's own phase_delay, phase_high and
+# d1_high figures. A phase's load moves with the selection, so its delay at the measured edge differs
+# between the decks by up to 6 ps.
 INVERTER_SKEW = {"tt": (0.174, 0.158, 0.158, 0.156),
                  "slow": (0.167, 0.153, 0.155, 0.157),
                  "fast": (0.190, 0.169, 0.169, 0.173)}
@@ -37,7 +36,7 @@ SOURCE_LEAD = {"tt": (12.9e-12, -3.0e-12, -3.1e-12, 0.4e-12),
 # mc for a mux cycle changes this long after the rise of the cycle before: half a period after that
 # cycle's fall at fast, where the phases are high longest, as the counter's does
 MC_AFTER_RISE = (max(max(h) for h in PHASE_HIGH.values()) + 0.5) * T
-PRESET = 5  # first count after release
+PRESET = (5, 3)  # first count after release, P - 1 and S: 21 VCO cycles
 
 # every N_inst from 22 to 30, with the steps 22 <-> 30 and 23 <-> 29
 RATIOS = [26, 22, 30, 22, 30, 23, 29, 23, 29, 24, 25, 27, 28, 26, 24, 28, 25, 30, 27, 22]
@@ -54,13 +53,13 @@ def codes(ratio):
 
 
 def d1_offset(k):
-    """Time from the first d1 rise to the D1 edge that launches phase k's first rise, at tt."""
+    """Time from D2's start to the D1 edge that launches phase k's first rise, at tt."""
     return k * T - (D1B_EARLY["tt"] if k % 2 else 0)
 
 
 def phase_rise(k, after):
     """First rising edge of phase k at or after a time."""
-    first = FIRST_D1 + d1_offset(k) + PHASE_DELAY['tt'][k]
+    first = PHASE_START + d1_offset(k) + PHASE_DELAY['tt'][k]
     n = max(0, -(-(after - first) // (4 * T)))
     return first + n * 4 * T
 
@@ -73,11 +72,10 @@ def d1_edge(k, rise):
 class Divider:
     """Cycle model of the phase mux and counter, for the expected edges."""
 
-    def __init__(self):
-        self.select = 0
-        self.count = PRESET
-        self.s_latched = 0
-        self.time = FIRST_D1
+    def __init__(self, select=0):
+        self.select = select
+        self.count, self.s_latched = PRESET
+        self.time = PHASE_START
 
     def run_mux(self, mc_for_cycle):
         rises, switches = [], []
@@ -149,27 +147,22 @@ def clock_sources():
     for i, net in enumerate(["d1", "d1b"]):
         text += corner_param(f"{net}_source_low",
                              {c: round((D1_HIGH[c][i] + D1_SKEW[c][i]) * T * 1e12 - edge) for c in D1_HIGH}, "p")
-    text += "\n* D1 and D2 outputs through kit inverters, static in reset, free-running after release\n"
+    text += "\n* D1 outputs through kit inverters, running from the start; D2's, low until D2 starts\n"
     text += f".param d1b_source_high = {{{2 * T * 1e12:.1f}p - d1b_source_low - {2 * edge:.0f}p}}\n"
-    launch = FIRST_D1 * 1e12
+    # D1's first edges a whole number of its periods before the catch, soon after the start
+    launch = (CATCH - 2 * T * int(CATCH / (2 * T) - 0.5)) * 1e12
     text += (f"vd1 d1_s 0 pulse({{vdd}} 0 {launch:.1f}p {edge:.0f}p {edge:.0f}p {{d1_source_low}} "
              f"{2 * T * 1e12:.1f}p)\n")
-    # d1b is high in reset: its source starts with the low part of the cycle
     text += (f"vd1b d1b_s 0 pulse(0 {{vdd}} {{{launch + T * 1e12 - edge:.1f}p - d1b_early - d1b_source_high}} "
              f"{edge:.0f}p {edge:.0f}p {{d1b_source_high}} {2 * T * 1e12:.1f}p)\n")
-    # ph2 and ph3 are high in reset: their sources start with the low part of the cycle, so that
-    # each falls in place of the rise of its complement.
+    # the phases are low while D2 is held: each source starts with its high part, at its first rise
     for k in range(4):
         text += f".param phase_source_high{k} = {{{period:.1f}p - phase_source_low{k} - {2 * edge:.0f}p}}\n"
     for k in range(4):
-        start = (FIRST_D1 + k * T) * 1e12
+        start = (PHASE_START + k * T) * 1e12
         early = " - d1b_early" if k % 2 else ""
-        if k < 2:
-            text += (f"vph{k} ph{k}_s 0 pulse({{vdd}} 0 {{{start:.1f}p + phase_source_delay{k}{early}}} {edge:.0f}p "
-                     f"{edge:.0f}p {{phase_source_low{k}}} {period:.1f}p)\n")
-        else:
-            text += (f"vph{k} ph{k}_s 0 pulse(0 {{vdd}} {{{start - edge:.1f}p + phase_source_delay{k}{early} - "
-                     f"phase_source_high{k}}} {edge:.0f}p {edge:.0f}p {{phase_source_high{k}}} {period:.1f}p)\n")
+        text += (f"vph{k} ph{k}_s 0 pulse({{vdd}} 0 {{{start:.1f}p + phase_source_delay{k}{early}}} {edge:.0f}p "
+                 f"{edge:.0f}p {{phase_source_low{k}}} {period:.1f}p)\n")
     for net in ["d1", "d1b", "ph0", "ph1", "ph2", "ph3"]:
         text += f"xi{net} {net}_s 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1\n"
     text += source("rst", "rst", [1, 0], [RELEASE])
@@ -249,7 +242,7 @@ def timing_control():
     """ngspice lines: the phases' timing as the blocks see it, to hold against the chain's."""
     lines = ["* stimulus check: each phase's rise after its D1 edge, its high time and its spacing from",
              "* the phase before; the high time of d1 and d1b and the rise of d1b after d1",
-             f"let settle = {(FIRST_D1 + 8 * T) * 1e9:.3f}n"]
+             f"let settle = {(PHASE_START + 8 * T) * 1e9:.3f}n"]
     for k in range(4):
         clock = "d1" if k % 2 == 0 else "d1b"
         lines += [f"meas tran ph{k}_rise when v(ph{k})=$&vmid rise=1 td=$&settle",
@@ -293,10 +286,12 @@ def mux_deck():
     text += "* mc for each mux cycle changes half a period after the fall that ends the cycle before, as the counter's does\n"
     text += source("mc", "mc", [0] + MC_PATTERN, mc_times)
     text += "\n* divider core, the counter loading the mux output\n"
-    text += "xmux core 0 ph0 ph1 ph2 ph3 mc rst clk par phase_mux\n"
-    text += "xcnt core 0 clk 0 core core 0 0 core 0 core rst d1 d1b par ph0 mc_count fb lorclk pcount\n"
+    text += source("odd", "odd", [0], [])
+    text += "xmux core 0 ph0 ph1 ph2 ph3 mc rst odd clk phase_mux\n"
+    text += ("xcnt core 0 clk 0 core core 0 0 core core 0 0 0 0 core d1 d1b mc_count fb cntclk hold_count hold2_count "
+             "odd_count pcount\n")
     text += "xpfd fb vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1\n"
-    text += "cfb fb 0 10f\nclor lorclk 0 10f\n"
+    text += "cfb fb 0 10f\nccnt cntclk 0 10f\n"
     text += wire_loads() + "\n"
     expected = [round((b - a) / T, 4) for a, b in zip(rises, rises[1:])]
     lines = [".control",
@@ -326,7 +321,8 @@ def mux_deck():
 
 
 def counter_deck():
-    model = Divider()
+    # ref is caught on a d1 edge, so the mux starts on ph1
+    model = Divider(select=1)
     loads, switches, rises = model.run_counter(RATIOS)
     fb = [d1_edge(k, rise) + 2 * T for rise, k in loads]
     periods = [round((b - a) / T, 4) for a, b in zip(fb, fb[1:])]
@@ -342,15 +338,20 @@ def counter_deck():
         text += source(f"p{i}", f"p{i}", [(p >> i) & 1 for p, _ in bits], changes)
     for i in range(2):
         text += source(f"s{i}", f"s{i}", [(s >> i) & 1 for _, s in bits], changes)
-    text += f"* first count after release: {PRESET}\n"
+    text += f"* first count after release: P - 1 = {PRESET[0]}, S = {PRESET[1]}\n"
     for i in range(3):
-        text += source(f"pre{i}", f"pre{i}", [(PRESET >> i) & 1], [])
+        text += source(f"pre_p{i}", f"pre_p{i}", [(PRESET[0] >> i) & 1], [])
+    for i in range(2):
+        text += source(f"pre_s{i}", f"pre_s{i}", [(PRESET[1] >> i) & 1], [])
+    text += "* the reference edge, 100 ps before the catching d1 edge\n"
+    text += source("ref", "ref", [0, 1], [CATCH - 0.14e-9])
     text += "\n* divider core\n"
-    text += "xmux core 0 ph0 ph1 ph2 ph3 mc rst clk par phase_mux\n"
-    text += "xcnt core 0 clk p0 p1 p2 s0 s1 pre0 pre1 pre2 rst d1 d1b par ph0 mc fb lorclk pcount\n"
-    text += "* PFD clock pin and wire on fb, wire on lorclk\n"
+    text += "xmux core 0 ph0 ph1 ph2 ph3 mc hold odd clk phase_mux\n"
+    text += "xcnt core 0 clk p0 p1 p2 s0 s1 pre_p0 pre_p1 pre_p2 pre_s0 pre_s1 ref rst d1 d1b mc fb cntclk hold hold2 odd pcount\n"
+    text += "* PFD clock pin and wire on fb, the band search's flip-flop and wire on cntclk, D2's reset pair\n"
+    text += "* and wire on hold2, four converters' reset gates on hold\n"
     text += "xpfd fb vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1\n"
-    text += "cfb fb 0 10f\nclor lorclk 0 10f\n"
+    text += "cfb fb 0 10f\nccnt cntclk 0 10f\nchold2 hold2 0 20f\nchold hold 0 8f\n"
     text += wire_loads() + "\n"
     lines = [".control",
              f"tran 1p {stop * 1e9:.3f}n 0 5p",
@@ -372,15 +373,17 @@ def counter_deck():
               "  let n = n + 1",
               "end",
               "echo \"ratio_errors = $&errors\"",
-              "* lorclk over ten periods after release, in VCO periods",
-              "meas tran lor_first when v(lorclk)=$&vmid rise=2",
-              "meas tran lor_last when v(lorclk)=$&vmid rise=12",
-              "let lorclk_period = (lor_last - lor_first)/10/tvco",
-              "echo \"lorclk_period_t = $&lorclk_period\"",
+              "* cntclk over ten periods, in VCO periods",
+              "meas tran cnt_first when v(cntclk)=$&vmid rise=2",
+              "meas tran cnt_last when v(cntclk)=$&vmid rise=12",
+              "let cntclk_period = (cnt_last - cnt_first)/10/tvco",
+              "echo \"cntclk_period_t = $&cntclk_period\"",
               f"meas tran core_current avg i(vcore) from={RELEASE * 1e9 + 10:g}n to={stop * 1e9:.3f}n",
               "let core_ma = -core_current*1e3",
               "echo \"core_ma = $&core_ma\"",
-              f"let first = (fb_t[0] - {FIRST_D1:.4e})/tvco",
+              "* first fb edge after the reference edge, in VCO periods",
+              "meas tran tref when v(ref)=$&vmid rise=1",
+              "let first = (fb_t[0] - tref)/tvco",
               "echo \"first_fb_t = $&first\""]
     lines += window_control(switches, "xmux")
     lines += timing_control()

@@ -7,30 +7,30 @@ vdd vdd 0 {vdd}
 vcore core 0 {vdd}
 
 * prescaler timing of the corner, as in the chain; the sources lead for their inverters
-.param phase_source_delay0 = {vdd < 1.75 ? 58p : (vdd > 1.85 ? 35p : 48p)}
-.param phase_source_delay1 = {vdd < 1.75 ? 56p : (vdd > 1.85 ? 34p : 47p)}
-.param phase_source_delay2 = {vdd < 1.75 ? 49p : (vdd > 1.85 ? 31p : 42p)}
-.param phase_source_delay3 = {vdd < 1.75 ? 47p : (vdd > 1.85 ? 27p : 41p)}
-.param d1b_early = {vdd < 1.75 ? 4p : (vdd > 1.85 ? 2p : 3p)}
-.param phase_source_low0 = {vdd < 1.75 ? 723p : (vdd > 1.85 ? 880p : 793p)}
-.param phase_source_low1 = {vdd < 1.75 ? 720p : (vdd > 1.85 ? 870p : 790p)}
-.param phase_source_low2 = {vdd < 1.75 ? 725p : (vdd > 1.85 ? 873p : 794p)}
-.param phase_source_low3 = {vdd < 1.75 ? 726p : (vdd > 1.85 ? 873p : 793p)}
-.param d1_source_low = {vdd < 1.75 ? 330p : (vdd > 1.85 ? 483p : 412p)}
-.param d1b_source_low = {vdd < 1.75 ? 337p : (vdd > 1.85 ? 489p : 419p)}
+.param phase_source_delay0 = {vdd < 1.75 ? 41p : (vdd > 1.85 ? 10p : 28p)}
+.param phase_source_delay1 = {vdd < 1.75 ? 52p : (vdd > 1.85 ? 18p : 37p)}
+.param phase_source_delay2 = {vdd < 1.75 ? 43p : (vdd > 1.85 ? 15p : 31p)}
+.param phase_source_delay3 = {vdd < 1.75 ? 42p : (vdd > 1.85 ? 12p : 31p)}
+.param d1b_early = {vdd < 1.75 ? 6p : (vdd > 1.85 ? 2p : 4p)}
+.param phase_source_low0 = {vdd < 1.75 ? 744p : (vdd > 1.85 ? 776p : 767p)}
+.param phase_source_low1 = {vdd < 1.75 ? 738p : (vdd > 1.85 ? 770p : 762p)}
+.param phase_source_low2 = {vdd < 1.75 ? 746p : (vdd > 1.85 ? 773p : 767p)}
+.param phase_source_low3 = {vdd < 1.75 ? 747p : (vdd > 1.85 ? 774p : 766p)}
+.param d1_source_low = {vdd < 1.75 ? 375p : (vdd > 1.85 ? 396p : 388p)}
+.param d1b_source_low = {vdd < 1.75 ? 384p : (vdd > 1.85 ? 401p : 395p)}
 
-* D1 and D2 outputs through kit inverters, static in reset, free-running after release
-.param d1b_source_high = {760.0p - d1b_source_low - 80p}
-vd1 d1_s 0 pulse({vdd} 0 4400.0p 40p 40p {d1_source_low} 760.0p)
-vd1b d1b_s 0 pulse(0 {vdd} {4740.0p - d1b_early - d1b_source_high} 40p 40p {d1b_source_high} 760.0p)
-.param phase_source_high0 = {1520.0p - phase_source_low0 - 80p}
-.param phase_source_high1 = {1520.0p - phase_source_low1 - 80p}
-.param phase_source_high2 = {1520.0p - phase_source_low2 - 80p}
-.param phase_source_high3 = {1520.0p - phase_source_low3 - 80p}
-vph0 ph0_s 0 pulse({vdd} 0 {4400.0p + phase_source_delay0} 40p 40p {phase_source_low0} 1520.0p)
-vph1 ph1_s 0 pulse({vdd} 0 {4780.0p + phase_source_delay1 - d1b_early} 40p 40p {phase_source_low1} 1520.0p)
-vph2 ph2_s 0 pulse(0 {vdd} {5120.0p + phase_source_delay2 - phase_source_high2} 40p 40p {phase_source_high2} 1520.0p)
-vph3 ph3_s 0 pulse(0 {vdd} {5500.0p + phase_source_delay3 - d1b_early - phase_source_high3} 40p 40p {phase_source_high3} 1520.0p)
+* D1 outputs through kit inverters, running from the start; D2's, low until D2 starts
+.param d1b_source_high = {750.0p - d1b_source_low - 80p}
+vd1 d1_s 0 pulse({vdd} 0 850.0p 40p 40p {d1_source_low} 750.0p)
+vd1b d1b_s 0 pulse(0 {vdd} {1185.0p - d1b_early - d1b_source_high} 40p 40p {d1b_source_high} 750.0p)
+.param phase_source_high0 = {1500.0p - phase_source_low0 - 80p}
+.param phase_source_high1 = {1500.0p - phase_source_low1 - 80p}
+.param phase_source_high2 = {1500.0p - phase_source_low2 - 80p}
+.param phase_source_high3 = {1500.0p - phase_source_low3 - 80p}
+vph0 ph0_s 0 pulse({vdd} 0 {6100.0p + phase_source_delay0} 40p 40p {phase_source_low0} 1500.0p)
+vph1 ph1_s 0 pulse({vdd} 0 {6475.0p + phase_source_delay1 - d1b_early} 40p 40p {phase_source_low1} 1500.0p)
+vph2 ph2_s 0 pulse({vdd} 0 {6850.0p + phase_source_delay2} 40p 40p {phase_source_low2} 1500.0p)
+vph3 ph3_s 0 pulse({vdd} 0 {7225.0p + phase_source_delay3 - d1b_early} 40p 40p {phase_source_low3} 1500.0p)
 xid1 d1_s 0 0 vdd vdd d1 sky130_fd_sc_hd__inv_1
 xid1b d1b_s 0 0 vdd vdd d1b sky130_fd_sc_hd__inv_1
 xiph0 ph0_s 0 0 vdd vdd ph0 sky130_fd_sc_hd__inv_1
@@ -40,31 +40,41 @@ xiph3 ph3_s 0 0 vdd vdd ph3 sky130_fd_sc_hd__inv_1
 vrst rst_s 0 pwl(0 0 4.0000n 0 4.0400n {vdd})
 xirst rst_s 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
 * codes from the modulator, changing 0.6 ns after each fb rising edge
-vp0 p0_s 0 pwl(0 {vdd} 13.3600n {vdd} 13.4000n 0 102.2800n 0 102.3200n {vdd} 141.8000n {vdd} 141.8400n 0 151.6800n 0 151.7200n {vdd} 171.4400n {vdd} 171.4800n 0 180.9400n 0 180.9800n {vdd} 192.3400n {vdd} 192.3800n 0)
+vp0 p0_s 0 pwl(0 {vdd} 14.2000n {vdd} 14.2400n 0 101.9500n 0 101.9900n {vdd} 140.9500n {vdd} 140.9900n 0 150.7000n 0 150.7400n {vdd} 170.2000n {vdd} 170.2400n 0 179.5750n 0 179.6150n {vdd} 190.8250n {vdd} 190.8650n 0)
 xip0 p0_s 0 0 vdd vdd p0 sky130_fd_sc_hd__inv_2
-vp1 p1_s 0 pwl(0 0 13.3600n 0 13.4000n {vdd} 23.2400n {vdd} 23.2800n 0 31.6000n 0 31.6400n {vdd} 43.0000n {vdd} 43.0400n 0 51.3600n 0 51.4000n {vdd} 62.7600n {vdd} 62.8000n 0 71.5000n 0 71.5400n {vdd} 82.5200n {vdd} 82.5600n 0 91.2600n 0 91.3000n {vdd} 102.2800n {vdd} 102.3200n 0 141.8000n 0 141.8400n {vdd} 151.6800n {vdd} 151.7200n 0 192.3400n 0 192.3800n {vdd})
+vp1 p1_s 0 pwl(0 0 14.2000n 0 14.2400n {vdd} 23.9500n {vdd} 23.9900n 0 32.2000n 0 32.2400n {vdd} 43.4500n {vdd} 43.4900n 0 51.7000n 0 51.7400n {vdd} 62.9500n {vdd} 62.9900n 0 71.5750n 0 71.6150n {vdd} 82.4500n {vdd} 82.4900n 0 91.0750n 0 91.1150n {vdd} 101.9500n {vdd} 101.9900n 0 140.9500n 0 140.9900n {vdd} 150.7000n {vdd} 150.7400n 0 190.8250n 0 190.8650n {vdd})
 xip1 p1_s 0 0 vdd vdd p1 sky130_fd_sc_hd__inv_2
 vp2 p2_s 0 pwl(0 0)
 xip2 p2_s 0 0 vdd vdd p2 sky130_fd_sc_hd__inv_2
-vs0 s0_s 0 pwl(0 {vdd} 51.3600n {vdd} 51.4000n 0 91.2600n 0 91.3000n {vdd} 102.2800n {vdd} 102.3200n 0 120.9000n 0 120.9400n {vdd} 160.8000n {vdd} 160.8400n 0 171.4400n 0 171.4800n {vdd} 180.9400n {vdd} 180.9800n 0 192.3400n 0 192.3800n {vdd})
+vs0 s0_s 0 pwl(0 {vdd} 51.7000n {vdd} 51.7400n 0 91.0750n 0 91.1150n {vdd} 101.9500n {vdd} 101.9900n 0 120.3250n 0 120.3650n {vdd} 159.7000n {vdd} 159.7400n 0 170.2000n 0 170.2400n {vdd} 179.5750n {vdd} 179.6150n 0 190.8250n 0 190.8650n {vdd})
 xis0 s0_s 0 0 vdd vdd s0 sky130_fd_sc_hd__inv_2
-vs1 s1_s 0 pwl(0 0 51.3600n 0 51.4000n {vdd} 62.7600n {vdd} 62.8000n 0 71.5000n 0 71.5400n {vdd} 82.5200n {vdd} 82.5600n 0 91.2600n 0 91.3000n {vdd} 102.2800n {vdd} 102.3200n 0 111.4000n 0 111.4400n {vdd} 131.1600n {vdd} 131.2000n 0 141.8000n 0 141.8400n {vdd} 160.8000n {vdd} 160.8400n 0 180.9400n 0 180.9800n {vdd} 192.3400n {vdd} 192.3800n 0)
+vs1 s1_s 0 pwl(0 0 51.7000n 0 51.7400n {vdd} 62.9500n {vdd} 62.9900n 0 71.5750n 0 71.6150n {vdd} 82.4500n {vdd} 82.4900n 0 91.0750n 0 91.1150n {vdd} 101.9500n {vdd} 101.9900n 0 110.9500n 0 110.9900n {vdd} 130.4500n {vdd} 130.4900n 0 140.9500n 0 140.9900n {vdd} 159.7000n {vdd} 159.7400n 0 179.5750n 0 179.6150n {vdd} 190.8250n {vdd} 190.8650n 0)
 xis1 s1_s 0 0 vdd vdd s1 sky130_fd_sc_hd__inv_2
-* first count after release: 5
-vpre0 pre0_s 0 pwl(0 0)
-xipre0 pre0_s 0 0 vdd vdd pre0 sky130_fd_sc_hd__inv_2
-vpre1 pre1_s 0 pwl(0 {vdd})
-xipre1 pre1_s 0 0 vdd vdd pre1 sky130_fd_sc_hd__inv_2
-vpre2 pre2_s 0 pwl(0 0)
-xipre2 pre2_s 0 0 vdd vdd pre2 sky130_fd_sc_hd__inv_2
+* first count after release: P - 1 = 5, S = 3
+vpre_p0 pre_p0_s 0 pwl(0 0)
+xipre_p0 pre_p0_s 0 0 vdd vdd pre_p0 sky130_fd_sc_hd__inv_2
+vpre_p1 pre_p1_s 0 pwl(0 {vdd})
+xipre_p1 pre_p1_s 0 0 vdd vdd pre_p1 sky130_fd_sc_hd__inv_2
+vpre_p2 pre_p2_s 0 pwl(0 0)
+xipre_p2 pre_p2_s 0 0 vdd vdd pre_p2 sky130_fd_sc_hd__inv_2
+vpre_s0 pre_s0_s 0 pwl(0 0)
+xipre_s0 pre_s0_s 0 0 vdd vdd pre_s0 sky130_fd_sc_hd__inv_2
+vpre_s1 pre_s1_s 0 pwl(0 0)
+xipre_s1 pre_s1_s 0 0 vdd vdd pre_s1 sky130_fd_sc_hd__inv_2
+* the reference edge, 100 ps before the catching d1 edge
+vref ref_s 0 pwl(0 {vdd} 4.4600n {vdd} 4.5000n 0)
+xiref ref_s 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 
 * divider core
-xmux core 0 ph0 ph1 ph2 ph3 mc rst clk par phase_mux
-xcnt core 0 clk p0 p1 p2 s0 s1 pre0 pre1 pre2 rst d1 d1b par ph0 mc fb lorclk pcount
-* PFD clock pin and wire on fb, wire on lorclk
+xmux core 0 ph0 ph1 ph2 ph3 mc hold odd clk phase_mux
+xcnt core 0 clk p0 p1 p2 s0 s1 pre_p0 pre_p1 pre_p2 pre_s0 pre_s1 ref rst d1 d1b mc fb cntclk hold hold2 odd pcount
+* PFD clock pin and wire on fb, the band search's flip-flop and wire on cntclk, D2's reset pair
+* and wire on hold2, four converters' reset gates on hold
 xpfd fb vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1
 cfb fb 0 10f
-clor lorclk 0 10f
+ccnt cntclk 0 10f
+chold2 hold2 0 20f
+chold hold 0 8f
 * wiring of the prescaler and divider levels
 cw_ph0 ph0 0 5f
 cw_ph1 ph1 0 5f
@@ -75,9 +85,9 @@ cw_d1 d1 0 10f
 cw_d1b d1b 0 10f
 
 .control
-tran 1p 213.400n 0 5p
+tran 1p 211.600n 0 5p
 let vmid = v(vdd)[0]/2
-let tvco = 3.8000e-10
+let tvco = 3.7500e-10
 compose ratios values 26 22 30 22 30 23 29 23 29 24 25 27 28 26 24 28 25 30 27 22
 let above = v(fb) gt vmid
 let npts = length(above)
@@ -106,15 +116,17 @@ while n < 21
   let n = n + 1
 end
 echo "ratio_errors = $&errors"
-* lorclk over ten periods after release, in VCO periods
-meas tran lor_first when v(lorclk)=$&vmid rise=2
-meas tran lor_last when v(lorclk)=$&vmid rise=12
-let lorclk_period = (lor_last - lor_first)/10/tvco
-echo "lorclk_period_t = $&lorclk_period"
-meas tran core_current avg i(vcore) from=14n to=213.400n
+* cntclk over ten periods, in VCO periods
+meas tran cnt_first when v(cntclk)=$&vmid rise=2
+meas tran cnt_last when v(cntclk)=$&vmid rise=12
+let cntclk_period = (cnt_last - cnt_first)/10/tvco
+echo "cntclk_period_t = $&cntclk_period"
+meas tran core_current avg i(vcore) from=14n to=211.600n
 let core_ma = -core_current*1e3
 echo "core_ma = $&core_ma"
-let first = (fb_t[0] - 4.4000e-09)/tvco
+* first fb edge after the reference edge, in VCO periods
+meas tran tref when v(ref)=$&vmid rise=1
+let first = (fb_t[0] - tref)/tvco
 echo "first_fb_t = $&first"
 * window slack: new select at the mux to the rise of its phase; deselect slack: cleared
 * select to the rise of its phase; clear setup: the clearing flip-flop's x to its clock
@@ -122,7 +134,7 @@ let slack = 10
 let desel = 10
 let clear = 1000
 let n = 1
-while n <= 8
+while n <= 9
   meas tran tsel when v(xmux.sel0)=$&vmid rise=$&n td=4n
   meas tran tph when v(ph0)=$&vmid rise=1 td=$&tsel
   let gap = (tph - tsel)/tvco
@@ -170,7 +182,7 @@ while n <= 8
   let n = n + 1
 end
 let n = 1
-while n <= 8
+while n <= 9
   meas tran tsel when v(xmux.sel2)=$&vmid rise=$&n td=4n
   meas tran tph when v(ph2)=$&vmid rise=1 td=$&tsel
   let gap = (tph - tsel)/tvco
@@ -194,7 +206,7 @@ while n <= 8
   let n = n + 1
 end
 let n = 1
-while n <= 8
+while n <= 9
   meas tran tsel when v(xmux.sel3)=$&vmid rise=$&n td=4n
   meas tran tph when v(ph3)=$&vmid rise=1 td=$&tsel
   let gap = (tph - tsel)/tvco
@@ -222,10 +234,10 @@ echo "deselect_slack_t = $&desel"
 echo "clear_setup_ps = $&clear"
 * stimulus check: each phase's rise after its D1 edge, its high time and its spacing from
 * the phase before; the high time of d1 and d1b and the rise of d1b after d1
-let settle = 7.440n
+let settle = 9.100n
 meas tran ph0_rise when v(ph0)=$&vmid rise=1 td=$&settle
 meas tran ph0_fall when v(ph0)=$&vmid fall=1 td=$&ph0_rise
-let back = ph0_rise - 3.8000e-10
+let back = ph0_rise - 3.7500e-10
 meas tran ph0_clock when v(d1)=$&vmid rise=1 td=$&back
 let phase_delay0_ps = (ph0_rise - ph0_clock)*1e12
 let phase_high0_t = (ph0_fall - ph0_rise)/tvco
@@ -233,7 +245,7 @@ echo "phase_delay0_ps = $&phase_delay0_ps"
 echo "phase_high0_t = $&phase_high0_t"
 meas tran ph1_rise when v(ph1)=$&vmid rise=1 td=$&settle
 meas tran ph1_fall when v(ph1)=$&vmid fall=1 td=$&ph1_rise
-let back = ph1_rise - 3.8000e-10
+let back = ph1_rise - 3.7500e-10
 meas tran ph1_clock when v(d1b)=$&vmid rise=1 td=$&back
 let phase_delay1_ps = (ph1_rise - ph1_clock)*1e12
 let phase_high1_t = (ph1_fall - ph1_rise)/tvco
@@ -241,7 +253,7 @@ echo "phase_delay1_ps = $&phase_delay1_ps"
 echo "phase_high1_t = $&phase_high1_t"
 meas tran ph2_rise when v(ph2)=$&vmid rise=1 td=$&settle
 meas tran ph2_fall when v(ph2)=$&vmid fall=1 td=$&ph2_rise
-let back = ph2_rise - 3.8000e-10
+let back = ph2_rise - 3.7500e-10
 meas tran ph2_clock when v(d1)=$&vmid rise=1 td=$&back
 let phase_delay2_ps = (ph2_rise - ph2_clock)*1e12
 let phase_high2_t = (ph2_fall - ph2_rise)/tvco
@@ -249,7 +261,7 @@ echo "phase_delay2_ps = $&phase_delay2_ps"
 echo "phase_high2_t = $&phase_high2_t"
 meas tran ph3_rise when v(ph3)=$&vmid rise=1 td=$&settle
 meas tran ph3_fall when v(ph3)=$&vmid fall=1 td=$&ph3_rise
-let back = ph3_rise - 3.8000e-10
+let back = ph3_rise - 3.7500e-10
 meas tran ph3_clock when v(d1b)=$&vmid rise=1 td=$&back
 let phase_delay3_ps = (ph3_rise - ph3_clock)*1e12
 let phase_high3_t = (ph3_fall - ph3_rise)/tvco

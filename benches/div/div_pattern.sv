@@ -1,17 +1,17 @@
 // Divide-ratio pattern for the div bench, run by ngspice d_cosim under Icarus
 `timescale 1ns/1fs
 
-// A new N_inst on every fb edge, held in reset at the modulator's reset code (26). The list holds
+// A new N_inst on every fb edge, held in reset at the modulator's reset code (26). The eleven codes hold
 // every N_inst from 22 to 30 and both directions of the steps 22 <-> 30 and 23 <-> 29.
 // One input vector and one output vector: d_cosim maps its first node to the vector's MSB.
 module div_pattern #(
   parameter LOG = "div_pattern.log"
 ) (
   input  wire [1:0] digital_in,   // fb, rst_n
-  output wire [4:0] digital_out   // p_m1[2:0], s[1:0]
+  output wire [4:0] digital_out   // p_m1[2:0], s[1:0], inverted for the kit inverters after them
 );
 
-  localparam int LENGTH = 13;
+  localparam int LENGTH = 11;
 
   wire fb = digital_in[1];
   wire rst_n = digital_in[0];
@@ -32,9 +32,7 @@ module div_pattern #(
       4'd7:    codes = {3'd5, 2'd0};  // 24
       4'd8:    codes = {3'd6, 2'd3};  // 25
       4'd9:    codes = {3'd6, 2'd1};  // 27
-      4'd10:   codes = {3'd6, 2'd0};  // 28
-      4'd11:   codes = {3'd7, 2'd2};  // 30
-      default: codes = {3'd6, 2'd2};  // 26
+      default: codes = {3'd6, 2'd0};  // 28
     endcase
   end
 
@@ -44,7 +42,7 @@ module div_pattern #(
     else index <= index + 4'd1;
   end
 
-  assign digital_out = codes;
+  assign digital_out = ~codes;
 
   // Edge log: the codes presented after each edge, read at the edge's own time
   integer log_file;

@@ -24,17 +24,19 @@ ports (the coil has no supply, so it starts with `vss`). Levels above the leaves
 
 | block | ports, in order | notes |
 |---|---|---|
-| bias | vdd vss pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob | beta multiplier with start-up; each `ib_*` sources 20 uA |
+| bias | vdd vss pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob ib_lor tref | beta multiplier with start-up; each `ib_*` sources 20 uA (`ib_lor` feeds lor_osc); `tref` sources the oscillator's tap reference current, which does not follow vdd and whose temperature coefficient is set against the tank's drift |
 | coil | vss p n | pi model: L_diff 1.2 nH, series R for Q = 10 at 2.6 GHz, Cox and Rsub to vss at each end |
-| vco | vdd vss p n vctrl b0 b1 b2 b3 b4 en ib | complementary cross-coupled pair; frequency rises with vctrl; a band bit at 1 switches its MIM pair in, so frequency falls as the band code rises |
-| cml_div2 | vdd vss inp inn ip in qp qn rst en ib | two CML latches; I (ip, in) changes on the clock's rising edge, Q (qp, qn) on its falling edge; `rst` forces I low and Q low; D1 and D2 are two instances with their own size parameters |
-| cml2cmos | vdd vss inp inn out en ib | out follows inp − inn |
-| phase_mux | vdd vss ph0 ph1 ph2 ph3 mc rst out par | ph(k+1) lags ph(k) by one VCO period; at the fall of the selected phase ph(k) with `mc` high, sel(k−1) (the leading phase) is set, and sel(k) clears at the fall of ph(k+1) without looking at `mc`, so `mc` need only hold around the selected phase's fall; `par` is high while ph1 or ph3 is selected; `rst` selects ph0 |
-| pcount | vdd vss clk p0 p1 p2 s0 s1 pre0 pre1 pre2 rst d1 d1b par ph0 mc out lorclk | `p` = P − 1 (5 to 7) and `s` = S (0 to 3) are latched at load; `pre` is the first count after `rst`; `out` is the feedback clock, retimed on the D1 edge whose parity matches the phase selected when it was launched; the counter tracks that parity itself (a flip-flop toggled on every cycle with `mc` high), so its `par` input is wired but not read; `mc` is decoded two cycles ahead and changes at the fall of `clk`, half a cycle before the mux samples it; `lorclk` = ph0 / 2 |
+| vco | vdd vss p n vctrl b0 b1 b2 b3 b4 en ib tref | complementary cross-coupled pair; frequency rises with vctrl; a band bit at 1 switches its MIM pair in, so frequency falls as the band code rises; `tref` sinks the bias block's tap reference current into the varactor tap ladder |
+| cml_div2 | vdd vss inp inn ip in qp qn rst en ib | two CML latches; I (ip, in) changes on the clock's rising edge, Q (qp, qn) on its falling edge; `rst` forces I low and Q low; D1 and D2 are two instances with their own size parameters; D1's `rst` is tied low, so D1 runs whenever `en` is high |
+| cml2cmos | vdd vss inp inn out rst en ib | out rises on each rising edge of inp and falls on each rising edge of inn, so its high time is the input's half period whatever the levels; `rst` high or `en` low holds out low, and out then waits for the next rising edge of inp |
+| phase_mux | vdd vss ph0 ph1 ph2 ph3 mc rst odd out | ph(k+1) lags ph(k) by one VCO period; at the fall of the selected phase ph(k) with `mc` high, sel(k−1) (the leading phase) is set, and sel(k) clears at the fall of ph(k+1) without looking at `mc`, so `mc` need only hold around the selected phase's fall; `rst` holds the selection on ph1 with `odd` high, on ph0 with it low |
+| pcount | vdd vss clk p0 p1 p2 s0 s1 pre_p0 pre_p1 pre_p2 pre_s0 pre_s1 ref rst d1 d1b mc out cntclk hold hold2 odd | `p` = P − 1 (5 to 7) and `s` = S (0 to 3) are latched at load; `pre_p`, `pre_s` set the first count after release in the same code (below); `out` is the feedback clock, retimed on the D1 edge whose parity matches the phase selected when it was launched, which the counter tracks itself (a flip-flop toggled on every cycle with `mc` high); `mc` is decoded two cycles ahead and changes at the fall of `clk`, half a cycle before the mux samples it; `rst` and `ref` make the release (below), which drives `hold` (mux, phase converters), `hold2` (D2) and `odd` (the mux's first phase); `cntclk` = d1 / 4 = f_vco / 8 runs whenever D1 runs |
 | pfd | vdd vss ref fb up dn upb dnb updn en | kit `dfrtp_1` flip-flops, NAND reset through a 150 to 250 ps delay; `updn` = up or dn |
-| cp | vdd vss up dn upb dnb out en i0 i1 i2 i3 i4 force vmid ib | current steering with a replica amplifier; I_cp = 4 uA × (20 + icode), from vdd over a poly reference; bleed of 0.12·I_cp from `out` to vss; `en` low cuts the sources; `force` ties `out` to `vmid` (an output, about 0.85 V) |
+| cp | vdd vss up dn upb dnb out en i0 i1 i2 i3 i4 force vmid ib force_low force_high | current steering with a replica amplifier; I_cp = 4 uA × (20 + icode), from vdd over a poly reference; bleed of 0.12·I_cp from `out` to vss; the sources run whatever `en` is, and `en` low steers all of them to the replica and opens `out`, whatever `up` and `dn` are, so the set current is back within 5 ns of `en` rising; `force`, `force_low` and `force_high` (one at a time) tie `out` to `vmid` (an output, 0.472·vdd), to vmid − vdd/9 and to vmid + vdd/9 (0.65 and 1.05 V at 1.8 V), from one ladder that draws about 0.13 mA (tt) only while a force is asserted |
 | lpf | vss vcp vctrl | C1 120 pF in series with R1 11 kOhm and C2 3 pF at `vcp`; R3 15 kOhm to `vctrl` with C3 1.5 pF |
 | outbuf | vdd vss inp inn ph0 gate_en out ib | CML to CMOS from D1; `gate_en` synchronised by TSPC flops clocked by ph0, then a latch gate at the fabric rate; tapered driver into 200 fF |
+| prescaler (level) | vdd vss inp inn d1qp d1qn d1 d1b ph0 out mc hold hold2 odd en ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 | D1, D2, the six converters and the mux; `hold` holds the mux and the phase converters, `hold2` holds D2 |
+| divider (level) | vdd vss inp inn d1qp d1qn ph0 fb cntclk p0 p1 p2 s0 s1 pre_p0 pre_p1 pre_p2 pre_s0 pre_s1 ref rst en ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 | prescaler and pcount; `rst` high holds everything behind D1 |
 
 ## Divide ratio
 
@@ -43,14 +45,37 @@ P = ceil(N_inst / 4) and S = 4P − N_inst. The modulator gives y from −3 to +
 N_inst = N_int + y. Each period uses the P and S that the counter latched at its load edge, which the
 modulator computed one feedback period earlier.
 
+## Release and the first count
+
+D1 runs whenever the oscillator does; `rst` high holds D2, the four phase converters, the mux and the counter.
+The logic lowers `rst` while `ref` is low, after a hold of at least 2 ns (the wake sequence holds 100 ns).
+The release then waits for the next rising edge of `ref`: pcount samples `ref` on the d1 and d1b edges, on
+clocks delayed like the fb retiming path, so the first counted edge is the VCO edge nearest the reference edge
+wherever the converters' delay lies at the corner. D2 starts four VCO cycles after the catch, and the mux
+starts on ph0 or ph1 so that the first counted edge always follows the catch by five cycles.
+
+The first fb edge comes `4(pre_p + 1) − pre_s + 4` VCO cycles after the releasing reference edge, within
+half a cycle, with `pre_p` and `pre_s` in the modulator's code (P − 1 and S). The logic sets that count to the
+first period's place: for a ratio N with the lock lag of 0.12·N cycles and no residue, `round(1.12·N) − 4`
+(N = 26: 29 − 4 = 25, so `pre_p` = 6 and `pre_s` = 3). Because `mc` runs two cycles behind the count,
+the first count needs P ≥ S + 2; every count from 17 to 32 cycles can be set.
+
+| signal | from | meaning |
+|---|---|---|
+| `rst` | logic | high holds everything behind D1; lower it while `ref` is low |
+| `ref` | reference | its first rising edge after `rst` falls releases the dividers |
+| `pre_p[2:0]`, `pre_s[1:0]` | logic | first count, P − 1 and S; static while `rst` is high |
+| `cntclk` | pcount | f_vco / 8 from D1, running through the hold, for the band search |
+
 ## Connections in the loop
 
 | net | from | to |
 |---|---|---|
 | p, n | vco, coil | D1 clock |
-| D1 I | D1 | D2 clock; two cml2cmos (true and swapped) giving d1, d1b |
+| D1 I | D1 | D2 clock; two cml2cmos (true and swapped, never held) giving d1, d1b |
 | D1 Q | D1 | outbuf |
-| D2 I, Q | D2 | four cml2cmos giving ph0 (I), ph1 (Q), ph2 (I inverted), ph3 (Q inverted) |
+| D2 I, Q | D2 | four cml2cmos giving ph0 (I), ph1 (Q), ph2 (I inverted), ph3 (Q inverted), held low with the mux by `hold` |
+| hold, hold2, odd | pcount | phase_mux and the phase converters, D2, phase_mux |
 | out of phase_mux | phase_mux | pcount clk |
 | mc | pcount | phase_mux |
 | fb | pcount out | pfd fb, modulator clock |
@@ -60,13 +85,13 @@ modulator computed one feedback period earlier.
 ## Divider timing in the chain
 
 The phases and D1 clocks that the prescaler's converters give are not ideal, and the mux and counter are timed
-against them as they are. In the div bench's tables (schematic; `signoff sim signoff/echlo.toml div --corner C
---out build/signoff/div_C` for C = tt, slow, fast, oscillator near 2.63 GHz, 20 to 60 ns) the phases rise some tens of ps after their D1 edges, ph0 about 20 ps later than the others; they are
-high about 2.0 T at tt, 1.85 T at slow and 2.23 T at fast; and at slow the rising edges are spaced 355, 378,
-380 and 408 ps from ph0 to ph1 and on round, with d1 high 0.82 T (1.21 T at fast). The block decks
-(`benches/blocks/divider_decks.py`) drive the mux and counter with that timing at each corner and print the
-stimulus they produced, to be held against the div bench; if the converters or the loads change, the trims in
-that script must be taken again from a div bench run.
+against them as they are. In the div bench's waves (schematic; `signoff sim signoff/echlo.toml div --corner C
+--out build/div/div_C` for C = tt, slow, fast, the CML stage at 2.665 GHz, 40 to 100 ns) each phase rises 28 to
+41 ps after its D1 edge at tt, 39 to 55 ps at slow and 13 to 23 ps at fast, ph0 the latest; the phases are high
+1.98 to 1.99 T at tt, 1.92 to 1.94 T at slow and 1.99 to 2.00 T at fast, and d1 is high 0.99 T, 0.95 T and 1.00 T.
+The block decks (`benches/blocks/divider_decks.py`) drive the mux and counter with that timing at each corner
+and print the stimulus they produced, to be held against the div bench; if the converters or the loads change,
+the trims in that script must be taken again from a div bench run.
 
 ## Running a block deck
 

@@ -31,3 +31,6 @@ step (about 54 steps a VCO cycle). With it, `signoff sim signoff/echlo.toml div 
 build/signoff/h12_div_fast` took the same 25 fs step at 152.129 ns and ran to the end with no ratio errors over 13
 periods. At tt, the figures matched those of the same cells under KLU to five digits (window slack 0.4507 T in
 both). A run at fast takes about 18 minutes instead of 14.
+
+**Later.** The div bench drives D1 from a CML stage and has no varactor, so it is back on KLU
+(div-bench-cpu.md). Decks with the transistor oscillator keep Sparse.
