@@ -44,12 +44,13 @@ PRESET_COUNT = (6, 2)                # first count after release, P - 1 and S: 4
 V_LOW, V_HIGH = 0.3, 1.4
 
 # Starting error of the settling and whole runs: every filter node 30 mV under the fitted lock voltage and
-# fb 1.5 ns behind the lag that the pump transfer run finds. The modulator's first periods after reset (the reset modulus and its
-# pipeline's fill) pull fb about 0.5 ns the other way, so about 1 ns of phase is left to remove. Both errors
-# ask the loop to speed up, which keeps the integral path's slow tail small: the run settles in 2.5 us
-# where a start with fb early and vctrl high left a 10 ps trend at 3 us.
+# fb 2 ns behind the lag that the pump transfer run finds. The modulator's first periods after reset (the reset
+# modulus and its pipeline's fill) pull fb about 0.5 ns the other way. Both errors ask the loop to speed up,
+# which keeps the slow mode of the R1 C1 zero small: in the phase-domain model with the loop at tt, this start
+# leaves a trend of at most 4 ps over the last 50 periods at 2.5 us for loop gains of 0.75 to 1.2 times the
+# calibrated one, where fb 1 ns behind leaves 17 ps and a start with fb early and vctrl high more.
 VCTRL_OFFSET = -0.030
-PHASE_STEP = -1.5e-9                 # fb this much ahead of the lock's lag (negative: behind)
+PHASE_STEP = -2.0e-9                 # fb this much ahead of the lock's lag (negative: behind)
 
 # The ten transistor cycles start from the settling run's final filter state and phase offset, and the
 # reference steps by +100 ps from its second edge and by -200 ps from its sixth (design review U4).
@@ -72,7 +73,7 @@ LEVEL_WINDOW = 3e-9                  # frequency timed over the level's last par
 START_TIME = 10e-9                   # tank start-up before the first level
 DIVIDER_STOP = CATCH_EDGE + 16e-9    # past the first fb edge: the catch, the preset count and the latency
 MAX_STEP = 7e-12                     # about 50 steps a VCO cycle
-SETTLE_STOP = 2.8e-6
+SETTLE_STOP = 2.6e-6
 SETTLE_MAX_STEP = 200e-12            # 50 steps a reference cycle; edges set their own steps
 READ_DELAY = 1.5e-9                  # filter charge read this long after an fb edge, the pulse over
 
