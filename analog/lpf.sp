@@ -21,10 +21,12 @@ xc1l zero vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 * C2 3 pF: one MIM plate, 38.58 um square
 xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 
-* R3 15 kOhm: xhigh_po 1.41 um wide
-xr3 vcp vctrl vss sky130_fd_pr__res_xhigh_po w=1.41 l=10.12
+* R3 8 kOhm: xhigh_po 1.41 um wide. The varactors load vctrl with 1.7 to 2.7 pF (model bench, slow), not the
+* 0.6 pF first planned, so 15 kOhm put the third pole near 2 MHz and left 49.8 deg at slow; 8 kOhm puts it near
+* 4 MHz, and the reference spur keeps over 20 dB of margin
+xr3 vcp vctrl vss sky130_fd_pr__res_xhigh_po w=1.41 l=5.24
 
-* C3 1.5 pF: one MIM plate, 27.24 um square; the varactors add about 0.6 pF in the loop
+* C3 1.5 pF: one MIM plate, 27.24 um square, in parallel with the varactor load
 xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * wiring

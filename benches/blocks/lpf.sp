@@ -18,7 +18,7 @@ let s = j(2*pi*frequency)
 let c1 = 120p
 let r1 = 11k
 let c2 = 3p
-let r3 = 15k
+let r3 = 8k
 let c3 = 1.5p
 let y = s*c2 + 1/(r1 + 1/(s*c1)) + 1/(r3 + 1/(s*c3))
 let zhand = 1/y

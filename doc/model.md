@@ -103,8 +103,7 @@ Every figure is measured by the `model` bench at its corner, in the order below.
 | pump noise | `.noise` of `cp` with `bias`, output on a source at the centre band's lock point, three states |
 | h(θ), oscillator noise | the kick transient and the held-tank `.noise` runs above |
 
-The blocks were being repaired while these runs were made (taps and coil of the oscillator, pump
-mismatch, PFD reset delay): the bench measures whatever the netlists are when it runs.
+The bench measures whatever the netlists are when it runs.
 
 ## Time-domain loop
 
@@ -141,35 +140,34 @@ corrected error e_k = t_fb − t_ref − T_vco Σ_{j<k}(N_j − N) at each refer
 
 ## Results
 
-From `signoff sim signoff/echlo.toml model --corner C --out build/model/model_C` (model, on schematic blocks).
-CPU is the whole command's (ngspice and Python), from `/usr/bin/time`, with other runs sharing the machine; the
-same tt run took 147 s and 160 s.
+From `signoff sim signoff/echlo.toml model --corner C --out build/me/model_C` (model, on schematic blocks, with
+R3 at 8 kΩ; the slow run is `build/me/model_slow2`). CPU is the bench's own count of its ngspice runs and of the
+model, with other runs sharing the machine.
 
 | corner | bands in use | bandwidth (MHz) | phase margin (°) | jitter (ps rms, estimate) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 9 to 19 | 0.888 to 1.195 | 52.5 | 1.515 | 160 |
-| slow | 3 to 12 | 0.874 to 1.035 | 50.1 | 1.540 | 160 |
-| fast | 15 to 27 | 0.941 to 1.273 | 52.1 | 1.415 | 133 |
+| tt | 8 to 18 | 0.772 to 1.235 | 56.6 | 0.826 | 103 + 5 |
+| slow | 2 to 11 | 0.915 to 1.023 | 55.4 | 0.789 | 78 + 5 |
+| fast | 14 to 26 | 0.682 to 1.373 | 54.9 | 1.119 | 154 + 7 |
 
 Jitter by source at the worst lock point (ps rms, estimates):
 
 | corner | oscillator | modulator | pump and bias | filter | reference | supply |
 |---|---|---|---|---|---|---|
-| tt (band 9, −40 MHz) | 0.168 | 0.157 | 0.988 | 0.020 | 0.049 | 1.124 |
-| slow (band 4, −40 MHz) | 0.259 | 0.145 | 1.062 | 0.024 | 0.051 | 1.073 |
-| fast (band 16, −40 MHz) | 0.239 | 0.197 | 0.939 | 0.016 | 0.051 | 1.011 |
+| tt (band 8, +40 MHz) | 0.175 | 0.314 | 0.723 | 0.030 | 0.053 | 0.162 |
+| slow (band 2, −40 MHz) | 0.118 | 0.182 | 0.730 | 0.030 | 0.050 | 0.199 |
+| fast (band 26, −40 MHz) | 0.918 | 0.185 | 0.503 | 0.016 | 0.046 | 0.346 |
 
-The bandwidth stays inside 0.7 to 1.4 MHz at every corner. The phase margin meets 50° with little to spare
-(50.1° at slow), lowest at the bottom of each band's window, where vctrl is low and the varactor load largest
-(1.3 to 2.9 pF over the lock points and corners). One lock point at slow (band 12, 40 MHz below its f(vmid))
-lies outside the control range. The jitter misses the specification's 1.5 ps at tt and slow by a few hundredths
-of a ps and meets it at fast; the stretch goal of 1.2 ps is missed at every corner. Two sources carry it. The
-supply term comes from the oscillator's pushing of −79 to −85 MHz/V, against the 20 MHz/V that the
-architecture asks of it; at 20 MHz/V it would be about 0.26 ps and the total at tt about 1.05 ps. The pump
-term, 0.94 to 1.06 ps against 0.4 ps budgeted for the pump, bias and filter together, is the flicker of the
-pump's sources and its always-on bleed, which dominates below 1 MHz. The phase noise by source at tt
-(`doc/plots/phase_noise_tt.png`) is drawn by the bench itself when `MODEL_DOCS` names the doc folder:
-`MODEL_DOCS=doc signoff sim signoff/echlo.toml model --corner tt --out build/model/model_tt`.
+The phase margin is lowest at the bottom of each band's window, where vctrl is low and the varactor load
+largest (1.7 to 2.9 pF over the lock points and corners). With R3 at 15 kΩ it was 49.8° at slow; 8 kΩ moves the
+third pole to about 4 MHz (doc/failures/lpf-r3-varactor-load.md). The bandwidth meets 0.7 to 1.4 MHz at tt and
+slow and misses its lower limit at fast (0.682 MHz), where K_vco spreads from 68 MHz/V at the bottom of band 26's
+window to 160 MHz/V at the top of band 14's, a 2.4 to 1 spread against a 2 to 1 bandwidth row
+(doc/failures/model-bw-fast-kvco-spread.md). Jitter meets 1.5 ps and the stretch goal of 1.2 ps at every
+corner. The pump's flicker (its sources and the always-on bleed) carries it at tt and slow; at fast the
+oscillator's own noise is the largest term at the low-gain end of the window, where the loop's bandwidth is
+lowest. The phase noise by source at tt (`doc/plots/phase_noise_tt.png`) is drawn by the bench itself when
+`MODEL_DOCS` names the doc folder (`make model-plot CORNER=tt`).
 
 What the estimate leaves out: the PFD's, divider's and output buffer's own noise (the architecture budgets
 0.3 ps for them), supply noise through the pump's vdd-referred current, the oscillator's common-mode
