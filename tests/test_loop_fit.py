@@ -256,3 +256,55 @@ def test_catch_without_a_rise_fails():
             run.CATCH_NODES[1]: square(time, a, 0.38e-9), run.CATCH_NODES[2]: square(time, a + 0.38e-9, 0.38e-9)}
     with pytest.raises(run.BenchError):
         run.catch_shift(wave, 1.8, 11e-9)
+
+
+# ---------------------------------------------------------------- pump transfer
+
+def transfer_wave(charge_of_width, vdd=1.8, step=5e-12):
+    """Reference and fb square waves with the bench's widths, and the pump's current as a pulse of the charge
+    that charge_of_width gives, spread over the fb lag of each period."""
+    widths = (run.TRANSFER_WIDTHS[0], *run.TRANSFER_WIDTHS)
+    ref = run.TRANSFER_START + np.arange(len(widths)) / run.F_REF
+    fb = ref + np.array(widths)
+    time = np.arange(0, ref[-1] + 0.9 / run.F_REF, step)
+    ref_wave = np.zeros_like(time)
+    fb_wave = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for edge, late, width in zip(ref, fb, widths):
+        ref_wave[(time >= edge) & (time < edge + 5e-9)] = vdd
+        fb_wave[(time >= late) & (time < late + 5e-9)] = vdd
+        inside = (time >= edge) & (time < late)
+        current[inside] = charge_of_width(width) / width
+    return {"time": time, "v(ref)": ref_wave, "v(fb)": fb_wave, "i(vhold)": current}
+
+
+def test_transfer_known_answer():
+    found = run.transfer_fit(transfer_wave(lambda w: 80e-6 * w - 96e-15), 1.8)
+    assert found["i_eff"] == pytest.approx(80e-6, rel=0.02)
+    assert found["lag"] == pytest.approx(1.2e-9, rel=0.02)
+
+
+def test_transfer_twice_the_current():
+    single = run.transfer_fit(transfer_wave(lambda w: 80e-6 * w - 96e-15), 1.8)
+    double = run.transfer_fit(transfer_wave(lambda w: 160e-6 * w - 192e-15), 1.8)
+    assert double["i_eff"] / single["i_eff"] == pytest.approx(2, rel=0.02)
+    assert double["lag"] == pytest.approx(single["lag"], abs=20e-12)
+
+
+def test_transfer_takes_a_slight_bend_and_refuses_a_strong_one():
+    # slope moving by 5% and by 75% over the widths
+    run.transfer_fit(transfer_wave(lambda w: 80e-6 * w - 96e-15 + 2e3 * (w - 1.3e-9) ** 2), 1.8)
+    with pytest.raises(run.BenchError):
+        run.transfer_fit(transfer_wave(lambda w: 80e-6 * w - 96e-15 + 3e4 * (w - 1.3e-9) ** 2), 1.8)
+
+
+def test_transfer_refuses_a_wrong_sign():
+    with pytest.raises(run.BenchError):
+        run.transfer_fit(transfer_wave(lambda w: -80e-6 * w + 96e-15), 1.8)
+
+
+def test_transfer_refuses_a_missing_edge():
+    wave = transfer_wave(lambda w: 80e-6 * w - 96e-15)
+    wave["v(fb)"][wave["time"] > run.TRANSFER_START + 3.5 / run.F_REF] = 0
+    with pytest.raises(run.BenchError):
+        run.transfer_fit(wave, 1.8)

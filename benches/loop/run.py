@@ -654,7 +654,9 @@ def pump_currents(runs, vdd, lib, icode, vctrl):
     return {"i_up": i_up, "i_dn": i_dn, "i_bleed": bleed}
 
 
-TRANSFER_WIDTHS = (0.6e-9, 1.0e-9, 1.4e-9, 1.8e-9, 2.2e-9, 2.6e-9)
+# About the bleed's 1.2 ns lag, where the loop sits. At slow a 0.6 ns lag, under the PFD's 0.7 ns reset
+# pulse, put 25% more charge a nanosecond into the filter than the widths about the lag
+TRANSFER_WIDTHS = (0.8e-9, 1.0e-9, 1.2e-9, 1.4e-9, 1.6e-9, 1.8e-9)
 TRANSFER_START = 20e-9                # first reference edge; the first period warms the pump and is not fitted
 
 
@@ -832,31 +834,47 @@ def counted_edges(fb_first, lag, count, steps=(), shift=0.0):
     return np.concatenate(([CATCH_EDGE + shift], counted))
 
 
-def short_deck(folder, vdd, lib, corner_name, chosen, timing, state, lag):
+def short_deck(folder, vdd, lib, corner_name, chosen, timing, state, lag, vctrl_shift=0.0, stop=None, name="short"):
     edges = counted_edges(timing["fb_first"], lag, SHORT_CYCLES + 3, SHORT_STEPS, timing["catch_shift"])
-    stop = timing["fb_first"] + (SHORT_CYCLES + 0.3) / F_REF
+    stop = stop or timing["fb_first"] + (SHORT_CYCLES + 0.3) / F_REF
     body = core_lines(lib, chosen["band"], chosen["icode"], vdd)
     body += [f".ic v(xcore.xlpf.zero)={state['zero']:.5f} v(vcp)={state['vcp']:.5f} "
-             f"v(vctrl)={state['vctrl']:.5f} v(xcore.p)={TANK_START[0]} v(xcore.n)={TANK_START[1]}"]
+             f"v(vctrl)={state['vctrl'] + vctrl_shift:.5f} v(xcore.p)={TANK_START[0]} v(xcore.n)={TANK_START[1]}"]
     body += pump_enable_lines(vdd, edges[1] - ENABLE_LEAD)
     body += modulator(folder, corner_name, timing["modulator_delay"]) + reset_lines(vdd)
     body += reference_source(vdd, edges)
     saved = "v(ref) v(fb) i(vdd) " + " ".join(shortrun.FILTER_COLUMNS + TANK_COLUMNS)
-    body += transient(stop, MAX_STEP, saved, "short_wave.txt")
-    return write_deck(folder, "short", "ten reference cycles on transistors", body), edges, stop
+    body += transient(stop, MAX_STEP, saved, f"{name}_wave.txt")
+    return write_deck(folder, name, "ten reference cycles on transistors", body), edges, stop
+
+
+# The tank starts from rest, and the varactors' mean charge moves as its swing grows: with vctrl held only by
+# C3 and R3, vctrl rose 13 mV in the first 2 ns at tt and decayed through R3 over the whole run. A first run
+# of the same deck over the tank's start measures that step, and the ten cycles start that much lower.
+START_RUN = 4e-9
+START_WINDOW = (2e-9, 4e-9)
+
+
+def start_step(runs, folder, vdd, lib, corner_name, chosen, timing, state, lag):
+    path, _, _ = short_deck(folder, vdd, lib, corner_name, chosen, timing, state, lag, stop=START_RUN,
+                            name="start")
+    runs.run("short", path)
+    wave = measure.read_wave(folder / "start_wave.txt", ("time", "v(vctrl)"))
+    return measure.time_mean(wave["time"], wave["v(vctrl)"], *START_WINDOW) - state["vctrl"]
 
 
 def short(runs, vdd, lib, corner_name, chosen, timing, state, lag, capacitance, currents):
     folder = runs.folder / "short"
     folder.mkdir(exist_ok=True)
-    path, edges, stop = short_deck(folder, vdd, lib, corner_name, chosen, timing, state, lag)
+    step = start_step(runs, folder, vdd, lib, corner_name, chosen, timing, state, lag)
+    path, edges, stop = short_deck(folder, vdd, lib, corner_name, chosen, timing, state, lag, vctrl_shift=-step)
     runs.run("short", path)
     wave = measure.read_wave(folder / "short_wave.txt", shortrun.SHORT_COLUMNS + ("v(ref)",))
     log = measure.read_log(folder / cosim.LOG_NAME)
     figures = shortrun.judge(wave, log, N_INT, RESET_MODULUS, F_REF, vdd, capacitance, currents["i_up"],
                              currents["i_bleed"], SHORT_STEPS, lag, state["vctrl"], N_TARGET, READ_DELAY, CORRECTION_SHARE,
                              uncompared=1)
-    return figures, stop
+    return figures | {"start_step_mv": step * 1e3}, stop
 
 
 # ---------------------------------------------------------------- whole transistor loop
