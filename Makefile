@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: deps test lock whole-tt tables vco-tuning blocks clean
+.PHONY: deps test lock whole-tt tables vco-tuning model-plot blocks clean
 
 deps: build/.deps
 build/.deps: requirements.txt
@@ -38,9 +38,13 @@ tables:
 	  cp build/signoff/char_gmid_$$corner/spec/char_gmid/$$corner/gmid_$$corner.csv doc/tables/; \
 	done
 
-# oscillator tuning curves at one corner
+# oscillator tuning curves (the vco bench; the tt plot goes to doc/plots)
 vco-tuning: deps
-	VCO_TUNING_DOCS=$(CURDIR)/doc $(SIGNOFF) sim $(CONFIG) char_vco --corner $(CORNER) --out build/signoff/char_vco_$(CORNER)
+	VCO_TUNING_DOCS=$(CURDIR)/doc $(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER) --out build/signoff/vco_$(CORNER)
+
+# phase noise by source at one corner, from the model bench, into doc/plots
+model-plot: deps
+	MODEL_DOCS=$(CURDIR)/doc $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
 
 # every block deck at one corner
 BLOCKS := bias vco cml_div2 cml2cmos phase_mux pcount pfd cp lpf outbuf mash

@@ -31,10 +31,11 @@ ports (the coil has no supply, so it starts with `vss`). Levels above the leaves
 | cml2cmos | vdd vss inp inn out rst en ib | out rises on each rising edge of inp and falls on each rising edge of inn, so its high time is the input's half period whatever the levels; `rst` high or `en` low holds out low, and out then waits for the next rising edge of inp |
 | phase_mux | vdd vss ph0 ph1 ph2 ph3 mc rst odd out | ph(k+1) lags ph(k) by one VCO period; at the fall of the selected phase ph(k) with `mc` high, sel(k−1) (the leading phase) is set, and sel(k) clears at the fall of ph(k+1) without looking at `mc`, so `mc` need only hold around the selected phase's fall; `rst` holds the selection on ph1 with `odd` high, on ph0 with it low |
 | pcount | vdd vss clk p0 p1 p2 s0 s1 pre_p0 pre_p1 pre_p2 pre_s0 pre_s1 ref rst d1 d1b mc out cntclk hold hold2 odd | `p` = P − 1 (5 to 7) and `s` = S (0 to 3) are latched at load; `pre_p`, `pre_s` set the first count after release in the same code (below); `out` is the feedback clock, retimed on the D1 edge whose parity matches the phase selected when it was launched, which the counter tracks itself (a flip-flop toggled on every cycle with `mc` high); `mc` is decoded two cycles ahead and changes at the fall of `clk`, half a cycle before the mux samples it; `rst` and `ref` make the release (below), which drives `hold` (mux, phase converters), `hold2` (D2) and `odd` (the mux's first phase); `cntclk` = d1 / 4 = f_vco / 8 runs whenever D1 runs |
-| pfd | vdd vss ref fb up dn upb dnb updn en | kit `dfrtp_1` flip-flops, NAND reset through a 150 to 250 ps delay; `updn` = up or dn |
+| pfd | vdd vss ref fb up dn upb dnb updn en | kit `dfrtp_1` flip-flops, NAND reset through a delay of 204 ps at tt, 258 ps at slow and 167 ps at fast (`blk_pfd` deck, schematic); `updn` = up or dn |
 | cp | vdd vss up dn upb dnb out en i0 i1 i2 i3 i4 force vmid ib force_low force_high | current steering with a replica amplifier; I_cp = 4 uA × (20 + icode), from vdd over a poly reference; bleed of 0.12·I_cp from `out` to vss; the sources run whatever `en` is, and `en` low steers all of them to the replica and opens `out`, whatever `up` and `dn` are, so the set current is back within 5 ns of `en` rising; `force`, `force_low` and `force_high` (one at a time) tie `out` to `vmid` (an output, 0.472·vdd), to vmid − vdd/9 and to vmid + vdd/9 (0.65 and 1.05 V at 1.8 V), from one ladder that draws about 0.13 mA (tt) only while a force is asserted |
-| lpf | vss vcp vctrl | C1 120 pF in series with R1 11 kOhm and C2 3 pF at `vcp`; R3 15 kOhm to `vctrl` with C3 1.5 pF |
+| lpf | vss vcp vctrl | C1 120 pF in series with R1 11 kOhm and C2 3 pF at `vcp`; R3 8 kOhm to `vctrl` with C3 1.5 pF (the varactors add 1.7 to 2.7 pF) |
 | outbuf | vdd vss inp inn ph0 gate_en out ib | CML to CMOS from D1; `gate_en` synchronised by TSPC flops clocked by ph0, then a latch gate at the fabric rate; tapered driver into 200 fF |
+| lor_osc | vdd vss pd ib out | five-stage current-starved ring on `ib_lor`, the logic's wdclk; 225 MHz at slow, 278 MHz at tt and 334 MHz at fast (`blk_lor_osc` deck, schematic); `pd` high holds `out` low |
 | prescaler (level) | vdd vss inp inn d1qp d1qn d1 d1b ph0 out mc hold hold2 odd en ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 | D1, D2, the six converters and the mux; `hold` holds the mux and the phase converters, `hold2` holds D2 |
 | divider (level) | vdd vss inp inn d1qp d1qn ph0 fb cntclk p0 p1 p2 s0 s1 pre_p0 pre_p1 pre_p2 pre_s0 pre_s1 ref rst en ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 | prescaler and pcount; `rst` high holds everything behind D1 |
 
