@@ -80,9 +80,10 @@ package echlo_pkg;
   localparam int LAG_NUMBER  = (LAG_PERCENT * (1 << LAG_SHIFT) + 50) / 100;
 
   // First count after a wake: FIRST_COUNT_BASE + n_int + round(residue + lag) VCO cycles
-  // RELEASE_LATENCY is the VCO cycles from the release latch to the counter's first counted cycle. It is a
-  // placeholder of 3 until the transistor restart measurement gives it.
-  localparam int RELEASE_LATENCY  = 3;
+  // RELEASE_LATENCY is the VCO cycles from the releasing reference edge to the first fb edge beyond the first
+  // count: 4 in the relock bench's restart deck at tt, slow and fast (schematic), every release phase within
+  // half a cycle.
+  localparam int RELEASE_LATENCY  = 4;
   localparam int FIRST_COUNT_BASE = N_BASE - RELEASE_LATENCY;
   localparam int FIRST_COUNT_MIN  = 1;
   localparam int FIRST_COUNT_MAX  = 32;

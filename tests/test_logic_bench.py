@@ -131,9 +131,10 @@ def test_residue_mismatch_found():
 def test_first_count_check():
     rows = log_rows(0, 40)              # frac 0: y and the residue stay 0
     passed, detail = fblog.first_count_check(rows, rules.first_count(0.0, 26.0), 26.0)
-    assert passed and detail["expected"] == 26          # 22 + 1 + round(3.12)
-    assert not fblog.first_count_check(rows, 25, 26.0)[0]
-    assert not fblog.first_count_check(rows[:2], 26, 26.0)[0]
+    assert passed and detail["expected"] == 25          # 21 + 1 + round(3.12)
+    assert not fblog.first_count_check(rows, 26, 26.0)[0]
+    assert not fblog.first_count_check(rows, 24, 26.0)[0]
+    assert not fblog.first_count_check(rows[:2], 25, 26.0)[0]
 
 
 def test_park_check():

@@ -165,11 +165,11 @@ def test_reach():
 # Wake
 
 def test_first_count_and_codes():
-    # 26.0: lag 3.12 cycles; residue 0.3 plus lag 3.42 rounds to 3: 22 + 1 + 3
-    assert rules.first_count(0.3, 26.0) == 26
-    assert rules.first_count(0.4, 26.0) == 27
-    assert rules.first_count(-1.5, 25.35) == 22 + 0 + 2     # 0.35 - 1.5 + 3.042 = 1.89
-    assert rules.first_count(-1.5, 26.35) == 22 + 1 + 2     # 0.35 - 1.5 + 3.162 = 2.01
+    # 26.0: lag 3.12 cycles; residue 0.3 plus lag 3.42 rounds to 3: 21 + 1 + 3
+    assert rules.first_count(0.3, 26.0) == 25
+    assert rules.first_count(0.4, 26.0) == 26
+    assert rules.first_count(-1.5, 25.35) == 21 + 0 + 2     # 0.35 - 1.5 + 3.042 = 1.89
+    assert rules.first_count(-1.5, 26.35) == 21 + 1 + 2     # 0.35 - 1.5 + 3.162 = 2.01
     assert rules.preset_codes(26) == (6, 2)
     assert rules.preset_codes(29) == (7, 3)
     assert rules.preset_codes(1) == (0, 3)

@@ -4,7 +4,8 @@
 The prescaler and program counter run as transistors from a CML stage at the oscillator's frequency, with the
 reference's edge moved over one VCO cycle from one release to the next. The first count is the lock lag
 rounded once, as the logic sets it, so each first fb edge is judged against the reference edge that released
-the dividers plus one reference period and the lag.
+the dividers plus one reference period and the lag. The deck counts a few whole cycles less than the wake
+would, and its place moves by those cycles.
 """
 from __future__ import annotations
 
@@ -22,10 +23,15 @@ ROOT = HERE.parents[1]
 F_REF = 100e6
 N = 26                               # an integer ratio, so every reference period is a whole count
 BLEED = 0.12                         # the lock lag, a share of the reference period
-PHASES = 8
+# Four phases keep the run near 2 CPU-minutes; the bound on the phases between them is a quarter cycle.
+PHASES = 4
 # The first fb edge comes the first count plus this many VCO cycles after the releasing reference edge:
 # the catch, its resample and D2's start (doc/interfaces.md).
 LATENCY = 4
+# The deck's first count is this many cycles shorter than the wake's, with the same S. The counter runs
+# synchronously from its first counted edge, so fb comes exactly that many VCO cycles earlier (phase 0 at tt
+# read the same error to 0.1 ps with 25 and with 17 cycles), and each release runs 3 ns shorter.
+SHORTENED = 8
 
 # release timing in the run
 START = 2.0e-9                       # the first release's rst fall; D1 runs from 0
@@ -33,10 +39,13 @@ REFERENCE_LEAD = 0.5e-9              # reference edge after rst falls
 REFERENCE_HIGH = 2.0e-9
 HOLD = 1.5e-9                       # rst high between releases, longer than the release flip-flops take to clear
 FB_MARGIN = 0.8e-9                  # run on past the expected fb edge
+# Against 5 ps steps, the errors read 1 ps late at 10 ps and 5 ps late at 20 ps (tt; 6 ps at fast), 13 ps
+# late at 30 ps; 20 ps takes two thirds of the CPU of 10 ps.
 MAX_STEP = 20e-12
 EDGE = 15e-12                        # tanh time constant of the stimulus edges
 
 TOP = [ROOT / "analog" / "top" / name for name in ("prescaler.sp", "divider.sp")]
+REFERENCES = ("ib_d1", "ib_d2", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4", "ib_c5")
 DRIVER = ROOT / "benches" / "div" / "driver.sp"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COLUMNS = ("time", "tank", "ref", "fb")
@@ -46,10 +55,12 @@ class RestartError(RuntimeError):
     """A run or a record that cannot be judged."""
 
 
-def first_count(n=N, bleed=BLEED, latency=LATENCY):
+def first_count(n=N, bleed=BLEED, latency=LATENCY, shortened=0):
     """P - 1 and S of the first count that puts the first fb edge one reference period and the lag after the
-    releasing edge, rounded once to whole VCO cycles."""
-    cycles = round(n * (1 + bleed)) - latency
+    releasing edge, rounded once to whole VCO cycles, less `shortened` cycles (whole P steps, so S is kept)."""
+    if shortened % 4:
+        raise RestartError(f"a first count shortened by {shortened} cycles changes S")
+    cycles = round(n * (1 + bleed)) - latency - shortened
     p = -(-cycles // 4)
     s = 4 * p - cycles
     # the mux's mc runs two cycles behind the count, so the first two cycles cannot switch
@@ -58,11 +69,16 @@ def first_count(n=N, bleed=BLEED, latency=LATENCY):
     return p - 1, s
 
 
+def place(n=N, bleed=BLEED, shortened=SHORTENED):
+    """Time from the releasing reference edge to the deck's first fb edge in the locked loop."""
+    return (n * (1 + bleed) - shortened) / (n * F_REF)
+
+
 def release_edges(phases=PHASES, n=N):
     """Times of the releasing reference edges: each release a whole number of VCO cycles after the one before
     it plus 1/phases of a cycle, so the edges sweep one VCO cycle."""
     period = 1 / (n * F_REF)
-    window = REFERENCE_LEAD + n * (1 + BLEED) * period + FB_MARGIN + HOLD
+    window = REFERENCE_LEAD + place(n) + FB_MARGIN + HOLD
     step = (np.ceil(window / period) + 1 / phases) * period
     return START + REFERENCE_LEAD + step * np.arange(phases)
 
@@ -74,8 +90,9 @@ def crossings(time, signal, level):
     return time[index] + (level - signal[index]) / (signal[index + 1] - signal[index]) * (time[index + 1] - time[index])
 
 
-def judge(wave, vdd, releases, n=N, bleed=BLEED):
-    """Each release's first fb edge against the releasing reference edge, one reference period and the lag.
+def judge(wave, vdd, releases, n=N, bleed=BLEED, shortened=SHORTENED):
+    """Each release's first fb edge against the releasing reference edge, one reference period and the lag,
+    less the cycles the deck's count leaves out.
 
     `releases` are the nominal reference edges; the measured edge is the first rising edge of ref within 0.2 ns
     of each. Returns the errors in seconds, in the order of the releases, and the VCO period measured."""
@@ -91,7 +108,7 @@ def judge(wave, vdd, releases, n=N, bleed=BLEED):
         raise RestartError(f"VCO period {measured * 1e12:.2f} ps, {period * 1e12:.2f} ps expected")
     refs = crossings(time, wave["ref"], vdd / 2)
     fbs = crossings(time, wave["fb"], vdd / 2)
-    locked = n * (1 + bleed) * period
+    locked = place(n, bleed, shortened)
     errors = []
     for release in releases:
         near = refs[np.abs(refs - release) < 0.2e-9]
@@ -150,24 +167,42 @@ def kit_cells(folder, body, netlist):
     return path
 
 
+def bias_lines(netlist, used=REFERENCES):
+    """The bias block with its power-down low, feeding the divider's references; its other outputs are sunk
+    to ground, as a block's diode would take them."""
+    found = re.search(r"(?im)^\.subckt\s+bias\s+(.*(?:\n\+.*)*)", Path(netlist).read_text())
+    if not found:
+        raise RestartError(f"{Path(netlist).name} has no bias subcircuit")
+    ports = [word for word in found.group(1).replace("\n+", " ").split() if "=" not in word]
+    missing = set(used) - set(ports)
+    if missing or not {"vdd", "vss", "pd"} <= set(ports):
+        raise RestartError(f"bias ports {' '.join(ports)} lack {' '.join(sorted(missing)) or 'vdd, vss or pd'}")
+    nets = {"vss": "0", "pd": "low"}
+    lines = [f"xbias {' '.join(nets.get(port, port) for port in ports)} bias"]
+    lines += [f"vsink_{port} {port} 0 0" for port in ports
+              if (port.startswith("ib_") or port == "tref") and port not in used]
+    return lines
+
+
 def deck(folder, header, netlist, vdd, phases=PHASES):
     """The restart deck and the nominal release edges."""
-    period = 1 / (N * F_REF)
     releases = release_edges(phases)
-    stop = releases[-1] + N * (1 + BLEED) * period + FB_MARGIN
-    p_m1, s = first_count()
+    stop = releases[-1] + place() + FB_MARGIN
+    p_m1, s = first_count(shortened=SHORTENED)
     rst, ref = [(0.0, 1)], [(0.0, 0)]
     for edge in releases:
         rst.append((edge - REFERENCE_LEAD, 0))
         ref.append((edge, 1))
         # ref falls long before the first fb edge, which rela has caught by then
         ref.append((edge + REFERENCE_HIGH, 0))
-        rst.append((edge + N * (1 + BLEED) * period + FB_MARGIN, 1))
+        rst.append((edge + place() + FB_MARGIN, 1))
     codes = {"p0": 0, "p1": 1, "p2": 1, "s0": 0, "s1": 1}
     codes |= {f"pre_p{k}": (p_m1 >> k) & 1 for k in range(3)} | {f"pre_s{k}": (s >> k) & 1 for k in range(2)}
-    body = ["* 20 uA references, as the bias block gives them",
-            *(f"iib_{name} vdd ib_{name} 20u" for name in ("d1", "d2", "c0", "c1", "c2", "c3", "c4", "c5")),
-            "vlow low 0 0", "vhigh high 0 {vdd}",
+    # The references come from the bias block, whose current follows the poly resistors as the CML loads
+    # do. Fixed 20 uA sources left D2 with a 0.28 V swing at fast and 125 C, too small for the converters.
+    body = ["vlow low 0 0", "vhigh high 0 {vdd}",
+            "* references",
+            *bias_lines(netlist),
             "xen low 0 0 vdd vdd en sky130_fd_sc_hd__inv_1",
             "* the oscillator's frequency through the CML stage",
             f"vsp sps 0 sin(1.2 0.4 {N * F_REF:.6e} 0 0 0)",
@@ -180,7 +215,7 @@ def deck(folder, header, netlist, vdd, phases=PHASES):
             "cw_d1qp d1qp 0 7f", "cw_d1qn d1qn 0 7f", "cw_ph0 ph0 0 5f",
             "xpfd fb high high 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1", "cw_fb fb 0 10f",
             "xcnt cntclk 0 0 vdd vdd cntclk_bar sky130_fd_sc_hd__inv_1",
-            f"* codes at N = {N}, first count {4 * (p_m1 + 1) - s} VCO cycles"]
+            f"* codes at N = {N}, first count {4 * (p_m1 + 1) - s} VCO cycles, {SHORTENED} fewer than the wake's"]
     body += [f"xtie_{name} {'low' if value else 'high'} 0 0 vdd vdd {name} sky130_fd_sc_hd__inv_1"
              for name, value in codes.items()]
     body += ["* hold and release, and the reference edges that release"]
@@ -241,7 +276,8 @@ def restart_error(folder, header, netlist, vdd, corner):
                            f"{problem.group(0).strip() if problem else 'exit ' + str(os.waitstatus_to_exitcode(status))}")
     errors, period = judge(read_wave(folder / "restart_wave.txt"), vdd, releases)
     result = figures(errors, period)
-    result |= {"corner": corner, "first_count": 4 * (first_count()[0] + 1) - first_count()[1],
+    p_m1, s = first_count()
+    result |= {"corner": corner, "first_count": 4 * (p_m1 + 1) - s, "shortened": SHORTENED,
                "lag_cycles": N * BLEED, "cpu_s": usage.ru_utime + usage.ru_stime}
     return result
 

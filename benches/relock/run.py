@@ -432,6 +432,7 @@ def main():
     print(f"restart_error_ns = {restart_run['restart_error_ps'] * 1e-3:.4f}")
     print(f"restart_bound_ns = {max(abs(r) for r in restarts) * 1e9:.4f}")
     print(f"kvco_mhz_per_v = {blocks['k_vco'] / 1e6:.2f}")
+    print("ngspice CPU by run: " + ", ".join(f"{name} {cpu:.0f} s" for name, cpu in runs.cpu.items()))
     print(f"cpu_s = {sum(runs.cpu.values()) + time.process_time() - started:.0f}")
 
 

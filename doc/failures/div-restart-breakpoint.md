@@ -15,3 +15,5 @@ did not help here.
 
 **Fix.** rst and ref come from B sources that sum tanh steps (15 ps time constant) into kit inverters, which
 set no breakpoints. The deck keeps trap and the default tolerances; reltol 3e-3 is not used in any divider deck.
+
+With those sources the deck runs through at tt, slow and fast (relock bench, `build/h9/relock_*`).
