@@ -63,3 +63,31 @@ def run_deck(path):
     if code != 0 or found:
         raise NgspiceError(f"ngspice failed on {path.name}: {found[0] if found else f'exit {code}'}", cpu)
     return text, cpu
+
+
+# ---------------------------------------------------------------- kit cells that a bench places itself
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class KitCellError(RuntimeError):
+    """A kit cell that a deck places is not in the kit's library, or the library is missing."""
+
+
+def kit_cells(folder, body, netlist_text, name="bench_cells.spice"):
+    """Write the kit cells that a deck's lines place, from the kit's library, less those the netlist brings."""
+    wanted = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", "\n".join(body)))
+    have = set(re.findall(r"(?im)^\.subckt\s+(sky130_fd_sc_hd__\w+)", netlist_text))
+    if not KIT_CELLS.is_file():
+        raise KitCellError(f"no kit cell library at {KIT_CELLS}")
+    library = KIT_CELLS.read_text()
+    parts = []
+    for cell in sorted(wanted - have):
+        found = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", library)
+        if not found:
+            raise KitCellError(f"kit cell {cell} is not in {KIT_CELLS}")
+        parts.append(found.group(0))
+    path = Path(folder) / name
+    path.write_text("* kit cells placed by the bench\n" + "\n\n".join(parts) + "\n")
+    return path
+

@@ -51,3 +51,23 @@ def test_run_of_a_good_and_a_bad_deck(tmp_path):
     bad.write_text("bad\nv1 a 0 2\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n")
     with pytest.raises(ngspice_run.NgspiceError):
         ngspice_run.run_deck(bad)
+
+
+# kit cells a deck places itself
+
+def test_kit_cells_takes_the_placed_cells_once(tmp_path):
+    body = ["xa a 0 0 vdd vdd b sky130_fd_sc_hd__inv_1", "xb b c 0 0 vdd vdd d sky130_fd_sc_hd__nand2_1",
+            "xc d 0 0 vdd vdd e sky130_fd_sc_hd__inv_1"]
+    brought = ".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\n.ends\n"
+    path = ngspice_run.kit_cells(tmp_path, body, brought)
+    text = path.read_text()
+    assert text.count(".subckt sky130_fd_sc_hd__inv_1 ") == 1
+    assert "sky130_fd_sc_hd__nand2_1 " not in text.replace("* kit cells", "")
+
+
+def test_kit_cells_refuses_an_unknown_cell_and_a_missing_library(tmp_path, monkeypatch):
+    with pytest.raises(ngspice_run.KitCellError):
+        ngspice_run.kit_cells(tmp_path, ["xa a 0 0 vdd vdd b sky130_fd_sc_hd__nokit_1"], "")
+    monkeypatch.setattr(ngspice_run, "KIT_CELLS", tmp_path / "none.spice")
+    with pytest.raises(ngspice_run.KitCellError):
+        ngspice_run.kit_cells(tmp_path, ["xa a 0 0 vdd vdd b sky130_fd_sc_hd__inv_1"], "")

@@ -28,7 +28,6 @@ _runner = _shared("ngspice_run", "benches/ngspice_run.py")
 Library, NetlistError = _parts.Library, _parts.NetlistError
 
 TOP = [ROOT / "analog" / "top" / name for name in ("prescaler.sp", "divider.sp", "pll_core.sp")]
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 class BenchError(RuntimeError):
@@ -74,21 +73,10 @@ def stepped(name, vdd, changes, start, cell="sky130_fd_sc_hd__inv_4", edge=50e-1
 
 
 def kit_cells(folder, body, netlist):
-    """The kit cells that the bench itself places, taken from the kit's library, less those the cells bring."""
-    wanted = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", "\n".join(body)))
-    have = set(re.findall(r"(?im)^\.subckt\s+(sky130_fd_sc_hd__\w+)", Path(netlist).read_text()))
-    if not KIT_CELLS.is_file():
-        raise BenchError(f"no kit cell library at {KIT_CELLS}")
-    text = KIT_CELLS.read_text()
-    parts = []
-    for name in sorted(wanted - have):
-        found = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", text)
-        if not found:
-            raise BenchError(f"kit cell {name} is not in {KIT_CELLS}")
-        parts.append(found.group(0))
-    path = Path(folder) / "bench_cells.spice"
-    path.write_text("* kit cells placed by the bench\n" + "\n\n".join(parts) + "\n")
-    return path
+    try:
+        return _runner.kit_cells(folder, body, Path(netlist).read_text())
+    except _runner.KitCellError as error:
+        raise BenchError(str(error)) from None
 
 
 def write_deck(folder, name, title, body, tops=True):

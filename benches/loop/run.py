@@ -79,7 +79,6 @@ READ_DELAY = 1.5e-9                  # filter charge read this long after an fb 
 
 TOP = [ROOT / "analog" / "top" / name for name in ("prescaler.sp", "divider.sp", "pll_core.sp")]
 BEHAVIOURAL = ROOT / "benches" / "models" / "vco_div_behav.sp"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TANK_COLUMNS = ("v(xcore.p)", "v(xcore.n)")
 # the tank starts 100 mV apart about its running common mode (the NMOS pair's gate, about 0.53 V), which does
 # not follow vdd; a start at the idle common mode misreads the frequency for tens of ns
@@ -179,19 +178,10 @@ def pump_enable_lines(vdd, at):
 
 
 def kit_cells(folder, body, netlist):
-    """The kit cells that the bench itself places, taken from the kit's library, less those the cells bring."""
-    wanted = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", "\n".join(body)))
-    have = set(re.findall(r"(?im)^\.subckt\s+(sky130_fd_sc_hd__\w+)", Path(netlist).read_text()))
-    library = KIT_CELLS.read_text()
-    found_parts = []
-    for name in sorted(wanted - have):
-        found = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", library)
-        if not found:
-            raise BenchError(f"kit cell {name} is not in {KIT_CELLS}")
-        found_parts.append(found.group(0))
-    path = Path(folder) / "bench_cells.spice"
-    path.write_text("* kit cells placed by the bench\n" + "\n\n".join(found_parts) + "\n")
-    return path
+    try:
+        return ngspice_run.kit_cells(folder, body, Path(netlist).read_text())
+    except ngspice_run.KitCellError as error:
+        raise BenchError(str(error)) from None
 
 
 def library():

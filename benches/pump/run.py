@@ -25,7 +25,9 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import ngspice_run  # noqa: E402
 import spur  # noqa: E402
 
 # frequency plan and loop design
@@ -55,7 +57,6 @@ HOLD = 100                           # ohm, the DC hold on the pump output
 FORCE = 10                           # ohm, the pump controls forced over the detector's drivers in DC
 PFD_RELEASE = 1e-9                   # the detector leaves reset before the first edges
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DIVIDER = ROOT / "analog" / "cml_div2.sp"
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|.*simulation\(s\) aborted.*|"
                         r"Unable to open.*|.*no such vector.*|.* is not a valid .*", re.M)
@@ -123,19 +124,10 @@ def bits(value, width):
 
 
 def kit_cells(folder, body, netlist_text):
-    """Kit cells the bench places itself, from the kit's library, less those the cells bring."""
-    wanted = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", "\n".join(body)))
-    have = set(re.findall(r"(?im)^\.subckt\s+(sky130_fd_sc_hd__\w+)", netlist_text))
-    library = KIT_CELLS.read_text()
-    parts = []
-    for name in sorted(wanted - have):
-        found = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", library)
-        if not found:
-            raise BenchError(f"kit cell {name} is not in {KIT_CELLS}")
-        parts.append(found.group(0))
-    path = Path(folder) / "bench_cells.spice"
-    path.write_text("* kit cells placed by the bench\n" + "\n\n".join(parts) + "\n")
-    return path
+    try:
+        return ngspice_run.kit_cells(folder, body, netlist_text)
+    except ngspice_run.KitCellError as error:
+        raise BenchError(str(error)) from None
 
 
 def write_deck(folder, name, title, body, netlist_text, extra=()):

@@ -19,6 +19,9 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ngspice_run  # noqa: E402
 
 F_REF = 100e6
 N = 26                               # an integer ratio, so every reference period is a whole count
@@ -47,7 +50,6 @@ EDGE = 15e-12                        # tanh time constant of the stimulus edges
 TOP = [ROOT / "analog" / "top" / name for name in ("prescaler.sp", "divider.sp")]
 REFERENCES = ("ib_d1", "ib_d2", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4", "ib_c5")
 DRIVER = ROOT / "benches" / "div" / "driver.sp"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COLUMNS = ("time", "tank", "ref", "fb")
 
 
@@ -152,19 +154,10 @@ def stepped_through_inverter(name, node, levels, cell="sky130_fd_sc_hd__inv_4"):
 
 
 def kit_cells(folder, body, netlist):
-    """The kit cells the deck places that the netlist does not bring, from the kit's library."""
-    wanted = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", "\n".join(body)))
-    have = set(re.findall(r"(?im)^\.subckt\s+(sky130_fd_sc_hd__\w+)", Path(netlist).read_text()))
-    library = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS).read_text()
-    parts = []
-    for name in sorted(wanted - have):
-        found = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", library)
-        if not found:
-            raise RestartError(f"kit cell {name} is not in the kit's library")
-        parts.append(found.group(0))
-    path = Path(folder) / "restart_cells.spice"
-    path.write_text("* kit cells placed by the restart deck\n" + "\n\n".join(parts) + "\n")
-    return path
+    try:
+        return ngspice_run.kit_cells(folder, body, Path(netlist).read_text(), "restart_cells.spice")
+    except ngspice_run.KitCellError as error:
+        raise RestartError(str(error)) from None
 
 
 def bias_lines(netlist, used=REFERENCES):
