@@ -308,3 +308,35 @@ def test_transfer_refuses_a_missing_edge():
     wave["v(fb)"][wave["time"] > run.TRANSFER_START + 3.5 / run.F_REF] = 0
     with pytest.raises(run.BenchError):
         run.transfer_fit(wave, 1.8)
+
+
+# ---------------------------------------------------------------- start of the settling run
+
+def tt_loop():
+    fitted = {"centre": 0.8931, "k1": 135.5e6, "k2": 85.7e6, "f0": 2.63662e9, "vctrl_lock": 0.881,
+              "varactor_load": 2.48e-12}
+    loop_filter = {"c1": 120e-12, "r1": 11e3, "c2": 3.03e-12, "r3": 8e3, "c3": 1.52e-12}
+    currents = {"i_eff": 79.6e-6, "i_dn": 79.3e-6, "charge_offset": -1.28e-9 * 79.6e-6}
+    return run.model_loop(fitted, {"reset_delay": 520e-12}, loop_filter, currents)
+
+
+def model_trend(loop, step, periods=257):
+    from model.phasestep import phase_step_response
+    error = np.asarray(phase_step_response(phase_step=step, periods=periods, **loop).error)[-50:]
+    return error[-10:].mean() - error[:10].mean()
+
+
+def test_start_phase_leaves_less_trend_than_either_end():
+    loop = tt_loop()
+    step = run.start_phase(loop, 257)
+    assert run.PHASE_STEP_RANGE[0] <= step <= run.PHASE_STEP_RANGE[1]
+    left = abs(model_trend(loop, step))
+    assert left < 1e-12
+    assert left < min(abs(model_trend(loop, end)) for end in run.PHASE_STEPS) / 2
+
+
+def test_start_phase_follows_the_loop_gain():
+    # a weaker pump leaves more of the slow mode for the same start, so the step that cancels it moves
+    loop = tt_loop()
+    weak = loop | {"i_cp": loop["i_cp"] * 0.6, "i_dn": loop["i_dn"] * 0.6, "i_bleed": loop["i_bleed"] * 0.6}
+    assert abs(run.start_phase(weak, 257) - run.start_phase(loop, 257)) > 50e-12

@@ -13,6 +13,7 @@ import numpy as np
 SPREAD_LIMIT = 20e-12
 TREND_LIMIT = 5e-12
 TREND_PERIODS = 10
+WINDOW = 50                          # reference periods judged at the run's end
 DRIFT_LIMIT = 2e-3
 STEP_MINIMUM = 500e-12
 VCTRL_PERIODS = 10
@@ -299,7 +300,7 @@ def time_mean(time, value, start, end) -> float:
     return float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(grid)) / (end - start))
 
 
-def lock_decision(ref_used, fb_used, error, wave, fref, vdd, window=50) -> dict:
+def lock_decision(ref_used, fb_used, error, wave, fref, vdd, window=WINDOW) -> dict:
     """Figures and lock decision over the last `window` reference periods (design review R7).
 
     Locked needs (a) a long enough record with one fb edge a period to its end, (b) every e within

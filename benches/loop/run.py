@@ -43,14 +43,16 @@ PRESET_COUNT = (6, 2)                # first count after release, P - 1 and S: 4
 # control range
 V_LOW, V_HIGH = 0.3, 1.4
 
-# Starting error of the settling and whole runs: every filter node 30 mV under the fitted lock voltage and
-# fb 2 ns behind the lag that the pump transfer run finds. The modulator's first periods after reset (the reset
-# modulus and its pipeline's fill) pull fb about 0.5 ns the other way. Both errors ask the loop to speed up,
-# which keeps the slow mode of the R1 C1 zero small: in the phase-domain model with the loop at tt, this start
-# leaves a trend of at most 4 ps over the last 50 periods at 2.5 us for loop gains of 0.75 to 1.2 times the
-# calibrated one, where fb 1 ns behind leaves 17 ps and a start with fb early and vctrl high more.
+# Starting error of the settling and whole runs: every filter node 30 mV under the fitted lock voltage and fb
+# behind the lag that the pump transfer run finds. The phase step is chosen at the corner by the phase-domain
+# model, with this run's measured parameters, so that the slow mode of the R1 C1 zero starts near rest: the model's
+# trend over the judged window is found at two steps and interpolated to zero. With a fixed 2 ns step the
+# settling run's trend at 2.6 us was -3.7 ps at tt, +2.9 ps at fast and -10.9 ps at slow (over the 5 ps bound),
+# where the model gave -3.0, +5.3 and -9.5 ps. The step stays between 1 and 3.5 ns, at least the 1 ns of design
+# review R7. The modulator's first periods after reset pull fb about 0.5 ns the other way.
 VCTRL_OFFSET = -0.030
-PHASE_STEP = -2.0e-9                 # fb this much ahead of the lock's lag (negative: behind)
+PHASE_STEPS = (-1.5e-9, -3.0e-9)     # fb this much ahead of the lock's lag (negative: behind), to interpolate
+PHASE_STEP_RANGE = (-3.5e-9, -1.0e-9)
 
 # The ten transistor cycles start from the settling run's final filter state and phase offset, and the
 # reference steps by +100 ps from its second edge and by -200 ps from its sixth (design review U4).
@@ -202,6 +204,9 @@ def write_deck(folder, name, title, body, extra=()):
 # went out of range (cosh of 1.8e5) at a 25 fs step forced by a code change from d_cosim, at 72 ns of the
 # short run at tt, and the step collapsed (doc/failures/loop-varactor-klu.md, div-klu-varactor-step.md).
 OSCILLATOR_METHOD = ".option method=trap sparse"
+# The whole core's operating point failed gmin and source stepping at fast, in the varactors, under the ten
+# cycles' initial conditions; 10 GOhm shunts let it converge, as in the div bench, and leak under 0.1 nA
+CORE_METHOD = ".option method=trap sparse rshunt=1e10"
 
 
 def transient(stop, max_step, saved, table, method=OSCILLATOR_METHOD):
@@ -702,9 +707,9 @@ def transfer_fit(wave, vdd):
 
 # ---------------------------------------------------------------- settling run (behavioural oscillator and dividers)
 
-def settle_deck(folder, vdd, lib, corner_name, fitted, timing, icode, filter_start, lag):
+def settle_deck(folder, vdd, lib, corner_name, fitted, timing, icode, filter_start, lag, phase_step):
     fnom = N_TARGET * F_REF
-    first = first_reference(timing["fb_first"], lag - PHASE_STEP)
+    first = first_reference(timing["fb_first"], lag - phase_step)
     edges = reference_edges(first, int((SETTLE_STOP - first) * F_REF) + 1)
     body = ["* transistor bias, detector, pump and filter, with the wire loads of pll_core",
             *lib.bias({"ib_cp"}),
@@ -734,11 +739,11 @@ def settle_deck(folder, vdd, lib, corner_name, fitted, timing, icode, filter_sta
 SETTLE_COLUMNS = measure.WAVE_COLUMNS + ("v(vcp)", "v(xlpf.zero)")
 
 
-def settle(runs, vdd, lib, corner_name, fitted, timing, icode, lag):
+def settle(runs, vdd, lib, corner_name, fitted, timing, icode, lag, phase_step):
     folder = runs.folder / "settle"
     folder.mkdir(exist_ok=True)
     start = fitted["vctrl_lock"] + VCTRL_OFFSET
-    runs.run("settle", settle_deck(folder, vdd, lib, corner_name, fitted, timing, icode, start, lag))
+    runs.run("settle", settle_deck(folder, vdd, lib, corner_name, fitted, timing, icode, start, lag, phase_step))
     wave = measure.read_wave(folder / "settle_wave.txt", SETTLE_COLUMNS)
     log = measure.read_log(folder / cosim.LOG_NAME)
     result = measure.measure(wave, log, N_INT, FRAC, F_REF, vdd)
@@ -746,20 +751,10 @@ def settle(runs, vdd, lib, corner_name, fitted, timing, icode, lag):
     return result, wave
 
 
-def model_response(result, wave, vdd, fitted, timing, loop_filter, currents):
-    """The model's corrected error for the settling run's start, with every parameter this run measured:
-    the fitted oscillator, the filter's elements and the varactor load, the pump's currents, the PFD's
-    reset delay, and the modulator's pattern as the run logged it. Both start at the run's first fb edge,
-    whose period is the modulator's reset modulus; the model's error from the next edge on lines up with
-    the run's corrected error."""
+def model_loop(fitted, timing, loop_filter, currents):
+    """The phase-domain model's loop with every parameter this run measured: the fitted oscillator, the
+    filter's elements and the varactor load, the pump's currents and the PFD's reset delay."""
     from model.network import Filter
-    from model.phasestep import lock_lag, phase_step_response
-
-    half, arm = measure.EDGE_LEVEL * vdd, measure.ARM_LEVEL * vdd
-    ref = measure.rising_edges(wave["time"], wave["v(ref)"], half, arm)
-    fb = measure.rising_edges(wave["time"], wave["v(fb)"], half, arm)
-    ref_index, fb_index = measure.pair_edges(ref, fb)
-    first_raw = fb[fb_index[0]] - ref[ref_index[0]]
 
     centre, k1, k2 = fitted["centre"], fitted["k1"], fitted["k2"]
 
@@ -774,13 +769,43 @@ def model_response(result, wave, vdd, fitted, timing, loop_filter, currents):
     # that run's straight line
     i_up, i_dn, reset = currents["i_eff"], currents["i_dn"], timing["reset_delay"]
     i_bleed = (i_up * reset - i_dn * reset - currents["charge_offset"]) * F_REF
-    lag = lock_lag(F_REF, reset, i_up, i_dn, i_bleed)
+    return {"loop_filter": network, "tuning": tuning, "i_cp": i_up, "vctrl_lock": fitted["vctrl_lock"],
+            "vctrl_offset": VCTRL_OFFSET, "f_ref": F_REF, "reset_delay": reset, "i_dn": i_dn, "i_bleed": i_bleed}
+
+
+def start_phase(loop, periods):
+    """The settling run's phase step for which the model's trend over the judged window is zero, found by
+    interpolating between the two steps of PHASE_STEPS and held inside PHASE_STEP_RANGE."""
+    from model.phasestep import phase_step_response
+
+    def trend(step):
+        error = np.asarray(phase_step_response(phase_step=step, periods=periods, **loop).error)[-measure.WINDOW:]
+        return float(np.mean(error[-measure.TREND_PERIODS:]) - np.mean(error[:measure.TREND_PERIODS]))
+
+    (first, second), (early, late) = PHASE_STEPS, (trend(step) for step in PHASE_STEPS)
+    if early == late:
+        raise BenchError(f"the model's trend does not move with the start's phase step ({early * 1e12:.2f} ps)")
+    step = first + (second - first) * early / (early - late)
+    return float(np.clip(step, *PHASE_STEP_RANGE))
+
+
+def model_response(result, wave, vdd, loop):
+    """The model's corrected error for the settling run's start, with the modulator's pattern as the run
+    logged it. Both start at the run's first fb edge, whose period is the modulator's reset modulus; the
+    model's error from the next edge on lines up with the run's corrected error."""
+    from model.phasestep import lock_lag, phase_step_response
+
+    half, arm = measure.EDGE_LEVEL * vdd, measure.ARM_LEVEL * vdd
+    ref = measure.rising_edges(wave["time"], wave["v(ref)"], half, arm)
+    fb = measure.rising_edges(wave["time"], wave["v(fb)"], half, arm)
+    ref_index, fb_index = measure.pair_edges(ref, fb)
+    first_raw = fb[fb_index[0]] - ref[ref_index[0]]
+
+    lag = lock_lag(F_REF, loop["reset_delay"], loop["i_cp"], loop["i_dn"], loop["i_bleed"])
     periods = len(result.error) + 1
     counts = [RESET_MODULUS, *(int(n) for n in result.lengths)]
     counts += [counts[-1]] * (periods + 2 - len(counts))
-    response = phase_step_response(network, tuning, i_up, vctrl_lock=fitted["vctrl_lock"],
-                                   vctrl_offset=VCTRL_OFFSET, phase_step=lag - first_raw, periods=periods,
-                                   f_ref=F_REF, reset_delay=reset, i_dn=i_dn, i_bleed=i_bleed, counts=counts)
+    response = phase_step_response(phase_step=lag - first_raw, periods=periods, counts=counts, **loop)
     return response.error[1:]
 
 
@@ -834,15 +859,16 @@ def short_deck(folder, vdd, lib, corner_name, chosen, timing, state, lag, vctrl_
     body += modulator(folder, corner_name, timing["modulator_delay"]) + reset_lines(vdd)
     body += reference_source(vdd, edges)
     saved = "v(ref) v(fb) i(vdd) " + " ".join(shortrun.FILTER_COLUMNS + TANK_COLUMNS)
-    body += transient(stop, MAX_STEP, saved, f"{name}_wave.txt")
+    body += transient(stop, MAX_STEP, saved, f"{name}_wave.txt", CORE_METHOD)
     return write_deck(folder, name, "ten reference cycles on transistors", body), edges, stop
 
 
 # The tank starts from rest, and the varactors' mean charge moves as its swing grows: with vctrl held only by
-# C3 and R3, vctrl rose 13 mV in the first 2 ns at tt and decayed through R3 over the whole run. A first run
-# of the same deck over the tank's start measures that step, and the ten cycles start that much lower.
+# C3 and R3, vctrl rose 12 mV at tt and 17 mV at fast in the first 2.5 ns, and decayed through R3 over the whole
+# run. A first run of the same deck over the tank's start measures that step, and the ten cycles start that much
+# lower.
 START_RUN = 4e-9
-START_WINDOW = (2e-9, 4e-9)
+START_WINDOW = (2.5e-9, 4e-9)
 
 
 def start_step(runs, folder, vdd, lib, corner_name, chosen, timing, state, lag):
@@ -869,8 +895,8 @@ def short(runs, vdd, lib, corner_name, chosen, timing, state, lag, capacitance, 
 
 # ---------------------------------------------------------------- whole transistor loop
 
-def whole(runs, vdd, lib, corner_name, chosen, fitted, timing, stop, lag):
-    edges = counted_edges(timing["fb_first"], lag - PHASE_STEP, int((stop - timing["fb_first"]) * F_REF) + 2,
+def whole(runs, vdd, lib, corner_name, chosen, fitted, timing, stop, lag, phase_step):
+    edges = counted_edges(timing["fb_first"], lag - phase_step, int((stop - timing["fb_first"]) * F_REF) + 2,
                           shift=timing["catch_shift"])
     start = fitted["vctrl_lock"] + VCTRL_OFFSET
     body = core_lines(lib, chosen["band"], chosen["icode"], vdd)
@@ -879,7 +905,7 @@ def whole(runs, vdd, lib, corner_name, chosen, fitted, timing, stop, lag):
     body += pump_enable_lines(vdd, edges[1] - ENABLE_LEAD)
     body += modulator(runs.folder, corner_name, timing["modulator_delay"]) + reset_lines(vdd)
     body += reference_source(vdd, edges)
-    body += transient(stop, MAX_STEP, "v(ref) v(fb) v(vctrl) i(vdd)", "whole_wave.txt")
+    body += transient(stop, MAX_STEP, "v(ref) v(fb) v(vctrl) i(vdd)", "whole_wave.txt", CORE_METHOD)
     path = write_deck(runs.folder, "whole", "closed loop, every block as transistors", body)
     started = time.time()
     runs.run("whole", path)
@@ -991,7 +1017,9 @@ def main():
     if mode in ("timing", "whole"):
         default = "0.06" if mode == "timing" else "3.5"
         stop = float(os.environ.get("ECHLO_WHOLE_US", default)) * 1e-6
-        figures, wall = whole(runs, vdd, lib, corner_name, chosen, fitted, timing, stop, currents["lag"])
+        loop = model_loop(fitted, timing, loop_filter, currents)
+        phase_step = start_phase(loop, int((stop - timing["fb_first"]) * F_REF))
+        figures, wall = whole(runs, vdd, lib, corner_name, chosen, fitted, timing, stop, currents["lag"], phase_step)
         cpu = runs.cpu["whole"]
         if mode == "timing":
             report(f"timing (whole transistor loop for {stop * 1e6:g} us, not judged)",
@@ -1001,11 +1029,14 @@ def main():
                    figures | {"cpu_s_per_us": cpu / (stop * 1e6), "wall_s": wall})
         return
 
-    result, wave = settle(runs, vdd, lib, corner_name, fitted, timing, chosen["icode"], currents["lag"])
+    loop = model_loop(fitted, timing, loop_filter, currents)
+    phase_step = start_phase(loop, int((SETTLE_STOP - timing["fb_first"]) * F_REF))
+    print(f"settle_phase_step_ps = {phase_step * 1e12:.6g}")
+    result, wave = settle(runs, vdd, lib, corner_name, fitted, timing, chosen["icode"], currents["lag"], phase_step)
     settle_swing = swing(wave, result)
     report(SETTLE_RUN, result.figures | {"swing_low_v": settle_swing[0], "swing_high_v": settle_swing[1],
                                          "cpu_s": runs.cpu["settle"]}, "settle_")
-    predicted = model_response(result, wave, vdd, fitted, timing, loop_filter, currents)
+    predicted = model_response(result, wave, vdd, loop)
     step_error = agreement.step_error_pct(result.error, predicted)
     agreement.record(result.edge_time, result.error, predicted, runs.folder / "step_response.txt",
                      runs.folder / "step_response.png")
