@@ -20,3 +20,11 @@ phase-domain model showed the trend bound met at 2.0 us this way against 3.0 us 
 chgtol gives 184 points a period, with fb edges within 6 ps of the fine run over the first 0.5 us; a 1 ns
 maximum step moved them by up to 240 ps and was not kept. At 2.8 us the run locked with a spread of 6.9 ps, a
 trend of -1.5 ps and a first error 741 ps from the settled one, in 800 s of CPU (`build/me/settle2`, scratch).
+
+**Later.** With fb 2 ns behind the lag and 2.6 us, the settling run met the trend bound at tt (−3.7 ps) and fast
+(+2.9 ps) but not at slow (−10.9 ps; `build/old/loop_slow2`, the bench at slow). The phase-domain model with that
+run's measured parameters gave −9.5 ps for the same start, and showed that the step which leaves the slow mode at
+rest differs by corner: about 2 ns at tt, 1.5 ns at fast and 3 ns at slow, because the 30 mV offset asks a
+different frequency error of each (K_vco and the pump current move with the corner). The bench now chooses the
+step at each corner with the model and this run's parameters: the model's trend at 1.5 and 3 ns behind,
+interpolated to zero, held between 1 and 3.5 ns (`start_phase` in `benches/loop/run.py`, with tests).

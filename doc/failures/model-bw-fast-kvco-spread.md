@@ -13,5 +13,12 @@ K_vco spreads 2.4 to 1 over ±40 MHz at fast (vco-kvco-spread.md), and the bandw
 filter in the scan brought the highest-to-lowest ratio under 1.86, and every one that came under 2.0 lost
 the phase margin (38° to 49° at fast). R3 moves the lowest bandwidth by under 2%.
 
+The gain calibration also sits at its floor. K_vco at vmid is 113 to 129 MHz/V at fast and about 133 MHz/V at
+tt, against the 75 MHz/V of the plan, so the code that meets the calibration's target I_cp·K_vco (133 µA times
+75 MHz/V) lies under the pump's lowest current (code 0: 80 µA at tt, 98 µA at fast). The loop runs at code 0 to
+2 at fast with I_cp·K_vco about 22% over the target, and at code 0 at tt about 7% over. A lower pump range would
+let the calibration reach its target, but that lowers every bandwidth at fast with it (to about 0.56 to
+1.13 MHz), so it cannot lift bw_min; a target high enough to centre fast would take tt over 1.4 MHz.
+
 **Fix.** Not found yet. The bandwidth at fast needs the oscillator's gain held within about ±30% over the
 window, which is the open gain-spread work of the oscillator. bw_min stays on the open list at fast.

@@ -1,0 +1,20 @@
+# Loop bench: the ten transistor cycles started 20 mV off the settled vctrl
+
+**Seen.** At tt the ten cycles counted every period right, but the start gaps were 20.8 mV in vctrl and −84 ps
+in fb's lag against the settling run's final state, both far over the 2 mV and 20 ps bounds, and the charge after
+the −200 ps step had the wrong sign (`locked = 0`).
+
+**Run.** `signoff sim signoff/echlo.toml loop --corner tt --out build/me/loop_tt` (now `build/old/loop_tt`), its
+short run's waveform read at 0.5 to 1 ns intervals.
+
+**Cause.** The filter nodes start from the settled values by `.ic`, and the tank starts from rest. As the tank's
+swing grows, the varactors' mean charge moves, and vctrl, held only by C3 and R3 against 2.5 pF of varactors,
+takes the difference: it rose 25 mV within the first nanosecond and sat 13 mV high by 2 ns, then decayed through
+R3 into vcp over the whole run. The oscillator ran about 2 MHz fast through the catch, which moved fb, and the
+loop spent the cycles correcting that instead of the steps.
+
+**Fix.** A 4 ns run of the same deck measures the step (vctrl's mean over 2.5 to 4 ns against its initial value:
+12 mV at tt, 17 mV at fast), and the ten cycles start vctrl that much lower. At fast the whole core's operating
+point under these initial conditions then failed gmin and source stepping in a varactor node; 10 GOhm shunts
+(`rshunt`) let it converge, as in the div bench, and leak under 0.1 nA. The first run costs about 100 to 160 s of
+CPU, most of it the operating point.
