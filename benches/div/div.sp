@@ -9,15 +9,16 @@ vdd vdd 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
 
-* 20 uA references, as the bias block gives them
-iib_d1 vdd ib_d1 20u
-iib_d2 vdd ib_d2 20u
-iib_c0 vdd ib_c0 20u
-iib_c1 vdd ib_c1 20u
-iib_c2 vdd ib_c2 20u
-iib_c3 vdd ib_c3 20u
-iib_c4 vdd ib_c4 20u
-iib_c5 vdd ib_c5 20u
+* references from the bias block, its unused outputs sunk to ground
+* The block's current follows the poly resistors as the CML loads do. Fixed 20 uA sources left D2 with 0.28 V
+* of swing at ff and 125 C (doc/failures/div-restart-fixed-references.md). The operating point finds the block
+* running, so the release needs no start-up time.
+xbias vdd 0 low ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob ib_lor tref bias
+vsink_vco ib_vco 0 0
+vsink_cp ib_cp 0 0
+vsink_ob ib_ob 0 0
+vsink_lor ib_lor 0 0
+vsink_tref tref 0 0
 xen low 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 
 * clock: 2.665 GHz, the top of the oscillator's range, through the CML stage

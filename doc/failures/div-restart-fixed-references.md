@@ -14,3 +14,9 @@ sets its current through a poly resistor of its own, so in the circuit the curre
 **Fix.** The deck places the bias block with its power-down low and sinks the outputs the divider does not
 use. D2 now swings 0.56 V at fast and 0.53 V at tt (125 C both). The first release at tt moved from -3.3 to
 +0.9 ps.
+
+**Later.** The div bench feeds its divider from the bias block in the same way (div-bench-cpu.md). The block
+gives 20.0 uA at tt, 20.9 uA at slow and 20.4 uA at the bench's fast corner (ff, -40 C), and 30.2 uA at ff and
+125 C (operating point, `build/h10/scratch/op_C`). Every corner counts all eleven periods with no ratio errors.
+At ff and 125 C, the case that failed here, the window slack is 0.552 T (`signoff sim signoff/echlo.toml div
+--corner fast --at temp=125 --out build/h10/div_fast125`, schematic, 600 s of CPU).
