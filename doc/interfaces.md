@@ -86,13 +86,13 @@ the first count needs P ≥ S + 2; every count from 17 to 32 cycles can be set.
 ## Divider timing in the chain
 
 The phases and D1 clocks that the prescaler's converters give are not ideal, and the mux and counter are timed
-against them as they are. In the div bench's waves (schematic; `signoff sim signoff/echlo.toml div --corner C
---out build/div/div_C` for C = tt, slow, fast, the CML stage at 2.665 GHz, 40 to 100 ns) each phase rises 28 to
-41 ps after its D1 edge at tt, 39 to 55 ps at slow and 13 to 23 ps at fast, ph0 the latest; the phases are high
-1.98 to 1.99 T at tt, 1.92 to 1.94 T at slow and 1.99 to 2.00 T at fast, and d1 is high 0.99 T, 0.95 T and 1.00 T.
-The block decks (`benches/blocks/divider_decks.py`) drive the mux and counter with that timing at each corner
-and print the stimulus they produced, to be held against the div bench; if the converters or the loads change,
-the trims in that script must be taken again from a div bench run.
+against them as they are. The div bench prints them (schematic; `signoff sim signoff/echlo.toml div --corner C
+--out build/h10/div_C` for C = tt, slow, fast, the CML stage at 2.665 GHz): each phase rises 30 to 44 ps after its
+D1 edge at tt, 40 to 56 ps at slow and 15 to 27 ps at fast, and the phases are high 2.03 to 2.05 T at tt, 1.97 to
+2.00 T at slow and 2.06 to 2.08 T at fast. The block decks (`benches/blocks/divider_decks.py`) drive the mux and
+counter with the timing of an earlier div bench run (phases high 1.98 to 1.99 T at tt, 1.92 to 1.94 T at slow and
+1.99 to 2.00 T at fast, from `build/div/div_C`); their trims have not been taken again from these runs. The block
+decks print the stimulus they produce, to be held against the div bench.
 
 ## Running a block deck
 
