@@ -1,7 +1,7 @@
-* Echlo analog core: bias, oscillator, divider, PFD, pump, filter and output buffer
+* Echlo analog core: bias, oscillator, divider, PFD, pump, filter, output buffer and the loss-of-reference clock
 .subckt pll_core vdd vss ref fb fabric_clk vctrl vcp vmid updn cntclk
 + p0 p1 p2 s0 s1 pre_p0 pre_p1 pre_p2 pre_s0 pre_s1 b0 b1 b2 b3 b4 i0 i1 i2 i3 i4
-+ pd en pump_en rst force gate_en force_low force_high
++ pd en pump_en rst force gate_en force_low force_high wdclk
 
 xbias vdd vss pd ib_vco ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_cp ib_ob ib_lor tref bias
 
@@ -27,4 +27,8 @@ cw_vctrl vctrl vss 20f
 
 * fabric clock
 xout vdd vss d1qp d1qn ph0 gate_en fabric_clk ib_ob outbuf
+
+* lor_detect's clock, running whenever the IP is powered
+xlor vdd vss pd ib_lor wdclk lor_osc
+cw_wdclk wdclk vss 5f
 .ends pll_core

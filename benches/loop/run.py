@@ -832,7 +832,8 @@ def core_lines(lib, band, icode, vdd):
             lib.place("xcore", "pll_core", vss="0"),
             "cload fabric_clk 0 200f", "cw_fb fb 0 5f",
             "xupdn updn 0 0 vdd vdd updn_bar sky130_fd_sc_hd__inv_1",
-            "xlor cntclk 0 0 vdd vdd lor_bar sky130_fd_sc_hd__inv_1"]
+            "xcnt cntclk 0 0 vdd vdd cnt_bar sky130_fd_sc_hd__inv_1",
+            "xwd wdclk 0 0 vdd vdd wd_bar sky130_fd_sc_hd__inv_1"]
     named = core_inputs(band, icode, PRESET_COUNT)
     return body + driven(named, vdd)
 

@@ -38,6 +38,7 @@ ports (the coil has no supply, so it starts with `vss`). Levels above the leaves
 | lor_osc | vdd vss pd ib out | five-stage current-starved ring on `ib_lor`, the logic's wdclk; 225 MHz at slow, 278 MHz at tt and 334 MHz at fast (`blk_lor_osc` deck, schematic); `pd` high holds `out` low |
 | prescaler (level) | vdd vss inp inn d1qp d1qn d1 d1b ph0 out mc hold hold2 odd en ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 | D1, D2, the six converters and the mux; `hold` holds the mux and the phase converters, `hold2` holds D2 |
 | divider (level) | vdd vss inp inn d1qp d1qn ph0 fb cntclk p0 p1 p2 s0 s1 pre_p0 pre_p1 pre_p2 pre_s0 pre_s1 ref rst en ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 | prescaler and pcount; `rst` high holds everything behind D1 |
+| pll_core (level) | vdd vss ref fb fabric_clk vctrl vcp vmid updn cntclk p0 p1 p2 s0 s1 pre_p0 pre_p1 pre_p2 pre_s0 pre_s1 b0 b1 b2 b3 b4 i0 i1 i2 i3 i4 pd en pump_en rst force gate_en force_low force_high wdclk | every analog block: bias, coil, vco, divider, pfd, cp, lpf, outbuf and lor_osc, with the wire loads between them; the logic's ports of the same names connect to it |
 
 ## Divide ratio
 
