@@ -70,9 +70,9 @@ CATCH_EDGE = RELEASE + 2e-9          # the reference edge whose catch releases t
 ENABLE_LEAD = 5e-9                   # pump enabled on the reference's falling edge before its first edge
 FIT_HALF_SPAN = 0.2                  # fit points about the lock estimate; the settling run must stay inside
 FIT_POINTS = 5
-LEVEL_TIME = 5e-9                    # each held vctrl level in an oscillator run
-LEVEL_WINDOW = 3e-9                  # frequency timed over the level's last part
-START_TIME = 10e-9                   # tank start-up before the first level
+LEVEL_TIME = 5e-9                    # each vctrl level's run: the tank's start, then the level's timed part
+LEVEL_WINDOW = 3e-9                  # frequency timed over the run's last part
+START_TIME = 10e-9                   # tank start-up
 DIVIDER_STOP = CATCH_EDGE + 16e-9    # past the first fb edge: the catch, the preset count and the latency
 MAX_STEP = 7e-12                     # about 50 steps a VCO cycle
 SETTLE_STOP = 2.6e-6
@@ -372,13 +372,17 @@ def reset_delay(runs, vdd):
 
 # ---------------------------------------------------------------- oscillator runs
 
+# Each level is its own transient from its own operating point. A vctrl step within a run leaves the varactor
+# gates and taps settling for tens of ns (vco-bench-vctrl-step.md): levels stepped every 5 ns read 3.4 MHz low
+# at tt against a held level. vctrl reaches the varactors through the filter as in the loop, so the tank's
+# ripple on it is the loop's: held stiff, the tank ran another 1.5 MHz slower (loop-fit-held-levels.md). The
+# 200 Ohm source sets the level's mean within a nanosecond.
+CONTROL_OHM = 200
+
+
 def oscillator_deck(folder, name, vdd, lib, band, levels):
-    """Transistor bias, oscillator and D1 (the tank's real load), vctrl held at each level for LEVEL_TIME."""
-    points = [(0.0, levels[0]), (START_TIME, levels[0])]
-    for index, level in enumerate(levels[1:], start=1):
-        at = START_TIME + index * LEVEL_TIME
-        points += [(at - 100e-12, levels[index - 1]), (at, level)]
-    stop = START_TIME + len(levels) * LEVEL_TIME
+    """Transistor bias, oscillator, D1 (the tank's real load) and the filter on vctrl, one transient a level."""
+    stop = START_TIME + LEVEL_TIME
     body = ["* oscillator with D1 running as its load",
             *lib.bias({"ib_vco", "ib_d1", "tref"}),
             "xcoil 0 p n coil", lib.place("xvco", "vco", vss="0", ib="ib_vco"),
@@ -386,33 +390,33 @@ def oscillator_deck(folder, name, vdd, lib, band, levels):
             lib.place("xd1", "cml_div2", vss="0", inp="p", inn="n", ip="d1ip", **{"in": "d1in"},
                       qp="d1qp", qn="d1qn", rst="rst", en="en", ib="ib_d1"),
             "cw_d1ip d1ip 0 15f", "cw_d1in d1in 0 15f", "cw_d1qp d1qp 0 10f", "cw_d1qn d1qn 0 10f",
-            f"vcontrol vctrl 0 pwl({' '.join(f'{t:.4e} {v:.5f}' for t, v in points)})"]
+            lib.place("xlpf", "lpf", vss="0", vcp="vcp_held"), "cw_vctrl vctrl 0 20f",
+            f"vcontrol control 0 dc {levels[0]:.5f}", f"rcontrol control vctrl {CONTROL_OHM}"]
     body += driven(band_bits(band) | {"pd": 0, "en": 1, "rst": 0}, vdd)
-    body += [f".ic v(p)={TANK_START[0]} v(n)={TANK_START[1]}"]
-    body += transient(stop, MAX_STEP, "v(p) v(n)", f"{name}.txt")
+    body += [f".ic v(p)={TANK_START[0]} v(n)={TANK_START[1]}", OSCILLATOR_METHOD, ".save v(p) v(n)",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, level in enumerate(levels):
+        body += [f"alter vcontrol dc={level:.5f}", f"tran 2p {stop:.4e} 0 {MAX_STEP:.3e}",
+                 f"wrdata {name}_{index}.txt v(p) v(n)", "destroy all"]
+    body += [".endc"]
     return write_deck(folder, name, f"oscillator, band {band}", body), stop
 
 
-def level_frequencies(wave, levels):
-    """Tank frequency over the last LEVEL_WINDOW of each held level."""
-    time = wave["time"]
-    edges = shortrun.tank_edges(time, wave["v(p)"], wave["v(n)"])
-    found = []
-    for index in range(len(levels)):
-        end = START_TIME + (index + 1) * LEVEL_TIME
-        inside = edges[(edges > end - LEVEL_WINDOW) & (edges <= end)]
-        if len(inside) < 4:
-            raise BenchError(f"level {index}: only {len(inside)} tank edges in its window")
-        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
-    return np.array(found)
+def level_frequency(wave, stop):
+    """Tank frequency over the last LEVEL_WINDOW of a level's run."""
+    edges = shortrun.tank_edges(wave["time"], wave["v(p)"], wave["v(n)"])
+    inside = edges[(edges > stop - LEVEL_WINDOW) & (edges <= stop)]
+    if len(inside) < 4:
+        raise BenchError(f"only {len(inside)} tank edges in the level's window")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
 def oscillator(runs, stage, vdd, lib, band, levels):
     name = runs.name(stage, band)
-    path, _ = oscillator_deck(runs.folder, name, vdd, lib, band, levels)
+    path, stop = oscillator_deck(runs.folder, name, vdd, lib, band, levels)
     runs.run(stage, path)
-    wave = measure.read_wave(runs.folder / f"{name}.txt", ("time", "v(p)", "v(n)"))
-    return level_frequencies(wave, levels)
+    return np.array([level_frequency(measure.read_wave(runs.folder / f"{name}_{index}.txt", ("time", "v(p)", "v(n)")),
+                                     stop) for index in range(len(levels))])
 
 
 # ---------------------------------------------------------------- band, pump code and lock point
@@ -486,16 +490,18 @@ def fit(runs, vdd, lib, chosen, target):
 # ---------------------------------------------------------------- divider latency, loads and pump currents
 
 def divider_deck(folder, vdd, lib, band, vctrl):
-    """Transistor oscillator, bias, prescaler and counter with vctrl held and the codes at N = 26."""
-    body = ["* oscillator and divider, vctrl held",
+    """Transistor oscillator, bias, prescaler and counter with vctrl held through the filter and the codes at
+    N = 26."""
+    body = ["* oscillator and divider, vctrl held through the filter",
             *lib.bias({"ib_vco", "ib_d1", "ib_d2", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4", "ib_c5", "tref"}),
             "xcoil 0 p n coil", lib.place("xvco", "vco", vss="0", ib="ib_vco"),
             "cw_p p 0 10f", "cw_n n 0 10f",
             lib.place("xdiv", "divider", vss="0", inp="p", inn="n"),
             "* the output buffer's input on D1 Q, the PFD's clock pin on fb",
             "cw_d1qp d1qp 0 7f", "cw_d1qn d1qn 0 7f", "cw_fb fb 0 15f",
-            "xlor cntclk 0 0 vdd vdd lor_bar sky130_fd_sc_hd__inv_1",
-            f"vhold vctrl 0 {vctrl:.5f}"]
+            "xcnt cntclk 0 0 vdd vdd cnt_bar sky130_fd_sc_hd__inv_1",
+            lib.place("xlpf", "lpf", vss="0", vcp="vcp_held"), "cw_vctrl vctrl 0 20f",
+            f"vcontrol control 0 dc {vctrl:.5f}", f"rcontrol control vctrl {CONTROL_OHM}"]
     body += driven(band_bits(band) | {f"pre_p{k}": v for k, v in enumerate(bits(PRESET_COUNT[0], 3))}
                    | {f"pre_s{k}": v for k, v in enumerate(bits(PRESET_COUNT[1], 2))}
                    | {"pd": 0, "en": 1} | constant_codes(), vdd)
