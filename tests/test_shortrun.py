@@ -259,3 +259,19 @@ def test_reference_far_from_fb_fails():
     wave, log, _, _ = record(lag=6e-9)
     with pytest.raises(MeasureError):
         judge(wave, log)
+
+
+def with_ripple(wave, amplitude=0.015):
+    """The tank's ripple on vctrl, at twice its frequency, as the varactors put it there."""
+    ripple = amplitude * np.sin(4 * np.pi * FVCO * wave["time"] + 0.3)
+    return dict(wave, **{"v(vctrl)": wave["v(vctrl)"] + ripple})
+
+
+def test_ripple_on_vctrl_leaves_the_gap_and_the_corrections():
+    wave, log, _, _ = record(vstart=VSTART + 1.5e-3)
+    clean = judge(wave, log)
+    rippled = judge(with_ripple(wave), log)
+    assert rippled["start_vctrl_gap_mv"] == pytest.approx(clean["start_vctrl_gap_mv"], abs=0.1)
+    for name in ("correction_1_fc", "correction_2_fc"):
+        assert rippled[name] == pytest.approx(clean[name], abs=0.02 * abs(clean[name]))
+    assert rippled["corrections_right"] == 1

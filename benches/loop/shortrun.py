@@ -128,12 +128,18 @@ def judge(wave: dict, log: ModulatorLog, nint, reset_modulus, fref, vdd, capacit
         raise MeasureError("short run: the first fb edge has no reference edge within half a period")
     raw = fb - ref[:len(fb)]
     phase = pattern(expected, n_target, fref)
-    readable = fb + read_delay <= time[-1]
+    # The tank puts about 30 mV of ripple at twice its frequency on vctrl, so every node is read as its mean
+    # over two VCO periods, a whole number of ripple periods
+    span = 2.0 / (n_target * fref)
+    stored = filter_charge(wave, capacitance)
+    if not (fb[0] - span >= time[0] and ref[0] - span >= time[0]):
+        raise MeasureError("short run: the record starts too late to read the filter before the first edges")
+    readable = fb + read_delay + span / 2 <= time[-1]
     count = int(np.count_nonzero(readable))
-    charge = np.interp(fb[:count] + read_delay, time, filter_charge(wave, capacitance))
+    charge = np.array([time_mean(time, stored, at - span / 2, at + span / 2) for at in fb[:count] + read_delay])
     corrections = step_corrections(charge, phase, i_up, i_bleed, steps, count, share)
 
-    vctrl_gap = float(np.interp(ref[0], time, wave["v(vctrl)"])) - vctrl_start
+    vctrl_gap = time_mean(time, wave["v(vctrl)"], ref[0] - span, ref[0]) - vctrl_start
     lag_gap = float(raw[0]) - lag
     tail = fb[-1] - 5.0 / fref
     power = time_mean(time, -wave["i(vdd)"], max(tail, fb[0]), fb[-1]) * vdd
