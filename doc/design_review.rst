@@ -30,7 +30,8 @@ First round (R1 to R15)
        phase margin is 50.6° and the bandwidth 1.55 MHz, over the 1.4 MHz limit.
      - high
      - New filter from the full network with the varactor load (C1 120 pF, R1 11 kΩ, C2 3 pF, R3 15 kΩ, C3 1.5 pF);
-       bandwidth means the closed-loop −3 dB bandwidth.
+       bandwidth means the closed-loop −3 dB bandwidth. R3 is now 8 kΩ, for the varactor load measured on the
+       transistors (``doc/failures/lpf-r3-varactor-load.md``).
      - ``tests/test_model_loop.py`` (the first plan's values give 50.6° and 1.55 MHz); ``model`` bench at every
        corner, band and lock point; ``lpf`` block deck (AC against the formula)
    * - R2
@@ -213,9 +214,11 @@ Third round (T1 to T9): the first transistor loop
        latencies kept their tt values at every corner.
      - high
      - Fit about the lock point over the run's swing, refuse a root outside the fit, measure every latency,
-       filter value and the modulator's delay at the corner.
+       filter value and the modulator's delay at the corner. Each fit level is its own run from its own
+       operating point with the filter on vctrl (``doc/failures/loop-fit-held-levels.md``).
      - ``tests/test_loop_fit.py`` (root outside the span refused, value parser, error scan with a stand-in
-       simulator, every failing condition of ``locked``); ``loop`` bench
+       simulator, every failing condition of ``locked``, the pump transfer, the start's phase step); ``loop``
+       bench
    * - T9
      - 130 CPU-minutes for the first loop alone, where CI must land in 120 minutes on two cores.
      - high
@@ -274,8 +277,10 @@ Fourth round (U1 to U6): revision 3
      - high
      - Calibration residual ±10%, K_vco within ±15% over the range, the model evaluated at every lock point of W
        and D.
-     - ``model`` bench (every band in use at the lock points of W and D); ``vco`` bench's gain spread (open: see
-       the README)
+     - ``model`` bench (every band in use at the lock points of W and D); ``vco`` bench's gain spread. Not met:
+       the spread is 36 to 42% after three attempts, and the model's bandwidth at fast is 0.682 MHz at the low-gain
+       end of the window, as this finding foresaw (``signoff/pending``: ``echlo:spec:bw_min``,
+       ``vco-gain-spread``)
 
 Fifth finding (V1): the unlock rule
 -----------------------------------
