@@ -204,9 +204,9 @@ def write_deck(folder, name, title, body, extra=()):
 # went out of range (cosh of 1.8e5) at a 25 fs step forced by a code change from d_cosim, at 72 ns of the
 # short run at tt, and the step collapsed (doc/failures/loop-varactor-klu.md, div-klu-varactor-step.md).
 OSCILLATOR_METHOD = ".option method=trap sparse"
-# The whole core's operating point failed gmin and source stepping at fast, in the varactors, under the ten
-# cycles' initial conditions; 10 GOhm shunts let it converge, as in the div bench, and leak under 0.1 nA
-CORE_METHOD = ".option method=trap sparse rshunt=1e10"
+# No rshunt: 10 GOhm shunts on every node let the whole core's operating point converge at fast, but they
+# reach the kit varactor's internal nodes and the tank then ran about 190 MHz fast (loop-short-start-step.md)
+CORE_METHOD = OSCILLATOR_METHOD
 
 
 def transient(stop, max_step, saved, table, method=OSCILLATOR_METHOD):

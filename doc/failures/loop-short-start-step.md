@@ -14,7 +14,15 @@ R3 into vcp over the whole run. The oscillator ran about 2 MHz fast through the 
 loop spent the cycles correcting that instead of the steps.
 
 **Fix.** A 4 ns run of the same deck measures the step (vctrl's mean over 2.5 to 4 ns against its initial value:
-12 mV at tt, 17 mV at fast), and the ten cycles start vctrl that much lower. At fast the whole core's operating
-point under these initial conditions then failed gmin and source stepping in a varactor node; 10 GOhm shunts
-(`rshunt`) let it converge, as in the div bench, and leak under 0.1 nA. The first run costs about 100 to 160 s of
-CPU, most of it the operating point.
+12 mV at tt and 17 mV at fast with the first fits, 30 mV at tt, 36 mV at slow and 19 mV at fast with the fits of
+loop-fit-held-levels.md), and the ten cycles start vctrl that much lower. The first run costs about 100 to 160 s
+of CPU, most of it the operating point.
+
+**Not fixed: the operating point at fast.** At fast the whole core's operating point under these initial
+conditions fails dynamic and true gmin stepping and source stepping (singular matrix at a converter node
+or a varactor node). 10 GOhm shunts (`rshunt`), which let the div bench converge, made it converge here too,
+but they reach the kit varactor's internal nodes: the tank then ran at 2.80 to 2.83 GHz at every corner where
+the fit gave 2.635 GHz (`build/me/loop_C/spec/loop/C/short/start_wave.txt`), so they were taken out again.
+`gminsteps` and `srcsteps` of 40, `itl1` of 1000 and initial filter voltages moved by 0.3 mV either way did
+not converge either (scratch copies of the fast start deck, `/tmp/fs2`, not kept). Until it converges the loop
+bench stops at fast before the ten cycles, and the lock row stays open there.
