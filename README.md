@@ -5,102 +5,127 @@ complementary LC oscillator over 2.535 to 2.665 GHz (N = 25.35 to 26.65) with a 
 delivers the oscillator divided by two, 1.3 GHz, into 200 fF as the fabric clock. It runs from 1.8 V ± 5% over
 −40 to 125 °C. Its divider is a phase-switching prescaler: a CML divide-by-4 makes four phases one VCO period
 apart, a mux steps to the leading phase in the window where both phases are low to swallow one period, and a
-TSPC program counter completes N = 4P − S. Every analog block is designed at transistor level on the open
-SKY130 kit (`sky130A` under `$PDK_ROOT`); the logic is SystemVerilog.
+TSPC program counter completes N = 4P − S. A band search picks one of 32 capacitor bands and a gain calibration
+sets the pump current for the measured oscillator gain, so the loop's bandwidth holds over process and
+temperature. Every analog block is designed at transistor level on the open SKY130 kit (`sky130A` under
+`$PDK_ROOT`); the logic is SystemVerilog.
 
 ```
  refclk ─┬─────────────► PFD ─up/dn─► CP ──► LPF ──vctrl──► VCO ◄── coil (pi model, Q = 10)
          │                ▲  └updn     ▲ icode        ▲ force   │  ▲ band[4:0], en
          │                │ fb         │ bleed        │         ├─► D1 ÷2 ─┬─► OUTBUF (sync, gate) ─► fabric_clk (200 fF)
          │                │            │              │         │          └─► D2 ÷2 ─ 4 phases ─► PHASE_MUX ─► PCOUNT ─┐
-         │                └────────────┼──────────────┼────────────── fb, lorclk ◄──────────────────────────────────────┘
-         └──► logic (not built yet): sequencer, band search, gain calibration, lock and loss-of-reference detection,
-              standby, MASH 1-1-1 (built: rtl/mash111.sv), registers.   BIAS (beta multiplier, start-up) feeds every block.
+         │                └────────────┼──────────────┼────────────────────────────── fb, cntclk ◄──────────────────────┘
+         │                             │              │
+         └──► logic (rtl/echlo_logic.sv): regs (APB3), seq, band_search with gain calibration, lock_detect,
+              lor_detect on wdclk from LOR_OSC, feedback control with the MASH 1-1-1 modulator, standby and wake.
+              BIAS (beta multiplier, start-up, tap reference) feeds every block.
 ```
 
 ## Results
 
 Every row of the specification's limits (`signoff/echlo.limits.toml`), with the figure measured, the run that
 made it and where it comes from. "Schematic" means transistors from the hand-written netlists with junction
-areas and estimated wire loads; nothing is extracted from a layout yet. A row that is not met or not built is
-on the open list, `signoff/pending`, which CI prints.
+areas and estimated wire loads; nothing is extracted from a layout yet. "Model" means the phase-domain model of
+`model/` with parameters measured on the schematic blocks at the same corner; its jitter is an estimate from
+simulated sensitivities and device noise. A row that is not met or not built is on the open list,
+`signoff/pending`, which CI prints. Runs named `build/me/...`, `build/h9/...` or `build/h10/...` are `signoff sim signoff/echlo.toml BENCH
+--corner C --out build/me/...`; figures are given as tt / slow / fast.
 
-| row | limit | figure | run | from |
+| row | limit | figure (tt / slow / fast) | run | from |
 |---|---|---|---|---|
-| range_low | ≤ 2.535 GHz | 2.323 GHz at tt, 2.228 slow, 2.420 fast (not yet a signoff bench) | `make vco-tuning CORNER=tt` (char_vco) | schematic |
-| range_high | ≥ 2.665 GHz | 2.910 GHz at tt, 2.812 slow, 3.004 fast (not yet a signoff bench) | `make vco-tuning CORNER=tt` (char_vco) | schematic |
-| band_overlap | ≥ 20% of a step | 380% at tt, 322% slow, 404% fast (not yet a signoff bench) | `make vco-tuning CORNER=tt` (char_vco) | schematic |
-| bw_min | ≥ 0.7 MHz | not built yet | | model |
-| bw_max | ≤ 1.4 MHz | not built yet | | model |
-| phase_margin | ≥ 50° | not built yet | | model |
-| jitter | ≤ 1.5 ps rms | not built yet | | model |
-| jitter_stretch | ≤ 1.2 ps rms (stretch) | not built yet | | model |
-| relock | ≤ 2 µs at 125 °C | not built yet | | model |
-| spur | ≤ −45 dBc | not built yet | | schematic |
-| divider | 0 wrong periods | 0 of 13 periods wrong at tt, slow and fast (N_inst 22 to 30, a new code every period) | `signoff sim signoff/echlo.toml div --corner tt` (and slow, fast) | schematic |
-| gate_pulse | ≥ 40% of a period | not built yet (the buffer's own deck gives 51% at tt, slow and fast) | `signoff sim signoff/echlo.toml blk_outbuf --corner tt` | schematic |
-| lock_tt | locked = 1 at tt | 1: settling run locked (corrected error within ±6.6 ps of its mean over the last 50 periods, vctrl drift −0.18 mV), ten transistor cycles counted right with 1.86 pC of correction of the right sign | `make lock` (split run, see below; `doc/plots/lock_tt.png`) | schematic and bench models |
-| lock | locked = 1 at every corner | tt only; slow and fast wait for the corners work | `signoff run signoff/echlo.toml` | schematic and bench models |
-| model_agreement | ≤ 20% | not built yet | | model and schematic |
-| power | ≤ 90 mW at tt | 19.3 mW, the analog core only (the logic is not built yet) | `make lock` (ten transistor cycles) | schematic |
-| logic_bench | 0 failures | not built yet | | logic |
-| cal_fail | flagged | not built yet | | logic |
-| lor | ≤ 4 reference periods | not built yet | | logic |
-| reset_unknowns | 0 | not built yet | | logic |
-| setup_slack | ≥ 0 ns | not built yet | | logic, stock flow |
-| hold_slack | ≥ 0 ns | not built yet | | logic, stock flow |
-| route_violations | 0 | not built yet | | logic, stock flow |
+| range_low | ≤ 2.535 GHz | 2.347 / 2.255 / 2.440 GHz | `vco` bench | schematic |
+| range_high | ≥ 2.665 GHz | 2.869 / 2.774 / 2.951 GHz | `vco` bench | schematic |
+| band_overlap | ≥ 20% of a step | 840 / 709 / 900% | `vco` bench | schematic |
+| bw_min | ≥ 0.7 MHz | 0.772 / 0.915 / **0.682** MHz (missed at fast, open) | `build/me/model_tt`, `model_slow2`, `model_fast` | model |
+| bw_max | ≤ 1.4 MHz | 1.235 / 1.023 / 1.373 MHz | as above | model |
+| phase_margin | ≥ 50° | 56.6 / 55.4 / 54.9° | as above | model |
+| jitter | ≤ 1.5 ps rms | 0.826 / 0.789 / 1.119 ps | as above | model (estimate) |
+| jitter_stretch | ≤ 1.2 ps rms (stretch) | 0.826 / 0.789 / 1.119 ps | as above | model (estimate) |
+| relock | ≤ 2 µs at 125 °C | 1.461 / 0.892 / 1.931 µs, the worst of gain ×1 and ×0.75 after 100 µs of standby | `build/h9/relock_tt`, `relock_slow`, `relock_fast` | model, with leakage and restart error from the schematic |
+| spur | ≤ −45 dBc | −68.1 / −71.1 / −67.3 dBc, the worst of 10 mismatch samples | `build/me/pump_tt`, `pump_slow`, `pump_fast` | schematic |
+| divider | 0 wrong periods | 0 / 0 / 0 of 11 periods (moduli 22 to 30, a new code every period) | `build/h10/div_tt`, `div_slow`, `div_fast` | schematic |
+| gate_pulse | ≥ 40% of a period | 47.9 / 48.0 / 48.5% | `build/me/gate_tt`, `gate_slow`, `gate_fast` | schematic |
+| lock_tt | locked = 1 at tt | settling run locked (spread 6.4 ps, trend −0.8 ps); the ten transistor cycles of this version had not been run to the end when this table was written (see below) | `build/me/loop_tt` | schematic and bench models (split run) |
+| lock | locked = 1 at every corner | settling runs locked at tt, slow and fast (trend −0.8 / −2.8 / −1.5 ps); at fast the ten cycles' operating point does not converge (open) | `build/me/loop_tt`, `loop_slow`, `loop_fast` | schematic and bench models (split run) |
+| model_agreement | ≤ 20% | 3.1 / 9.2 / 3.4% (not printed at fast, where the bench stops before the ten cycles; open) | as above | model and schematic |
+| power | ≤ 90 mW at tt | 19.7 mW, the analog core in lock, from the ten cycles of an earlier version of the bench (before lor_osc was placed in the core); the logic's power is not in it until the logic has been through the flow | `build/old/loop_tt3` (ten transistor cycles) | schematic |
+| logic_bench | 0 failures | 0 | `logic` bench | logic |
+| cal_fail | flagged | 1 | `logic` bench | logic |
+| lor | ≤ 4 reference periods | 3.30 (stuck high in lock, at the ring's slowest corner) | `logic` bench | logic |
+| reset_unknowns | 0 | 0 | `logic` bench | logic |
+| setup_slack | ≥ 0 ns | not built yet (open) | | logic, stock flow |
+| hold_slack | ≥ 0 ns | not built yet (open) | | logic, stock flow |
+| route_violations | 0 | not built yet (open) | | logic, stock flow |
+
+The `vco` and `logic` figures are from the runs recorded in `doc/failures/vco-drift-and-pushing.md` and
+`doc/logic.md`. The drawn prescaler has its own configuration,
+`signoff/prescaler.toml`, whose one row waits for the layout. CPU time of every bench is in `doc/runtime.md`.
+
+The loop bench's own figures changed late: its oscillator fits now run each level from its own operating point
+with the filter on vctrl (`doc/failures/loop-fit-held-levels.md`), which moved the lock voltage at tt from 0.881
+to 0.847 V. The settling runs above are from that version. Its ten transistor cycles had not finished at tt and
+slow when this table was written; `signoff run signoff/echlo.toml` gives them, and the open list says what is
+not met.
 
 ### How lock is judged
 
-The whole transistor loop takes 7 to 11 hours of CPU a corner (`doc/runtime.md`), far over the 30
-minutes that a corner may take in CI, so the loop bench (`benches/loop/run.py`) runs the specification's split
-run at each corner:
+The whole transistor loop takes hours of CPU a corner (`doc/runtime.md`), so the loop bench
+(`benches/loop/run.py`) runs the specification's split run at each corner:
 
-1. **Fits.** The transistor oscillator, bias and divider run with vctrl held at three points near lock; the
-   bench fits f(vctrl), finds the lock voltage and the oscillator gain, sets the pump code from that gain, and
-   times the first feedback edge after the dividers' release. An AC run gives the oscillator's load on vctrl.
-2. **Settling run.** The behavioural oscillator and dividers of `benches/models/vco_div_behav.sp`, fitted as
-   above, with the transistor bias, PFD, pump and filter and the modulator co-simulated in Icarus, start
-   30 mV off in vctrl with a 1 ns phase step and run for 3 µs. Lock is judged on the corrected phase error
-   t_fb − t_ref − T_vco·Σ(y − frac): every error of the last 50 reference periods within ±20 ps of their
-   mean, vctrl settled within 2 mV, and a first error at least 500 ps away (`benches/loop/measure.py`).
-3. **Ten reference cycles on transistors alone**, started at the fitted lock voltage with fb 3 ns later than
-   the bleed's 1.2 ns lag: every feedback period must count exactly N_int + y VCO cycles of the tank, and the
-   net charge that the pump puts into the filter (C1, C2, C3 and the varactor load, read at the second and the
-   last feedback edges) must be at least 0.6 pC of the sign that cancels the offset (`benches/loop/shortrun.py`).
-   The supply power comes from this run.
+1. **Choices and fits.** The bench chooses the band and the pump code by the same rules as the logic's band
+   search and gain calibration (`benches/logic/rules.py`, which reads `rtl/echlo_pkg.sv`), from counts of the
+   transistor oscillator and D1 at vmid and at the pump's own force levels. It then fits f(vctrl) over five
+   points about the lock voltage, times the dividers' release and first feedback edge, and measures the
+   varactor load, the filter, the pump's currents and its transfer around the bleed's lag, all at the corner.
+   Every oscillator level is its own transient from its own operating point, with the filter on vctrl as in
+   the loop.
+2. **Settling run.** The fitted behavioural oscillator and dividers of `benches/models/vco_div_behav.sp`, with
+   the transistor bias, PFD, pump and filter and the modulator co-simulated in Icarus, start 30 mV under the
+   lock voltage with fb 1 to 3.5 ns behind its lag (the step that the model, with this run's parameters,
+   finds leaves the filter's slow mode at rest), and run for 2.6 µs. Lock is judged on the corrected phase error
+   t_fb − t_ref − T_vco·Σ(y − frac): every error of the last 50 reference periods within ±20 ps of their mean,
+   the first and last 10-period means within 5 ps of each other, vctrl settled within 2 mV, and a first error
+   at least 500 ps away (`benches/loop/measure.py`). The model, with the parameters measured in the same run,
+   gives the same step response; `step_error_pct` compares the two.
+3. **Ten reference cycles on transistors alone**, started from the settling run's final filter state and
+   phase offset (vctrl lowered by the step that the tank's start puts on it, measured by a 4 ns run of the
+   same deck): the reference steps by +100 ps at the second cycle and by −200 ps at the sixth. Every feedback period must count exactly N_int + y VCO cycles of the tank, and the net charge
+   that the pump puts into the filter after each step must have the sign that cancels it
+   (`benches/loop/shortrun.py`). The supply power comes from this run.
 
-`locked` is 1 only when all three hold. Each printed figure names its run (`settle_*`, `short_*`, `fit_*`).
+`locked` is 1 only when all three hold. Each printed figure names its run (`fit_*`, `settle_*`, `short_*`).
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Python 3.11 with
-NumPy, SciPy, matplotlib and pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
-installed on the machine (`signoff help`). `signoff run signoff/echlo.toml` judges every row against the
-locked limits; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the open list.
+The project needs ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog and Verilator,
+Python 3.11 with NumPy, SciPy, matplotlib, pytest and cocotb, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
+the sign-off command installed on the machine (`signoff help`). `signoff run signoff/echlo.toml` judges every
+row against the locked limits; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the open list, and the project is not signed off.
 
 ## Setting up and running
 
 On a fresh machine with the tools above, from the repository's root:
 
     make lock     # the main job: the closed loop at tt, with its lock-transient plot in doc/plots/lock_tt.png
-    make test     # the tests that CI runs: pytest, then `signoff run signoff/echlo.toml`, then the open list
+    make test     # the tests that CI runs: pytest, then `signoff run` on every configuration, then the open list
 
-Both install the Python packages they need first (`requirements.txt`). CI runs `.ci/run`, which does the same as
-`make test` from a clean clone.
+Both install the Python packages they need first (`requirements.txt`). CI runs `.ci/run`, which installs what
+is missing and runs `make test` from a clean clone.
 
-Other targets: `make blocks CORNER=tt` runs every block's own deck, `make vco-tuning CORNER=tt` the tuning
-sweep, `make tables` the kit's gm/ID tables, `make whole-tt` the whole transistor loop at tt (hours).
+Other targets: `make blocks CORNER=tt` runs every block's own deck, `make vco-tuning CORNER=tt` the vco bench
+with its tuning table and plot, `make model-plot CORNER=tt` the model bench with its phase-noise plot, `make
+tables` the kit's gm/ID tables, and `make whole-tt` the whole transistor loop at tt (hours).
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
 | `analog/` | one block a file, each a `.subckt` of the block's name; `analog/top/` the levels above (prescaler, divider, pll_core) |
-| `benches/` | the loop bench (`loop/`), the div bench (`div/`), block decks (`blocks/`), bring-up decks (`bringup/`), bench models (`models/`), characterisation (`char/`) |
-| `rtl/` | the MASH 1-1-1 modulator |
-| `tests/` | pytest tests of the measurement scripts and the modulator; `cases/` and `fixtures/` for their inputs |
-| `signoff/` | the configuration, the locked limits and the open list |
-| `doc/` | the design review, interfaces, bring-up, run time, review coverage, failures, tables and plots |
+| `rtl/` | the logic: registers, sequencer, band search and gain calibration, lock and loss-of-reference detectors, feedback control and the MASH 1-1-1 modulator |
+| `model/` | the phase-domain model (NumPy and SciPy) |
+| `benches/` | one folder a bench of `signoff/echlo.toml` (loop, div, vco, pump, gate, model, relock, logic), block decks (`blocks/`), bring-up decks (`bringup/`), bench models (`models/`), characterisation (`char/`) |
+| `tests/` | pytest tests of the measurement scripts, the model and the logic; planted faults in `faults/`; `cases/` and `fixtures/` for their inputs |
+| `signoff/` | the configurations, the locked limits and the open list |
+| `doc/` | the design review, interfaces, logic, model, bring-up, run time, failures, tables and plots |
