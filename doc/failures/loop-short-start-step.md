@@ -24,5 +24,8 @@ or a varactor node). 10 GOhm shunts (`rshunt`), which let the div bench converge
 but they reach the kit varactor's internal nodes: the tank then ran at 2.80 to 2.83 GHz at every corner where
 the fit gave 2.635 GHz (`build/me/loop_C/spec/loop/C/short/start_wave.txt`), so they were taken out again.
 `gminsteps` and `srcsteps` of 40, `itl1` of 1000 and initial filter voltages moved by 0.3 mV either way did
-not converge either (scratch copies of the fast start deck, `/tmp/fs2`, not kept). Until it converges the loop
-bench stops at fast before the ten cycles, and the lock row stays open there.
+not converge either (scratch copies of the fast start deck, `/tmp/fs2`, not kept). A copy with `gmin=1e-10` (the junction
+conductance ngspice adds, 1e-12 by default) converged, and its tank ran at 2.634 GHz with vctrl's mean at
+0.911 V, where the fit gives about 2.637 GHz, so it leaves the varactors alone; it has not been run through the
+whole bench yet. Until then the loop bench stops at fast before the ten cycles, and the lock row stays open
+there.
