@@ -46,10 +46,10 @@ simulated sensitivities and device noise. A row that is not met or not built is 
 | spur | ≤ −45 dBc | −68.1 / −71.1 / −67.3 dBc, the worst of 10 mismatch samples | `build/me/pump_tt`, `pump_slow`, `pump_fast` | schematic |
 | divider | 0 wrong periods | 0 / 0 / 0 of 11 periods (moduli 22 to 30, a new code every period) | `build/h10/div_tt`, `div_slow`, `div_fast` | schematic |
 | gate_pulse | ≥ 40% of a period | 47.9 / 48.0 / 48.5% | `build/me/gate_tt`, `gate_slow`, `gate_fast` | schematic |
-| lock_tt | locked = 1 at tt | settling run locked (spread 6.4 ps, trend −0.8 ps); the ten transistor cycles of this version had not been run to the end when this table was written (see below) | `build/me/loop_tt` | schematic and bench models (split run) |
+| lock_tt | locked = 1 at tt | **0** (open): settling run locked (spread 6.4 ps, trend −0.8 ps); ten transistor cycles count every period right and correct both steps with the right sign, start vctrl within 1.3 mV, but fb's first edge 52 ps early against the 20 ps bound | `signoff run signoff/echlo.toml` (loop at tt) | schematic and bench models (split run) |
 | lock | locked = 1 at every corner | settling runs locked at tt, slow and fast (trend −0.8 / −2.8 / −1.5 ps); at fast the ten cycles' operating point does not converge (open) | `build/me/loop_tt`, `loop_slow`, `loop_fast` | schematic and bench models (split run) |
 | model_agreement | ≤ 20% | 3.1 / 9.2 / 3.4% (not printed at fast, where the bench stops before the ten cycles; open) | as above | model and schematic |
-| power | ≤ 90 mW at tt | 19.7 mW, the analog core in lock, from the ten cycles of an earlier version of the bench (before lor_osc was placed in the core); the logic's power is not in it until the logic has been through the flow | `build/old/loop_tt3` (ten transistor cycles) | schematic |
+| power | ≤ 90 mW at tt | 19.8 mW, the analog core in lock (lor_osc included); the logic's power is not in it until the logic has been through the flow | `signoff run signoff/echlo.toml` (loop at tt, ten transistor cycles) | schematic |
 | logic_bench | 0 failures | 0 | `logic` bench | logic |
 | cal_fail | flagged | 1 | `logic` bench | logic |
 | lor | ≤ 4 reference periods | 3.30 (stuck high in lock, at the ring's slowest corner) | `logic` bench | logic |
@@ -64,9 +64,9 @@ The `vco` and `logic` figures are from the runs recorded in `doc/failures/vco-dr
 
 The loop bench's own figures changed late: its oscillator fits now run each level from its own operating point
 with the filter on vctrl (`doc/failures/loop-fit-held-levels.md`), which moved the lock voltage at tt from 0.881
-to 0.847 V. The settling runs above are from that version. Its ten transistor cycles had not finished at tt and
-slow when this table was written; `signoff run signoff/echlo.toml` gives them, and the open list says what is
-not met.
+to 0.847 V. The settling runs above are from that version. Its ten transistor cycles at tt and slow count right and
+correct the steps with the right sign, and miss only the start's lag bound (52 and 73 ps); the open list says
+what is not met.
 
 ### How lock is judged
 
