@@ -208,8 +208,8 @@ Third round (T1 to T9): the first transistor loop
      - A trend bound (first and last 10-period means within 5 ps); the ten cycles start from the settling run's
        final filter state and measured lag, with reference steps of +100 ps and −200 ps inside the run.
      - ``tests/test_measure.py`` (constants of 60 and 100 periods give locked = 0, 10 periods locked = 1);
-       ``tests/test_shortrun.py``; ``loop`` bench at every corner. Not covered at fast: the ten cycles' operating
-       point does not converge there (``doc/failures/loop-short-start-step.md``, ``signoff/pending``)
+       ``tests/test_shortrun.py``; ``loop`` bench at tt, slow and fast (``build/me/loop6_C``: locked = 1 at each,
+       start gaps within 1.6 mV and 3.7 ps)
    * - T8
      - The behavioural oscillator was fitted at 0.75 to 0.95 V and used down to 0.82 V with lock at 0.978 V;
        latencies kept their tt values at every corner.

@@ -340,3 +340,36 @@ def test_start_phase_follows_the_loop_gain():
     loop = tt_loop()
     weak = loop | {"i_cp": loop["i_cp"] * 0.6, "i_dn": loop["i_dn"] * 0.6, "i_bleed": loop["i_bleed"] * 0.6}
     assert abs(run.start_phase(weak, 257) - run.start_phase(loop, 257)) > 50e-12
+
+
+# ---------------------------------------------------------------- reference buffer
+
+def test_reference_delay_known_answer():
+    placed = 14e-9 + np.arange(3) * 10e-9
+    delay, catch = run.reference_delay(placed + 31e-12, placed, 40e-9)
+    assert delay == pytest.approx(run.REF_BUFFER + 31e-12, abs=0.1e-12)
+    assert catch == pytest.approx(14.031e-9, abs=0.1e-12)
+
+
+def test_reference_delay_early_node_gives_a_shorter_delay():
+    placed = 14e-9 + np.arange(2) * 10e-9
+    delay, _ = run.reference_delay(placed - 20e-12, placed, 30e-9)
+    assert delay == pytest.approx(run.REF_BUFFER - 20e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("node", [[14.03e-9], [14.03e-9, 24.03e-9, 25e-9], [14.03e-9, 24.06e-9], [14.03e-9, 24.8e-9]])
+def test_reference_delay_missing_or_uneven_edges_fail(node):
+    with pytest.raises(run.BenchError):
+        run.reference_delay(np.array(node), 14e-9 + np.arange(3) * 10e-9, 30e-9)
+
+
+def test_counted_edges_start_at_the_catch_and_lag_the_first_fb_edge():
+    edges = run.counted_edges(25.5e-9, 1.3e-9, 4, 14.1e-9, ((1, 100e-12),))
+    assert edges[0] == pytest.approx(14.1e-9)
+    assert edges[1] == pytest.approx(24.2e-9)
+    assert edges[2] - edges[1] == pytest.approx(10.1e-9)
+
+
+def test_counted_edges_refuse_a_compared_edge_far_from_the_catch():
+    with pytest.raises(run.BenchError):
+        run.counted_edges(25.5e-9, 1.3e-9, 4, 20e-9)

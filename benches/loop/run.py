@@ -151,11 +151,19 @@ def reference_edges(first, count, steps=()):
     return edges
 
 
-def reference_source(vdd, edges, slope=50e-12, name="ref"):
-    """A PWL square wave through two kit inverters (about 60 ps at tt; the measurement times the node itself)."""
+# The reference reaches its node through two kit inverters. Decks that place the node's edges to a few ps (the
+# ten cycles, the whole loop) take the delay that the divider run measured on the same node and load, at the
+# corner; the others take this estimate and time the node itself. With the estimate the first compared edge
+# came 31 ps late at tt and about 50 ps late at slow (doc/failures/loop-short-start-lag.md).
+REF_BUFFER = 60e-12
+
+
+def reference_source(vdd, edges, slope=50e-12, name="ref", delay=REF_BUFFER):
+    """A PWL square wave through two kit inverters, placed so that the node rises at `edges` if the inverters
+    take `delay`."""
     points = [(0.0, 0.0)]
     for edge in edges:
-        rise = edge - 60e-12
+        rise = edge - delay
         fall = rise + 0.5 / F_REF
         points += [(rise - slope / 2, 0.0), (rise + slope / 2, vdd), (fall - slope / 2, vdd), (fall + slope / 2, 0.0)]
     text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
@@ -204,9 +212,13 @@ def write_deck(folder, name, title, body, extra=()):
 # went out of range (cosh of 1.8e5) at a 25 fs step forced by a code change from d_cosim, at 72 ns of the
 # short run at tt, and the step collapsed (doc/failures/loop-varactor-klu.md, div-klu-varactor-step.md).
 OSCILLATOR_METHOD = ".option method=trap sparse"
-# No rshunt: 10 GOhm shunts on every node let the whole core's operating point converge at fast, but they
-# reach the kit varactor's internal nodes and the tank then ran about 190 MHz fast (loop-short-start-step.md)
-CORE_METHOD = OSCILLATOR_METHOD
+# The whole core's operating point fails gmin and source stepping at fast with ngspice's default 1e-12 S
+# junction conductance; 1e-10 S converges it and moves the tank by 4 kHz at tt (2.635958 against 2.635954 GHz,
+# one fit level). The plain Newton iteration that ngspice tries first throws the varactor's cosh out of range
+# from the all-zero start; noopiter goes straight to gmin stepping, which completes at tt and fast
+# (doc/failures/loop-short-start-step.md). No rshunt: 10 GOhm shunts on every node reach the kit varactor's
+# internal nodes and the tank then ran about 190 MHz fast.
+CORE_METHOD = ".option method=trap sparse gmin=1e-10 noopiter"
 
 
 def transient(stop, max_step, saved, table, method=OSCILLATOR_METHOD):
@@ -489,37 +501,25 @@ def fit(runs, vdd, lib, chosen, target):
 
 # ---------------------------------------------------------------- divider latency, loads and pump currents
 
-def divider_deck(folder, vdd, lib, band, vctrl):
-    """Transistor oscillator, bias, prescaler and counter with vctrl held through the filter and the codes at
-    N = 26."""
-    body = ["* oscillator and divider, vctrl held through the filter",
-            *lib.bias({"ib_vco", "ib_d1", "ib_d2", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4", "ib_c5", "tref"}),
-            "xcoil 0 p n coil", lib.place("xvco", "vco", vss="0", ib="ib_vco"),
-            "cw_p p 0 10f", "cw_n n 0 10f",
-            lib.place("xdiv", "divider", vss="0", inp="p", inn="n"),
-            "* the output buffer's input on D1 Q, the PFD's clock pin on fb",
-            "cw_d1qp d1qp 0 7f", "cw_d1qn d1qn 0 7f", "cw_fb fb 0 15f",
-            "xcnt cntclk 0 0 vdd vdd cnt_bar sky130_fd_sc_hd__inv_1",
-            lib.place("xlpf", "lpf", vss="0", vcp="vcp_held"), "cw_vctrl vctrl 0 20f",
-            f"vcontrol control 0 dc {vctrl:.5f}", f"rcontrol control vctrl {CONTROL_OHM}"]
-    body += driven(band_bits(band) | {f"pre_p{k}": v for k, v in enumerate(bits(PRESET_COUNT[0], 3))}
-                   | {f"pre_s{k}": v for k, v in enumerate(bits(PRESET_COUNT[1], 2))}
-                   | {"pd": 0, "en": 1} | constant_codes(), vdd)
+def divider_deck(folder, vdd, lib, band, icode, vctrl):
+    """The whole analog core with the pump off, vctrl held through the filter and the codes at N = 26: the
+    first fb edge after release, the divider's latency and the reference's buffer delay on the same nodes and
+    loads as the ten cycles (the prescaler alone put fb 21 ps later than the core at tt,
+    doc/failures/loop-short-start-lag.md)."""
+    body = core_lines(lib, band, icode, vdd, constant_codes() | {"pump_en": 0})
+    body += [f"vcontrol control 0 dc {vctrl:.5f}", f"rcontrol control vctrl {CONTROL_OHM}"]
     body += reset_lines(vdd) + reference_source(vdd, CATCH_EDGE + np.arange(3) / F_REF)
     half = vdd / 2
-    saved = "v(p) v(n) v(fb) v(xdiv.d1) " + " ".join(CATCH_NODES)
-    body += [OSCILLATOR_METHOD, f".ic v(p)={TANK_START[0]} v(n)={TANK_START[1]}", f".save {saved}",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             f"tran 2p {DIVIDER_STOP:.4e} 0 {MAX_STEP:.3e}",
-             f"wrdata divider_wave.txt {saved}",
-             f"meas tran fb_first when v(fb)={half} rise=1",
-             ".endc"]
-    return write_deck(folder, "divider_fit", f"oscillator and divider at vctrl {vctrl:.3f}", body)
+    saved = "v(ref) v(fb) v(xcore.xdiv.d1) " + " ".join(TANK_COLUMNS + CATCH_NODES)
+    body += [f".ic v(xcore.p)={TANK_START[0]} v(xcore.n)={TANK_START[1]}"]
+    body += transient(DIVIDER_STOP, MAX_STEP, saved, "divider_wave.txt", CORE_METHOD)
+    body.insert(-1, f"meas tran fb_first when v(fb)={half} rise=1")
+    return write_deck(folder, "divider_fit", f"analog core, pump off, vctrl held at {vctrl:.3f}", body)
 
 
 # the release latch in pcount: the reference delayed by two inverters, sampled on the rising edges of the two
 # delayed D1 clocks; the first sample that finds it high is the catch
-CATCH_NODES = ("v(xdiv.xcount.refd)", "v(xdiv.xcount.cka_s)", "v(xdiv.xcount.ckb_s)")
+CATCH_NODES = ("v(xcore.xdiv.xcount.refd)", "v(xcore.xdiv.xcount.cka_s)", "v(xcore.xdiv.xcount.ckb_s)")
 
 
 def catch_shift(wave, vdd, reference_edge):
@@ -549,29 +549,47 @@ def latest_before(edges, times):
     return edges[index]
 
 
-def divider(runs, vdd, lib, band, vctrl):
-    """First fb edge after release, and the divider's latency from the tank's edge to fb, at this corner.
+def divider(runs, vdd, lib, band, icode, vctrl):
+    """First fb edge after release, the divider's latency from the tank's edge to fb, the catch's reference
+    edge and the reference buffer's delay, at this corner.
 
     The latency is the tank's edge to the D1 edge that retimes fb, plus that D1 edge to fb; each part is
     shorter than its clock's period, so each is timed from the latest edge before."""
-    text = runs.run("divider", divider_deck(runs.folder, vdd, lib, band, vctrl))
+    text = runs.run("divider", divider_deck(runs.folder, vdd, lib, band, icode, vctrl))
     found = values(text, ("fb_first",))
-    wave = measure.read_wave(runs.folder / "divider_wave.txt", ("time", "v(p)", "v(n)", "v(fb)", "v(xdiv.d1)")
-                             + CATCH_NODES)
-    shift, margin = catch_shift(wave, vdd, CATCH_EDGE)
+    wave = measure.read_wave(runs.folder / "divider_wave.txt",
+                             ("time", "v(ref)", "v(fb)", "v(xcore.xdiv.d1)") + TANK_COLUMNS + CATCH_NODES)
     time = wave["time"]
     half, arm = measure.EDGE_LEVEL * vdd, measure.ARM_LEVEL * vdd
+    delay, catch = reference_delay(measure.rising_edges(time, wave["v(ref)"], half, arm),
+                                   CATCH_EDGE + np.arange(3) / F_REF, time[-1])
+    shift, margin = catch_shift(wave, vdd, catch - 0.1e-9)
     fb = measure.rising_edges(time, wave["v(fb)"], half, arm)
-    d1_rising = measure.rising_edges(time, wave["v(xdiv.d1)"], half, arm)
-    d1_falling = -measure.rising_edges(time[::-1] * -1, wave["v(xdiv.d1)"][::-1], half, arm)[::-1]
+    d1_rising = measure.rising_edges(time, wave["v(xcore.xdiv.d1)"], half, arm)
+    d1_falling = -measure.rising_edges(time[::-1] * -1, wave["v(xcore.xdiv.d1)"][::-1], half, arm)[::-1]
     d1 = np.sort(np.concatenate((d1_rising, d1_falling)))
-    tank = shortrun.tank_edges(time, wave["v(p)"], wave["v(n)"])
+    tank = shortrun.tank_edges(time, *(wave[column] for column in TANK_COLUMNS))
     if len(fb) != 1 or abs(fb[0] - found["fb_first"]) > 5e-12:
         raise BenchError(f"divider run: {len(fb)} fb edges, the first at {found['fb_first']:.4e} s")
     retiming = latest_before(d1, fb)
     latency = (retiming - latest_before(tank, retiming)) + (fb - retiming)
-    return {"fb_first": found["fb_first"], "latency": float(latency[0]), "catch_shift": shift,
-            "catch_margin": margin}
+    return {"fb_first": found["fb_first"], "latency": float(latency[0]), "catch": catch + shift,
+            "catch_shift": shift, "catch_margin": margin, "ref_delay": delay}
+
+
+def reference_delay(node_edges, placed, stop):
+    """The reference buffer's delay, from the node's rising edges against the edges placed with REF_BUFFER,
+    and the node's first edge (the catch). Every placed edge inside the run must have its node edge."""
+    placed = np.asarray(placed, float)
+    placed = placed[placed + 0.5e-9 < stop]
+    node_edges = np.asarray(node_edges, float)
+    if len(placed) == 0 or len(node_edges) != len(placed):
+        raise BenchError(f"reference: {len(node_edges)} node edges for {len(placed)} placed inside the run")
+    late = node_edges - placed
+    if not np.all((late > -0.2e-9) & (late < 0.5e-9)) or np.ptp(late) > 5e-12:
+        raise BenchError(f"reference: node edges {', '.join(f'{x * 1e12:.1f}' for x in late)} ps from their "
+                         "placed times")
+    return REF_BUFFER + float(np.mean(late)), float(node_edges[0])
 
 
 def varactor_deck(folder, vdd, lib, band, vctrl):
@@ -833,38 +851,39 @@ def swing(wave, result):
 
 # ---------------------------------------------------------------- ten cycles on transistors
 
-def core_lines(lib, band, icode, vdd):
+def core_lines(lib, band, icode, vdd, extra=None):
     body = ["* analog core",
             lib.place("xcore", "pll_core", vss="0"),
             "cload fabric_clk 0 200f", "cw_fb fb 0 5f",
             "xupdn updn 0 0 vdd vdd updn_bar sky130_fd_sc_hd__inv_1",
             "xcnt cntclk 0 0 vdd vdd cnt_bar sky130_fd_sc_hd__inv_1",
             "xwd wdclk 0 0 vdd vdd wd_bar sky130_fd_sc_hd__inv_1"]
-    named = core_inputs(band, icode, PRESET_COUNT)
+    named = core_inputs(band, icode, PRESET_COUNT) | (extra or {})
     return body + driven(named, vdd)
 
 
-def counted_edges(fb_first, lag, count, steps=(), shift=0.0):
-    """The reference for a transistor divider: the edge whose catch releases the dividers, as in the divider's
-    fit run, then the edges that the PFD compares, placed so that the first fb edge (the fit run's, the same
-    catch and count) lags the first of them by `lag`. The PFD and pump are enabled between the two, so the
-    catch edge itself is never compared; the gap between them differs from a period by under a few ns."""
+def counted_edges(fb_first, lag, count, catch, steps=()):
+    """The reference's node edges for a transistor divider: the edge whose catch releases the dividers (the
+    divider run's, moved to the middle of its sampling window), then the edges that the PFD compares, placed
+    so that the first fb edge (the divider run's, the same catch and count) lags the first of them by `lag`.
+    The PFD and pump are enabled between the two, so the catch edge itself is never compared; the gap between
+    them differs from a period by under a few ns."""
     counted = reference_edges(fb_first - lag, count, steps)
-    if not CATCH_EDGE + 0.6 / F_REF < counted[0] < CATCH_EDGE + 1.5 / F_REF:
+    if not catch + 0.6 / F_REF < counted[0] < catch + 1.5 / F_REF:
         raise BenchError(f"the first compared reference edge at {counted[0] * 1e9:.3f} ns is not about a period "
-                         f"after the catch at {CATCH_EDGE * 1e9:.3f} ns")
-    return np.concatenate(([CATCH_EDGE + shift], counted))
+                         f"after the catch at {catch * 1e9:.3f} ns")
+    return np.concatenate(([catch], counted))
 
 
 def short_deck(folder, vdd, lib, corner_name, chosen, timing, state, lag, vctrl_shift=0.0, stop=None, name="short"):
-    edges = counted_edges(timing["fb_first"], lag, SHORT_CYCLES + 3, SHORT_STEPS, timing["catch_shift"])
+    edges = counted_edges(timing["fb_first"], lag, SHORT_CYCLES + 3, timing["catch"], SHORT_STEPS)
     stop = stop or timing["fb_first"] + (SHORT_CYCLES + 0.3) / F_REF
     body = core_lines(lib, chosen["band"], chosen["icode"], vdd)
     body += [f".ic v(xcore.xlpf.zero)={state['zero']:.5f} v(vcp)={state['vcp']:.5f} "
              f"v(vctrl)={state['vctrl'] + vctrl_shift:.5f} v(xcore.p)={TANK_START[0]} v(xcore.n)={TANK_START[1]}"]
     body += pump_enable_lines(vdd, edges[1] - ENABLE_LEAD)
     body += modulator(folder, corner_name, timing["modulator_delay"]) + reset_lines(vdd)
-    body += reference_source(vdd, edges)
+    body += reference_source(vdd, edges, delay=timing["ref_delay"])
     saved = "v(ref) v(fb) i(vdd) " + " ".join(shortrun.FILTER_COLUMNS + TANK_COLUMNS)
     body += transient(stop, MAX_STEP, saved, f"{name}_wave.txt", CORE_METHOD)
     return write_deck(folder, name, "ten reference cycles on transistors", body), edges, stop
@@ -904,14 +923,14 @@ def short(runs, vdd, lib, corner_name, chosen, timing, state, lag, capacitance, 
 
 def whole(runs, vdd, lib, corner_name, chosen, fitted, timing, stop, lag, phase_step):
     edges = counted_edges(timing["fb_first"], lag - phase_step, int((stop - timing["fb_first"]) * F_REF) + 2,
-                          shift=timing["catch_shift"])
+                          timing["catch"])
     start = fitted["vctrl_lock"] + VCTRL_OFFSET
     body = core_lines(lib, chosen["band"], chosen["icode"], vdd)
     body += [f".ic v(vctrl)={start:.5f} v(vcp)={start:.5f} v(xcore.xlpf.zero)={start:.5f} "
              f"v(xcore.p)={TANK_START[0]} v(xcore.n)={TANK_START[1]}"]
     body += pump_enable_lines(vdd, edges[1] - ENABLE_LEAD)
     body += modulator(runs.folder, corner_name, timing["modulator_delay"]) + reset_lines(vdd)
-    body += reference_source(vdd, edges)
+    body += reference_source(vdd, edges, delay=timing["ref_delay"])
     body += transient(stop, MAX_STEP, "v(ref) v(fb) v(vctrl) i(vdd)", "whole_wave.txt", CORE_METHOD)
     path = write_deck(runs.folder, "whole", "closed loop, every block as transistors", body)
     started = time.time()
@@ -991,7 +1010,7 @@ def main():
     target = N_TARGET * F_REF
     chosen = choose(runs, vdd, lib, corner["force_levels"])
     fitted = fit(runs, vdd, lib, chosen, target)
-    timing = corner | divider(runs, vdd, lib, chosen["band"], fitted["vctrl_lock"])
+    timing = corner | divider(runs, vdd, lib, chosen["band"], chosen["icode"], fitted["vctrl_lock"])
     fitted["varactor_load"] = values(runs.run("loads", varactor_deck(runs.folder, vdd, lib, chosen["band"],
                                                                      fitted["vctrl_lock"])),
                                      ("varactor_load",))["varactor_load"]
@@ -1007,6 +1026,7 @@ def main():
         "fit_span_low_v": fitted["span"][0], "fit_span_high_v": fitted["span"][1],
         "fit_fb_first_ns": timing["fb_first"] * 1e9, "fit_latency_ns": timing["latency"] * 1e9,
         "fit_catch_shift_ps": timing["catch_shift"] * 1e12, "fit_catch_margin_ps": timing["catch_margin"] * 1e12,
+        "fit_ref_delay_ps": timing["ref_delay"] * 1e12,
         "fit_fb_buffer_ps": timing["fb_buffer"] * 1e12, "fit_modulator_delay_ps": timing["modulator_delay"] * 1e12,
         "fit_reset_delay_ps": timing["reset_delay"] * 1e12,
         "fit_varactor_pf": fitted["varactor_load"] * 1e12, "fit_i_up_ua": currents["i_up"] * 1e6,

@@ -46,10 +46,10 @@ simulated sensitivities and device noise. A row that is not met or not built is 
 | spur | ≤ −45 dBc | −68.1 / −71.1 / −67.3 dBc, the worst of 10 mismatch samples | `build/me/pump_tt`, `pump_slow`, `pump_fast` | schematic |
 | divider | 0 wrong periods | 0 / 0 / 0 of 11 periods (moduli 22 to 30, a new code every period) | `build/h10/div_tt`, `div_slow`, `div_fast` | schematic |
 | gate_pulse | ≥ 40% of a period | 47.9 / 48.0 / 48.5% | `build/me/gate_tt`, `gate_slow`, `gate_fast` | schematic |
-| lock_tt | locked = 1 at tt | **0** (open): settling run locked (spread 6.4 ps, trend −0.8 ps); ten transistor cycles count every period right and correct both steps with the right sign, start vctrl within 1.3 mV, but fb's first edge 52 ps early against the 20 ps bound | `signoff run signoff/echlo.toml` (loop at tt) | schematic and bench models (split run) |
-| lock | locked = 1 at every corner | settling runs locked at tt, slow and fast (trend −0.8 / −2.8 / −1.5 ps); at fast the ten cycles' operating point does not converge (open) | `build/me/loop_tt`, `loop_slow`, `loop_fast` | schematic and bench models (split run) |
-| model_agreement | ≤ 20% | 3.1 / 9.2 / 3.4% (not printed at fast, where the bench stops before the ten cycles; open) | as above | model and schematic |
-| power | ≤ 90 mW at tt | 19.8 mW, the analog core in lock (lor_osc included); the logic's power is not in it until the logic has been through the flow | `signoff run signoff/echlo.toml` (loop at tt, ten transistor cycles) | schematic |
+| lock_tt | locked = 1 at tt | 1: settling run locked (spread 6.4 ps, trend −0.8 ps); ten transistor cycles count every period right and correct the +100 ps and −200 ps steps with the right sign (−18.7 fC for −31.7 asked, +75.1 for +47.6), starting 1.4 mV and −2.0 ps from the settled state | `build/me/loop6_tt` | schematic and bench models (split run) |
+| lock | locked = 1 at every corner | 1 / 1 / 1: settling trends −0.8 / −2.7 / −1.5 ps; ten cycles with no count error and both corrections right at every corner, start gaps 1.4 / −1.6 / 1.1 mV and −2.0 / +2.3 / −3.7 ps | `build/me/loop6_tt`, `loop6_slow`, `loop6_fast` | schematic and bench models (split run) |
+| model_agreement | ≤ 20% | 3.1 / 9.2 / 3.4% | as above | model and schematic |
+| power | ≤ 90 mW at tt | 19.8 mW, the analog core in lock (lor_osc included; 17.8 mW at slow and 23.4 mW at fast); the logic's power is not in it until the logic has been through the flow | `build/me/loop6_tt` (ten transistor cycles) | schematic |
 | logic_bench | 0 failures | 0 | `logic` bench | logic |
 | cal_fail | flagged | 1 | `logic` bench | logic |
 | lor | ≤ 4 reference periods | 3.30 (stuck high in lock, at the ring's slowest corner) | `logic` bench | logic |
@@ -62,11 +62,8 @@ The `vco` and `logic` figures are from the runs recorded in `doc/failures/vco-dr
 `doc/logic.md`. The drawn prescaler has its own configuration,
 `signoff/prescaler.toml`, whose one row waits for the layout. CPU time of every bench is in `doc/runtime.md`.
 
-The loop bench's own figures changed late: its oscillator fits now run each level from its own operating point
-with the filter on vctrl (`doc/failures/loop-fit-held-levels.md`), which moved the lock voltage at tt from 0.881
-to 0.847 V. The settling runs above are from that version. Its ten transistor cycles at tt and slow count right and
-correct the steps with the right sign, and miss only the start's lag bound (52 and 73 ps); the open list says
-what is not met.
+The loop figures are from the runs `build/me/loop6_C` (`signoff sim signoff/echlo.toml loop --corner C`), made
+after the divider run moved onto the whole analog core (`doc/failures/loop-short-start-lag.md`).
 
 ### How lock is judged
 
@@ -76,7 +73,8 @@ The whole transistor loop takes hours of CPU a corner (`doc/runtime.md`), so the
 1. **Choices and fits.** The bench chooses the band and the pump code by the same rules as the logic's band
    search and gain calibration (`benches/logic/rules.py`, which reads `rtl/echlo_pkg.sv`), from counts of the
    transistor oscillator and D1 at vmid and at the pump's own force levels. It then fits f(vctrl) over five
-   points about the lock voltage, times the dividers' release and first feedback edge, and measures the
+   points about the lock voltage, times the dividers' release, the first feedback edge and the reference's buffer
+   on the whole analog core with the pump off and vctrl held at the lock voltage, and measures the
    varactor load, the filter, the pump's currents and its transfer around the bleed's lag, all at the corner.
    Every oscillator level is its own transient from its own operating point, with the filter on vctrl as in
    the loop.
@@ -91,8 +89,9 @@ The whole transistor loop takes hours of CPU a corner (`doc/runtime.md`), so the
 3. **Ten reference cycles on transistors alone**, started from the settling run's final filter state and
    phase offset (vctrl lowered by the step that the tank's start puts on it, measured by a 4 ns run of the
    same deck): the reference steps by +100 ps at the second cycle and by −200 ps at the sixth. Every feedback period must count exactly N_int + y VCO cycles of the tank, and the net charge
-   that the pump puts into the filter after each step must have the sign that cancels it
-   (`benches/loop/shortrun.py`). The supply power comes from this run.
+   that the pump puts into the filter after each step must have the sign that cancels it and at least half the
+   size that the step alone asks (`benches/loop/shortrun.py`). The run must start within 2 mV and 20 ps of the settled vctrl and lag. The
+   supply power comes from this run.
 
 `locked` is 1 only when all three hold. Each printed figure names its run (`fit_*`, `settle_*`, `short_*`).
 

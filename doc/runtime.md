@@ -2,9 +2,9 @@
 
 CI runs `signoff run` on every configuration, which runs every bench of `signoff/echlo.toml` at tt, slow and
 fast and each planted fault in a copy of the project. The aim is 30 minutes on 8 cores and at most 200 CPU-minutes
-for the whole run, so that it also lands within 120 minutes on a 2-core machine. The whole run misses that aim
-by about half again, almost all of it in the loop bench's ten transistor cycles; this is on the open list
-(`cpu-budget`).
+for the whole run, so that it also lands within 120 minutes on a 2-core machine. The whole run misses that aim:
+the loop bench alone takes 187 CPU-minutes over its three corners, and the whole run about 320. This is on the
+open list (`cpu-budget`), with the attempts below.
 
 All figures are from the schematic netlists (no layout), one ngspice thread a run, on this project's machine
 with other runs sharing its 8 cores, so they carry some tens of percent of spread.
@@ -17,7 +17,7 @@ command and its children).
 
 | bench | tt | slow | fast | source of the figure |
 |---|---|---|---|---|
-| loop | about 3,500 | ten cycles of this version not run to the end | stops before its ten cycles | the bench's `cpu_*_s` figures: fits 418 s, settle 558 s and ten cycles 2,563 s at tt in `build/old/loop_tt3`; settle 931 / 828 / 1,036 s in `build/me/loop_C` (tt / slow / fast, with other runs sharing the machine) |
+| loop | 3,736 | 3,376 | 4,084 | the bench's `cpu_*_s` figures, `build/me/loop6_tt`, `loop6_slow`, `loop6_fast` (three corners run at once): fits and set-up 180 / 174 / 172 s, divider run 470 / 451 / 397 s, settle 608 / 573 / 646 s, ten cycles with the tank's start 2,478 / 2,178 / 2,870 s |
 | div | 491 | 417 | 760 | `/usr/bin/time`, `build/h10/div_C` (doc/failures/div-bench-cpu.md) |
 | vco | 288 | 228 | 241 | the bench's `cpu_s`, doc/failures/vco-bench-cpu.md |
 | pump (10 mismatch samples) | 538 | 653 | 714 | `/usr/bin/time`, `build/me/pump_C` |
@@ -41,10 +41,28 @@ The split run's parts, each a single ngspice run after the other:
 
 | part | what is transistors | simulated | CPU at tt |
 |---|---|---|---|
-| choices and fits | oscillator, bias, D1 and the divider; pump and filter | about 15 short runs | 418 s (before each level became its own run) |
-| settle | bias, PFD, pump and filter (oscillator and dividers are the fitted bench model) | 2.6 µs | 558 to 931 s |
-| short | every analog block | 4 ns for the tank's start, then 0.11 µs (the catch and ten reference periods) | 2,563 s |
+| choices and fits | oscillator, bias and D1; pump and filter | about 15 short runs | 180 s |
+| divider run | the whole analog core, pump off | 30 ns | 470 s |
+| settle | bias, PFD, pump and filter (oscillator and dividers are the fitted bench model) | 2.6 µs | 608 s |
+| short | every analog block | 4 ns for the tank's start, then 0.11 µs (the catch and ten reference periods) | 2,478 s |
+
+All from `build/me/loop6_tt`.
 
 The ten transistor cycles cost about 115 ms of CPU a time point, at about 5 ps a point with the tank's 2.6 GHz
-swing resolved; the kit's varactor model keeps them on the Sparse solver. With the loop at about 3,500 s a corner,
-the whole sign-off run comes to roughly 250 to 300 CPU-minutes, over the 200 that it should take.
+swing resolved; the kit's varactor model keeps them on the Sparse solver. With the loop at 3,400 to 4,100 s a
+corner, the benches and faults of the table above add up to about 19,500 CPU-s (324 CPU-minutes), over the 200
+that the whole run should take.
+
+## Attempts at the budget
+
+1. **Both reference steps in one ten-cycle run** (design review U4): one transistor run a corner in place of
+   two (each 2,200 to 2,900 s). Kept.
+2. **KLU for the transistor decks**: about 30% faster than Sparse, but the kit varactor's internal nodes went out
+   of range at a 25 fs step in the ten cycles (doc/failures/loop-varactor-klu.md). Not kept.
+3. **A longer largest step in the settling run**: 200 ps, 500 ps and 1 ns took 646, 625 and 566 s at fast
+   (scratch copies of `build/me/loop6_fast`'s settle deck, `/usr/bin/time`, not kept). The run's steps are set by
+   its 257 reference edges and the pulses around them, not by the largest step, so 12% at most. Not kept.
+
+What is left is the ten cycles on every analog block at three corners, which the split run requires: 7,500
+CPU-s, over 60% of the budget by themselves, at about 115 ms of CPU a time point with the tank's 2.6 GHz resolved.
+The whole run stays over 200 CPU-minutes until those cycles cost less, and the open list says so.

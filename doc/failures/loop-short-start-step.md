@@ -18,14 +18,17 @@ loop spent the cycles correcting that instead of the steps.
 loop-fit-held-levels.md), and the ten cycles start vctrl that much lower. The first run costs about 100 to 160 s
 of CPU, most of it the operating point.
 
-**Not fixed: the operating point at fast.** At fast the whole core's operating point under these initial
-conditions fails dynamic and true gmin stepping and source stepping (singular matrix at a converter node
-or a varactor node). 10 GOhm shunts (`rshunt`), which let the div bench converge, made it converge here too,
-but they reach the kit varactor's internal nodes: the tank then ran at 2.80 to 2.83 GHz at every corner where
-the fit gave 2.635 GHz (`build/me/loop_C/spec/loop/C/short/start_wave.txt`), so they were taken out again.
-`gminsteps` and `srcsteps` of 40, `itl1` of 1000 and initial filter voltages moved by 0.3 mV either way did
-not converge either (scratch copies of the fast start deck, `/tmp/fs2`, not kept). A copy with `gmin=1e-10` (the junction
-conductance ngspice adds, 1e-12 by default) converged, and its tank ran at 2.634 GHz with vctrl's mean at
-0.911 V, where the fit gives about 2.637 GHz, so it leaves the varactors alone; it has not been run through the
-whole bench yet. Until then the loop bench stops at fast before the ten cycles, and the lock row stays open
-there.
+**The operating point at fast.** At fast the whole core's operating point under these initial conditions
+failed dynamic and true gmin stepping and source stepping (singular matrix at a converter node or a varactor
+node). 10 GOhm shunts (`rshunt`), which let the div bench converge, made it converge here too, but they reach
+the kit varactor's internal nodes: the tank then ran at 2.80 to 2.83 GHz at every corner where the fit gave
+2.635 GHz (`build/me/loop_C/spec/loop/C/short/start_wave.txt`), so they were taken out again. `gminsteps` and
+`srcsteps` of 40, `itl1` of 1000 and initial filter voltages moved by 0.3 mV either way did not converge either
+(scratch copies of the fast start deck, not kept). `gmin=1e-10` (the junction conductance ngspice adds, 1e-12
+by default) converges it: true gmin stepping completes at fast, and one fit level at tt ran at 2.635954 GHz
+against 2.635958 GHz without it. The plain Newton iteration that ngspice tries before gmin stepping then threw
+the varactor's cosh out of range (1.8e18 at tt, -2595 at fast) in the divider run, which the runner rightly
+refuses; `noopiter` skips that iteration, and gmin stepping completes with no error at tt and fast (scratch
+operating points of the divider run, `build/me/loop6_fit_tt` and `loop6_fast`). Every whole-core deck (the
+divider run, the tank's start, the ten cycles and the whole loop) now runs with
+`.option method=trap sparse gmin=1e-10 noopiter`.

@@ -20,5 +20,13 @@ tt, against the 75 MHz/V of the plan, so the code that meets the calibration's t
 let the calibration reach its target, but that lowers every bandwidth at fast with it (to about 0.56 to
 1.13 MHz), so it cannot lift bw_min; a target high enough to centre fast would take tt over 1.4 MHz.
 
-**Fix.** Not found yet. The bandwidth at fast needs the oscillator's gain held within about ±30% over the
-window, which is the open gain-spread work of the oscillator. bw_min stays on the open list at fast.
+**Attempts.** Three, each recorded above:
+1. The filter scaled over C1, R1, C2 and R3 in the linear loop at fast's lock points: the best
+   highest-to-lowest bandwidth ratio was 1.86, and every filter under 2.0 lost the phase margin (38° to 49°).
+2. A lower pump range, so that the calibration reaches its target at fast: every bandwidth at fast falls with
+   it (about 0.56 to 1.13 MHz).
+3. A higher calibration target, to centre fast's spread in the row: tt's highest bandwidth goes over 1.4 MHz.
+
+**Fix.** Not found. The bandwidth at fast needs the oscillator's gain held within about ±30% over the window,
+which is the open gain-spread work of the oscillator (vco-kvco-spread.md, three attempts). bw_min stays on the
+open list at fast with its best figure, 0.682 MHz.
