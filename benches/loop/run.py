@@ -74,6 +74,7 @@ LEVEL_TIME = 5e-9                    # each vctrl level's run: the tank's start,
 LEVEL_WINDOW = 3e-9                  # frequency timed over the run's last part
 START_TIME = 10e-9                   # tank start-up
 DIVIDER_STOP = CATCH_EDGE + 16e-9    # past the first fb edge: the catch, the preset count and the latency
+DIVIDER_REFERENCE = CATCH_EDGE + np.arange(3) / F_REF   # the divider run's reference, from the catch
 MAX_STEP = 7e-12                     # about 50 steps a VCO cycle
 SETTLE_STOP = 2.6e-6
 SETTLE_MAX_STEP = 200e-12            # 50 steps a reference cycle; edges set their own steps
@@ -221,9 +222,9 @@ OSCILLATOR_METHOD = ".option method=trap sparse"
 CORE_METHOD = ".option method=trap sparse gmin=1e-10 noopiter"
 
 
-def transient(stop, max_step, saved, table, method=OSCILLATOR_METHOD):
+def transient(stop, max_step, saved, table, method=OSCILLATOR_METHOD, measures=()):
     return [method, f".save {saved}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"tran 2p {stop:.4e} 0 {max_step:.3e}", f"wrdata {table} {saved}", ".endc"]
+            f"tran 2p {stop:.4e} 0 {max_step:.3e}", f"wrdata {table} {saved}", *measures, ".endc"]
 
 
 # ---------------------------------------------------------------- running
@@ -508,12 +509,12 @@ def divider_deck(folder, vdd, lib, band, icode, vctrl):
     doc/failures/loop-short-start-lag.md)."""
     body = core_lines(lib, band, icode, vdd, constant_codes() | {"pump_en": 0})
     body += [f"vcontrol control 0 dc {vctrl:.5f}", f"rcontrol control vctrl {CONTROL_OHM}"]
-    body += reset_lines(vdd) + reference_source(vdd, CATCH_EDGE + np.arange(3) / F_REF)
+    body += reset_lines(vdd) + reference_source(vdd, DIVIDER_REFERENCE)
     half = vdd / 2
     saved = "v(ref) v(fb) v(xcore.xdiv.d1) " + " ".join(TANK_COLUMNS + CATCH_NODES)
     body += [f".ic v(xcore.p)={TANK_START[0]} v(xcore.n)={TANK_START[1]}"]
-    body += transient(DIVIDER_STOP, MAX_STEP, saved, "divider_wave.txt", CORE_METHOD)
-    body.insert(-1, f"meas tran fb_first when v(fb)={half} rise=1")
+    body += transient(DIVIDER_STOP, MAX_STEP, saved, "divider_wave.txt", CORE_METHOD,
+                      measures=[f"meas tran fb_first when v(fb)={half} rise=1"])
     return write_deck(folder, "divider_fit", f"analog core, pump off, vctrl held at {vctrl:.3f}", body)
 
 
@@ -562,7 +563,7 @@ def divider(runs, vdd, lib, band, icode, vctrl):
     time = wave["time"]
     half, arm = measure.EDGE_LEVEL * vdd, measure.ARM_LEVEL * vdd
     delay, catch = reference_delay(measure.rising_edges(time, wave["v(ref)"], half, arm),
-                                   CATCH_EDGE + np.arange(3) / F_REF, time[-1])
+                                   DIVIDER_REFERENCE, time[-1])
     shift, margin = catch_shift(wave, vdd, catch - 0.1e-9)
     fb = measure.rising_edges(time, wave["v(fb)"], half, arm)
     d1_rising = measure.rising_edges(time, wave["v(xcore.xdiv.d1)"], half, arm)
