@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: deps test lock whole-tt tables vco-tuning model-plot blocks clean
+.PHONY: deps test layout layout-plot lock whole-tt tables vco-tuning model-plot blocks clean
 
 deps: build/.deps
 build/.deps: requirements.txt
@@ -15,12 +15,22 @@ build/.deps: requirements.txt
 	touch $@
 
 # the test command: own tests, the whole sign-off, and the open items
-test: deps
+test: deps layout
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# the drawn prescaler (the GDS stays in build/), its netlist for LVS without the schematic's estimated
+# wire loads, which the layout replaces, and its plot for the documents
+PRESCALER := analog/top/prescaler.sp analog/cml_div2.sp analog/cml2cmos.sp analog/phase_mux.sp
+layout: deps
+	$(PYTHON) layout/prescaler.py build/layout/prescaler.gds
+	sed '/^cw_/d' $(PRESCALER) > build/layout/prescaler_lvs.sp
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/prescaler.gds doc/plots/prescaler_layout.png
 
 # the main job: the closed loop at tt, with its lock-transient plot
 lock: deps

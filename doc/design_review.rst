@@ -99,7 +99,9 @@ First round (R1 to R15)
      - Kit flip-flops cannot switch the phase mux within one VCO period.
      - high
      - TSPC select flops on the current phase's falling edge, switching while both phases are low.
-     - ``div`` bench (window slack at every corner)
+     - ``div`` bench (window slack at every corner), on the schematic. On the extracted layout, the
+       ``prescaler`` bench of ``signoff/prescaler.toml``, which the prescaler misses (open,
+       ``doc/failures/prescaler-extracted-converter.md``); the div bench does not run the extracted prescaler yet.
    * - R14
      - Kit flip-flops cannot synchronise the output gate at 1.33 GHz.
      - high
@@ -185,7 +187,9 @@ Third round (T1 to T9): the first transistor loop
      - The converters' duty was 44% at slow and 56% at fast, 41% and 63% in the chain, and the mux window shrank.
      - medium
      - Converter repaired for duty in the chain.
-     - ``div`` bench (window slack and phase high times at every corner); ``blk_cml2cmos`` deck
+     - ``div`` bench (window slack and phase high times at every corner); ``blk_cml2cmos`` deck; both on the
+       schematic. Extracted, the converters lose pulses at D1's rate (``prescaler`` bench, open,
+       ``doc/failures/prescaler-extracted-converter.md``).
    * - T4
      - A band spanned 70 MHz at slow, under the 80 MHz that the drift allowance needs.
      - medium

@@ -26,7 +26,8 @@ temperature. Every analog block is designed at transistor level on the open SKY1
 
 Every row of the specification's limits (`signoff/echlo.limits.toml`), with the figure measured, the run that
 made it and where it comes from. "Schematic" means transistors from the hand-written netlists with junction
-areas and estimated wire loads; nothing is extracted from a layout yet. "Model" means the phase-domain model of
+areas and estimated wire loads. The prescaler is drawn and extracted (`doc/layout.md`), but these benches still
+simulate its schematic. "Model" means the phase-domain model of
 `model/` with parameters measured on the schematic blocks at the same corner; its jitter is an estimate from
 simulated sensitivities and device noise. A row that is not met or not built is on the open list,
 `signoff/pending`, which CI prints. Runs named `build/me/...`, `build/h9/...` or `build/h10/...` are `signoff sim signoff/echlo.toml BENCH
@@ -59,8 +60,17 @@ simulated sensitivities and device noise. A row that is not met or not built is 
 | route_violations | 0 | not built yet (open) | | logic, stock flow |
 
 The `vco` and `logic` figures are from the runs recorded in `doc/failures/vco-drift-and-pushing.md` and
-`doc/logic.md`. The drawn prescaler has its own configuration,
-`signoff/prescaler.toml`, whose one row waits for the layout. CPU time of every bench is in `doc/runtime.md`.
+`doc/logic.md`. CPU time of every bench is in `doc/runtime.md`.
+
+The drawn prescaler has its own configuration, `signoff/prescaler.toml`, judged on its extracted layout:
+
+| row | limit | figure (tt / slow / fast) | run | from |
+|---|---|---|---|---|
+| prescaler_count | 0 periods counted wrong | no figure at any corner, missed and open: the retiming converters stop, so the program counter never releases (`doc/failures/prescaler-extracted-converter.md`) | `signoff run signoff/prescaler.toml` | extracted |
+| prescaler_count, on the schematic | as above | 0 / 1 / 2, each the first period after the release; every later period right | `build/h11/prescaler_C_schematic` (`--schematic`) | schematic, without inner wire loads |
+
+Its layout has no DRC error in Magic or KLayout and matches its schematic in netgen; it covers 33,459 um² with
+2,428 fF of wiring (`doc/layout.md`).
 
 The loop figures are from the runs `build/me/loop6_C` (`signoff sim signoff/echlo.toml loop --corner C`), made
 after the divider run moved onto the whole analog core (`doc/failures/loop-short-start-lag.md`).
@@ -98,8 +108,10 @@ The whole transistor loop takes hours of CPU a corner (`doc/runtime.md`), so the
 ## Tools
 
 The project needs ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog and Verilator,
-Python 3.11 with NumPy, SciPy, matplotlib, pytest and cocotb, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
-the sign-off command installed on the machine (`signoff help`). `signoff run signoff/echlo.toml` judges every
+Python 3.11 with NumPy, SciPy, matplotlib, pytest, cocotb and gdstk (the layout), KLayout's Python module
+for the layout plot, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
+the sign-off command installed on the machine (`signoff help`), which runs Magic, netgen and KLayout for the
+layout's checks. `signoff run signoff/echlo.toml` judges every
 row against the locked limits; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the open list, and the project is not signed off.
 
@@ -113,7 +125,8 @@ On a fresh machine with the tools above, from the repository's root:
 Both install the Python packages they need first (`requirements.txt`). CI runs `.ci/run`, which installs what
 is missing and runs `make test` from a clean clone.
 
-Other targets: `make blocks CORNER=tt` runs every block's own deck, `make vco-tuning CORNER=tt` the vco bench
+Other targets: `make layout` draws the prescaler into `build/layout/`, `make layout-plot` redraws its plot,
+`make blocks CORNER=tt` runs every block's own deck, `make vco-tuning CORNER=tt` the vco bench
 with its tuning table and plot, `make model-plot CORNER=tt` the model bench with its phase-noise plot, `make
 tables` the kit's gm/ID tables, and `make whole-tt` the whole transistor loop at tt (hours).
 
@@ -122,6 +135,7 @@ tables` the kit's gm/ID tables, and `make whole-tt` the whole transistor loop at
 | folder | holds |
 |---|---|
 | `analog/` | one block a file, each a `.subckt` of the block's name; `analog/top/` the levels above (prescaler, divider, pll_core) |
+| `layout/` | the prescaler's layout script (gdstk) and the plot script |
 | `rtl/` | the logic: registers, sequencer, band search and gain calibration, lock and loss-of-reference detectors, feedback control and the MASH 1-1-1 modulator |
 | `model/` | the phase-domain model (NumPy and SciPy) |
 | `benches/` | one folder a bench of `signoff/echlo.toml` (loop, div, vco, pump, gate, model, relock, logic), block decks (`blocks/`), bring-up decks (`bringup/`), bench models (`models/`), characterisation (`char/`) |

@@ -26,6 +26,11 @@ command and its children).
 | relock | 181 | 170 | 189 | the bench's own count of its ngspice runs, `build/h9/relock_C` (doc/failures/relock-bench-cpu.md) |
 | logic (once) | 275 | | | `/usr/bin/time`, doc/logic.md |
 
+The drawn prescaler's configuration, `signoff run signoff/prescaler.toml` (`build/signoff/prescaler`, its three
+corners at once) took 1,203 CPU-s in all (bash's `time` around the command: 1,191 s user, 12 s system). Drawing
+the GDS takes 2 s, DRC 12 s, LVS 5 s, the extraction 5 s and the planted fault, which reruns LVS alone, 7 s of
+wall time, so the `prescaler` bench on the extracted netlist takes about 390 CPU-s a corner.
+
 The planted faults run their check again in a copy: `cp_reference` the model bench, `div_one_edge` the div bench
 (537 s at tt, `/usr/bin/time` on a patched copy, with 5 ratio errors) and `lor_threshold` the logic bench.
 
