@@ -116,8 +116,10 @@ def flatten(library, name, nets, params, prefix=""):
     devices = []
     for words in block["body"]:
         # The schematic's estimated wire loads (cw_*) are what the drawn wires replace.
-        if not words[0].lower().startswith("x"):
+        if words[0].lower().startswith("cw_"):
             continue
+        if not words[0].lower().startswith("x"):
+            sys.exit(f"{name}: no drawing for the element {words[0]}")
         terms = [w for w in words[1:] if "=" not in w]
         values = {k: expression(v, local) for k, v in (w.split("=", 1) for w in words[1:] if "=" in w)}
         model, pins = terms[-1], [mapping.get(n, prefix + n) for n in terms[:-1]]
