@@ -30,8 +30,8 @@ class MeasureError(ValueError):
     """A missing, garbled or incomplete record: the run cannot be judged."""
 
 
-def read_wave(path):
-    """Columns of a wrdata table (header of vector names, one time column) as arrays."""
+def read_wave(path, columns=COLUMNS):
+    """The named columns of a wrdata table (header of vector names, one time column) as arrays."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -39,7 +39,7 @@ def read_wave(path):
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two rows")
     names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
     try:
@@ -50,7 +50,7 @@ def read_wave(path):
         raise MeasureError(f"{path}: rows of unequal length")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value that is not finite")
-    wave = {name: data[:, names.index(name)] for name in COLUMNS}
+    wave = {name: data[:, names.index(name)] for name in columns}
     if np.any(np.diff(wave["time"]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return wave

@@ -3,10 +3,13 @@
 from __future__ import annotations
 
 import argparse
+import importlib.util
 import sys
 from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
 
 COLUMNS = ("time", "tank", "out", "hold", "mc")
 
@@ -34,42 +37,23 @@ MINIMUM_PERIODS = 20
 MC_AFTER_RELEASE = 0.5e-9
 
 
-class MeasureError(ValueError):
-    """A missing, garbled or undecidable record: the run cannot be judged."""
+def _div_measure():
+    """The div bench's measurement, whose table reader, crossings and error this one shares."""
+    spec = importlib.util.spec_from_file_location("prescaler_div_measure", ROOT / "benches/div/measure.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+DIV = _div_measure()
+MeasureError = DIV.MeasureError
+crossings = DIV.crossings
 
 
 def read_wave(path):
-    """Columns of a wrdata table (header of vector names, one time column) as arrays."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two rows")
-    names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
-    try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise MeasureError(f"{path}: a row that is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise MeasureError(f"{path}: rows of unequal length")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value that is not finite")
-    wave = {name: data[:, names.index(name)] for name in COLUMNS}
-    if np.any(np.diff(wave["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return wave
-
-
-def crossings(time, signal, level, rising=True):
-    """Times at which the signal crosses a level, by linear interpolation."""
-    above = signal > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    """This bench's columns of a wrdata table as arrays."""
+    return DIV.read_wave(path, COLUMNS)
 
 
 def release_time(wave, vdd):
