@@ -354,8 +354,10 @@ def reaches(graph, start, goal):
     return False
 
 
-def stacked_tracks(spans, below):
-    """Left-edge packing with order: net -> track index; a net in `below[n]` takes a lower track than n."""
+def tracks(spans, below=None):
+    """Left-edge packing of spans (net, low, high), whose ends reach 0.2 um past: net -> track index.
+    A net in `below[n]` takes a lower track than n."""
+    below = below or {}
     index, track = {}, 0
     while len(index) < len(spans):
         ready = sorted((s for s in spans if s[0] not in index and below.get(s[0], set()) <= {
@@ -399,7 +401,7 @@ def block(name, devices, ports, longest=7.0, width=None):
         if rail == "vdd":
             below.setdefault(net, set()).update(
                 n for n, sx, _, r in channel if r == "vss" and n != net and abs(sx - x) < CLEAR - 0.001)
-    index = stacked_tracks(spans, below)
+    index = tracks(spans, below)
     base = snap(height["vss"] + 0.5)
     count = max(index.values()) + 1
     total = snap(base + count * TRACK + 0.3 + height["vdd"])
@@ -553,21 +555,6 @@ def prescaler():
             cuts(top, "via.drawing", x, rail, x + 2.0, rail + RAIL, 0.15, 0.17, margin=0.1)
         label(top, "met2", net, x + 1.0, 1.0)
     return top
-
-
-def tracks(spans):
-    """Left-edge packing: net -> track index, for spans (net, low, high) whose ends reach 0.2 um past."""
-    ends, found = [], {}
-    for net, low, high in sorted(spans, key=lambda s: s[1]):
-        for index, end in enumerate(ends):
-            if low - 0.2 >= end + 0.2 + 0.14:
-                break
-        else:
-            index = len(ends)
-            ends.append(0.0)
-        ends[index] = high
-        found[net] = index
-    return found
 
 
 def main():
