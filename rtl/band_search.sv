@@ -3,9 +3,11 @@
 // With vctrl forced to vmid, five trials count cntclk (f_vco / 8) over SEARCH_WINDOW reference periods and set
 // the band bits from the top, keeping a bit while the count still reaches the target, since a higher code is a
 // lower frequency; one more count at the last trial's neighbour brackets the target and the nearer band is
-// taken. Two GAIN_WINDOW counts at vmid - 0.2 V and vmid + 0.2 V then give K_vco, the pump code whose I_cp
-// times that gain lies nearest the design product, and whether the band reaches the target inside the control
-// range; fail is raised when it does not.
+// taken. Three GAIN_WINDOW counts follow, at vmid (no new settle) and at vmid -+ one ladder step. They give
+// the lock point's vctrl on the piecewise line through them, and K_vco there from the two secants; icode is
+// the code whose I_cp times that gain lies nearest the design product, found by cross products with a serial
+// multiplier, so no divider is needed. The counts are kept, and a retune recomputes icode for a new target
+// without any force, for an N write inside W while the loop runs.
 
 module band_search
   import echlo_pkg::*;
@@ -18,6 +20,7 @@ module band_search
   input  logic                      start,
   input  logic                      cold,
   input  logic                      cancel,
+  input  logic                      retune,
   input  logic [TARGET_WIDTH-1:0]   target,          // 2^-TARGET_FRAC counts
   input  logic                      band_override,
   input  logic [BAND_BITS-1:0]      band_value,
@@ -29,7 +32,7 @@ module band_search
   output logic                      fail,
   output logic [BAND_BITS-1:0]      band,
   output logic [ICODE_BITS-1:0]     icode,
-  output logic [COUNT_BITS-1:0]     band_count,
+  output logic [COUNT_BITS-1:0]     count_mid,
   output logic                      force_vmid,
   output logic                      force_low,
   output logic                      force_high
@@ -38,6 +41,7 @@ module band_search
   localparam int TIMER_WIDTH = $clog2(VCO_WAIT + 1);
   localparam int READ_WAIT   = 3;
   localparam logic [COUNT_BITS-1:0] COUNT_FULL = '1;
+  localparam int ICODE_NOMINAL = (DESIGN_ICP_UA * 1000 + ICP_UNIT_NA / 2) / ICP_UNIT_NA - ICP_OFFSET;
 
   // Counter on cntclk
   // The reference side clears the count through the counter's reset, so a dead oscillator reads 0, and
@@ -62,10 +66,10 @@ module band_search
 
   // Sequence
   typedef enum logic [3:0] {
-    IDLE, SETTLE, GAP, WINDOW, READ, DECIDE, GAIN, REACH, RELEASE, FINISH
+    IDLE, SETTLE, GAP, WINDOW, READ, DECIDE, SECANTS, SETUP, MULTIPLY, GAIN, REACH, RELEASE, FINISH
   } state_t;
 
-  typedef enum logic [1:0] {TRIAL, NEIGHBOUR, LOW, HIGH} measure_t;
+  typedef enum logic [2:0] {TRIAL, NEIGHBOUR, MID, LOW, HIGH} measure_t;
 
   state_t                  state;
   measure_t                measure;
@@ -75,7 +79,8 @@ module band_search
   logic [BAND_BITS-1:0]    trial_band;
   logic [COUNT_BITS-1:0]   trial_count;
   logic [COUNT_BITS-1:0]   count_low, count_high;
-  logic [ICODE_BITS:0]     code_index;
+  logic                    counts_valid;
+  logic                    retuning;
   logic                    reach;
 
   function automatic logic [COUNT_BITS+TARGET_FRAC:0] distance(input logic [COUNT_BITS-1:0] value,
@@ -88,75 +93,122 @@ module band_search
   logic kept;
   assign kept = {count, {TARGET_FRAC{1'b0}}} >= (COUNT_BITS + TARGET_FRAC)'(target);
 
-  // Gain code: |(ICP_OFFSET + i) (high - low) 2^GAIN_FRAC - GAIN_TARGET| at its least, i from 0 up
-  localparam int PRODUCT_WIDTH = COUNT_BITS + GAIN_FRAC + ICODE_BITS + 4;
-  logic signed [PRODUCT_WIDTH-1:0] difference, product, product_error, best_error;
+  // Secants and the lock point
+  // below and above are the secants in counts a ladder step; offset is the target, scaled to the gain window,
+  // above the vmid count in 2^-TARGET_FRAC counts, so the lock point lies offset / span steps from vmid.
+  localparam int SECANT_WIDTH = COUNT_BITS + 2;
+  localparam int OFFSET_WIDTH = COUNT_BITS + TARGET_FRAC + 3;
+  localparam int WIDE         = 2 * COUNT_BITS + TARGET_FRAC + ICODE_BITS + GAIN_FRAC + 16;
 
-  assign difference    = PRODUCT_WIDTH'(signed'({1'b0, count_high}) - signed'({1'b0, count_low}));
-  assign product_error = product > PRODUCT_WIDTH'(GAIN_TARGET) ? product - PRODUCT_WIDTH'(GAIN_TARGET)
-                                                               : PRODUCT_WIDTH'(GAIN_TARGET) - product;
+  logic signed [SECANT_WIDTH-1:0] below, above, secant, difference;
+  logic signed [OFFSET_WIDTH-1:0] offset, span;
+  logic                           outside;
 
-  // Reach: the target between the straight-line frequencies at the control range's ends
-  localparam int REACH_WIDTH = COUNT_BITS + TARGET_WIDTH + 16;
-  localparam int AIM_SCALE = 2 * GAIN_STEP_MV * (GAIN_WINDOW / SEARCH_WINDOW);
-  logic signed [REACH_WIDTH-1:0] middle, aim, span_low, span_high;
-  logic signed [REACH_WIDTH-1:0] low_wide, high_wide, target_wide;
+  assign secant     = offset > 0 ? above : below;
+  assign span       = OFFSET_WIDTH'(secant) <<< TARGET_FRAC;
+  assign outside    = (offset <<< 1) <= -span || (offset <<< 1) >= span;
+  assign difference = above - below;
 
-  assign low_wide    = REACH_WIDTH'(count_low);
-  assign high_wide   = REACH_WIDTH'(count_high);
-  assign target_wide = REACH_WIDTH'(target);
-  assign middle      = ((low_wide + high_wide) * REACH_WIDTH'(GAIN_STEP_MV)) <<< TARGET_FRAC;
-  assign aim         = target_wide * REACH_WIDTH'(AIM_SCALE);
-  assign span_low    = (REACH_WIDTH'(difference) * REACH_WIDTH'(RANGE_LOW_MV)) <<< TARGET_FRAC;
-  assign span_high   = (REACH_WIDTH'(difference) * REACH_WIDTH'(RANGE_HIGH_MV)) <<< TARGET_FRAC;
+  // Serial multiplier
+  // gain / (2 span) is K at the lock point, and reference = 2 span GAIN_TARGET. One pass over the bits of
+  // secant and of |above - below| gives
+  //   gain      = 2^TARGET_FRAC secant (below + above) + 2 offset (above - below)   between the midpoints
+  //   gain      = 2^(TARGET_FRAC+1) secant^2                                         outside them
+  //   reference = 2^(TARGET_FRAC+1) secant GAIN_TARGET
+  localparam logic signed [WIDE-1:0] REFERENCE_UNIT = WIDE'(GAIN_TARGET) <<< (TARGET_FRAC + 1);
+
+  logic signed [WIDE-1:0]         partial_reference, partial_secant, partial_cross;
+  logic signed [WIDE-1:0]         addend_reference, addend_secant, addend_cross;
+  logic        [SECANT_WIDTH-1:0] bits_secant, bits_cross;
+  logic                           cross_negative;
+  logic signed [WIDE-1:0]         gain, reference;
+
+  // Gain code: |(ICP_OFFSET + i) gain 2^GAIN_FRAC - reference| at its least, i from 0 up
+  logic signed [WIDE-1:0]         product, product_error, best_error;
+  logic [$clog2(ICP_OFFSET + ICODE_MAX + 1)-1:0] units;
+  logic [ICODE_BITS-1:0]          best_code;
+
+  assign product_error = product > reference ? product - reference : reference - product;
+
+  // Reach: both secants rise and the lock point lies inside the control range
+  localparam int REACH_WIDTH = OFFSET_WIDTH + 12;
+  logic signed [REACH_WIDTH-1:0] reach_offset, reach_span;
+
+  assign reach_offset = REACH_WIDTH'(offset) * REACH_WIDTH'(GAIN_STEP_MV);
+  assign reach_span   = REACH_WIDTH'(span) * REACH_WIDTH'(offset > 0 ? RANGE_HIGH_MV : RANGE_LOW_MV);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      state             <= IDLE;
+      measure           <= TRIAL;
+      timer             <= '0;
+      busy              <= 1'b0;
+      done              <= 1'b0;
+      fail              <= 1'b0;
+      band              <= BAND_BITS'(1 << (BAND_BITS - 1));
+      icode             <= ICODE_BITS'(ICODE_NOMINAL);
+      count_mid         <= '0;
+      force_vmid        <= 1'b0;
+      force_low         <= 1'b0;
+      force_high        <= 1'b0;
+      count_enable      <= 1'b0;
+      count_clear       <= 1'b1;
+      prefix            <= '0;
+      bit_index         <= '0;
+      trial_band        <= '0;
+      trial_count       <= '0;
+      count_low         <= '0;
+      count_high        <= '0;
+      counts_valid      <= 1'b0;
+      retuning          <= 1'b0;
+      reach             <= 1'b0;
+      below             <= '0;
+      above             <= '0;
+      offset            <= '0;
+      partial_reference <= '0;
+      partial_secant    <= '0;
+      partial_cross     <= '0;
+      addend_reference  <= '0;
+      addend_secant     <= '0;
+      addend_cross      <= '0;
+      bits_secant       <= '0;
+      bits_cross        <= '0;
+      cross_negative    <= 1'b0;
+      gain              <= '0;
+      reference         <= '0;
+      product           <= '0;
+      best_error        <= '0;
+      best_code         <= '0;
+      units             <= '0;
+    end else if (cancel && busy) begin
       state        <= IDLE;
-      measure      <= TRIAL;
-      timer        <= '0;
       busy         <= 1'b0;
+      done         <= 1'b0;
+      force_vmid   <= 1'b0;
+      force_low    <= 1'b0;
+      force_high   <= 1'b0;
+      count_enable <= 1'b0;
+      count_clear  <= 1'b1;
+    end else if (start && !busy) begin
+      state        <= SETTLE;
+      busy         <= 1'b1;
       done         <= 1'b0;
       fail         <= 1'b0;
-      band         <= BAND_BITS'(1 << (BAND_BITS - 1));
-      icode        <= ICODE_BITS'(13);
-      band_count   <= '0;
-      force_vmid   <= 1'b0;
-      force_low    <= 1'b0;
-      force_high   <= 1'b0;
-      count_enable <= 1'b0;
-      count_clear  <= 1'b1;
-      prefix       <= '0;
-      bit_index    <= '0;
-      trial_band   <= '0;
-      trial_count  <= '0;
-      count_low    <= '0;
-      count_high   <= '0;
-      code_index   <= '0;
-      product      <= '0;
-      best_error   <= '0;
-      reach        <= 1'b0;
-    end else if (cancel) begin
-      state        <= IDLE;
-      busy         <= 1'b0;
-      done         <= 1'b0;
-      force_vmid   <= 1'b0;
-      force_low    <= 1'b0;
-      force_high   <= 1'b0;
-      count_enable <= 1'b0;
-      count_clear  <= 1'b1;
+      counts_valid <= 1'b0;
+      retuning     <= 1'b0;
+      force_vmid   <= 1'b1;
+      timer        <= cold ? TIMER_WIDTH'(VCO_WAIT) : TIMER_WIDTH'(FORCE_SETTLE);
+    end else if (retune && !busy && counts_valid && !icode_override) begin
+      // A newer target restarts a retune that is still running.
+      state    <= SECANTS;
+      done     <= 1'b0;
+      retuning <= 1'b1;
     end else begin
       done <= 1'b0;
       if (timer != '0) timer <= timer - 1'b1;
 
       case (state)
-        IDLE: if (start) begin
-          state      <= SETTLE;
-          busy       <= 1'b1;
-          fail       <= 1'b0;
-          force_vmid <= 1'b1;
-          timer      <= cold ? TIMER_WIDTH'(VCO_WAIT) : TIMER_WIDTH'(FORCE_SETTLE);
-        end
+        IDLE: ;
 
         SETTLE: if (timer == '0) begin
           if (band_override) begin
@@ -179,8 +231,8 @@ module band_search
           if (timer == '0) begin
             state        <= WINDOW;
             count_enable <= 1'b1;
-            timer        <= (measure == LOW || measure == HIGH) ? TIMER_WIDTH'(GAIN_WINDOW - 1)
-                                                                : TIMER_WIDTH'(SEARCH_WINDOW - 1);
+            timer        <= (measure == TRIAL || measure == NEIGHBOUR) ? TIMER_WIDTH'(SEARCH_WINDOW - 1)
+                                                                       : TIMER_WIDTH'(GAIN_WINDOW - 1);
           end
         end
 
@@ -210,17 +262,20 @@ module band_search
               end
             end
 
+            // The vmid gain count follows on the chosen band; vctrl is still forced there.
             NEIGHBOUR: begin
               // With the band overridden, this branch is entered without a count.
               if (!band_override) begin
-                if (band > trial_band ? distance(count, target) < distance(trial_count, target)
-                                      : distance(count, target) <= distance(trial_count, target)) begin
-                  band_count <= count;
-                end else begin
-                  band       <= trial_band;
-                  band_count <= trial_count;
+                if (band > trial_band ? distance(count, target) >= distance(trial_count, target)
+                                      : distance(count, target) > distance(trial_count, target)) begin
+                  band <= trial_band;
                 end
               end
+              measure <= MID;
+            end
+
+            MID: begin
+              count_mid <= count;
               if (icode_override) begin
                 icode <= icode_value;
                 state <= FINISH;
@@ -241,36 +296,88 @@ module band_search
             end
 
             default: begin
-              count_high <= count;
-              force_high <= 1'b0;
-              force_vmid <= 1'b1;
-              state      <= GAIN;
-              code_index <= '0;
-              timer      <= '0;
+              count_high   <= count;
+              counts_valid <= 1'b1;
+              force_high   <= 1'b0;
+              force_vmid   <= 1'b1;
+              state        <= SECANTS;
+              timer        <= '0;
             end
           endcase
         end
 
-        // Gain code, one candidate a cycle
-        GAIN: begin
-          if (code_index == '0) begin
-            product    <= difference * PRODUCT_WIDTH'(ICP_OFFSET << GAIN_FRAC);
-            code_index <= code_index + 1'b1;
-          end else begin
-            if (code_index == (ICODE_BITS + 1)'(1) || product_error < best_error) begin
-              icode      <= ICODE_BITS'(code_index - 1'b1);
-              best_error <= product_error;
+        SECANTS: begin
+          below  <= SECANT_WIDTH'(count_mid) - SECANT_WIDTH'(count_low);
+          above  <= SECANT_WIDTH'(count_high) - SECANT_WIDTH'(count_mid);
+          offset <= (OFFSET_WIDTH'(target) * OFFSET_WIDTH'(GAIN_SCALE))
+                    - (OFFSET_WIDTH'(count_mid) <<< TARGET_FRAC);
+          state  <= SETUP;
+        end
+
+        SETUP: begin
+          partial_reference <= '0;
+          partial_secant    <= '0;
+          partial_cross     <= '0;
+          addend_reference  <= REFERENCE_UNIT;
+          addend_secant     <= outside ? WIDE'(secant) <<< 1 : WIDE'(below) + WIDE'(above);
+          addend_cross      <= WIDE'(offset) <<< 1;
+          bits_secant       <= secant > 0 ? secant : '0;
+          bits_cross        <= (secant > 0 && !outside) ? (difference < 0 ? -difference : difference) : '0;
+          cross_negative    <= difference < 0;
+          state             <= MULTIPLY;
+        end
+
+        // One bit of each multiplier a cycle
+        MULTIPLY: begin
+          if (bits_secant != '0 || bits_cross != '0) begin
+            if (bits_secant[0]) begin
+              partial_reference <= partial_reference + addend_reference;
+              partial_secant    <= partial_secant + addend_secant;
             end
-            product <= product + (difference <<< GAIN_FRAC);
-            if (code_index == (ICODE_BITS + 1)'(ICODE_MAX + 1)) state <= REACH;
-            else code_index <= code_index + 1'b1;
+            if (bits_cross[0]) partial_cross <= partial_cross + addend_cross;
+            addend_reference <= addend_reference <<< 1;
+            addend_secant    <= addend_secant <<< 1;
+            addend_cross     <= addend_cross <<< 1;
+            bits_secant      <= bits_secant >> 1;
+            bits_cross       <= bits_cross >> 1;
+          end else begin
+            gain      <= (partial_secant <<< TARGET_FRAC)
+                         + (cross_negative ? -partial_cross : partial_cross);
+            reference <= partial_reference;
+            product   <= '0;
+            units     <= '0;
+            state     <= GAIN;
           end
         end
 
+        // One multiple of the gain a cycle; codes from ICP_OFFSET units up are judged
+        GAIN: begin
+          if (units >= $bits(units)'(ICP_OFFSET)) begin
+            if (units == $bits(units)'(ICP_OFFSET) || product_error < best_error) begin
+              best_code  <= ICODE_BITS'(units - $bits(units)'(ICP_OFFSET));
+              best_error <= product_error;
+            end
+          end
+          if (units == $bits(units)'(ICP_OFFSET + ICODE_MAX)) begin
+            state <= REACH;
+          end else begin
+            product <= product + (gain <<< GAIN_FRAC);
+            units   <= units + 1'b1;
+          end
+        end
+
+        // A retune loads its code here and ends; the pump takes it as a gain step in lock.
         REACH: begin
-          reach <= middle - span_low <= aim && aim <= middle + span_high;
-          state <= RELEASE;
-          timer <= TIMER_WIDTH'(RELEASE_WAIT);
+          icode <= best_code;
+          reach <= below > 0 && above > 0
+                   && (offset > 0 ? reach_offset <= reach_span : -reach_offset <= reach_span);
+          if (retuning) begin
+            state    <= IDLE;
+            retuning <= 1'b0;
+          end else begin
+            state <= RELEASE;
+            timer <= TIMER_WIDTH'(RELEASE_WAIT);
+          end
         end
 
         RELEASE: if (timer == '0) begin

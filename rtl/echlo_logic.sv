@@ -63,13 +63,14 @@ module echlo_logic
   logic [21:0] n_word;
   logic [11:0] override_word;
   logic        cal_valid, park;
+  logic [9:0]  calibration;
 
   regs registers (
     .pclk(pclk), .rst_n(pclk_rst_n), .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr),
     .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .n_word(n_word), .standby(standby), .override_word(override_word),
     .locked(locked), .lor(lor), .cal_fail(cal_fail), .cal_valid(cal_valid), .parked(park),
-    .band(band), .icode(icode)
+    .calibration(calibration)
   );
 
   // Handoffs into the reference and feedback domains
@@ -110,8 +111,8 @@ module echlo_logic
 
   // Reference domain
   logic                  standby_seen, lor_seen, park_seen;
-  logic                  search_start, search_cold, search_cancel, search_done, search_fail;
-  logic [COUNT_BITS-1:0] band_count;
+  logic                  search_start, search_cold, search_cancel, search_done, search_fail, retune;
+  logic [COUNT_BITS-1:0] count_mid;
   logic                  vco_on, divider_hold, run, lock_enable, lock_wake, gate, park_request, lor_acknowledge;
   logic                  reference_toggle;
 
@@ -128,7 +129,7 @@ module echlo_logic
     .clk(refclk), .rst_n(ref_rst_n), .standby(standby_seen), .lor(lor_seen), .parked(park_seen),
     .locked(locked), .n_update(n_update), .target(target),
     .search_start(search_start), .search_cold(search_cold), .search_cancel(search_cancel),
-    .search_done(search_done), .search_fail(search_fail), .band_count(band_count),
+    .search_done(search_done), .search_fail(search_fail), .count_mid(count_mid), .retune(retune),
     .vco_on(vco_on), .divider_hold(divider_hold), .run(run), .lock_enable(lock_enable), .lock_wake(lock_wake),
     .gate(gate), .park_request(park_request), .lor_acknowledge(lor_acknowledge), .cal_valid(cal_valid),
     .cal_fail(cal_fail)
@@ -136,14 +137,23 @@ module echlo_logic
 
   band_search search (
     .clk(refclk), .rst_n(ref_rst_n), .cntclk(cntclk), .count_rst_n(rst_n),
-    .start(search_start), .cold(search_cold), .cancel(search_cancel), .target(target),
+    .start(search_start), .cold(search_cold), .cancel(search_cancel), .retune(retune), .target(target),
     .band_override(overrides[5]), .band_value(overrides[4:0]),
     .icode_override(overrides[11]), .icode_value(overrides[10:6]),
     /* verilator lint_off PINCONNECTEMPTY */
     .busy(),
     /* verilator lint_on PINCONNECTEMPTY */
-    .done(search_done), .fail(search_fail), .band(band), .icode(icode), .band_count(band_count),
+    .done(search_done), .fail(search_fail), .band(band), .icode(icode), .count_mid(count_mid),
     .force_vmid(force_vmid), .force_low(force_low), .force_high(force_high)
+  );
+
+  // Band and pump code back to the registers
+  echlo_handoff #(.WIDTH(10)) calibration_to_registers (
+    .source_clk(refclk), .source_rst_n(ref_rst_n), .source_data({icode, band}),
+    .destination_clk(pclk), .destination_rst_n(pclk_rst_n), .destination_data(calibration),
+    /* verilator lint_off PINCONNECTEMPTY */
+    .destination_update()
+    /* verilator lint_on PINCONNECTEMPTY */
   );
 
   lock_detect lock (

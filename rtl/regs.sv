@@ -2,7 +2,8 @@
 //
 // N, the standby request and the overrides are written on pclk; the top hands N and the overrides to the
 // reference and feedback domains through hold registers and toggles, so each domain takes a whole word on one
-// of its own edges. Status comes in through two-flop synchronisers. Read data and the slave error are
+// of its own edges. Status comes in through two-flop synchronisers, and the band and pump code through a hold
+// register and toggle of their own, because an N write in lock changes the code. Read data and the slave error are
 // registered in the setup phase, so no output follows the bus combinationally and every output is known
 // after reset.
 
@@ -30,8 +31,7 @@ module regs (
   input  logic        cal_fail,
   input  logic        cal_valid,
   input  logic        parked,
-  input  logic [4:0]  band,
-  input  logic [4:0]  icode
+  input  logic [9:0]  calibration      // {icode, band}, already in the pclk domain
 );
 
   localparam logic [7:0] ADDRESS_N           = 8'h00;
@@ -47,15 +47,9 @@ module regs (
 
   // Status in
   logic [4:0] status;
-  logic [9:0] calibration;
 
   echlo_sync #(.WIDTH(5)) status_sync (
     .clk(pclk), .rst_n(rst_n), .d({parked, cal_valid, cal_fail, lor, locked}), .q(status)
-  );
-
-  // The band and icode are read without a handshake: they hold still while the calibration is valid.
-  echlo_sync #(.WIDTH(10)) calibration_sync (
-    .clk(pclk), .rst_n(rst_n), .d({icode, band}), .q(calibration)
   );
 
   // Writes

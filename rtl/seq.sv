@@ -5,6 +5,7 @@
 // following falling edge, waits for lock and turns the output gate on. Standby parks the oscillator through the
 // feedback domain and a wake restarts it with the dividers held for WAKE_HOLD periods. The calibration-valid
 // flag decides what follows a loss of reference: a wake when the last calibration completed, else a new search.
+// An N write while the loop runs searches again beyond W and only retunes the pump code inside it.
 
 module seq
   import echlo_pkg::*;
@@ -24,7 +25,8 @@ module seq
   output logic                    search_cancel,
   input  logic                    search_done,
   input  logic                    search_fail,
-  input  logic [COUNT_BITS-1:0]   band_count,
+  input  logic [COUNT_BITS-1:0]   count_mid,
+  output logic                    retune,
 
   output logic                    vco_on,
   output logic                    divider_hold,
@@ -49,13 +51,14 @@ module seq
   logic                   n_pending;
   logic                   started;
 
-  // A write calls a new search when the target lies more than W from the band's own search count.
-  logic signed [COUNT_BITS+TARGET_FRAC+1:0] offset;
-  logic                                     far;
+  // A write calls a new search when the target lies more than W from the band's own f(vmid), read from the
+  // vmid gain count; a nearer one only retunes the pump code.
+  localparam int OFFSET_WIDTH = COUNT_BITS + TARGET_FRAC + 3;
+  logic signed [OFFSET_WIDTH-1:0] offset;
+  logic                           far;
 
-  assign offset = signed'({2'b00, band_count, {TARGET_FRAC{1'b0}}})
-                  - signed'((COUNT_BITS + TARGET_FRAC + 2)'(target));
-  assign far    = (offset < 0 ? -offset : offset) > (COUNT_BITS + TARGET_FRAC + 2)'(RESEARCH_LIMIT);
+  assign offset = (OFFSET_WIDTH'(count_mid) <<< TARGET_FRAC) - OFFSET_WIDTH'(target) * OFFSET_WIDTH'(GAIN_SCALE);
+  assign far    = (offset < 0 ? -offset : offset) > OFFSET_WIDTH'(RESEARCH_LIMIT);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -66,6 +69,7 @@ module seq
       search_start    <= 1'b0;
       search_cold     <= 1'b0;
       search_cancel   <= 1'b0;
+      retune          <= 1'b0;
       vco_on          <= 1'b0;
       divider_hold    <= 1'b1;
       run             <= 1'b0;
@@ -79,6 +83,7 @@ module seq
     end else begin
       search_start  <= 1'b0;
       search_cancel <= 1'b0;
+      retune        <= 1'b0;
       if (timer != '0) timer <= timer - 1'b1;
       // A write is noted here and acted on from the next cycle, so no branch below can drop it.
       if (n_update) n_pending <= 1'b1;
@@ -151,13 +156,19 @@ module seq
               divider_hold <= 1'b1;
               search_cold  <= 1'b0;
             end else if (state == LOCKING) begin
-              if (n_pending) n_pending <= 1'b0;
+              if (n_pending) begin
+                n_pending <= 1'b0;
+                retune    <= 1'b1;
+              end
               if (locked) begin
                 state <= LOCKED;
                 gate  <= 1'b1;
               end
             end else begin
-              if (n_pending) n_pending <= 1'b0;
+              if (n_pending) begin
+                n_pending <= 1'b0;
+                retune    <= 1'b1;
+              end
               if (!locked) begin
                 // The gate stays on while the loop pulls back in.
                 state     <= LOCKING;

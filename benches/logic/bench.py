@@ -19,15 +19,23 @@ from model.vco import Tuning
 
 RESULTS = Path(os.environ.get("ECHLO_LOGIC_RESULTS", "logic_results.jsonl"))
 FB_LOG = Path(os.environ.get("ECHLO_LOGIC_FB_LOG", "fb_edges.log"))
-TUNING_TT = ROOT / "doc" / "tables" / "vco_tuning_tt.csv"
-TUNING_COLD = Path(os.environ.get("ECHLO_LOGIC_COLD_TUNING", ROOT / "doc" / "tables" / "vco_tuning_fast.csv"))
+TABLES = ROOT / "doc" / "tables"
+TUNING_TT = TABLES / "vco_tuning_tt.csv"
+TUNING_COLD = Path(os.environ.get("ECHLO_LOGIC_COLD_TUNING", TABLES / "vco_tuning_fast.csv"))
 
 # lor_osc ring at its slowest and fastest corner: the architecture's range until the lor_osc deck gives its own
 RING_SLOW_MHZ = 150.0
 RING_FAST_MHZ = 450.0
 
 COLD_START_US = 150.0
-ADDRESS_N, ADDRESS_CONTROL = 0x00, 0x04
+ADDRESS_N, ADDRESS_CONTROL, ADDRESS_OVERRIDE = 0x00, 0x04, 0x08
+
+DESIGN_PRODUCT = rules.DESIGN_ICP_UA * rules.DESIGN_KVCO_MHZ    # uA MHz/V
+PRODUCT_TOLERANCE = 0.10
+WRITE_HOLD_NS = 20_000      # lock watched this long after an N write inside W
+LOCK_OFFSET_HZ = 11e6       # lock point from the band's own f(vmid) in the corner cases
+W_MARGIN_HZ = 0.1e6         # the writes to the ends of W, inside it by this much
+COUNT_HZ = rules.REF_HZ * rules.COUNT_DIVIDE / rules.GAIN_WINDOW    # f_vco of one gain count
 
 
 # Results
@@ -99,13 +107,16 @@ async def flush_fb_log(dut):
     return read_fb_log(FB_LOG)
 
 
-async def start(dut, n, ring_mhz, tuning, dither=True):
-    """Reset with the ring at its corner, write N during the bias wait and start the model loop."""
+async def start(dut, n, ring_mhz, tuning, dither=True, band=None):
+    """Reset with the ring at its corner, write N (and a band override, if given) during the bias wait and
+    start the model loop."""
     set_ring(dut, ring_mhz)
     dut.cnt_period.value = 0.0
     dut.rst_n.value = 0
     await pause(100)
     dut.rst_n.value = 1
+    if band is not None:
+        await apb_write(dut, ADDRESS_OVERRIDE, (1 << 7) | band)
     await write_n(dut, n, dither)
     driver = LoopDriver(dut, tuning)
     cocotb.start_soon(driver.run())
@@ -118,24 +129,83 @@ async def searched_and_locked(dut):
     return await wait_for(dut.gate_en, 1, 150_000)
 
 
-async def cold_start(case, dut, n, tuning):
-    """A cold start: band with the target inside the control range, icode within a step, lock, gate in time."""
+def gain_counts(dut):
+    """The three gain counts that the logic keeps: vmid - step, vmid, vmid + step."""
+    search = dut.dut.search
+    return int(search.count_low.value), int(search.count_mid.value), int(search.count_high.value)
+
+
+def gain_checks(case, dut, tuning, n, label="", driver=None):
+    """icode against rules.gain_code on the logic's own counts, and I_cp x K_vco at the true lock point within
+    10% of the design where a code can reach it; otherwise the code must sit at the pump's nearer end."""
+    band, icode = int(dut.band.value), int(dut.icode.value)
+    counts, target = gain_counts(dut), rules.target_count(n)
+    expected = rules.gain_code(counts, target)
+    try:
+        position = round(rules.lock_position(counts, target), 3)
+    except ValueError:
+        position = None
+    record(case, f"icode as rules.gain_code{label}", icode == expected, icode=icode, rules_icode=expected,
+           counts=list(counts), position_steps=position)
+    try:
+        vctrl = float(tuning.vctrl_for(band, n * 100e6, inside=True))
+    except ValueError:
+        record(case, f"band reaches the target inside the control range{label}", False, band=band)
+        return
+    gain = float(tuning.gain(band, vctrl))
+    ideal = rules.ideal_code(gain)
+    ratio = rules.icp_ua(icode) * gain / 1e6 / DESIGN_PRODUCT
+    figures = dict(band=band, vctrl_lock=round(vctrl, 4), kvco_mhz_v=round(gain / 1e6, 2), icode=icode,
+                   ideal=round(ideal, 2), product_ratio=round(ratio, 4),
+                   vctrl_loop=None if driver is None else round(float(driver.loop.vctrl), 4))
+    if 0 <= ideal <= rules.ICODE_MAX:
+        record(case, f"I_cp x K_vco at the lock point within 10%{label}", abs(ratio - 1) <= PRODUCT_TOLERANCE,
+               **figures)
+    else:
+        end = 0 if ideal < 0 else rules.ICODE_MAX
+        record(case, f"icode at the pump's end, the product beyond its range{label}", icode == end,
+               range_limited=True, **figures)
+
+
+async def cold_start(case, dut, n, tuning, driver=None):
+    """A cold start: band with the target inside the control range, icode by the rule, lock, gate in time."""
     began = now_ns()
     gate = await wait_for(dut.gate_en, 1, COLD_START_US * 1000)
     record(case, "gate on within 150 us", gate is not None,
            us=None if gate is None else round((gate - began) / 1000, 2))
-    band, icode = int(dut.band.value), int(dut.icode.value)
+    band = int(dut.band.value)
     try:
         vctrl = tuning.vctrl_for(band, n * 100e6, inside=True)
     except ValueError:
         vctrl = None
     record(case, "band reaches the target inside the control range", vctrl is not None, band=band,
            vctrl=None if vctrl is None else round(float(vctrl), 3))
-    ideal = rules.ideal_code(float(tuning.gain(band, VMID)))
-    record(case, "icode within one step of the ideal", abs(icode - ideal) <= 1.0, icode=icode,
-           ideal=round(ideal, 2))
+    gain_checks(case, dut, tuning, n, driver=driver)
     record(case, "locked", int(dut.locked.value) == 1)
     return gate is not None
+
+
+async def write_in_lock(case, dut, driver, n, label):
+    """An N write in lock. Inside W (by rules.research on the kept vmid count) the code is recomputed with no
+    force, no search and lock held; beyond it the logic searches again and relocks."""
+    counts = gain_counts(dut)
+    beyond = rules.research(rules.target_count(n), counts[1])
+    distance = (rules.target_count(n) * rules.GAIN_SCALE - counts[1]) * COUNT_HZ / 1e6
+    before = int(dut.icode.value)
+    await write_n(dut, n)
+    if beyond:
+        gate = await searched_and_locked(dut)
+        record(case, f"searches again and relocks{label}", gate is not None, n=n, distance_mhz=round(distance, 2))
+    else:
+        triggers = [RisingEdge(dut.force_vmid), RisingEdge(dut.force_low), RisingEdge(dut.force_high),
+                    FallingEdge(dut.locked)]
+        hold = Timer(WRITE_HOLD_NS * 1000, "ps")
+        fired = await First(*triggers, hold)
+        record(case, f"no force, no search, lock held{label}",
+               fired is hold and int(dut.locked.value) == 1 and int(dut.dut.cal_valid.value) == 1,
+               n=n, distance_mhz=round(distance, 2), icode_before=before)
+    gain_checks(case, dut, driver.tuning, n, label, driver)
+    return beyond
 
 
 # Loss of reference
@@ -211,6 +281,7 @@ async def cold_start_26_00(dut):
     torn, seen = torn_check(rows, written, [rules.n_code(26.0)[1], rules.n_code(26.03)[1]])
     record("N write in lock", "no torn value", not torn and len(seen) == 2, values=sorted(seen))
     record("N write in lock", "no new search", int(dut.dut.cal_valid.value) == 1)
+    gain_checks("N write in lock", dut, tuning, 26.03, driver=driver)
 
     # Standby and wake
     case = "standby and wake at 26.03"
@@ -276,7 +347,7 @@ async def no_band_reaches(dut):
 
     # Loss in the gain calibration, slow ring
     await slow_ring(dut)
-    await wait_for(dut.force_low, 1, 40_000)
+    await wait_for(dut.force_low, 1, 60_000)
     await pause(5_000)
     await lose_reference(case, dut, driver, 1, "in the gain calibration")
     await restore_reference(dut, driver, -2.2)
@@ -373,17 +444,90 @@ async def cold_write_u3(dut):
         driver.stopped = True
         return
     band = int(dut.band.value)
-    count = int(dut.dut.search.band_count.value)
+    count = int(dut.dut.search.count_mid.value)
     target = rules.target_count(26.16)
     expected = rules.research(target, count)
     await write_n(dut, 26.16)
     searched = await wait_for(dut.force_vmid, 1, 200) is not None
-    record(case, "searches again as the W rule says", searched == expected, band=band, band_count=count,
+    record(case, "searches again as the W rule says", searched == expected, band=band, count_mid=count,
            target=target, research=expected)
     if searched:
         await wait_for(dut.gate_en, 1, 150_000)
     band = int(dut.band.value)
     offset_mhz = abs(float(tuning.frequency(band, VMID)) - 26.16 * 100e6) / 1e6
-    record(case, "band's own f(vmid) within W of the target", offset_mhz <= rules.RESEARCH_KHZ / 1000 + 3.2,
+    record(case, "band's own f(vmid) within W of the target", offset_mhz <= (rules.RESEARCH_KHZ + COUNT_HZ / 1e3) / 1e3,
            band=band, offset_mhz=round(offset_mhz, 2))
+    gain_checks(case, dut, tuning, 26.16, driver=driver)
+    driver.stopped = True
+
+
+# Gain calibration at the lock point
+
+async def lock_points(case, dut, corner, ends_of_w):
+    """Cold start at 26.00 on the corner's tuning, then writes that put the lock point 11 MHz above and below
+    the band's own f(vmid); with ends_of_w, writes to both ends of W as the logic reads it (from its vmid count)
+    and one just beyond it, which searches again."""
+    table = TABLES / f"vco_tuning_{corner}.csv"
+    tuning = Tuning.from_table(table)
+    driver = await start(dut, 26.0, RING_FAST_MHZ, tuning)
+    if not await cold_start(case, dut, 26.0, tuning, driver):
+        driver.stopped = True
+        return
+    await pause(2000)
+    band = int(dut.band.value)
+    f_vmid = float(tuning.frequency(band, VMID))
+    for sign in (1, -1):
+        await write_in_lock(case, dut, driver, (f_vmid + sign * LOCK_OFFSET_HZ) / 100e6,
+                            f", lock {sign * LOCK_OFFSET_HZ / 1e6:+.0f} MHz from f(vmid)")
+    if ends_of_w:
+        f_count = gain_counts(dut)[1] * COUNT_HZ
+        for sign in (1, -1):
+            n = (f_count + sign * (rules.RESEARCH_KHZ * 1e3 - W_MARGIN_HZ)) / 100e6
+            beyond = await write_in_lock(case, dut, driver, n, f", {'upper' if sign > 0 else 'lower'} end of W")
+            record(case, f"inside W by the rule, {'upper' if sign > 0 else 'lower'} end", not beyond)
+        n = (f_count + rules.RESEARCH_KHZ * 1e3 + 0.5e6) / 100e6
+        beyond = await write_in_lock(case, dut, driver, n, ", 0.5 MHz beyond W")
+        record(case, "beyond W by the rule", beyond)
+    driver.stopped = True
+
+
+@cocotb.test()
+async def lock_points_tt(dut):
+    """tt tuning: lock points 11 MHz either side of f(vmid), the ends of W and a write beyond it."""
+    await lock_points("lock points, tt tuning", dut, "tt", ends_of_w=True)
+
+
+@cocotb.test()
+async def lock_points_slow(dut):
+    """slow tuning: lock points 11 MHz either side of f(vmid)."""
+    await lock_points("lock points, slow tuning", dut, "slow", ends_of_w=False)
+
+
+@cocotb.test()
+async def lock_points_fast(dut):
+    """fast tuning: lock points 11 MHz either side of f(vmid)."""
+    await lock_points("lock points, fast tuning", dut, "fast", ends_of_w=False)
+
+
+@cocotb.test()
+async def ladder_ends(dut):
+    """tt tuning, band held by the override register: the lock point at vmid - step (a calibration), at vmid +
+    step (beyond W, a search of the same band and a calibration) and at vmid (inside W, a retune)."""
+    case = "lock at the ladder ends, tt tuning"
+    tuning = Tuning.from_table(TUNING_TT)
+    band = min(tuning.bands, key=lambda code: abs(float(tuning.frequency(code, VMID)) - 2.6e9))
+    step = rules.GAIN_STEP_MV * 1e-3
+
+    def n_at(vctrl):
+        return float(tuning.frequency(band, vctrl)) / 100e6
+
+    driver = await start(dut, n_at(VMID - step), RING_FAST_MHZ, tuning, band=band)
+    if not await cold_start(case, dut, n_at(VMID - step), tuning, driver):
+        driver.stopped = True
+        return
+    record(case, "band held by the override", int(dut.band.value) == band, band=int(dut.band.value))
+    await pause(2000)
+    for vctrl, label in ((VMID + step, ", lock at vmid + step"), (VMID, ", lock at vmid")):
+        await write_in_lock(case, dut, driver, n_at(vctrl), label)
+        await pause(2000)
     driver.stopped = True

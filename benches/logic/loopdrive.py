@@ -28,6 +28,8 @@ FILTER = Filter(120e-12, 11e3, 3e-12, 15e3, 1.5e-12, 0.6e-12)
 T_REF_NS = 10.0
 VMID = 0.85
 FORCE_STEP = rules.GAIN_STEP_MV / 1000
+# ladder and switch between a force level and vcp, the larger of analog/cp.sp's 2.3 to 4.1 kOhm
+FORCE_OHM = 4.1e3
 
 
 def icp(icode):
@@ -72,7 +74,7 @@ class LoopDriver:
     def __init__(self, dut, tuning, *, release_seed=1, release_latency=rules.RELEASE_LATENCY):
         self.dut = dut
         self.tuning = tuning
-        self.loop = Loop(FILTER, vctrl=0.0, fb_first=None)
+        self.loop = Loop(FILTER, vctrl=0.0, fb_first=None, r_force=FORCE_OHM)
         self.offset_ns = None
         self.running = False
         self.release_at_ns = None

@@ -20,7 +20,7 @@ RTL = ["echlo_pkg", "echlo_sync", "echlo_reset_sync", "echlo_handoff", "mash111"
        "lock_detect", "lor_detect", "feedback_control", "echlo_logic"]
 SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in RTL]
 CASES = ["cold_start_25_35", "cold_start_26_00", "cold_start_26_65", "no_band_reaches", "standby_s1",
-         "cold_write_u3"]
+         "cold_write_u3", "lock_points_tt", "lock_points_slow", "lock_points_fast", "ladder_ends"]
 LOR_LIMIT = 4.0
 LOR_RINGS = 5
 LOR_TRIALS = LOR_RINGS * 2 * 16
