@@ -35,9 +35,9 @@ modulator takes a new N whole on one fb edge (R15), and it can take it whenever 
 | updn | in | async | UP or DN from the PFD |
 | vco_en | out | | oscillator on |
 | band[4:0] | out | refclk | MIM bank; a bit at 1 switches its MIM in, so a higher code is a lower frequency |
-| force_vmid, force_low, force_high | out | refclk | pump ties vctrl to vmid, vmid − 0.2 V or vmid + 0.2 V |
+| force_vmid, force_low, force_high | out | refclk | pump ties vctrl to vmid or one ladder step (vdd / 9, 0.2 V at 1.8 V) below or above it |
 | cp_en, pfd_en | out | | pump and PFD on; both start on a falling edge of the reference |
-| icode[4:0] | out | refclk | pump code, I_cp = 4 µA × (20 + icode) |
+| icode[4:0] | out | refclk | pump code, I_cp = 3.55 µA × (17 + icode), 60.35 to 170.4 µA; may step in lock after an N write inside W |
 | div_rst | out | | dividers held |
 | pre_p_m1[2:0], pre_s[1:0] | out | fbclk | first count after the dividers' release: 4 (pre_p_m1 + 1) − pre_s VCO cycles |
 | p_m1[2:0], s[1:0] | out | fbclk | the modulator's codes, N_inst = 4 (p_m1 + 1) − s |
@@ -55,7 +55,7 @@ clock is gone. Each output is a flip-flop or flip-flops gated together, so none 
 | 0x04 | CONTROL | 0 standby | 0 | 1 parks the oscillator; 0 wakes it |
 | 0x08 | OVERRIDE | 4:0 band, 7 band_en, 12:8 icode, 15 icode_en | 0 | a set enable skips the search or the gain calibration and uses the value given |
 | 0x0C | STATUS | 0 locked, 1 lor, 2 cal_fail, 3 cal_valid, 4 parked | | read only, through two-flop synchronisers |
-| 0x10 | CALIBRATION | 4:0 band, 12:8 icode | | read only; stable while cal_valid is set |
+| 0x10 | CALIBRATION | 4:0 band, 12:8 icode | | read only; taken through a hold register and toggle, so a read is always whole |
 
 A write to a read-only register or an access to any other address returns PSLVERR. PREADY is always high.
 
@@ -72,7 +72,7 @@ state but LOST to LOST at the first reference edge that sees lor.
 | FAIL | cal_fail high, gate off, pump off | an N write |
 | RELEASE | dividers released on this edge | one period |
 | LOCKING | pump and PFD on (from the next falling edge), lock detector on | lock |
-| LOCKED | gate on | unlock, standby, or an N write beyond W |
+| LOCKED | gate on; an N write inside W retunes icode | unlock, standby, or an N write beyond W |
 | PARK | gate off, park request to the feedback domain | the feedback domain has parked |
 | PARKED | oscillator parked, dividers held, pump off | standby cleared |
 | HOLD | oscillator on, dividers held | WAKE_HOLD = 12 periods (at least 100 ns) |
@@ -90,7 +90,7 @@ state but LOST to LOST at the first reference edge that sees lor.
 | LOCKING | LOCKED | locked; the gate turns on |
 | LOCKING | START | no lock in LOCK_TIMEOUT = 16384 periods |
 | LOCKED | LOCKING | lock lost (the gate stays on while the loop pulls back in) |
-| LOCKED, LOCKING | START | an N write whose target lies more than W from the band's own search count |
+| LOCKED, LOCKING | START | an N write whose target lies more than W from the band's own f(vmid) |
 | LOCKED | PARK | standby |
 | PARK | PARKED | parked |
 | PARK, PARKED | HOLD | standby cleared |
@@ -104,34 +104,68 @@ after the wake. Standby is taken from lock only.
 
 ## Cold start
 
-With the tt tuning table and the model, the gate comes on 111.8 µs after the N write that follows reset, at
-N = 25.35, 26.0 and 26.65 alike (`signoff sim signoff/echlo.toml logic --out build/logic/logic`, RTL in Icarus
-with the loop in the model):
+With the tt tuning table and the model, the gate comes on 132.6 µs after the N write that follows reset, at
+N = 25.35, 26.0 and 26.65 alike, and at the slow and fast tables too (`signoff sim signoff/echlo.toml logic
+--corner tt --out build/logic/run1`, RTL in Icarus with the loop in the model). The steps add up as follows:
 
 | step | time | what |
 |---|---|---|
 | bias | 0.64 µs | 64 periods |
-| oscillator and force | 20.5 µs | VCO_WAIT = 2048 periods: the force reaches vcp through 17 kΩ and C1 charges through R1, a 3.4 µs time constant |
+| oscillator and force | 20.5 µs | VCO_WAIT = 2048 periods for the oscillator's start and vctrl forced up from 0 V |
 | band search | 6 × 2.6 µs | five trials and one neighbour, 256 periods each |
-| gain calibration | 2 × 30.7 µs | 1024 periods to settle at vmid − 0.2 V, then 2048 counted; the same at vmid + 0.2 V |
+| vmid count | 20.5 µs | 2048 periods on the chosen band, with no new settle since vctrl is already at vmid |
+| step counts | 2 × 30.7 µs | 1024 periods to settle at vmid − step, then 2048 counted; the same at vmid + step |
+| pump code | about 0.7 µs | serial multiply and one candidate code a period |
 | back to vmid | 10.2 µs | RELEASE_WAIT, so C1 is back at vmid when the pump starts |
-| lock | about 5 µs | acquisition and 256 clean samples |
+| lock | about 2.5 µs | acquisition and 256 clean samples |
+
+The third count costs 20.5 µs over the two-count calibration, which leaves 17 µs of the 150 µs allowed. With
+the band overridden the search is skipped and the gate comes on at 116.6 µs (same run).
 
 ## Band search and gain calibration
 
 The target count is the cntclk count that N × 100 MHz gives in 256 reference periods, 32 N, held with 5
 fraction bits. Five trials set the band bits from the top, keeping a bit while the band's count still reaches
 the target; the count at the last trial's neighbour then brackets the target and the nearer band is taken (U3).
-A count step is 3.125 MHz, so the band's f(vmid) is known to a count.
+A search count step is 3.125 MHz.
 
-K_vco comes from two counts of 2048 periods at vmid − 0.2 V and vmid + 0.2 V (0.39 MHz a count). The pump code is
-the one whose (20 + icode) × (count_high − count_low) lies nearest 2553.6, the design's 133 µA × 75 MHz/V in
-those units; a step of the code is 2 to 5% of I_cp, so the product lands within about 3% of the design plus the
-count's 1.3% (R2, U6). cal_fail is raised when the straight line through the two counts does not reach the
-target between 0.3 and 1.4 V.
+The gain calibration then takes three counts of 2048 periods (0.39 MHz a count) on the chosen band: at vmid
+first, straight after the search, then at vmid − step and vmid + step, the pump's force levels one ladder step
+(vdd / 9) either side. The two differences are the secants below and above vmid, in counts a step, and each is
+the oscillator's gain at its own midpoint, half a step from vmid. We do not take the gain at vmid itself, because
+the loop locks wherever the target lies, up to W from f(vmid), and K_vco there can differ by 15% or more from
+its value at vmid (X1). Instead:
 
-A later N write searches again when the new target lies more than W = 15 MHz (154 thirty-seconds of a count)
-from the band's own count kept from the search (S6, U3).
+1. The lock point is predicted on the piecewise line through the three counts, with the target scaled to the
+   gain window (8 × the search target). The secant on the target's side gives its distance from vmid in steps,
+   x = (8 T − C_mid) / secant, and past either end the end segment is extended.
+2. K at the lock point is interpolated between the secants at −½ and +½ step, and held at the nearer secant
+   outside them.
+3. icode is the code whose (17 + icode) × K lies nearest 1438.6 counts a step, the design's 133 µA × 75 MHz/V
+   in these units (GAIN_TARGET = 23018 sixteenths); a tie goes to the lower code.
+
+The logic has no divider, so both x and K are kept as fractions and compared by cross products. A serial
+multiplier takes one bit of the secant and one of the secants' difference each reference period, which gives
+K × 2 span and 2 span × GAIN_TARGET (span is the secant in 32nds of a count) in about 16 periods; the 32 codes
+are then tried one a period. `benches/logic/rules.py` computes the same integers (`rules.gain_code`,
+`rules.lock_position`, `rules.reaches`), and `tests/test_logic_rtl.py` runs the RTL against it on 430 sets of
+counts and targets.
+
+For example, the tt cold start at N = 26.00 (band 13 in `build/logic/run1`) counted 6596, 6651 and 6713, so the
+secants are 55 and 62 counts a step. The target, 832 × 8 = 6656 counts, lies 5 counts above the vmid count,
+x = 0.08 step, and K interpolates to 59.1 counts a step (115.4 MHz/V). The nearest code is 7, I_cp = 85.2 µA,
+and the product is 0.986 of the design with the table's own gain at the lock point.
+
+The code step is 2.1 to 5.9% of I_cp and a count is 1.7 to 2.6% of a secant at 75 to 115 MHz/V, so the product
+lands within about ±5% of the design at the lock point wherever a code can reach it, inside the ±10% that the
+loop's bandwidth needs (U6). cal_fail is raised when either secant does not rise, or when the predicted lock
+point lies outside the control range, 0.3 to 1.4 V (2.75 steps either side of vmid).
+
+The counts are kept. An N write whose target lies within W = 12 MHz of the band's own f(vmid) does not search
+again; band_search recomputes icode from the kept counts for the new lock point, with no force and no relock,
+and the pump takes the new code as a gain step in lock (X2). The distance is read from the vmid gain count
+(RESEARCH_LIMIT = 983 thirty-seconds of a gain count, 12.0 MHz), which is eight times finer than the search
+count. A write further away searches again (S6, U3). A write while parked is acted on after the wake.
 
 ## Lock detector
 
@@ -197,42 +231,61 @@ PFD start on the next falling edge, and the gate turns on after lock with 64 sam
 `benches/logic/run.py` is the `logic` bench (`signoff sim signoff/echlo.toml logic`). It runs three things:
 
 - the cases of `benches/logic/bench.py` in Icarus under cocotb, with the loop closed around the model
-  (`model/timedomain.py`, `model/vco.py` with `doc/tables/vco_tuning_tt.csv`): cold starts at N = 25.35, 26.0
-  and 26.65; an N write in lock; standby and wake; 1 ms in lock with dither; a swallowed fb pulse; an oscillator
-  that no band can bring to the target; the S1 standby after 25.25 and a write of 26.0; losses of reference in
-  lock, in the search, in the gain calibration, in standby and in the wake hold; and the −40 °C search at 26.00
-  with a write of 26.16, which needs a tuning table at the fast corner (`doc/tables/vco_tuning_fast.csv`);
+  (`model/timedomain.py`, `model/vco.py` with the tuning tables `doc/tables/vco_tuning_*.csv`, read when the
+  case runs): cold starts at N = 25.35, 26.0 and 26.65; an N write in lock; standby and wake; 1 ms in lock with
+  dither; a swallowed fb pulse; an oscillator that no band can bring to the target; the S1 standby after 25.25
+  and a write of 26.0; losses of reference in lock, in the search, in the gain calibration, in standby and in
+  the wake hold; the −40 °C search at 26.00 with a write of 26.16 (the fast table stands in for −40 °C); lock
+  points 11 MHz above and below the band's own f(vmid) with the tt, slow and fast tables; writes to both ends
+  of W and 0.5 MHz beyond it; and, with the band held by the override register, lock points at vmid − step
+  (a calibration), vmid + step (a search of the same band) and vmid (a retune);
 - the loss-of-reference sweep above, and 10,000 reference periods at each ring speed with 50 ps of jitter, which
   must never flag;
 - the reset test (`benches/logic/tb_reset.sv`): inputs, clocks and state start unknown, and every output bit
   must be 0 or 1 from reset onwards.
 
+After every calibration and every write in lock the case checks that icode equals `rules.gain_code` on the
+logic's own three counts, and that I_cp × K_vco at the true lock point, with K_vco from the tuning table, lies
+within ±10% of 133 µA × 75 MHz/V. Where the table's gain needs a code outside 0 to 31 the code must sit at
+the nearer end instead, and the check says so (`range_limited`); no case needed that with the present tables.
+A write inside W must also leave every force low, cal_valid set and lock held for 20 µs.
+
 The model has no input for a missing reference, so while the reference is lost the bench takes the model's pump
-as held; the logic holds it within 4 periods anyway.
+as held; the logic holds it within 4 periods anyway. The model's force resistance is 4.1 kΩ, the larger of the
+pump's 2.3 to 4.1 kΩ.
 
 ### Results
 
-From `signoff sim signoff/echlo.toml logic --out build/logic/logic` (RTL in Icarus, loop in the model with the
-tt tuning table, lor_osc at 150 and 450 MHz as set by the bench; 238 s of CPU, 1.95 ms simulated):
+From `signoff sim signoff/echlo.toml logic --corner tt --out build/logic/run1` (RTL in Icarus, loop in the model
+with the tuning tables of this tree, lor_osc at 150 and 450 MHz as set by the bench; 146 s of CPU):
 
 | figure | value | limit |
 |---|---|---|
-| failures | 2 | 0 |
+| failures | 0 | 0 |
 | cal_fail_flagged | 1 | 1 |
-| lor_periods | 3.30 (stuck high in lock, 150 MHz ring) | at most 4 |
+| lor_periods | 3.00 (the sweep, stuck high, 200 MHz ring) | at most 4 |
 | reset_unknowns | 0 | 0 |
 
 | case | result |
 |---|---|
-| cold starts at 25.35, 26.0, 26.65 | bands 18, 14, 10 (vctrl at lock 0.888, 0.903, 0.876 V), icode 15, 12, 10 against 14.4, 12.1, 10.0, gate on at 111.8 µs |
-| N write in lock, 26.0 to 26.03 | lock held, the modulator saw only the old and the new frac, no search |
-| standby and wake at 26.03 | parked at the first edge allowed (its residue passed), first count 26 as computed from the residue |
-| S1: 25.25, then 26.0 with the first accumulator at 0.5 | parked at the 16th edge with the residue held at 0.5, first count 27 as computed |
-| losses of reference | lor after 3.30, 1.08, 1.21, 2.78, 1.12 and 2.99 periods (lock, lock, search, gain calibration, standby, wake hold); a search after the two losses during calibration, a wake after the others |
+| cold starts at 25.35, 26.0, 26.65 (tt) | bands 18, 13, 8 at 0.858, 0.868, 0.847 V; icode 9, 7, 6 as the rule gives; I_cp × K_vco 0.997, 0.987, 0.998 of the design; gate on at 132.6 µs |
+| lock 11 MHz from f(vmid), tt | +10.8 MHz: icode 7 to 6, 0.985; −11.1 MHz: 6 to 9, 1.001; lock held, no force |
+| lock 11 MHz from f(vmid), slow | +11.1 MHz: 9 to 10, 1.008; −10.9 MHz: 10 to 9, 0.996 |
+| lock 11 MHz from f(vmid), fast | +10.8 MHz: 7 to 6, 1.023; −11.2 MHz: 6 to 10, 1.017 |
+| ends of W, tt | +11.8 and −11.9 MHz by the count: retuned to 6 and 9, 0.989 and 0.996, no search; +12.5 MHz searched and relocked on band 12, 0.988 |
+| ladder ends, tt, band 13 held | vmid − step: x = −1.01, icode 9, 0.941; vmid + step: searched, x = +1.01, icode 6, 1.040; vmid: retuned, x = 0.01, icode 8, 1.018 |
+| N write in lock, 26.0 to 26.03 | lock held, the modulator saw only the old and the new frac, no search, icode 7 kept (1.000) |
+| standby and wake at 26.03 | parked at the first edge allowed (its residue passed), first count 25 as computed from the residue (−0.12 cycles) |
+| S1: 25.25, then 26.0 with the first accumulator at 0.5 | parked at the 16th edge with the residue held at −0.5 cycles, first count 25 as computed |
+| losses of reference | lor after 2.76, 1.22, 1.26, 2.84, 1.25 and 2.67 periods (lock, lock, search, gain calibration, standby, wake hold); a search after the two losses during calibration, a wake after the others |
 | no band reaches the target | cal_fail raised, gate and pump off, a later write searches again |
 | 1 ms in lock with dither | no lor, no lock drop |
 | swallowed fb pulse | lock dropped at the next falling edge (doc/failures/logic-swallowed-pulse.md) |
-| −40 °C search at 26.00, write 26.16 | missed: no tuning table at the fast corner yet |
+| −40 °C search at 26.00, write 26.16 | searched again as the W rule says (19.0 MHz from the vmid count), band 18, 3.4 MHz from f(vmid), 0.987 |
+
+The ratios are I_cp × K_vco at the lock point over the design product. With these tables K_vco at the lock
+points is 102 to 127 MHz/V, so the codes sit at 6 to 10; the tables are from the varactor taps before
+revision 4.
 
 The sweep's worst is 3.00 periods (200 MHz ring, stuck high). With the deliberate fault
 `tests/faults/lor_threshold.patch` (the quiet threshold doubled) applied to a copy of the tree, the same bench
