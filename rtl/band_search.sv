@@ -98,44 +98,64 @@ module band_search
   // above the vmid count in 2^-TARGET_FRAC counts, so the lock point lies offset / span steps from vmid.
   localparam int SECANT_WIDTH = COUNT_BITS + 2;
   localparam int OFFSET_WIDTH = COUNT_BITS + TARGET_FRAC + 3;
-  localparam int WIDE         = 2 * COUNT_BITS + TARGET_FRAC + ICODE_BITS + GAIN_FRAC + 16;
+  localparam int UNITS_WIDTH  = $clog2(ICP_OFFSET + ICODE_MAX + 1);
 
   logic signed [SECANT_WIDTH-1:0] below, above, secant, difference;
   logic signed [OFFSET_WIDTH-1:0] offset, span;
-  logic                           outside;
+  logic                           rising, outside;
 
   assign secant     = offset > 0 ? above : below;
   assign span       = OFFSET_WIDTH'(secant) <<< TARGET_FRAC;
+  assign rising     = secant > 0;
   assign outside    = (offset <<< 1) <= -span || (offset <<< 1) >= span;
   assign difference = above - below;
 
   // Serial multiplier
-  // gain / (2 span) is K at the lock point, and reference = 2 span GAIN_TARGET. One pass over the bits of
-  // secant and of |above - below| gives
-  //   gain      = 2^TARGET_FRAC secant (below + above) + 2 offset (above - below)   between the midpoints
+  // gain / (2 span) is K at the lock point and reference = 2 span GAIN_TARGET. Three passes, one multiplier
+  // bit a cycle, give
+  //   reference = 2^(TARGET_FRAC+1) GAIN_TARGET secant
+  //   gain      = 2^TARGET_FRAC (below + above) secant + 2 offset (above - below)   between the midpoints
   //   gain      = 2^(TARGET_FRAC+1) secant^2                                         outside them
-  //   reference = 2^(TARGET_FRAC+1) secant GAIN_TARGET
+  // and gain stays under 2^(2 COUNT_BITS + TARGET_FRAC + 2), which sets the width.
+  localparam int WIDE = 2 * COUNT_BITS + TARGET_FRAC + 2 + GAIN_FRAC + UNITS_WIDTH + 2;
   localparam logic signed [WIDE-1:0] REFERENCE_UNIT = WIDE'(GAIN_TARGET) <<< (TARGET_FRAC + 1);
 
-  logic signed [WIDE-1:0]         partial_reference, partial_secant, partial_cross;
-  logic signed [WIDE-1:0]         addend_reference, addend_secant, addend_cross;
-  logic        [SECANT_WIDTH-1:0] bits_secant, bits_cross;
-  logic                           cross_negative;
+  logic [1:0]                     pass;
+  logic signed [WIDE-1:0]         multiplicand, accumulator;
+  logic        [SECANT_WIDTH-1:0] multiplier;
   logic signed [WIDE-1:0]         gain, reference;
 
-  // Gain code: |(ICP_OFFSET + i) gain 2^GAIN_FRAC - reference| at its least, i from 0 up
-  logic signed [WIDE-1:0]         product, product_error, best_error;
-  logic [$clog2(ICP_OFFSET + ICODE_MAX + 1)-1:0] units;
+  // Gain code
+  // product = units x gain x 2^GAIN_FRAC rises with units, so the nearest code is the one where it first
+  // reaches reference or the one before; a tie goes to the lower code.
+  logic signed [WIDE-1:0]         product, step;
+  logic [UNITS_WIDTH-1:0]         units;
   logic [ICODE_BITS-1:0]          best_code;
+  logic                           lower_nearer;
 
-  assign product_error = product > reference ? product - reference : reference - product;
+  assign step         = gain <<< GAIN_FRAC;
+  assign lower_nearer = (reference <<< 1) + step <= (product <<< 1);
 
   // Reach: both secants rise and the lock point lies inside the control range
-  localparam int REACH_WIDTH = OFFSET_WIDTH + 12;
+  // offset GAIN_STEP_MV <= span RANGE_*_MV, with the three constants divided by their common factor (50) to
+  // keep the constant multipliers small.
+  function automatic int common_factor(input int first, input int second);
+    int a = first, b = second, rest;
+    while (b != 0) begin
+      rest = a % b;
+      a = b;
+      b = rest;
+    end
+    return a;
+  endfunction
+
+  localparam int REACH_COMMON = common_factor(GAIN_STEP_MV, common_factor(RANGE_LOW_MV, RANGE_HIGH_MV));
+  localparam int REACH_WIDTH  = OFFSET_WIDTH + 12;
   logic signed [REACH_WIDTH-1:0] reach_offset, reach_span;
 
-  assign reach_offset = REACH_WIDTH'(offset) * REACH_WIDTH'(GAIN_STEP_MV);
-  assign reach_span   = REACH_WIDTH'(span) * REACH_WIDTH'(offset > 0 ? RANGE_HIGH_MV : RANGE_LOW_MV);
+  assign reach_offset = REACH_WIDTH'(offset) * REACH_WIDTH'(GAIN_STEP_MV / REACH_COMMON);
+  assign reach_span   = offset > 0 ? REACH_WIDTH'(span) * REACH_WIDTH'(RANGE_HIGH_MV / REACH_COMMON)
+                                   : REACH_WIDTH'(span) * REACH_WIDTH'(RANGE_LOW_MV / REACH_COMMON);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -165,19 +185,13 @@ module band_search
       below             <= '0;
       above             <= '0;
       offset            <= '0;
-      partial_reference <= '0;
-      partial_secant    <= '0;
-      partial_cross     <= '0;
-      addend_reference  <= '0;
-      addend_secant     <= '0;
-      addend_cross      <= '0;
-      bits_secant       <= '0;
-      bits_cross        <= '0;
-      cross_negative    <= 1'b0;
+      pass              <= '0;
+      multiplicand      <= '0;
+      accumulator       <= '0;
+      multiplier        <= '0;
       gain              <= '0;
       reference         <= '0;
       product           <= '0;
-      best_error        <= '0;
       best_code         <= '0;
       units             <= '0;
     end else if (cancel && busy) begin
@@ -315,53 +329,57 @@ module band_search
         end
 
         SETUP: begin
-          partial_reference <= '0;
-          partial_secant    <= '0;
-          partial_cross     <= '0;
-          addend_reference  <= REFERENCE_UNIT;
-          addend_secant     <= outside ? WIDE'(secant) <<< 1 : WIDE'(below) + WIDE'(above);
-          addend_cross      <= WIDE'(offset) <<< 1;
-          bits_secant       <= secant > 0 ? secant : '0;
-          bits_cross        <= (secant > 0 && !outside) ? (difference < 0 ? -difference : difference) : '0;
-          cross_negative    <= difference < 0;
-          state             <= MULTIPLY;
+          pass         <= '0;
+          accumulator  <= '0;
+          multiplicand <= REFERENCE_UNIT;
+          multiplier   <= rising ? SECANT_WIDTH'(secant) : '0;
+          state        <= MULTIPLY;
         end
 
-        // One bit of each multiplier a cycle
         MULTIPLY: begin
-          if (bits_secant != '0 || bits_cross != '0) begin
-            if (bits_secant[0]) begin
-              partial_reference <= partial_reference + addend_reference;
-              partial_secant    <= partial_secant + addend_secant;
-            end
-            if (bits_cross[0]) partial_cross <= partial_cross + addend_cross;
-            addend_reference <= addend_reference <<< 1;
-            addend_secant    <= addend_secant <<< 1;
-            addend_cross     <= addend_cross <<< 1;
-            bits_secant      <= bits_secant >> 1;
-            bits_cross       <= bits_cross >> 1;
+          if (multiplier != '0) begin
+            if (multiplier[0]) accumulator <= accumulator + multiplicand;
+            multiplicand <= multiplicand <<< 1;
+            multiplier   <= multiplier >> 1;
           end else begin
-            gain      <= (partial_secant <<< TARGET_FRAC)
-                         + (cross_negative ? -partial_cross : partial_cross);
-            reference <= partial_reference;
-            product   <= '0;
-            units     <= '0;
-            state     <= GAIN;
+            accumulator <= '0;
+            pass        <= pass + 1'b1;
+            case (pass)
+              2'd0: begin
+                reference    <= accumulator;
+                multiplicand <= outside ? WIDE'(secant) <<< 1 : WIDE'(below) + WIDE'(above);
+                multiplier   <= rising ? SECANT_WIDTH'(secant) : '0;
+              end
+              2'd1: begin
+                gain         <= accumulator <<< TARGET_FRAC;
+                multiplicand <= WIDE'(offset) <<< 1;
+                multiplier   <= (rising && !outside) ? SECANT_WIDTH'(difference < 0 ? -difference : difference)
+                                                     : '0;
+              end
+              default: begin
+                gain    <= difference < 0 ? gain - accumulator : gain + accumulator;
+                product <= '0;
+                units   <= '0;
+                state   <= GAIN;
+              end
+            endcase
           end
         end
 
-        // One multiple of the gain a cycle; codes from ICP_OFFSET units up are judged
+        // One multiple of the gain a cycle, codes judged from ICP_OFFSET units up
         GAIN: begin
-          if (units >= $bits(units)'(ICP_OFFSET)) begin
-            if (units == $bits(units)'(ICP_OFFSET) || product_error < best_error) begin
-              best_code  <= ICODE_BITS'(units - $bits(units)'(ICP_OFFSET));
-              best_error <= product_error;
-            end
-          end
-          if (units == $bits(units)'(ICP_OFFSET + ICODE_MAX)) begin
+          if (units >= UNITS_WIDTH'(ICP_OFFSET) && product >= reference) begin
+            if (units != UNITS_WIDTH'(ICP_OFFSET) && lower_nearer)
+              best_code <= ICODE_BITS'(units - UNITS_WIDTH'(ICP_OFFSET + 1));
+            else
+              best_code <= ICODE_BITS'(units - UNITS_WIDTH'(ICP_OFFSET));
             state <= REACH;
+          end else if (units == UNITS_WIDTH'(ICP_OFFSET + ICODE_MAX)) begin
+            // Never reached: the largest code for a rising gain, the smallest for none
+            best_code <= gain > 0 ? ICODE_BITS'(ICODE_MAX) : '0;
+            state     <= REACH;
           end else begin
-            product <= product + (gain <<< GAIN_FRAC);
+            product <= product + step;
             units   <= units + 1'b1;
           end
         end

@@ -69,7 +69,8 @@ def test_lor_fault_is_caught(tmp_path):
 
 def gain_cases(seed=7, count=400):
     """(low, mid, high, target in 32nds) lines: random secants and lock points, the secants' midpoints and the
-    ladder ends exactly, flat and falling secants, and counts near the counter's top with the widest target."""
+    ladder ends exactly, ties, flat and falling secants, and counts near the counter's top with the widest
+    target."""
     random = np.random.default_rng(seed)
     cases = []
     for _ in range(count):
@@ -84,6 +85,8 @@ def gain_cases(seed=7, count=400):
         for position in (-2.75, -1, -0.5, 0, 0.5, 1, 2.75):
             secant = above if position > 0 else below
             cases.append((mid - below, mid, mid + above, int(round((mid + position * secant) * 4))))
+    # two codes equally near, found by search with rules.py: the lower must be taken
+    cases += [(6636, 6656, 6722, 26701), (6635, 6656, 6728, 26680), (6634, 6656, 6737, 26651)]
     cases += [(6656, 6656, 6656, 26624), (6694, 6656, 6617, 26624), (6617, 6656, 6656, 26700),
               (6600, 6656, 6650, 26580), (16000, 16200, 16383, (1 << rules.TARGET_WIDTH) - 1), (0, 40, 80, 160), (0, 0, 0, 32)]
     return cases

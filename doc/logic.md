@@ -104,9 +104,9 @@ after the wake. Standby is taken from lock only.
 
 ## Cold start
 
-With the tt tuning table and the model, the gate comes on 132.6 µs after the N write that follows reset, at
+With the tt tuning table and the model, the gate comes on 132.5 µs after the N write that follows reset, at
 N = 25.35, 26.0 and 26.65 alike, and at the slow and fast tables too (`signoff sim signoff/echlo.toml logic
---corner tt --out build/logic/run1`, RTL in Icarus with the loop in the model). The steps add up as follows:
+--corner tt --out build/logic/run2`, RTL in Icarus with the loop in the model). The steps add up as follows:
 
 | step | time | what |
 |---|---|---|
@@ -115,12 +115,12 @@ N = 25.35, 26.0 and 26.65 alike, and at the slow and fast tables too (`signoff s
 | band search | 6 × 2.6 µs | five trials and one neighbour, 256 periods each |
 | vmid count | 20.5 µs | 2048 periods on the chosen band, with no new settle since vctrl is already at vmid |
 | step counts | 2 × 30.7 µs | 1024 periods to settle at vmid − step, then 2048 counted; the same at vmid + step |
-| pump code | about 0.7 µs | serial multiply and one candidate code a period |
+| pump code | under 1 µs | serial multiply, then one code a period |
 | back to vmid | 10.2 µs | RELEASE_WAIT, so C1 is back at vmid when the pump starts |
 | lock | about 2.5 µs | acquisition and 256 clean samples |
 
 The third count costs 20.5 µs over the two-count calibration, which leaves 17 µs of the 150 µs allowed. With
-the band overridden the search is skipped and the gate comes on at 116.6 µs (same run).
+the band overridden the search is skipped and the gate comes on at 116.4 µs (same run).
 
 ## Band search and gain calibration
 
@@ -145,20 +145,22 @@ its value at vmid (X1). Instead:
    in these units (GAIN_TARGET = 23018 sixteenths); a tie goes to the lower code.
 
 The logic has no divider, so both x and K are kept as fractions and compared by cross products. A serial
-multiplier takes one bit of the secant and one of the secants' difference each reference period, which gives
-K × 2 span and 2 span × GAIN_TARGET (span is the secant in 32nds of a count) in about 16 periods; the 32 codes
-are then tried one a period. `benches/logic/rules.py` computes the same integers (`rules.gain_code`,
-`rules.lock_position`, `rules.reaches`), and `tests/test_logic_rtl.py` runs the RTL against it on 430 sets of
-counts and targets.
+multiplier, one bit a reference period in three passes, gives K × 2 span and 2 span × GAIN_TARGET (span is the
+secant in 32nds of a count). The product (17 + icode) × K × 2 span then grows by one step of the code a period
+until it first reaches the reference, and the nearer of that code and the one before is taken. The whole takes
+under 1 µs. `benches/logic/rules.py` computes the same integers (`rules.gain_code`, `rules.lock_position`,
+`rules.reaches`), and `tests/test_logic_rtl.py` runs the RTL against it on 431 sets of counts and targets,
+ties among them.
 
-For example, the tt cold start at N = 26.00 (band 13 in `build/logic/run1`) counted 6596, 6651 and 6713, so the
+For example, the tt cold start at N = 26.00 (band 13 in `build/logic/run2`) counted 6596, 6651 and 6713, so the
 secants are 55 and 62 counts a step. The target, 832 × 8 = 6656 counts, lies 5 counts above the vmid count,
 x = 0.08 step, and K interpolates to 59.1 counts a step (115.4 MHz/V). The nearest code is 7, I_cp = 85.2 µA,
 and the product is 0.986 of the design with the table's own gain at the lock point.
 
-The code step is 2.1 to 5.9% of I_cp and a count is 1.7 to 2.6% of a secant at 75 to 115 MHz/V, so the product
-lands within about ±5% of the design at the lock point wherever a code can reach it, inside the ±10% that the
-loop's bandwidth needs (U6). cal_fail is raised when either secant does not rise, or when the predicted lock
+The code step is 2.1 to 5.9% of I_cp and a count is 1.7 to 2.6% of a secant at 75 to 115 MHz/V, so between
+the secants' midpoints the product lands within about ±5% of the design wherever a code can reach it. Beyond
+them K is held at the nearer secant and the gain's own slope adds to that: with the tt table the lock points at
+the ladder ends give 0.941 and 1.040 (`build/logic/run2`), inside the ±10% that the loop's bandwidth needs (U6). cal_fail is raised when either secant does not rise, or when the predicted lock
 point lies outside the control range, 0.3 to 1.4 V (2.75 steps either side of vmid).
 
 The counts are kept. An N write whose target lies within W = 12 MHz of the band's own f(vmid) does not search
@@ -256,19 +258,19 @@ pump's 2.3 to 4.1 kΩ.
 
 ### Results
 
-From `signoff sim signoff/echlo.toml logic --corner tt --out build/logic/run1` (RTL in Icarus, loop in the model
-with the tuning tables of this tree, lor_osc at 150 and 450 MHz as set by the bench; 146 s of CPU):
+From `signoff sim signoff/echlo.toml logic --corner tt --out build/logic/run2` (RTL in Icarus, loop in the model
+with the tuning tables of this tree, lor_osc at 150 and 450 MHz as set by the bench; 154 s of CPU):
 
 | figure | value | limit |
 |---|---|---|
 | failures | 0 | 0 |
 | cal_fail_flagged | 1 | 1 |
-| lor_periods | 3.00 (the sweep, stuck high, 200 MHz ring) | at most 4 |
+| lor_periods | 3.18 (stuck high in the gain calibration, 150 MHz ring) | at most 4 |
 | reset_unknowns | 0 | 0 |
 
 | case | result |
 |---|---|
-| cold starts at 25.35, 26.0, 26.65 (tt) | bands 18, 13, 8 at 0.858, 0.868, 0.847 V; icode 9, 7, 6 as the rule gives; I_cp × K_vco 0.997, 0.987, 0.998 of the design; gate on at 132.6 µs |
+| cold starts at 25.35, 26.0, 26.65 (tt) | bands 18, 13, 8 at 0.858, 0.868, 0.847 V; icode 9, 7, 6 as the rule gives; I_cp × K_vco 0.997, 0.987, 0.998 of the design; gate on at 132.5 µs |
 | lock 11 MHz from f(vmid), tt | +10.8 MHz: icode 7 to 6, 0.985; −11.1 MHz: 6 to 9, 1.001; lock held, no force |
 | lock 11 MHz from f(vmid), slow | +11.1 MHz: 9 to 10, 1.008; −10.9 MHz: 10 to 9, 0.996 |
 | lock 11 MHz from f(vmid), fast | +10.8 MHz: 7 to 6, 1.023; −11.2 MHz: 6 to 10, 1.017 |
@@ -277,7 +279,7 @@ with the tuning tables of this tree, lor_osc at 150 and 450 MHz as set by the be
 | N write in lock, 26.0 to 26.03 | lock held, the modulator saw only the old and the new frac, no search, icode 7 kept (1.000) |
 | standby and wake at 26.03 | parked at the first edge allowed (its residue passed), first count 25 as computed from the residue (−0.12 cycles) |
 | S1: 25.25, then 26.0 with the first accumulator at 0.5 | parked at the 16th edge with the residue held at −0.5 cycles, first count 25 as computed |
-| losses of reference | lor after 2.76, 1.22, 1.26, 2.84, 1.25 and 2.67 periods (lock, lock, search, gain calibration, standby, wake hold); a search after the two losses during calibration, a wake after the others |
+| losses of reference | lor after 2.76, 1.11, 1.15, 3.18, 1.26 and 2.68 periods (lock, lock, search, gain calibration, standby, wake hold); a search after the two losses during calibration, a wake after the others |
 | no band reaches the target | cal_fail raised, gate and pump off, a later write searches again |
 | 1 ms in lock with dither | no lor, no lock drop |
 | swallowed fb pulse | lock dropped at the next falling edge (doc/failures/logic-swallowed-pulse.md) |
