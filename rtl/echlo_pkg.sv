@@ -14,8 +14,9 @@ package echlo_pkg;
   localparam int N_WIDTH      = FRAC_BITS + 5;
 
   // Start-up waits, in reference periods
-  // The force reaches vcp through 17 kOhm and C1 charges through R1 as well, a 3.4 us time constant, so
-  // vctrl needs several of them after the filter starts from 0 V or leaves a lock point.
+  // The force reaches vcp through 2.3 to 4.1 kOhm of ladder and switch and C1 charges through R1 as well, a
+  // time constant near 1.8 us, so vctrl needs several of them after the filter starts from 0 V or leaves a
+  // lock point.
   localparam int BIAS_WAIT    = 64;
   localparam int VCO_WAIT     = 2048;     // oscillator start and vctrl forced up from 0 V
   localparam int FORCE_SETTLE = 1024;     // before a search that starts from a lock point, and each gain count
