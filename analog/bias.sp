@@ -52,12 +52,12 @@ xmo_c5 ib_c5 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 
 xmo_cp ib_cp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 xmo_ob ib_ob vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 xmo_lor ib_lor vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
-* tref at L = 8: at L = 2 its current rose 6.6% from 1.71 to 1.89 V under the 1.4 V top tap, which
-* pushed the oscillator 26 MHz/V at fast; at L = 8 it rises 1.5%. The mix falls about 500 ppm/K, which
-* holds f(vmid) within 2 MHz over -40 to 125 C at tt with the top-biased core; at -1070 ppm/K the taps
-* overcompensated by 16 MHz.
-xmo_tref tref vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=61 l=8 nf=4 ad=8.85 as=13.27 pd=65.3 ps=97.9
-xmq_tref tref qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=121 l=8 nf=8 ad=17.55 as=21.05 pd=126 ps=151.1
+* tref at L = 8: at L = 2 its current rose 6.6% from 1.71 to 1.89 V under the top tap. The mix rises about
+* 1000 ppm/K into the oscillator's ladder, whose foot falls 1.6 mV/K, and it keeps the top tap at 1.41 V,
+* 0.17 V under 1.71 V at ss and -40 C. The rising core alone (2000 ppm/K) held the upper taps flat and left
+* the oscillator 11 MHz low at 125 C.
+xmo_tref tref vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=137 l=8 nf=8 ad=19.87 as=24.83 pd=139.3 ps=174.2
+xmq_tref tref qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=8 nf=4 ad=6.09 as=9.14 pd=43.2 ps=64.7
 
 * wiring
 cw_vp vp vss 30f

@@ -30,61 +30,69 @@ xp1 p n t t sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 p
 xp2 n p t t sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 
 * varactor taps
-* The bias block's tref current runs down a poly ladder to vss, so the taps follow neither vdd nor,
-* beyond the reference's own coefficient, temperature (xhigh_po is flat over temperature on this kit).
-* The top tap stays near 1.40 V at 20 uA, so the reference's mirror keeps 0.2 V at 1.71 V and -40 C.
-* Each tap has 10 pF: the varactor gates' charge moves the taps when the oscillator starts or vctrl
-* steps, and 1 pF let the top tap sag 0.1 V for hundreds of ns.
-xrl5 tref t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.617  ; 19.1 kOhm
-xrl4 t4 t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.87  ; 6.2 kOhm
-xrl3 t3 t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.93  ; 28.7 kOhm
-xrl2 t2 t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.72  ; 12.4 kOhm
-xrl1 t1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.50  ; 3.1 kOhm
-xct1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* The bias block's tref current runs down a poly ladder into a pfet_01v8_lvt diode. The diode's Vsg moves
+* with process as the lvt varactor's edge does (+0.08 V at ss, -0.07 V at ff), so every tap follows the edge.
+* Its zero-temperature density (13 uA/um at L = 2) would put the foot at 1.39 V; at 0.2 uA/um it sits at
+* 0.58 V and falls 1.6 mV/K, and tref rising about 1000 ppm/K takes most of that back at the upper taps.
+xfoot vss vss l1 l1 sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xrl2 l2 l1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.50  ; 10.9 kOhm, 0.21 V at 19 uA
+xrl3 l3 l2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.50
+xrl4 l4 l3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.50
+xrl5 tref l4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.50
+* Each tap is its ladder node through 0.8 MOhm into 10 pF, a 20 kHz pole on the reference's noise. The taps
+* draw no current, but the filter holds them about 40 us to settle within 10 mV from power-up.
+xrf1 l1 t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=108
+xrf2 l2 t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=108
+xrf3 l3 t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=108
+xrf4 l4 t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=108
+xrf5 tref t5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=108
+xct1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xct2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xct3 t3 vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xct4 t4 vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
-xct5 tref vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xct5 t5 vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 
 * varactor segments
-* Wells on vctrl and gates on the taps, so capacitance falls as vctrl rises; the offsets spread the steep
-* accumulation edge over the control range. Coupling MIM 3x the segment's largest capacitance; gate bias
-* resistors set for about 8 ns with it.
-* segment 1: tap 0.061 V at 20 uA, 116 units
-xcc1p p g1p sky130_fd_pr__cap_mim_m3_1 w=26.30 l=26.30
-xcc1n n g1n sky130_fd_pr__cap_mim_m3_1 w=26.30 l=26.30
-xrb1p g1p t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.92
-xrb1n g1n t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.92
-xvar1p g1p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=116
-xvar1n g1n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=116
-* segment 2: tap 0.308 V at 20 uA, 86 units
-xcc2p p g2p sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
-xcc2n n g2n sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65
-xrb2p g2p t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.25
-xrb2n g2n t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.25
-xvar2p g2p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=86
-xvar2n g2n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=86
-* segment 3: tap 0.880 V at 20 uA, 79 units
-xcc3p p g3p sky130_fd_pr__cap_mim_m3_1 w=21.71 l=21.71
-xcc3n n g3n sky130_fd_pr__cap_mim_m3_1 w=21.71 l=21.71
-xrb3p g3p t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.36
-xrb3n g3n t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.36
-xvar3p g3p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=79
-xvar3n g3n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=79
-* segment 4: tap 1.003 V at 20 uA, 71 units
-xcc4p p g4p sky130_fd_pr__cap_mim_m3_1 w=20.58 l=20.58
-xcc4n n g4n sky130_fd_pr__cap_mim_m3_1 w=20.58 l=20.58
-xrb4p g4p t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.51
-xrb4n g4n t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.51
-xvar4p g4p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=71
-xvar4n g4n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=71
-* segment 5: tap 1.40 V at 20 uA, 230 units
-xcc5p p g5p sky130_fd_pr__cap_mim_m3_1 w=37.0 l=37.0
-xcc5n n g5n sky130_fd_pr__cap_mim_m3_1 w=37.0 l=37.0
-xrb5p g5p tref vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.388
-xrb5n g5n tref vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.388
-xvar5p g5p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=230
-xvar5n g5n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=230
+* Wells on vctrl and gates on the taps, so capacitance falls as vctrl rises. Each segment's large-signal
+* edge lies about 0.35 V under its tap and is 0.5 V wide, so the edges sit 0.21 V apart from 0.3 V up and
+* the end segments carry the weight: the top one holds the gain at the top of the lock windows, where no
+* tap can follow for headroom. Coupling MIM 3x the segment's largest capacitance; gate bias resistors set
+* for about 8 ns with it.
+* segment 1: tap 0.58 V, edge 0.30 V, 15 units
+xcc1p p g1p sky130_fd_pr__cap_mim_m3_1 w=9.46 l=9.46
+xcc1n n g1n sky130_fd_pr__cap_mim_m3_1 w=9.46 l=9.46
+xrb1p g1p t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.133
+xrb1n g1n t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.133
+xvar1p g1p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=15
+xvar1n g1n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=15
+* segment 2: tap 0.79 V, edge 0.51 V, 80 units
+xcc2p p g2p sky130_fd_pr__cap_mim_m3_1 w=21.84 l=21.84
+xcc2n n g2n sky130_fd_pr__cap_mim_m3_1 w=21.84 l=21.84
+xrb2p g2p t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.337
+xrb2n g2n t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.337
+xvar2p g2p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=80
+xvar2n g2n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=80
+* segment 3: tap 0.99 V, edge 0.71 V, 105 units
+xcc3p p g3p sky130_fd_pr__cap_mim_m3_1 w=25.02 l=25.02
+xcc3n n g3n sky130_fd_pr__cap_mim_m3_1 w=25.02 l=25.02
+xrb3p g3p t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.019
+xrb3n g3n t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.019
+xvar3p g3p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=105
+xvar3n g3n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=105
+* segment 4: tap 1.20 V, edge 0.92 V, 15 units
+xcc4p p g4p sky130_fd_pr__cap_mim_m3_1 w=9.46 l=9.46
+xcc4n n g4n sky130_fd_pr__cap_mim_m3_1 w=9.46 l=9.46
+xrb4p g4p t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.133
+xrb4n g4n t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.133
+xvar4p g4p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=15
+xvar4n g4n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=15
+* segment 5: tap 1.41 V, edge 1.13 V, 170 units
+xcc5p p g5p sky130_fd_pr__cap_mim_m3_1 w=31.84 l=31.84
+xcc5n n g5n sky130_fd_pr__cap_mim_m3_1 w=31.84 l=31.84
+xrb5p g5p t5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.629
+xrb5n g5n t5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.629
+xvar5p g5p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=170
+xvar5n g5n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=170
 
 * band bank
 * Each bit is buffered here, an inv_1 for the logic's cell to drive and a driver sized to its switch

@@ -183,17 +183,117 @@ def test_least_in_either_order(values, key):
 
 
 def test_gain_spread_known_answer():
-    # 60, 60, 90, 60 MHz/V over four 0.275 V segments: mean 67.5, worst 90, 33.3%
+    # 60, 60, 90, 60 MHz/V over 0.3, 0.25, 0.25 and 0.3 V: mean 66.8, worst 90
     vctrl = np.array(bench.GAIN_POINTS)
-    f = 2.5 + np.concatenate([[0], np.cumsum(np.array([60, 60, 90, 60]) * 0.275e-3)])
+    assert np.allclose(np.diff(vctrl), [0.3, 0.25, 0.25, 0.3])
+    f = 2.5 + np.concatenate([[0], np.cumsum(np.array([60, 60, 90, 60]) * np.diff(vctrl) * 1e-3)])
     mean, spread = bench.gain_spread(vctrl, f)
-    assert mean == pytest.approx(67.5)
-    assert spread == pytest.approx(100 * 22.5 / 67.5)
+    assert mean == pytest.approx(73.5 / 1.1)
+    assert spread == pytest.approx(100 * (90 - 73.5 / 1.1) / (73.5 / 1.1))
 
 
 def test_gain_spread_rejects_unsorted_points():
     with pytest.raises(bench.BenchError):
         bench.gain_spread([0.3, 1.4, 0.85], [2.5, 2.58, 2.54])
+
+
+# gain over the lock windows
+
+GRID = np.round(np.arange(0.3, 1.4001, 0.05), 4)
+
+
+def curve(gain_of_v, f_mid=2.6, vmid=0.85):
+    """Frequencies (GHz) on the grid for a gain K(v) in MHz/V, f(vmid) = f_mid."""
+    fine = np.linspace(0.3, 1.4, 11001)
+    f = np.concatenate([[0], np.cumsum(0.5 * (gain_of_v(fine[1:]) + gain_of_v(fine[:-1])) * np.diff(fine))]) * 1e-3
+    f += f_mid - np.interp(vmid, fine, f)
+    return np.interp(GRID, fine, f)
+
+
+def test_lock_spread_of_a_straight_line():
+    f = curve(lambda v: 75.0 + 0 * v)
+    spread, gain, _, _ = bench.lock_spread(GRID, f, 2.6)
+    assert spread == pytest.approx(0.0, abs=1e-6)
+    assert gain == pytest.approx(75.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("slope", [100.0, -100.0])
+def test_lock_spread_known_answer(slope):
+    # K = 100 + slope (v - 0.85) MHz/V, so K(f) = 100 sqrt(1 + 2 slope (f - f_mid) / 100^2); the worst pair is
+    # the lock point at the window's end where K is lowest, compared W + D away or 2D towards the middle
+    f = curve(lambda v: 100.0 + slope * (v - 0.85))
+    spread, gain, point, offset = bench.lock_spread(GRID, f, 2.6)
+    a = 2 * abs(slope) / 100.0 ** 2
+    k = lambda df: np.sqrt(1 + a * df)
+    w, d = bench.LOCK_WINDOW_MHZ, bench.DRIFT_MHZ
+    expected = max(abs(k(-w - d) / k(-w) - 1), abs(k(-w + d) / k(-w) - 1))
+    assert spread == pytest.approx(100 * expected, rel=0.01)
+    assert gain == pytest.approx(100.0, rel=1e-3)
+    # the lock point sits at the end of the window where the gain is lowest, the other end for a falling gain
+    assert point == pytest.approx(-w if slope > 0 else w)
+    assert abs(offset) == pytest.approx(d)
+
+
+def test_lock_spread_twice_the_gain_change_reads_twice():
+    small = bench.lock_spread(GRID, curve(lambda v: 100.0 + 20 * (v - 0.85)), 2.6)[0]
+    large = bench.lock_spread(GRID, curve(lambda v: 100.0 + 40 * (v - 0.85)), 2.6)[0]
+    assert large == pytest.approx(2 * small, rel=0.1)
+
+
+def test_lock_spread_sees_a_gain_step_on_either_side():
+    # a smooth 25% drop of the gain 0.2 V above vmid, or the same drop 0.2 V below it
+    for side in (1, -1):
+        f = curve(lambda v: 87.5 - 12.5 * np.tanh((side * (v - 0.85) - 0.2) / 0.03))
+        spread, _, point, offset = bench.lock_spread(GRID, f, 2.6)
+        assert 22.0 < spread < 28.0
+        assert np.sign(point + offset) == side
+
+
+@pytest.mark.parametrize("change", ["unsorted", "falling", "nan", "short", "narrow", "shape"])
+def test_lock_spread_rejects_garbled_input(change):
+    vctrl, f = GRID.copy(), curve(lambda v: 75.0 + 0 * v)
+    if change == "unsorted":
+        vctrl[[3, 4]] = vctrl[[4, 3]]
+    elif change == "falling":
+        f[10] = f[9] - 1e-4
+    elif change == "nan":
+        f[5] = np.nan
+    elif change == "short":
+        vctrl, f = vctrl[:3], f[:3]
+    elif change == "narrow":
+        keep = (vctrl > 0.7) & (vctrl < 1.0)
+        vctrl, f = vctrl[keep], f[keep]
+    elif change == "shape":
+        f = f[:-1]
+    with pytest.raises(bench.BenchError):
+        bench.lock_spread(vctrl, f, 2.6)
+
+
+def test_window_points_cover_the_window_with_a_step_to_spare():
+    # 100 MHz/V: f(vmid) +- 27 MHz is 0.58 to 1.12 V, so the grid runs 0.5 to 1.2 V
+    f = curve(lambda v: 100.0 + 0 * v)
+    assert bench.window_points(GRID, f, 2.6) == [round(0.5 + 0.05 * k, 4) for k in range(15)]
+    # a window past the end of the control range stops at the range
+    low = bench.window_points(GRID, f, f[1])
+    assert low[0] == 0.3
+
+
+def test_window_points_from_a_coarse_curve():
+    vctrl = [0.3, 0.85, 1.4]
+    f = [2.6 - 0.055, 2.6, 2.6 + 0.055]
+    points = bench.window_points(vctrl, f, 2.6)
+    assert points[0] <= 0.85 - 0.027 / 0.1 and points[-1] >= 0.85 + 0.027 / 0.1
+    with pytest.raises(bench.BenchError):
+        bench.window_points([0.3, 1.4], [2.6, 2.5], 2.55)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_bands_are_the_ends_of_those_in_use(order):
+    ends = ladder()
+    points = [dict(kind="tuning", band=b, vctrl=v, f_ghz=ends[b][0 if v == 0.3 else 1])
+              for b in range(32)[::order] for v in (0.3, 1.4)]
+    used = sorted(bench.in_use(ends))
+    assert bench.lock_bands(points) == [used[0], used[-1]]
 
 
 def test_pushing_sign_and_size():
@@ -213,11 +313,10 @@ def points_of(ends, drift=(0.0, 0.004, 0.008), push=(2.6, 2.6018), held=(2.6, 2.
               agree=0.0002):
     points = []
     for band, (bottom, top) in ends.items():
-        for vctrl in bench.GAIN_POINTS:
+        for vctrl in sorted(set(GRID) | set(bench.GAIN_POINTS)):
             f = bottom + (top - bottom) * (vctrl - 0.3) / 1.1
-            if vctrl in (0.3, 1.4) or band in bench.GAIN_BANDS:
-                points.append(dict(band=band, vctrl=vctrl, f_ghz=f, amp_v=0.5, vcm_v=0.55, idd_ma=3.7,
-                                   settle_mhz=settle, kind="tuning", temp=27, vcore=1.8))
+            points.append(dict(band=band, vctrl=vctrl, f_ghz=f, amp_v=0.5, vcm_v=0.55, idd_ma=3.7,
+                               settle_mhz=settle, kind="tuning", temp=27, vcore=1.8))
     for band in bench.GAIN_BANDS:
         mid = 0.5 * sum(ends[band])
         for temp, delta in zip(bench.DRIFT_TEMPS, drift):
@@ -244,6 +343,38 @@ def test_report_known_answer():
     assert figures["pushing_held_mhz_v"] == pytest.approx(5.0)
     assert figures["drift_max_mhz"] == pytest.approx(8.0)
     assert figures["settle_agreement_mhz"] == pytest.approx(0.2)
+    assert figures["lock_spread_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["lock_kvco_last_mhz_v"] == pytest.approx(85 / 1.1, rel=1e-4)
+
+
+@pytest.mark.parametrize("bands", [(0, 2), (2, 0)])
+def test_report_picks_the_band_with_the_worst_lock_spread(bands):
+    # in-use bands 20 and 27 (first and last) get gains that change 10% and 20% over 0.1 V about vmid
+    ends = ladder()
+    used = sorted(bench.in_use(ends))
+    first, last = used[0], used[-1]
+    points = points_of(ends)
+    for band, bump in zip((first, last), (0.10 * (bands[0] + 1) / 3, 0.10 * (bands[1] + 1) / 3)):
+        bottom, top = ends[band]
+        gain = lambda v: (1 + bump * np.tanh((v - 0.85) / 0.05))
+        vs = np.linspace(0.3, 1.4, 2201)
+        f = np.concatenate([[0], np.cumsum(0.5 * (gain(vs[1:]) + gain(vs[:-1])) * np.diff(vs))])
+        f = bottom + (top - bottom) * f / f[-1]
+        for p in points:
+            if p["band"] == band and p["kind"] == "tuning":
+                p["f_ghz"] = float(np.interp(p["vctrl"], vs, f))
+    figures = bench.report(points)
+    worse = first if bands[0] > bands[1] else last
+    assert figures["lock_spread_band"] == worse
+    assert figures["lock_spread_pct"] == pytest.approx(max(figures["lock_spread_first_pct"],
+                                                           figures["lock_spread_last_pct"]))
+    assert figures["lock_spread_first_pct"] != pytest.approx(figures["lock_spread_last_pct"], rel=0.1)
+
+
+def test_report_fails_without_the_lock_window():
+    points = [p for p in points_of(ladder()) if not (p["kind"] == "tuning" and p["vctrl"] == 0.7)]
+    with pytest.raises(bench.BenchError):
+        bench.report(points)
 
 
 @pytest.mark.parametrize("band", [0, 31])
@@ -336,6 +467,9 @@ def test_bench_known_answer(tmp_path):
     assert got["pushing_mhz_v"] == pytest.approx(15.0, abs=0.5)
     assert got["pushing_held_mhz_v"] == pytest.approx(10.0, abs=0.5)
     assert got["drift_max_mhz"] == pytest.approx(3.3, abs=0.2)
+    assert got["lock_spread_pct"] == pytest.approx(0.0, abs=0.5)
+    assert got["lock_kvco_first_mhz_v"] == pytest.approx(75.0, rel=0.01)
+    assert got["lock_runs"] > 0
     table = (tmp_path / "vco_tuning_tt.csv").read_text().splitlines()
     assert table[0].startswith("# generated by benches/vco/run.py")
     assert table[1] == "band,vctrl,f_ghz,amp_v,vcm_v,idd_ma"

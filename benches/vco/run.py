@@ -9,16 +9,22 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 BANDS = 32
 LOW, MID, HIGH = 0.3, 0.85, 1.4
 GAIN_BANDS = (0, 16, 31)
-GAIN_POINTS = (0.3, 0.575, 0.85, 1.125, 1.4)
-TABLE_GAIN_POINTS = tuple(round(v, 4) for v in np.linspace(LOW, HIGH, 9))
+GAIN_POINTS = (0.3, 0.6, 0.85, 1.1, 1.4)
+TABLE_GAIN_POINTS = tuple(round(v, 4) for v in np.arange(LOW, HIGH + 0.001, 0.05))
 DRIFT_TEMPS = (-40, 27, 125)
 PUSH_BAND = 16
 PUSH_SUPPLIES = (1.71, 1.89)
 RANGE_GHZ = (2.535, 2.665)
+# Lock points lie within LOCK_WINDOW_MHZ of a band's f(vmid), and the drift allowance DRIFT_MHZ adds to that. The
+# gain over that window comes from points WINDOW_STEP apart.
+LOCK_WINDOW_MHZ = 12.0
+DRIFT_MHZ = 15.0
+WINDOW_STEP = 0.05
 
 # Every point is its own transient from its own operating point. A vctrl or band step would save the start,
 # but the varactor gates and the off switches' nodes take 10 to 40 ns to follow one (vco-bench-vctrl-step.md).
@@ -47,6 +53,7 @@ SWING_PER_K = -0.00027
 COIL_H = 1.2e-9
 KICK_PS = 100
 PARALLEL = 2
+LOCK_ROUNDS = 3
 
 
 class BenchError(Exception):
@@ -288,6 +295,58 @@ def gain_spread(vctrl, f_ghz):
     return mean, float(100 * np.max(np.abs(local - mean)) / abs(mean))
 
 
+def lock_spread(vctrl, f_ghz, f_mid_ghz, window_mhz=LOCK_WINDOW_MHZ, drift_mhz=DRIFT_MHZ, step_mhz=0.1):
+    """Gain at the lock points of one band and its largest change over the drift allowance about them.
+
+    The gain is the derivative of a monotone (PCHIP) interpolation of the points. Lock points lie within
+    window_mhz of f_mid_ghz, and each is compared with every frequency within drift_mhz of it. Returns
+    (spread in %, gain at f_mid in MHz/V, worst lock point and its worst offset in MHz from f_mid)."""
+    vctrl, f_ghz = np.asarray(vctrl, float), np.asarray(f_ghz, float)
+    if vctrl.ndim != 1 or vctrl.shape != f_ghz.shape or len(vctrl) < 4:
+        raise BenchError("the lock window needs four or more points")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(f_ghz)) and np.isfinite(f_mid_ghz)):
+        raise BenchError("the lock window has a value that is not a number")
+    if np.any(np.diff(vctrl) <= 0):
+        raise BenchError("the lock window's control points do not increase")
+    if np.any(np.diff(f_ghz) <= 0):
+        raise BenchError("the tuning curve does not rise over the lock window")
+    reach = 1e-3 * (window_mhz + drift_mhz)
+    if f_mid_ghz - reach < f_ghz[0] or f_mid_ghz + reach > f_ghz[-1]:
+        raise BenchError(f"the points span {f_ghz[0]:.4f} to {f_ghz[-1]:.4f} GHz, not f(vmid) {f_mid_ghz:.4f} "
+                         f"+- {1e3 * reach:.0f} MHz")
+    curve = PchipInterpolator(vctrl, f_ghz)
+    slope = curve.derivative()
+    fine = np.linspace(vctrl[0], vctrl[-1], 20 * int(round(1e3 * (vctrl[-1] - vctrl[0]))) + 1)
+    offsets = np.arange(-round((window_mhz + drift_mhz) / step_mhz), round((window_mhz + drift_mhz) / step_mhz) + 1) * step_mhz
+    gain = 1e3 * slope(np.interp(f_mid_ghz + 1e-3 * offsets, curve(fine), fine))
+    if np.any(gain <= 0):
+        raise BenchError("the interpolated gain is not positive over the lock window")
+    reach_steps = int(round(drift_mhz / step_mhz))
+    worst = (0.0, 0.0, 0.0)
+    for k, offset in enumerate(offsets):
+        if abs(offset) > window_mhz + 1e-9:
+            continue
+        around = gain[k - reach_steps:k + reach_steps + 1]
+        for change in (around.max() / gain[k] - 1, around.min() / gain[k] - 1):
+            if abs(change) > abs(worst[0]):
+                at = offsets[k - reach_steps + int(np.argmax(around) if change > 0 else np.argmin(around))]
+                worst = (change, offset, at - offset)
+    return 100 * abs(worst[0]), float(gain[len(offsets) // 2]), float(worst[1]), float(worst[2])
+
+
+def window_points(vctrl, f_ghz, f_mid_ghz, window_mhz=LOCK_WINDOW_MHZ, drift_mhz=DRIFT_MHZ, step=WINDOW_STEP):
+    """Control points on the WINDOW_STEP grid that cover f_mid +- (window + drift) on a coarse curve, with a
+    step to spare at each side, inside the control range."""
+    vctrl, f_ghz = np.asarray(vctrl, float), np.asarray(f_ghz, float)
+    if len(vctrl) < 2 or np.any(np.diff(vctrl) <= 0) or np.any(np.diff(f_ghz) <= 0):
+        raise BenchError("the coarse curve must rise over increasing control points")
+    reach = 1e-3 * (window_mhz + drift_mhz)
+    low, high = np.interp([f_mid_ghz - reach, f_mid_ghz + reach], f_ghz, vctrl)
+    first = max(int(np.floor(round(low / step, 6))) - 1, int(np.ceil(round(LOW / step, 6))))
+    last = min(int(np.ceil(round(high / step, 6))) + 1, int(np.floor(round(HIGH / step, 6))))
+    return [round(k * step, 4) for k in range(first, last + 1)]
+
+
 def pushing(f_low_ghz, f_high_ghz, v_low=PUSH_SUPPLIES[0], v_high=PUSH_SUPPLIES[1]):
     """Frequency change per volt of supply (MHz/V)."""
     return 1e3 * (f_high_ghz - f_low_ghz) / (v_high - v_low)
@@ -319,6 +378,11 @@ def plan(corner_temp, vdd, table):
     wanted.append(dict(kind="agree", band=AGREE_BAND, vctrl=AGREE_VCTRL, temp=corner_temp, vcore=vdd, vbias=vdd,
                        stop_ns=AGREE_NS))
 
+    return assign_runs(wanted)
+
+
+def assign_runs(wanted, known=()):
+    """Give each measurement the run that serves it; returns the runs that are not among the known ones."""
     runs = {}
     for want in wanted:
         key = (want["band"], want["vctrl"], want["temp"], want["vcore"], want["vbias"], want.get("stop_ns"))
@@ -329,7 +393,55 @@ def plan(corner_temp, vdd, table):
             if want.get("stop_ns"):
                 runs[key]["stop_ns"] = want["stop_ns"]
         want["run"] = runs[key]["name"]
-    return wanted, list(runs.values())
+    return wanted, [run for run in runs.values() if run["name"] not in known]
+
+
+def lock_bands(points):
+    """The first and last band in use, by code: the highest and the lowest gain that the pump must meet."""
+    used = sorted(in_use(band_ends([p for p in points if p["kind"] == "tuning"])))
+    if not used:
+        raise BenchError("no band reaches into the range")
+    return sorted({used[0], used[-1]})
+
+
+def tuning_curve(points, band):
+    """(vctrl, f_ghz) of a band's tuning points, in order of vctrl."""
+    curve = sorted({p["vctrl"]: p["f_ghz"] for p in points if p["kind"] == "tuning" and p["band"] == band}.items())
+    return tuple(np.array(column) for column in zip(*curve)) if curve else (np.array([]), np.array([]))
+
+
+def on_grid(vctrl, step=WINDOW_STEP):
+    return abs(vctrl / step - round(vctrl / step)) < 1e-6
+
+
+def lock_wants(points, bands, corner_temp, vdd):
+    """Tuning points that the lock windows of the bands still need: vmid first, then the WINDOW_STEP grid over
+    f(vmid) +- (LOCK_WINDOW_MHZ + DRIFT_MHZ) as the points measured so far place it."""
+    wanted = []
+    for band in bands:
+        vctrl, f_ghz = tuning_curve(points, band)
+        if MID not in vctrl:
+            needed = [MID]
+        else:
+            f_mid = f_ghz[list(vctrl).index(MID)]
+            needed = [v for v in window_points(vctrl, f_ghz, f_mid) if v not in vctrl]
+        wanted += [dict(kind="tuning", band=band, vctrl=v, temp=corner_temp, vcore=vdd, vbias=vdd) for v in needed]
+    return wanted
+
+
+def lock_window(points, band):
+    """The band's grid points over its lock window and f(vmid): the contiguous run of WINDOW_STEP points that
+    window_points asks for, every one of them measured."""
+    vctrl, f_ghz = tuning_curve(points, band)
+    if MID not in vctrl:
+        raise BenchError(f"band {band} has no point at vmid")
+    f_mid = f_ghz[list(vctrl).index(MID)]
+    wanted = window_points(vctrl, f_ghz, f_mid)
+    found = {v: f for v, f in zip(vctrl, f_ghz) if on_grid(v)}
+    missing = [v for v in wanted if v not in found]
+    if missing:
+        raise BenchError(f"band {band}: lock window points {missing} not measured")
+    return np.array(wanted), np.array([found[v] for v in wanted]), f_mid
 
 
 def simulate(folder, header, netlist, vdd, runs, job, corner, remeasure=False):
@@ -339,6 +451,17 @@ def simulate(folder, header, netlist, vdd, runs, job, corner, remeasure=False):
         path.write_text(deck(header, netlist, vdd, runs, corner))
         _, cpu = ngspice(path)
     return {run["name"]: measure_run(read_wave(folder / f"{run['name']}.txt")) for run in runs}, cpu
+
+
+def run_all(folder, header, netlist, vdd, runs, corner, remeasure, cpu, round_number):
+    """Runs shared over PARALLEL ngspice sessions; their CPU seconds are appended to cpu."""
+    jobs = [runs[k::PARALLEL] for k in range(PARALLEL)]
+    jobs = [job for job in jobs if job]
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        done = list(pool.map(lambda k: simulate(folder, header, netlist, vdd, jobs[k], f"{round_number}_{k}",
+                                                  corner, remeasure), range(len(jobs))))
+    cpu += [seconds for _, seconds in done]
+    return {name: figures for found, _ in done for name, figures in found.items()}
 
 
 def gather(wanted, measured):
@@ -412,6 +535,11 @@ def report(points):
         curve = sorted({p["vctrl"]: p["f_ghz"] for p in tuning if p["band"] == band}.items())
         gains[band] = gain_spread(*zip(*curve))
 
+    used_sorted = sorted(used)
+    positions = {"first": used_sorted[0], "last": used_sorted[-1]}
+    lock = {band: lock_spread(*lock_window(points, band)) for band in set(positions.values())}
+    worst_lock = max(lock, key=lambda band: lock[band][0])
+
     drift = {}
     for band in GAIN_BANDS:
         values = {p["temp"]: p["f_ghz"] for p in points if p["kind"] == "drift" and p["band"] == band}
@@ -446,6 +574,13 @@ def report(points):
         "kvco_spread_pct": max(g[1] for g in gains.values()),
         **{f"kvco_b{b}_mhz_v": gains[b][0] for b in GAIN_BANDS},
         **{f"kvco_spread_b{b}_pct": gains[b][1] for b in GAIN_BANDS},
+        "lock_spread_pct": lock[worst_lock][0],
+        "lock_spread_band": worst_lock,
+        **{f"lock_band_{name}": band for name, band in positions.items()},
+        **{f"lock_spread_{name}_pct": lock[band][0] for name, band in positions.items()},
+        **{f"lock_kvco_{name}_mhz_v": lock[band][1] for name, band in positions.items()},
+        "lock_worst_point_mhz": lock[worst_lock][2],
+        "lock_worst_offset_mhz": lock[worst_lock][3],
         "pushing_mhz_v": push("push_moving"),
         "pushing_held_mhz_v": push("push_held"),
         **{f"drift_b{b}_mhz": drift[b] for b in GAIN_BANDS},
@@ -471,19 +606,27 @@ def main():
     for path in (header, netlist):
         if not Path(path).is_file():
             sys.exit(f"missing {path or 'SIGNOFF_HEADER or SIGNOFF_NETLIST'}")
-    table = os.environ.get("VCO_TABLE") == "1"
+    table = os.environ.get("VCO_TABLE") == "1" or bool(os.environ.get("VCO_TUNING_DOCS"))
     # VCO_REMEASURE=1 measures the waveforms that a finished run left in SIGNOFF_DIR, without simulating
     remeasure = os.environ.get("VCO_REMEASURE") == "1"
 
     wanted, runs = plan(int(corner_temp) if corner_temp == int(corner_temp) else corner_temp, vdd, table)
-    jobs = [runs[k::PARALLEL] for k in range(PARALLEL)]
+    cpu = []
+    first_runs = len(runs)
     try:
-        with ThreadPoolExecutor(PARALLEL) as pool:
-            done = list(pool.map(lambda k: simulate(folder, header, netlist, vdd, jobs[k], k,
-                                                      corner, remeasure),
-                                 range(PARALLEL)))
-        measured = {name: figures for found, _ in done for name, figures in found.items()}
+        measured = run_all(folder, header, netlist, vdd, runs, corner, remeasure, cpu, 0)
         points = gather(wanted, measured)
+        # The lock windows need vmid first, then the grid about it; a third round catches a window that the
+        # finer curve moved.
+        for round_number in range(1, LOCK_ROUNDS + 1):
+            more = lock_wants(points, lock_bands(points), wanted[0]["temp"], vdd)
+            if not more:
+                break
+            more, new_runs = assign_runs(more, measured)
+            measured |= run_all(folder, header, netlist, vdd, new_runs, corner, remeasure, cpu, round_number)
+            runs += new_runs
+            wanted += more
+            points = gather(wanted, measured)
         figures = report(points)
     except BenchError as exc:
         sys.exit(f"vco bench failed: {exc}")
@@ -498,7 +641,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"runs = {len(runs)}")
-    print(f"cpu_s = {sum(cpu for _, cpu in done):.1f}")
+    print(f"lock_runs = {len(runs) - first_runs}")
+    print(f"cpu_s = {sum(cpu):.1f}")
 
 
 if __name__ == "__main__":
