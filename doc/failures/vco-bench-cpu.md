@@ -26,3 +26,16 @@ same point share it. The runs start with the tank's expected energy on its runni
 Scratch runs made outside signoff without its `.spiceinit` stopped at slow with "Pclm is not positive" in
 the bias block's 0.42/20 um PMOS, and read different currents: every scratch deck since sets
 `SPICE_USERINIT_DIR` to a folder holding signoff's `.spiceinit`.
+
+The bench now adds the lock windows of the first and last band in use: vmid, then the 0.05 V grid over
+f(vmid) +- 27 MHz with a step to spare, in two or three more rounds of the same two sessions. Those cost
+18 to 42 runs a corner, and each run costs about a quarter more than before with the new taps (a 23-point
+sweep of band 16 at tt took 41 s against 33 s, from `build/taps/s/cpu_a` and `cpu_d`; the filter resistors
+and the foot diode alone do not explain it). Measured with the machine shared, against 92 s for the
+previous bench at tt in the same hour (`build/taps/base_vco_tt`):
+
+| corner | runs (lock windows) | CPU (s), the bench's cpu_s | run |
+|---|---|---|---|
+| tt | 126 (42, three bands) | 211 | `build/taps/vco_tt` |
+| slow | 113 (31) | 166 | `build/taps/vco_slow` |
+| fast | 100 (18) | 171 | `build/taps/vco_fast` |
