@@ -28,6 +28,20 @@ references moving stays over 20 MHz/V at fast: tref's L = 8 copy still rises abo
 and the tail current 5%. With ib_vco at L = 8 and 12% less current the fast corner read -18.9 MHz/V in a
 scratch run (`build/vco2/s/v8/`); that current was kept, for the swing at slow.
 
+5. Taps on a ladder with a pfet_01v8_lvt diode at its foot, tref mixed to rise 1070 ppm/K
+   (vco-tap-reference-ztc.md, vco-tap-drift-mix.md):
+
+| corner | drift, bands 0 / 16 / 31 (MHz) | pushing moving / held (MHz/V) |
+|---|---|---|
+| tt | 7.1 / 4.4 / 3.9 | -17.3 / -1.9 |
+| slow | 6.9 / 7.2 / 9.7 | -12.9 / 3.1 |
+| fast | 7.1 / 2.2 / 1.3 | -28.3 / -11.4 |
+
+Schematic, from `signoff sim signoff/echlo.toml vco --corner C --out build/taps/vco_C`. Drift holds at
+every corner, at slow by 0.3 MHz. Pushing with the references moving is worse at fast than in attempt 4:
+tref rises 2.7% over 1.71 to 1.89 V and every tap now moves with it, and the held figure doubled with the
+new segments.
+
 **Cause.** Pushing was mostly the tank's own: with the tail under the pair the common mode rode on vdd.
 The rest was tref's mirror at the edge of saturation. Drift was what the taps could take before the
 gain moved; with the top-biased core the tank drifts less and a 500 ppm/K tref holds it.
