@@ -9,14 +9,20 @@ xpdiode pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=2
 * so the gate follows the supply.
 xfilter pg tg vss sky130_fd_pr__res_xhigh_po w=0.35 l=60  ; 440 kOhm at tt
 xdecap tg vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100  ; 20 pF
-* filter bypass, on while parked and for about a microsecond after en rises. The tail's channel charge
-* moves the gate 15 mV at wake, which the filter alone would hold for 10 us; through the bypass it
-* settles in about 0.2 us. It also charges the gate at power-up, before the first en.
-xbypass pg hold tg vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* filter bypass, on while parked and for 9 to 15 us after en rises
+* At power-up the bias block's tref takes about 10 us to charge the ten tap capacitors, so the bypass
+* holds the taps and the tail gate on their sources until the first count. At wake the tail's channel
+* charge moves the gate 15 mV, which the filter alone would hold for 10 us; through the bypass it settles
+* in about 0.2 us. The RC ramp on hold is squared by two inverters, so the switches open together.
 xhold hold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdr hold vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=270  ; 2 MOhm and 4 pF, 8 us
-xholdc hold vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xholdr hold vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=405  ; 3 MOhm and 5 pF, 15 us
+xholdc hold vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xholdb hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1
+xbypass holdb vss vss vdd vdd bypass sky130_fd_sc_hd__inv_1
+xbtail pg bypass tg vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_hold hold vss 5f
+cw_holdb holdb vss 5f
+cw_bypass bypass vss 10f
 
 * PMOS tail, 3.6 mA at tt
 * The tail sits on top, so the tank's common mode is the NMOS pair's gate voltage and does not follow vdd.
@@ -48,12 +54,24 @@ xrl3 l3 l2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.50
 xrl4 l4 l3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.50
 xrl5 tref l4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.50
 * Each tap is its ladder node through 0.8 MOhm into 10 pF, a 20 kHz pole on the reference's noise. The taps
-* draw no current, but the filter holds them about 40 us to settle within 10 mV from power-up.
+* draw no current, so the filter alone would take about 40 us to settle within 10 mV.
 xrf1 l1 t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=108
 xrf2 l2 t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=108
 xrf3 l3 t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=108
 xrf4 l4 t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=108
 xrf5 tref t5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=108
+* The same bypass shorts each tap filter, so the taps stand at their ladder nodes when the tank starts.
+* lvt switches, so a pair conducts over the whole 0.5 to 1.6 V of the taps.
+xsn1 l1 bypass t1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp1 l1 holdb t1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn2 l2 bypass t2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp2 l2 holdb t2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn3 l3 bypass t3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp3 l3 holdb t3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn4 l4 bypass t4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp4 l4 holdb t4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn5 tref bypass t5 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp5 tref holdb t5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xct1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xct2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xct3 t3 vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5

@@ -10,7 +10,14 @@ at each corner), schematic.
 **Cause.** Each tap sits behind 0.8 MOhm into 10 pF (8 us, a 20 kHz pole) to filter the reference's noise,
 and the taps start from 0 V. The slow corner's poly is 20% higher.
 
-**Fix.** Not fixed. A search on unsettled taps picks a band for the wrong tuning. Either the sequencer waits
-about 90 us before the search (within the 150 us cold start), or the tap filters are bypassed while the
-bias starts (a switch across each 0.8 MOhm resistor, closed by a power-up signal), or the pole moves to
-about 50 kHz, which settles within 20 us and filters the reference's noise less.
+**Fix.** The tail's gate filter already had a bypass, closed while the oscillator is parked and for a
+while after en rises. That bypass now comes from an RC timer on en (3 MOhm and 5 pF) squared by two
+inverters, and the same signal shorts each tap filter through an lvt pair, so the taps stand on their
+ladder nodes while the bias block's tref charges them. The bypass opens 12.2 / 15.0 / 9.5 us after en at
+tt / slow / fast. At the first count (22 us from the bias's release) every tap is within 0.1 mV of its
+settled value and the tail's gate within 0.07 mV. Opening the bypass steps the tail's gate by 0.15 mV,
+which the filter takes back.
+
+Run: `signoff sim build/me/scratch.toml scratch_vco_start --corner C --out build/me/start_C` (a scratch
+deck, `build/me/vco_start.sp`: bias released at 1 us, en at 1.64 us, tank shorted so it does not run,
+40 us), schematic.
