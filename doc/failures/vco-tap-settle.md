@@ -18,6 +18,6 @@ tt / slow / fast. At the first count (22 us from the bias's release) every tap i
 settled value and the tail's gate within 0.07 mV. Opening the bypass steps the tail's gate by 0.15 mV,
 which the filter takes back.
 
-Run: `signoff sim build/me/scratch.toml scratch_vco_start --corner C --out build/me/start_C` (a scratch
-deck, `build/me/vco_start.sp`: bias released at 1 us, en at 1.64 us, tank shorted so it does not run,
+Run: `signoff sim signoff/echlo.toml blk_vco_start --corner C --out build/me/vco_start_C`
+(benches/blocks/vco_start.sp: bias released at 1 us, en at 1.64 us, tank shorted so that it does not run,
 40 us), schematic.
