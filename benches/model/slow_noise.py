@@ -238,7 +238,7 @@ def noise_deck(decks, band, vctrl, copy, common_mode, gains, folder):
         control += [f"noise {probe} vsp dec {count} {low:.4e} {high:.4e}", "setplot noise1",
                     f"wrdata noise_{name}.txt onoise_spectrum", "destroy all"]
     text = decks.deck("slow noise of the tail and the taps", body, control)
-    return resistor_noise.noise_deck(text, decks.netlist, folder, each=False)
+    return resistor_noise.noise_deck(text, decks.netlist, folder, name="slow_noise_netlist.spice", each=False)
 
 
 # ---------------------------------------------------------------- measurements on arrays
