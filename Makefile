@@ -57,7 +57,7 @@ model-plot: deps
 	MODEL_DOCS=$(CURDIR)/doc $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
 
 # every block deck at one corner
-BLOCKS := bias vco vco_start cml_div2 cml2cmos phase_mux pcount pfd cp lpf outbuf mash
+BLOCKS := bias vco vco_start vco_wake cml_div2 cml2cmos phase_mux pcount pfd cp lpf outbuf mash
 blocks:
 	for block in $(BLOCKS); do \
 	  $(SIGNOFF) sim $(CONFIG) blk_$$block --corner $(CORNER) --out build/signoff/blk_$${block}_$(CORNER) || exit 1; \
