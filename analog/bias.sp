@@ -53,18 +53,18 @@ xmo_cp ib_cp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 
 xmo_ob ib_ob vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 xmo_lor ib_lor vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 * tref at L = 8, mixed to rise about 1000 ppm/K into the oscillator's ladder, whose foot falls 1.6 mV/K;
-* it keeps the top tap at 1.41 V, 0.17 V under 1.71 V at ss and -40 C. The rising core alone (2000 ppm/K)
+* it keeps the top tap at 1.42 V, 0.17 V under 1.71 V at ss and -40 C. The rising core alone (2000 ppm/K)
 * held the upper taps flat and left the oscillator 11 MHz low at 125 C.
-xmo_tref tref vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=153 l=8 nf=8 ad=22.18 as=27.73 pd=155.3 ps=194.1
-xmq_tref tref qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=61 l=8 nf=4 ad=8.845 as=13.27 pd=62.16 ps=93.24
+xmo_tref tref vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=157.7 l=8 nf=8 ad=22.87 as=28.58 pd=160 ps=200
+xmq_tref tref qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=62.9 l=8 nf=4 ad=9.12 as=13.68 pd=64.06 ps=96.09
 * supply sink on tref
 * The beta multiplier's current rises 3% from 1.71 to 1.89 V (its L = 2 mirror), and the tref copies
 * add 0.5%, which moved every tap and pushed the oscillator -28 MHz/V at fast. This sink takes
-* (vdd - vgs) / 1.5 MOhm times four from tref, about 3.8 uA rising 3 uA/V, so tref is flat with the supply.
+* (vdd - vgs) / 1.5 MOhm times four from tref, about 4 uA rising 3 uA/V, so tref is flat with the supply.
 xsupsw supa pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; off in power-down
 xrsup supa sg vss sky130_fd_pr__res_xhigh_po w=0.35 l=202  ; 1.47 MOhm at tt
 xsupd sg sg vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsupm tref sg vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsupm tref sg vss vss sky130_fd_pr__nfet_01v8 w=8.25 l=4 ad=2.39 as=2.39 pd=17.08 ps=17.08
 
 * wiring
 cw_vp vp vss 30f

@@ -48,11 +48,13 @@ xp2 n p t t sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 p
 * with process as the lvt varactor's edge does (+0.08 V at ss, -0.07 V at ff), so every tap follows the edge.
 * Its zero-temperature density (13 uA/um at L = 2) would put the foot at 1.39 V; at 0.2 uA/um it sits at
 * 0.58 V and falls 1.6 mV/K, and tref rising about 1000 ppm/K takes most of that back at the upper taps.
+* The steps are uneven, taps at 0.58 / 0.77 / 0.93 / 1.18 / 1.42 V at tt with 19.8 uA: with even steps the
+* segments' gain left a dip between the third and fifth edges that the lock windows saw at slow.
 xfoot vss vss l1 l1 sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-xrl2 l2 l1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.50  ; 10.9 kOhm, 0.21 V at 19 uA
-xrl3 l3 l2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.50
-xrl4 l4 l3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.50
-xrl5 tref l4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.50
+xrl2 l2 l1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.312  ; 9.4 kOhm
+xrl3 l3 l2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.124  ; 8.0 kOhm
+xrl4 l4 l3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.736  ; 12.5 kOhm
+xrl5 tref l4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.669  ; 12.0 kOhm
 * Each tap is its ladder node through 0.8 MOhm into 10 pF, a 20 kHz pole on the reference's noise. The taps
 * draw no current, so the filter alone would take about 40 us to settle within 10 mV.
 xrf1 l1 t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=108
@@ -80,10 +82,11 @@ xct5 t5 vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 
 * varactor segments
 * Wells on vctrl and gates on the taps, so capacitance falls as vctrl rises. Each segment's large-signal
-* edge lies about 0.35 V under its tap and is 0.5 V wide, so the edges sit 0.21 V apart from 0.3 V up and
-* the end segments carry the weight: the top one holds the gain at the top of the lock windows, where no
-* tap can follow for headroom. Coupling MIM 3x the segment's largest capacitance; gate bias resistors set
-* for about 8 ns with it.
+* edge lies about 0.35 V under its tap and is 0.5 V wide. The units and the ladder's steps were fitted
+* together, with a describing-function model of the segments checked against the bench, for the flattest
+* gain over the lock windows at tt, slow and fast: the top segment holds the gain at the top of the windows,
+* where no tap can follow for headroom. Coupling MIM 3x the segment's largest capacitance; gate bias
+* resistors set for about 8 ns with it.
 * segment 1: tap 0.58 V, edge 0.30 V, 15 units
 xcc1p p g1p sky130_fd_pr__cap_mim_m3_1 w=9.46 l=9.46
 xcc1n n g1n sky130_fd_pr__cap_mim_m3_1 w=9.46 l=9.46
@@ -91,34 +94,34 @@ xrb1p g1p t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.133
 xrb1n g1n t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.133
 xvar1p g1p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=15
 xvar1n g1n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=15
-* segment 2: tap 0.79 V, edge 0.51 V, 80 units
-xcc2p p g2p sky130_fd_pr__cap_mim_m3_1 w=21.84 l=21.84
-xcc2n n g2n sky130_fd_pr__cap_mim_m3_1 w=21.84 l=21.84
-xrb2p g2p t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.337
-xrb2n g2n t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.337
-xvar2p g2p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=80
-xvar2n g2n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=80
-* segment 3: tap 0.99 V, edge 0.71 V, 105 units
-xcc3p p g3p sky130_fd_pr__cap_mim_m3_1 w=25.02 l=25.02
-xcc3n n g3n sky130_fd_pr__cap_mim_m3_1 w=25.02 l=25.02
-xrb3p g3p t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.019
-xrb3n g3n t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.019
-xvar3p g3p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=105
-xvar3n g3n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=105
-* segment 4: tap 1.20 V, edge 0.92 V, 15 units
-xcc4p p g4p sky130_fd_pr__cap_mim_m3_1 w=9.46 l=9.46
-xcc4n n g4n sky130_fd_pr__cap_mim_m3_1 w=9.46 l=9.46
-xrb4p g4p t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.133
-xrb4n g4n t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.133
-xvar4p g4p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=15
-xvar4n g4n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=15
-* segment 5: tap 1.41 V, edge 1.13 V, 170 units
-xcc5p p g5p sky130_fd_pr__cap_mim_m3_1 w=31.84 l=31.84
-xcc5n n g5n sky130_fd_pr__cap_mim_m3_1 w=31.84 l=31.84
-xrb5p g5p t5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.629
-xrb5n g5n t5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.629
-xvar5p g5p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=170
-xvar5n g5n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=170
+* segment 2: tap 0.77 V, edge 0.49 V, 83 units
+xcc2p p g2p sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+xcc2n n g2n sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+xrb2p g2p t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.278
+xrb2n g2n t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.278
+xvar2p g2p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=83
+xvar2n g2n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=83
+* segment 3: tap 0.93 V, edge 0.65 V, 123 units
+xcc3p p g3p sky130_fd_pr__cap_mim_m3_1 w=27.08 l=27.08
+xcc3n n g3n sky130_fd_pr__cap_mim_m3_1 w=27.08 l=27.08
+xrb3p g3p t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.875
+xrb3n g3n t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.875
+xvar3p g3p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=123
+xvar3n g3n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=123
+* segment 4: tap 1.18 V, edge 0.90 V, 12 units
+xcc4p p g4p sky130_fd_pr__cap_mim_m3_1 w=8.46 l=8.46
+xcc4n n g4n sky130_fd_pr__cap_mim_m3_1 w=8.46 l=8.46
+xrb4p g4p t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.615
+xrb4n g4n t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.615
+xvar4p g4p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=12
+xvar4n g4n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=12
+* segment 5: tap 1.42 V, edge 1.14 V, 184 units
+xcc5p p g5p sky130_fd_pr__cap_mim_m3_1 w=33.13 l=33.13
+xcc5n n g5n sky130_fd_pr__cap_mim_m3_1 w=33.13 l=33.13
+xrb5p g5p t5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.597
+xrb5n g5n t5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.597
+xvar5p g5p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=184
+xvar5n g5n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.35 vm=184
 
 * band bank
 * Each bit is buffered here, an inv_1 for the logic's cell to drive and a driver sized to its switch
