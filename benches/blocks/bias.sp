@@ -23,9 +23,9 @@ xl_c5 o_c5 0 load
 xl_cp o_cp 0 load
 xl_ob o_ob 0 load
 xl_lor o_lor 0 load
-* tap reference into a copy of the oscillator's ladder: 43.6 kOhm on a pfet_01v8_lvt diode
+* tap reference into a copy of the oscillator's ladder: 42.0 kOhm on a pfet_01v8_lvt diode
 vm_tref o_tref tl dc 0
-xl_tref tl tf 0 sky130_fd_pr__res_xhigh_po w=0.35 l=6.0
+xl_tref tl tf 0 sky130_fd_pr__res_xhigh_po w=0.35 l=5.73
 xl_foot 0 0 tf tf sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 .control

@@ -39,3 +39,14 @@ previous bench at tt in the same hour (`build/taps/base_vco_tt`):
 | tt | 126 (42, three bands) | 211 | `build/taps/vco_tt` |
 | slow | 113 (31) | 166 | `build/taps/vco_slow` |
 | fast | 100 (18) | 171 | `build/taps/vco_fast` |
+
+With the uneven taps and the sink on tref, measured with the machine shared by other runs:
+
+| corner | runs (lock windows) | CPU (s), the bench's cpu_s | run |
+|---|---|---|---|
+| tt | 112 (28) | 188 | `build/taps2/vco_tt` |
+| slow | 112 (30) | 196 | `build/taps2/vco_slow` |
+| fast | 103 (21) | 172 | `build/taps2/vco_fast` |
+
+The table runs (`VCO_TUNING_DOCS` set, every band at vmid and bands 0, 16 and 31 on the whole 0.05 V grid)
+took 326 / 334 / 312 s (`build/taps2/table_C`).

@@ -42,10 +42,24 @@ every corner, at slow by 0.3 MHz. Pushing with the references moving is worse at
 tref rises 2.7% over 1.71 to 1.89 V and every tap now moves with it, and the held figure doubled with the
 new segments.
 
+6. As 5, with a supply sink on tref that cancels the beta multiplier's rise with the supply
+   (vco-tap-reference-supply.md), and the uneven ladder and segments of vco-kvco-spread.md attempt 9:
+
+| corner | drift, bands 0 / 16 / 31 (MHz) | pushing moving / held (MHz/V) |
+|---|---|---|
+| tt | 7.4 / 4.6 / 3.9 | -6.0 / -1.9 |
+| slow | 6.3 / 6.5 / 8.9 | -3.1 / 3.7 |
+| fast | 7.8 / 2.7 / 1.8 | -16.4 / -11.6 |
+
+Schematic, from `signoff sim signoff/echlo.toml vco --corner C --out build/taps2/vco_C`. With the sink
+alone (taps and segments of attempt 5) the fast corner read -16.2 / -11.5 MHz/V and the slow one -3.5 / 3.1
+(`build/taps2/vco1_C`).
+
 **Cause.** Pushing was mostly the tank's own: with the tail under the pair the common mode rode on vdd.
-The rest was tref's mirror at the edge of saturation. Drift was what the taps could take before the
+The rest was tref's mirror at the edge of saturation,
+and then the beta multiplier's own 3% rise over the supply step, which tref carried into every tap. Drift was what the taps could take before the
 gain moved; with the top-biased core the tank drifts less and a 500 ppm/K tref holds it.
 
-**Fix.** Attempt 4. No regulator is needed: the top-biased core pushes under 10 MHz/V with the references
-held at every corner. Drift is met at every corner; pushing with the references moving is met at tt and
-slow and missed at fast (-22.4 MHz/V), the best figure after four recorded attempts.
+**Fix.** Attempt 6. No regulator is needed: the top-biased core pushes under 12 MHz/V with the references
+held at every corner, and with tref flat over the supply the references add at most 5 MHz/V. Drift and
+pushing are met at every corner.

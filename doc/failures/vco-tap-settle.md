@@ -21,3 +21,7 @@ which the filter takes back.
 Run: `signoff sim signoff/echlo.toml blk_vco_start --corner C --out build/me/vco_start_C`
 (benches/blocks/vco_start.sp: bias released at 1 us, en at 1.64 us, tank shorted so that it does not run,
 40 us), schematic.
+
+With the uneven taps of vco-kvco-spread.md attempt 9 the same deck gives every tap within 0.05 mV of its
+settled value at the first count, the tail's gate within 0.07 mV, and the bypass open 12.2 / 14.9 / 9.5 us
+after en (`signoff sim signoff/echlo.toml blk_vco_start --corner C --out build/taps2/start_C`, schematic).
