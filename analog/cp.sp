@@ -6,7 +6,9 @@ xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=1 ad=1.57 as=1.57 pd=11.4 ps=
 xmbp bpa ib vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=1 ad=1.57 as=1.57 pd=11.4 ps=11.4  ; 20 uA into the PMOS tail diode
 xmbpd bpa bpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; vsg near 0.75 V
 
-* reference: I = (4/9) vdd / 40 kOhm = 20 uA at 1.8 V, same poly as the filter's R1
+* reference: I = (4/9) vdd / 44.7 kOhm = 17.9 uA at 1.8 V, same poly as the filter's R1
+* Five 3.55 uA units would be 17.75 uA. The mirrors deliver 1% under their ratio, so R_ref is 1% short of
+* 45 kOhm to put the unit on 3.55 uA.
 xrt0 vdd dt1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
 xrt1 dt1 dt2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
 xrt2 dt2 dt3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
@@ -16,7 +18,7 @@ xrb0 vref db1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
 xrb1 db1 db2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
 xrb2 db2 db3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
 xrb3 db3 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68
-xrref vr vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.68  ; R_ref 40 kOhm, one divider segment
+xrref vr vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=14.16  ; R_ref 44.7 kOhm, a divider segment's width
 
 * V/R amplifier: NMOS pair at vref near 0.8 V, output on the follower gate
 xmat ta ib vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98  ; 10 uA tail
@@ -28,7 +30,7 @@ xcga ga vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  ; 0.5 pF dominant pole
 xmr vbp ga vr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; follower, gate near 1.48 V
 
 * UP reference diode: low-voltage cascode, five units
-xmpr npr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=10 ad=34.8 as=41.76 pd=242.9 ps=291.5  ; 4 uA a 48 um unit, gm/ID 14
+xmpr npr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=10 ad=34.8 as=41.76 pd=242.9 ps=291.5  ; 3.55 uA a 48 um unit, gm/ID 14
 xmpcr vbp vbcp npr vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=17.4 as=17.4 pd=122 ps=122  ; main near 0.16 V
 xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF against code switching
 
@@ -38,7 +40,7 @@ xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF against code swit
 * current. The copy and its diode carry four times the reference. The copy's cascode is regulated like the UP
 * cascode: on vbcp its drain sat 8 mV under npr, 1% more current, because the two cascodes' drains are 0.7 V
 * apart.
-xmpn npn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=2 nf=40 ad=139.2 as=146.2 pd=971.6 ps=1020  ; 80 uA
+xmpn npn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=2 nf=40 ad=139.2 as=146.2 pd=971.6 ps=1020  ; 71 uA
 xmpcn vbn vgn npn vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
 xmncr vbn vbcn nnr vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38  ; 0.5 uA/um
 xmnr nnr vbn vss vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.2  ; gm/ID 19, vdsat near 0.1 V
@@ -71,8 +73,8 @@ xon4 onb_4 vss vss vdd vdd on_4 sky130_fd_sc_hd__inv_1
 * At lock UP runs 0.12 T longer than DN, so rep loses 0.12 I_cp on average. A source of the bleed's size
 * into rep returns that charge and leaves the amplifier only the mismatch to carry.
 * The gate is passed by a PMOS because vbp sits near 1.3 V, where an NMOS pass would be off.
-xmpu_base npu vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=2 nf=40 ad=139.2 as=146.2 pd=971.6 ps=1020  ; 20 units of 4 uA
-xmbr_base nbr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=115.2 l=2 nf=10 ad=16.7 as=20.04 pd=118.1 ps=141.7
+xmpu_base npu vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=816 l=2 nf=34 ad=118.3 as=125.3 pd=825.9 ps=874.4  ; 17 units of 3.55 uA
+xmbr_base nbr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=97.92 l=2 nf=8 ad=14.2 as=17.75 pd=100.2 ps=125.3  ; 0.12 of the base
 xmpu_0 npu gp_0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16  ; one unit
 xmgp_0 gp_0 onb_0 vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgpo_0 gp_0 on_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -96,7 +98,7 @@ xmbr_4 nbr gp_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=92.2 l=2 nf=8 ad=13.37 as=
 
 * The cascode's gate is driven so that npu sits at npr, the reference main's drain, so every main keeps the
 * reference's drain voltage even where out near 1.4 V at 1.71 V pushes the cascode into triode.
-xmpc pu vgc npu vdd sky130_fd_pr__pfet_01v8_lvt w=1020 l=1 nf=51 ad=150.8 as=150.8 pd=1055 ps=1055  ; the six segments' 0.2 uA/um
+xmpc pu vgc npu vdd sky130_fd_pr__pfet_01v8_lvt w=1020 l=1 nf=51 ad=150.8 as=150.8 pd=1055 ps=1055  ; 0.17 uA/um at the top code
 xcvgc vgc vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF, dominant pole of the regulation loop
 * The mains run through standby, so vgc stays at its working value and a wake needs only the steering.
 
@@ -104,9 +106,9 @@ xmbrc rep vbcp nbr vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=6 ad=17.4 as=23.
 
 * DN segments and the bleed, 0.12 of each DN segment on the same gate
 * At 2 um the narrow bleed devices carry less than their width says: 0.133 of a segment's width gives 0.12.
-xmnd_base nnd_base vbn vss vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.2  ; 20 units
-xmnc_base nd vbcn nnd_base vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=20 ad=23.2 as=25.5 pd=166 ps=182
-xmbl_base nbl vbn vss vss sky130_fd_pr__nfet_01v8 w=42.7 l=2 nf=10 ad=6.191 as=7.43 pd=45.6 ps=54.72
+xmnd_base nnd_base vbn vss vss sky130_fd_pr__nfet_01v8 w=272 l=2 nf=34 ad=39.44 as=41.76 pd=281.9 ps=298.4  ; 17 units
+xmnc_base nd vbcn nnd_base vss sky130_fd_pr__nfet_01v8 w=136 l=0.5 nf=17 ad=20.88 as=20.88 pd=149.2 ps=149.2  ; 8 um a unit
+xmbl_base nbl vbn vss vss sky130_fd_pr__nfet_01v8 w=36.29 l=2 nf=9 ad=5.847 as=5.847 pd=43.22 ps=43.22  ; 0.133 of the base
 xmnd_0 nnd_0 gn_0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  ; one unit
 xmnc_0 nd vbcn nnd_0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmbl_0 nbl gn_0 vss vss sky130_fd_pr__nfet_01v8 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
@@ -132,13 +134,13 @@ xmnc_4 nd vbcn nnd_4 vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=18.6 as=20
 xmbl_4 nbl gn_4 vss vss sky130_fd_pr__nfet_01v8 w=34.14 l=2 nf=8 ad=4.95 as=6.188 pd=36.46 ps=45.58
 xmgn_4 gn_4 on_4 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgno_4 gn_4 onb_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmblc nbc vbcn nbl vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=4 ad=6.96 as=10.4 pd=49.2 ps=73.7  ; bleed cascode, 0.12 of the DN density at full code
+xmblc nbc vbcn nbl vss sky130_fd_pr__nfet_01v8 w=46 l=0.5 nf=4 ad=6.67 as=10.01 pd=47.16 ps=70.74  ; bleed cascode, 0.12 of the DN density at full code
 * With en low the bleed goes to rep with the other sources, where the bleed replica returns it.
-xmbso out on_base nbc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 4 mV at 24 uA and out 0.3 V
+xmbso out on_base nbc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 3.5 mV at 20 uA and out 0.3 V
 xmbsr rep onb_base nbc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * steering switches: each source runs all the time, to out or to rep
-xmsuo out gou pu vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6  ; 25 mV at 204 uA and out 1.4 V
+xmsuo out gou pu vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6  ; 21 mV at 170 uA and out 1.4 V
 xmsur rep gru pu vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xmsdo out god nd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xmsdr rep grd nd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
