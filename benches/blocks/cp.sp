@@ -37,18 +37,19 @@ xbi4 b4src 0 0 vdd vdd i4 sky130_fd_sc_hd__inv_1
 
 xcp vdd 0 up dn upb dnb out en i0 i1 i2 i3 i4 force vmid ib force_low force_high cp
 
-* at lock, code 13: PFD, pump and filter, fb 1.2 ns behind ref so the up pulse covers the bleed
+* at lock, code 16: PFD, pump and filter, fb 1.2 ns behind ref so the up pulse covers the bleed
 vddl vddl 0 {vdd}
+vddp vddp 0 {vdd}
 iibl vddl ibl dc 20u
 vrefsrc refsrc 0 pulse(0 {vdd} 5n 60p 60p 4.94n 10n)
-xri1 refsrc 0 0 vdd vdd refb sky130_fd_sc_hd__inv_1
-xri2 refb 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
+xri1 refsrc 0 0 vddp vddp refb sky130_fd_sc_hd__inv_1
+xri2 refb 0 0 vddp vddp ref sky130_fd_sc_hd__inv_2
 vfbsrc fbsrc 0 pulse(0 {vdd} 6.2n 60p 60p 1.14n 10n)
-xfi1 fbsrc 0 0 vdd vdd fbb sky130_fd_sc_hd__inv_1
-xfi2 fbb 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
-xpfd vdd 0 ref fb upl dnl upbl dnbl updn vdd pfd
-xlock updn 0 0 vdd vdd updnb sky130_fd_sc_hd__inv_1
-xcpl vddl 0 upl dnl upbl dnbl vcp vdd vdd 0 vdd vdd 0 0 vmidl ibl 0 0 cp
+xfi1 fbsrc 0 0 vddp vddp fbb sky130_fd_sc_hd__inv_1
+xfi2 fbb 0 0 vddp vddp fb sky130_fd_sc_hd__inv_2
+xpfd vddp 0 ref fb upl dnl upbl dnbl updn vddp pfd
+xlock updn 0 0 vddp vddp updnb sky130_fd_sc_hd__inv_1
+xcpl vddl 0 upl dnl upbl dnbl vcp vddl 0 0 0 0 vddl 0 vmidl ibl 0 0 cp
 xlpf 0 vcp vctrl lpf
 * varactor load of the oscillator
 xcvar vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
@@ -62,33 +63,42 @@ rctrlhold lockhold vctrl 1k
 .control
 set num_threads=1
 
+* The lock circuit is unpowered through the DC analyses. Every DC point of this deck needs gmin stepping
+* (pump-block-deck-dc-time.md), and with the detector's latches and the second pump live a point took
+* 3.4 s of CPU against 1.4 s.
+alter vddl dc=0
+alter vddp dc=0
+alter iibl dc=0
+alter vlockhold dc=0
+
 * supply value for the control sources
 op
 let vsupply = v(vdd)
 set vhi = "$&vsupply"
 
-* code 0, 13, 31 (sources drive inverters, so a bit is set by a low source)
-foreach code 0 13 31
-  if $code = 0
-    alter vb0 dc=$vhi
-    alter vb1 dc=$vhi
-    alter vb2 dc=$vhi
-    alter vb3 dc=$vhi
-    alter vb4 dc=$vhi
-  end
-  if $code = 13
-    alter vb0 dc=0
-    alter vb1 dc=$vhi
-    alter vb2 dc=0
-    alter vb3 dc=0
-    alter vb4 dc=$vhi
-  end
-  if $code = 31
-    alter vb0 dc=0
-    alter vb1 dc=0
-    alter vb2 dc=0
-    alter vb3 dc=0
-    alter vb4 dc=0
+* every code at 0.3, 0.575, 0.85, 1.125 and 1.4 V; vmid = 0.472 vdd is read between its two neighbours
+* Sources drive inverters, so a bit is set by a low source. Each sweep opens a plot of its own, so what one
+* code leaves for the next is carried in variables.
+let vmv = 0.472*vsupply
+let place = (vmv - 0.3)/0.275
+let kmid = floor(place)
+let wmid = place - kmid
+set kmid = "$&kmid"
+set wmid = "$&wmid"
+set step_max = 0
+set step_min = 100
+set mis_worst = 0
+set ratio_max = 0
+set ratio_min = 1
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let c = $code
+  foreach bit 0 1 2 3 4
+    let b = floor(c/2^$bit) - 2*floor(c/2^($bit + 1))
+    if b = 1
+      alter vb{$bit} dc=0
+    else
+      alter vb{$bit} dc=$vhi
+    end
   end
 
 * idle, UP on, DN on
@@ -110,34 +120,107 @@ foreach code 0 13 31
   let ibleed = -{$pidle}.vhold#branch*1e6
   let mis = 200*(iup - idn)/(iup + idn)
   let ratio = ibleed/idn
-  foreach vo 030 085 140
-    if $vo = 030
-      let k = 0
-    end
-    if $vo = 085
-      let k = 2
-    end
-    if $vo = 140
-      let k = 4
-    end
-    let a = iup[k]
-    let b = idn[k]
-    let c = mis[k]
-    let d = ibleed[k]
-    let e = ratio[k]
-    echo "i_up_ua_c{$code}_v$vo = $&a"
-    echo "i_dn_ua_c{$code}_v$vo = $&b"
-    echo "mismatch_pct_c{$code}_v$vo = $&c"
-    echo "bleed_ua_c{$code}_v$vo = $&d"
-    echo "bleed_ratio_c{$code}_v$vo = $&e"
-  end
+  let k = $kmid
+  let k1 = k + 1
+  let upmid = iup[k] + $wmid*(iup[k1] - iup[k])
+  let dnmid = idn[k] + $wmid*(idn[k1] - idn[k])
+  let bleedmid = ibleed[k] + $wmid*(ibleed[k1] - ibleed[k])
+  let up030 = iup[0]
+  let dn030 = idn[0]
+  let up140 = iup[4]
+  let dn140 = idn[4]
+  let ratiomid = bleedmid/dnmid
+  echo "i_up_ua_c{$code}_v030 = $&up030"
+  echo "i_dn_ua_c{$code}_v030 = $&dn030"
+  echo "i_up_ua_c{$code}_vmid = $&upmid"
+  echo "i_dn_ua_c{$code}_vmid = $&dnmid"
+  echo "i_up_ua_c{$code}_v140 = $&up140"
+  echo "i_dn_ua_c{$code}_v140 = $&dn140"
+  echo "bleed_ratio_c{$code}_vmid = $&ratiomid"
 
-* extremes of the mismatch over the whole range, 0.275 V steps
+* step from the code below, in % of its current
+  if c > 0
+    let step = 100*(up030/$last_up030 - 1)
+    echo "step_pct_c{$code}_up030 = $&step"
+    if step > $step_max
+      set step_max = "$&step"
+    end
+    if step < $step_min
+      set step_min = "$&step"
+    end
+    let step = 100*(dn030/$last_dn030 - 1)
+    echo "step_pct_c{$code}_dn030 = $&step"
+    if step > $step_max
+      set step_max = "$&step"
+    end
+    if step < $step_min
+      set step_min = "$&step"
+    end
+    let step = 100*(upmid/$last_upmid - 1)
+    echo "step_pct_c{$code}_upmid = $&step"
+    if step > $step_max
+      set step_max = "$&step"
+    end
+    if step < $step_min
+      set step_min = "$&step"
+    end
+    let step = 100*(dnmid/$last_dnmid - 1)
+    echo "step_pct_c{$code}_dnmid = $&step"
+    if step > $step_max
+      set step_max = "$&step"
+    end
+    if step < $step_min
+      set step_min = "$&step"
+    end
+    let step = 100*(up140/$last_up140 - 1)
+    echo "step_pct_c{$code}_up140 = $&step"
+    if step > $step_max
+      set step_max = "$&step"
+    end
+    if step < $step_min
+      set step_min = "$&step"
+    end
+    let step = 100*(dn140/$last_dn140 - 1)
+    echo "step_pct_c{$code}_dn140 = $&step"
+    if step > $step_max
+      set step_max = "$&step"
+    end
+    if step < $step_min
+      set step_min = "$&step"
+    end
+  end
+  set last_up030 = "$&up030"
+  set last_dn030 = "$&dn030"
+  set last_upmid = "$&upmid"
+  set last_dnmid = "$&dnmid"
+  set last_up140 = "$&up140"
+  set last_dn140 = "$&dn140"
+
+* extremes of the mismatch and the bleed's ratio over the five points
   let hi = vecmax(mis)
   let lo = vecmin(mis)
   echo "mismatch_max_pct_c$code = $&hi"
   echo "mismatch_min_pct_c$code = $&lo"
+  if abs(hi) > abs($mis_worst)
+    set mis_worst = "$&hi"
+  end
+  if abs(lo) > abs($mis_worst)
+    set mis_worst = "$&lo"
+  end
+  let rhi = vecmax(ratio)
+  let rlo = vecmin(ratio)
+  if rhi > $ratio_max
+    set ratio_max = "$&rhi"
+  end
+  if rlo < $ratio_min
+    set ratio_min = "$&rlo"
+  end
 end
+echo "step_max_pct = $step_max"
+echo "step_min_pct = $step_min"
+echo "mismatch_worst_pct = $mis_worst"
+echo "bleed_ratio_min = $ratio_min"
+echo "bleed_ratio_max = $ratio_max"
 
 * leakage at out with en low, code 31, force low
 alter ven dc=$vhi
@@ -164,7 +247,11 @@ alter vforce dc=$vhi
 alter vhold dc=0.85
 alter ven dc=0
 
-* lock transient, code 13
+* lock transient, code 16, the lock circuit powered again
+alter vddl dc=$vhi
+alter vddp dc=$vhi
+alter iibl dc=20u
+alter vlockhold dc=0.85
 alter rlockhold = 1e12
 alter rctrlhold = 1e12
 option method=trap
