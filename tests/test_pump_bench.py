@@ -1,4 +1,5 @@
-"""Pump bench helpers (benches/pump/run.py): lock point, pump code, lag, tank frequency, netlist parts, logs."""
+"""Pump bench helpers (benches/pump/run.py): band and pump code, force levels, lock point, lag, tank frequency,
+netlist parts, logs."""
 import sys
 from pathlib import Path
 
@@ -51,14 +52,6 @@ def test_lock_point_needs_a_rising_curve():
         run.lock_point([0.7, 0.85, 1.0], [2.59e9, float("nan"), 2.61e9], 2.6e9)
 
 
-def test_pump_code_follows_the_gain():
-    # 133 uA at 75 MHz/V is code 13; half the gain asks for twice the current, past the top code
-    assert run.pump_code(75e6) == 13
-    assert run.pump_code(100e6) == 5
-    assert run.pump_code(37.5e6) == 31
-    assert run.pump_code(400e6) == 0
-
-
 def test_balance_lag():
     assert run.balance_lag({"up": 133e-6, "bleed": 0.12 * 133e-6}) == pytest.approx(1.2e-9)
     assert run.balance_lag({"up": 100e-6, "bleed": 15e-6}) == pytest.approx(1.5e-9)
@@ -68,31 +61,177 @@ def test_balance_lag():
 
 # tank frequency
 
-def tank(frequencies, step=2e-12):
-    """p and n of a tank that holds each frequency for one level, phase continuous."""
-    stop = run.START_TIME + len(frequencies) * run.LEVEL_TIME
+def tank(frequency, stop=run.RUN_TIME, step=2e-12, start=0.0):
+    """p and n of a tank at one frequency, starting `start` into its cycle."""
     time = np.arange(0, stop, step)
-    level = np.clip(((time - run.START_TIME) // run.LEVEL_TIME).astype(int), 0, len(frequencies) - 1)
-    phase = 2 * np.pi * np.cumsum(np.array(frequencies)[level]) * step
+    phase = 2 * np.pi * frequency * time + start
     return time, 1.0 + 0.3 * np.sin(phase), 1.0 - 0.3 * np.sin(phase)
 
 
-def test_level_frequencies_known_answer():
-    time, p, n = tank([2.60e9, 2.62e9, 2.64e9])
-    found = run.level_frequencies(time, p, n, [0.7, 0.85, 1.0])
-    assert found == pytest.approx([2.60e9, 2.62e9, 2.64e9], rel=2e-4)
+def test_level_frequency_known_answer():
+    for frequency in (2.55e9, 2.64e9, 2.72e9):
+        time, p, n = tank(frequency, start=1.0)
+        assert run.level_frequency(time, p, n) == pytest.approx(frequency, rel=2e-4)
 
 
-def test_level_frequencies_swapped_tank_reads_the_same_rate():
-    time, p, n = tank([2.60e9, 2.62e9, 2.64e9])
-    found = run.level_frequencies(time, n, p, [0.7, 0.85, 1.0])
-    assert found == pytest.approx([2.60e9, 2.62e9, 2.64e9], rel=2e-4)
+def test_level_frequency_reads_only_the_window():
+    # half the rate before the window, the right rate inside it
+    time, p, n = tank(2.6e9)
+    early = time < run.RUN_TIME - run.LEVEL_WINDOW - 0.5e-9
+    slow = tank(1.3e9)
+    p[early], n[early] = slow[1][early], slow[2][early]
+    assert run.level_frequency(time, p, n) == pytest.approx(2.6e9, rel=2e-3)
 
 
-def test_dead_tank_fails():
-    time = np.arange(0, 25e-9, 2e-12)
+def test_swapped_tank_reads_the_same_rate():
+    time, p, n = tank(2.62e9)
+    assert run.level_frequency(time, n, p) == pytest.approx(2.62e9, rel=2e-4)
+
+
+def test_dead_or_short_tank_fails():
+    time = np.arange(0, run.RUN_TIME, 2e-12)
     with pytest.raises(run.BenchError, match="swings"):
-        run.level_frequencies(time, np.full_like(time, 1.0), np.full_like(time, 1.0), [0.7, 0.85, 1.0])
+        run.level_frequency(time, np.full_like(time, 1.0), np.full_like(time, 1.0))
+    time, p, n = tank(2.6e9, stop=run.RUN_TIME - run.LEVEL_WINDOW + 0.5e-9)
+    with pytest.raises(run.BenchError, match="tank edges"):
+        run.level_frequency(time, p, n)
+
+
+# force levels
+
+def force_text(levels, ohm=1e3, skip=None, garble=None):
+    lines = []
+    for name, level in zip(run.FORCES, levels):
+        for side, offset in (("below", -0.02), ("above", 0.02)):
+            held = level + offset + 0.003
+            key = f"{name}_{side}"
+            if key == skip:
+                continue
+            lines.append(f"{key}_v = {held:.5f}")
+            current = "1.2x" if key == garble else f"{(held - level) / ohm:.6e}"
+            lines.append(f"{key}_a = {current}")
+    return "\n".join(lines) + "\n"
+
+
+def test_force_levels_known_answer():
+    levels = (0.6501, 0.8508, 1.0503)
+    assert run.force_levels(force_text(levels)) == pytest.approx(levels, abs=1e-6)
+    assert run.force_levels(force_text(levels, ohm=3e3)) == pytest.approx(levels, abs=1e-6)
+
+
+def test_force_levels_out_of_order_fail():
+    with pytest.raises(run.BenchError, match="order"):
+        run.force_levels(force_text((0.8508, 0.6501, 1.0503)))
+    with pytest.raises(run.BenchError, match="order"):
+        run.force_levels(force_text((0.2, 0.8508, 1.0503)))
+
+
+def test_force_levels_missing_or_garbled_fail():
+    with pytest.raises(run.BenchError, match="no value"):
+        run.force_levels(force_text((0.65, 0.85, 1.05), skip="force_above"))
+    with pytest.raises(run.BenchError, match="not a number"):
+        run.force_levels(force_text((0.65, 0.85, 1.05), garble="force_high_below"))
+
+
+# band and pump code
+
+LEVELS = (0.65, 0.85, 1.05)
+TARGET_HZ = 2.635e9
+
+
+def tuning(band, vctrl, gain=120e6):
+    """A bank whose f(vmid) falls 13 MHz a band code from 2.77 GHz at band 0, linear in vctrl."""
+    return 2.77e9 - 13e6 * band + gain * (vctrl - LEVELS[1])
+
+
+class Logic:
+    """A stand-in for benches/logic/rules.py with simple rules whose choices the tests can work out by hand:
+    the search takes the band whose vmid count lies nearest the target, counting every band from 0 up, and the
+    code is the gain count difference (high − low) less 100."""
+
+    SEARCH_WINDOW = 256
+    GAIN_WINDOW = 2048
+
+    def __init__(self, reach=True):
+        self.reach = reach
+        self.gain_counts = None
+
+    @staticmethod
+    def expected_count(frequency, window):
+        return frequency / 8 * window / 100e6
+
+    def search(self, count_at_band, target):
+        return min(range(32), key=lambda band: (abs(count_at_band(band) - target), band))
+
+    def reaches(self, counts, target):
+        return self.reach
+
+    def gain_code(self, counts, target):
+        self.gain_counts = counts
+        return counts[2] - counts[0] - 100
+
+
+class Runs:
+    """Synthetic oscillator runs that log what the bench asks for."""
+
+    def __init__(self, gain=120e6):
+        self.gain = gain
+        self.search_calls = []
+        self.gain_calls = []
+
+    def search(self, band, level):
+        self.search_calls.append((band, level))
+        return tuning(band, level, self.gain)
+
+    def gains(self, band, levels):
+        self.gain_calls.append((band, tuple(levels)))
+        return np.array([tuning(band, level, self.gain) for level in levels])
+
+
+def test_choose_counts_each_band_once_and_reuses_the_vmid_run():
+    runs, logic = Runs(), Logic()
+    target = logic.expected_count(TARGET_HZ, logic.SEARCH_WINDOW)
+    chosen = run.choose(runs.search, runs.gains, LEVELS, target, logic)
+    # 2.77 GHz - 13 MHz x 10 = 2.640 GHz is the band nearest 2.635 GHz
+    assert chosen["band"] == 10
+    assert sorted(band for band, _ in runs.search_calls) == list(range(32))
+    assert all(level == LEVELS[1] for _, level in runs.search_calls)
+    assert runs.gain_calls == [(10, (LEVELS[0], LEVELS[2]))]
+    assert chosen["frequency"] == pytest.approx([2.616e9, 2.640e9, 2.664e9], rel=1e-9)
+
+
+def test_choose_counts_in_whole_gain_windows():
+    runs, logic = Runs(), Logic()
+    target = logic.expected_count(TARGET_HZ, logic.SEARCH_WINDOW)
+    chosen = run.choose(runs.search, runs.gains, LEVELS, target, logic)
+    # 2048 reference periods of f/8: 2.616 GHz gives 6696 whole cycles, 2.640 GHz 6758.4, 2.664 GHz 6819.84
+    assert chosen["counts"] == (6696, 6758, 6819)
+    assert logic.gain_counts == (6696, 6758, 6819)
+    assert chosen["icode"] == 6819 - 6696 - 100
+
+
+def test_choose_code_follows_the_measured_gain():
+    # twice the gain doubles the count difference that the stand-in turns into a code
+    low, high = (run.choose(r.search, r.gains, LEVELS, 843.75, Logic())["icode"] for r in (Runs(60e6), Runs(120e6)))
+    assert (high + 100) == pytest.approx(2 * (low + 100), abs=1)
+
+
+def test_choose_refuses_a_band_that_does_not_reach():
+    runs = Runs()
+    with pytest.raises(run.BenchError, match="cal_fail"):
+        run.choose(runs.search, runs.gains, LEVELS, 843.75, Logic(reach=False))
+
+
+def test_choose_with_the_logic_rules():
+    # the real rules on the synthetic bank: the nearest band, and a code within one of the real-valued code
+    # for the bank's gain (K flat over the window, so the lock point does not matter)
+    rules = run.rules
+    runs = Runs(gain=100e6)
+    target = rules.target_count(26.35)
+    chosen = run.choose(runs.search, runs.gains, LEVELS, target)
+    assert chosen["band"] == 10
+    assert abs(chosen["icode"] - rules.ideal_code(100e6)) <= 1
+    assert len(runs.gain_calls) == 1
 
 
 # netlist parts

@@ -2,15 +2,18 @@
 """Pump bench: the reference spur at lock, with the oscillator's gain measured in the same run, and the pump's
 up and down currents at both ends of the control range.
 
-Two decks a corner or mismatch sample, both on transistors:
-  oscillator  bias, oscillator and D1 as its load, at the band nearest the lock frequency (a second or third
-              band only when the first misses), vctrl held at the middle of the range and a step either
-              side; the fitted curve gives the lock voltage and K_vco there, and AC runs give the varactors'
-              load on vctrl. D1 comes from analog/cml_div2.sp when the cells do not bring it.
+Everything is transistors: the pump's force levels, then the band and pump code that the logic would choose,
+then the pump at lock.
+  forces      bias and pump, out held by a source near each force level in turn
+  search      bias, oscillator and D1 as its load, one run for each band that the band search tries, vctrl
+              held at vmid; the logic's own rules (benches/logic/rules.py) choose the band from the counts
+  gain        the same deck at vmid - step and vmid + step for the chosen band, and the varactors' load on
+              vctrl at all three levels; the rules give the pump code from the three gain counts
   pump        bias, PFD, pump and filter with that load: the pump's DC currents with its output held at 0.3
               and 1.4 V, then five reference periods from the lock's operating point (filter at the lock
               voltage, fb lagging ref by the balance of this pump's own up and bleed currents)
-The spur comes from the ripple on vctrl in that transient through K_vco (spur.py says how).
+The lock voltage and K_vco come from the quadratic through the three gain levels' frequencies, and the spur
+from the ripple on vctrl in the lock transient through that K_vco (spur.py says how).
 """
 from __future__ import annotations
 
@@ -26,26 +29,32 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
 import ngspice_run  # noqa: E402
+import rules  # noqa: E402
 import spur  # noqa: E402
 
-# frequency plan and loop design
+# frequency plan
 F_REF = 100e6
 N_TARGET = 26.35
-LOOP_GAIN = 133e-6 * 75e6            # I_cp·K_vco of the loop design, A·Hz/V
-UNIT_CURRENT = 4e-6                  # pump current a code step at 1.8 V, with 20 steps of offset
 V_LOW, V_HIGH = 0.3, 1.4
 
-# oscillator runs: first band by corner, then the band step the tuning table shows near 2.63 GHz
-BAND_GUESS = {"tt": 11, "slow": 5, "fast": 16}
-BAND_STEP = 0.0065                   # relative frequency step between adjacent bands
-BAND_TRIES = 3
-GAIN_STEP = 0.15                     # V either side of the middle; wider than half a band step in vctrl
-START_TIME = 8e-9
-LEVEL_TIME = 4.5e-9
+# force levels: the ladder's ratios of vdd, where the measurement starts
+FORCES = ("force_low", "force", "force_high")
+FORCE_RATIOS = (13 / 36, 17 / 36, 21 / 36)
+FORCE_SPAN = 0.02
+
+# Oscillator runs. Each level is its own transient from its own operating point, with the filter on vctrl and
+# the level set through 200 Ohm, as in the loop bench (loop-fit-held-levels.md). The tank swings fully within
+# 4 ns of its start; over 5 to 8 ns it reads 0.8 MHz above its frequency at 40 ns at tt and 0.3 MHz below it
+# at slow, a tenth to a quarter of a search count (pump-bench-held-levels.md).
+RUN_TIME = 8e-9
 LEVEL_WINDOW = 3e-9
 OSCILLATOR_STEP = 7e-12
+CONTROL_OHM = 200
+TANK_START = (0.585, 0.485)
+LOAD_FREQUENCY = 1e6
 
 # lock transient
 FIRST_EDGE = 2e-9
@@ -196,38 +205,84 @@ def values(text, names):
     return found
 
 
+# ---------------------------------------------------------------- force levels
+
+def force_deck(folder, netlist_text, vdd):
+    """The pump's three force levels at this corner. Each force in turn ties out, held by a source, to its level
+    on the ladder; out is held at two voltages either side of the ladder's ratio, and the level is where the
+    held source would carry no current (the switch and ladder are linear there). out is never left to the
+    force alone, where the kit resistor's model admits operating points far outside the rails
+    (pump-force-operating-point.md)."""
+    body = ["* pump with its output held", *bias_lines(netlist_text, {"ib_cp"}),
+            place(netlist_text, "xcp", "cp", vss="0", out="vcp", en="pump_en", ib="ib_cp"), "vhold vcp 0 0.85",
+            *(f"v{name} {name}_src 0 0" for name in FORCES),
+            *(f"x{name}a {name}_src 0 0 vdd vdd {name}_bar sky130_fd_sc_hd__inv_1" for name in FORCES),
+            *(f"x{name}b {name}_bar 0 0 vdd vdd {name} sky130_fd_sc_hd__inv_1" for name in FORCES)]
+    body += driven({f"i{k}": 0 for k in range(5)} | {"pd": 0, "pump_en": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1},
+                   vdd)
+    control = [".control", "set num_threads=1"]
+    for name, ratio in zip(FORCES, FORCE_RATIOS):
+        control.append(f"alter v{name} dc = {vdd}")
+        for side, held in (("below", ratio * vdd - FORCE_SPAN), ("above", ratio * vdd + FORCE_SPAN)):
+            control += [f"alter vhold dc = {held:.5f}", "op", "let drawn = i(vhold)",
+                        f"echo {name}_{side}_v = {held:.5f}", f"echo {name}_{side}_a = $&drawn"]
+        control.append(f"alter v{name} dc = 0")
+    return write_deck(folder, "forces", "the pump's force levels at this corner", body + control + [".endc"],
+                      netlist_text)
+
+
+def force_levels(text):
+    """(low, mid, high) force levels in volts from the force deck's output."""
+    found = values(text, [f"{name}_{side}_{unit}" for name in FORCES for side in ("below", "above")
+                          for unit in ("v", "a")])
+    levels = []
+    for name in FORCES:
+        (v0, i0), (v1, i1) = ((found[f"{name}_{side}_v"], found[f"{name}_{side}_a"]) for side in ("below", "above"))
+        if not i1 != i0:
+            raise BenchError(f"{name}: the held source's current does not move with its voltage")
+        level = v0 - i0 * (v1 - v0) / (i1 - i0)
+        if not v0 - 0.1 < level < v1 + 0.1:
+            raise BenchError(f"{name}: level {level:.4f} V lies far from its ladder ratio")
+        levels.append(level)
+    if not V_LOW < levels[0] < levels[1] < levels[2] < V_HIGH:
+        raise BenchError(f"force levels {', '.join(f'{x:.4f}' for x in levels)} V are not in order inside the "
+                         "control range")
+    return tuple(levels)
+
+
 # ---------------------------------------------------------------- oscillator
 
-def oscillator_deck(folder, netlist_text, vdd, band, levels):
-    points = [(0.0, levels[0]), (START_TIME, levels[0])]
-    for index, level in enumerate(levels[1:], start=1):
-        at = START_TIME + index * LEVEL_TIME
-        points += [(at - 100e-12, levels[index - 1]), (at, level)]
-    stop = START_TIME + len(levels) * LEVEL_TIME
+def oscillator_deck(folder, netlist_text, vdd, band, levels, name, loads=()):
+    """Bias, oscillator, D1 (the tank's real load) and the filter on vctrl; one transient a level, each from its
+    own operating point, and the varactors' small-signal load on vctrl at each of `loads` (tank at rest)."""
     divider = () if re.search(r"(?im)^\.subckt\s+cml_div2\b", netlist_text) else (DIVIDER,)
-    body = ["* oscillator with D1 running as its load",
+    body = ["* oscillator with D1 running as its load, vctrl through the filter as in the loop",
             *bias_lines(netlist_text, {"ib_vco", "ib_d1", "tref"}),
-            "xcoil 0 p n coil", place(netlist_text, "xvco", "vco", vss="0", ib="ib_vco"),
-            "cw_p p 0 10f", "cw_n n 0 10f",
+            "xcoil 0 p n coil", place(netlist_text, "xvco", "vco", vss="0", vctrl="vctrl_vco", ib="ib_vco"),
+            "vsense vctrl vctrl_vco 0", "cw_p p 0 10f", "cw_n n 0 10f",
             "xd1 vdd 0 p n d1ip d1in d1qp d1qn rst en ib_d1 cml_div2",
             "cw_d1ip d1ip 0 15f", "cw_d1in d1in 0 15f", "cw_d1qp d1qp 0 10f", "cw_d1qn d1qn 0 10f",
-            f"vcontrol vctrl 0 dc {levels[0]:.5f} ac 1 pwl({' '.join(f'{t:.4e} {v:.5f}' for t, v in points)})"]
+            place(netlist_text, "xlpf", "lpf", vss="0", vcp="vcp_held"), "cw_vctrl vctrl 0 20f",
+            f"vcontrol control 0 dc {levels[0]:.5f} ac 1", f"rcontrol control vctrl {CONTROL_OHM}"]
     body += driven({f"b{k}": v for k, v in enumerate(bits(band, 5))} | {"pd": 0, "en": 1, "rst": 0}, vdd)
-    body += [".ic v(p)=0.585 v(n)=0.485", ".option method=trap", ".control", "set num_threads=1",
-             "set wr_singlescale", "set wr_vecnames"]
-    # varactor load on vctrl at each level, tank at rest
+    body += [f".ic v(p)={TANK_START[0]} v(n)={TANK_START[1]}", ".option method=trap", ".save v(p) v(n) v(vctrl_vco) vsense#branch",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, level in enumerate(loads):
+        body += [f"alter vcontrol dc={level:.5f}", f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}",
+                 f"let load = imag(i(vsense)/v(vctrl_vco))/(2*pi*{LOAD_FREQUENCY:g})",
+                 f'echo "load_{index} = $&load"', "destroy all"]
     for index, level in enumerate(levels):
-        body += [f"alter vcontrol dc={level:.5f}", "ac lin 1 1meg 1meg",
-                 "let load = abs(imag(i(vcontrol)))/(2*pi*1e6)", f'echo "load_{index} = $&load"']
-    body += [f"alter vcontrol dc={levels[0]:.5f}", f"tran 2p {stop:.4e} 0 {OSCILLATOR_STEP:.3e}",
-             f"wrdata oscillator_band{band}.txt v(p) v(n)", ".endc"]
-    return write_deck(folder, f"oscillator_band{band}", f"oscillator, band {band}", body, netlist_text,
-                      extra=divider)
+        body += [f"alter vcontrol dc={level:.5f}", f"tran 2p {RUN_TIME:.4e} 0 {OSCILLATOR_STEP:.3e}",
+                 f"wrdata {name}_{index}.txt v(p) v(n)", "destroy all"]
+    body += [".endc"]
+    return write_deck(folder, name, f"oscillator, band {band}", body, netlist_text, extra=divider)
 
 
-def level_frequencies(time, p, n, levels):
-    """Tank frequency over the last LEVEL_WINDOW of each held level, from rising zero crossings of p − n."""
-    difference = np.asarray(p) - np.asarray(n)
+def level_frequency(time, p, n, stop=RUN_TIME):
+    """Tank frequency over the last LEVEL_WINDOW before `stop`, from rising zero crossings of p − n armed below a
+    quarter of the swing."""
+    difference = np.asarray(p, dtype=np.float64) - np.asarray(n, dtype=np.float64)
+    time = np.asarray(time, dtype=np.float64)
     swing = float(np.percentile(difference, 99) - np.percentile(difference, 1))
     if not swing > 0.05:
         raise BenchError(f"the tank swings only {swing * 1e3:.1f} mV peak to peak")
@@ -240,14 +295,68 @@ def level_frequencies(time, p, n, levels):
             edges.append(time[k - 1] + fraction * (time[k] - time[k - 1]))
             armed = False
     edges = np.array(edges)
-    found = []
-    for index in range(len(levels)):
-        end = START_TIME + (index + 1) * LEVEL_TIME
-        inside = edges[(edges > end - LEVEL_WINDOW) & (edges <= end)]
-        if len(inside) < 4:
-            raise BenchError(f"level {index}: only {len(inside)} tank edges in its window")
-        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
-    return np.array(found)
+    inside = edges[(edges > stop - LEVEL_WINDOW) & (edges <= stop)]
+    if len(inside) < 4:
+        raise BenchError(f"only {len(inside)} tank edges in the level's window")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+class Oscillator:
+    """The bench's oscillator runs at one corner: frequencies of a band at held vctrl levels, with their CPU."""
+
+    def __init__(self, folder, netlist_text, vdd):
+        self.folder, self.netlist_text, self.vdd = Path(folder), netlist_text, vdd
+        self.cpu = 0.0
+        self.runs = 0
+        self.loads = []
+
+    def frequencies(self, band, levels, loads=()):
+        self.runs += 1
+        name = f"oscillator_{self.runs}_band{band}"
+        text, seconds = ngspice(oscillator_deck(self.folder, self.netlist_text, self.vdd, band, levels, name, loads))
+        self.cpu += seconds
+        self.loads = [values(text, (f"load_{k}",))[f"load_{k}"] for k in range(len(loads))]
+        if not all(0.1e-12 < load < 20e-12 for load in self.loads):
+            raise BenchError("varactor load outside 0.1 to 20 pF: " +
+                             ", ".join(f"{x * 1e12:.3g}" for x in self.loads) + " pF")
+        found = []
+        for index in range(len(levels)):
+            wave = spur.read_wave(self.folder / f"{name}_{index}.txt", ("time", "v(p)", "v(n)"))
+            found.append(level_frequency(wave["time"], wave["v(p)"], wave["v(n)"]))
+        return np.array(found)
+
+
+def choose(search_frequency, gain_frequencies, levels, target, logic=rules):
+    """Band and pump code by the logic's own rules, on counts of measured frequencies.
+
+    search_frequency(band, level) is the oscillator's frequency with vctrl held at one level, and
+    gain_frequencies(band, levels) its frequencies at several. The band search counts SEARCH_WINDOW at vmid for
+    each band that it tries; the gain calibration counts GAIN_WINDOW at the three force levels of the chosen band,
+    the vmid count from the search's own run of that band. A window's count is the whole cntclk cycles that it
+    holds."""
+    low, middle, high = levels
+
+    def count(frequency, window):
+        return int(np.floor(logic.expected_count(frequency, window)))
+
+    searched = {}
+
+    def count_at_band(band):
+        if band not in searched:
+            searched[band] = float(search_frequency(band, middle))
+        return count(searched[band], logic.SEARCH_WINDOW)
+
+    band = logic.search(count_at_band, target)
+    if band not in searched:
+        raise BenchError(f"the search chose band {band} without counting it")
+    outer = gain_frequencies(band, [low, high])
+    frequency = np.array([outer[0], searched[band], outer[1]])
+    counts = tuple(count(value, logic.GAIN_WINDOW) for value in frequency)
+    if not logic.reaches(counts, target):
+        raise BenchError(f"band {band} does not reach the target inside the control range (cal_fail; gain counts "
+                         f"{counts})")
+    return {"band": band, "icode": int(logic.gain_code(counts, target)), "counts": counts,
+            "frequency": frequency, "searched": searched, "levels": tuple(levels)}
 
 
 def lock_point(levels, frequency, target):
@@ -266,44 +375,6 @@ def lock_point(levels, frequency, target):
         return None
     vlock = min(inside, key=lambda r: abs(r - middle))
     return vlock, 2 * curvature * (vlock - middle) + gain
-
-
-def oscillator(folder, netlist_text, vdd, corner):
-    """Band, lock voltage, K_vco and varactor load at the lock frequency; at most BAND_TRIES runs."""
-    target = N_TARGET * F_REF
-    middle = round(0.472 * vdd, 4)
-    levels = [round(middle - GAIN_STEP, 4), middle, round(middle + GAIN_STEP, 4)]
-    band = BAND_GUESS.get(corner, BAND_GUESS["tt"])
-    tried, cpu = {}, 0.0
-    for _ in range(BAND_TRIES):
-        text, seconds = ngspice(oscillator_deck(folder, netlist_text, vdd, band, levels))
-        cpu += seconds
-        wave = spur.read_wave(Path(folder) / f"oscillator_band{band}.txt", ("time", "v(p)", "v(n)"))
-        frequency = level_frequencies(wave["time"], wave["v(p)"], wave["v(n)"], levels)
-        loads = [values(text, (f"load_{k}",))[f"load_{k}"] for k in range(3)]
-        if not all(0.1e-12 < load < 20e-12 for load in loads):
-            raise BenchError(f"varactor load outside 0.1 to 20 pF: {', '.join(f'{x * 1e12:.3g}' for x in loads)} pF")
-        tried[band] = frequency
-        found = lock_point(levels, frequency, target)
-        if found:
-            vlock, kvco = found
-            load = float(np.interp(vlock, levels, loads))
-            return {"band": band, "vlock": vlock, "kvco": kvco, "varactor": load, "levels": levels,
-                    "frequency": frequency, "tried": tried, "cpu": cpu}
-        # a higher band code switches more capacitance in, so it runs lower
-        shift = int(round((frequency[1] - target) / (BAND_STEP * target)))
-        if shift == 0:
-            shift = 1 if frequency[1] > target else -1
-        band = min(31, max(0, band + shift))
-        if band in tried:
-            break
-    raise BenchError(f"no band reaches {target / 1e9:.4f} GHz within {GAIN_STEP} V of {middle} V; tried " +
-                     ", ".join(f"band {b}: {f[0] / 1e9:.4f} to {f[-1] / 1e9:.4f} GHz" for b, f in tried.items()))
-
-
-def pump_code(kvco):
-    """Pump code that the gain calibration would set, I_cp·K_vco to the loop design at the nominal unit."""
-    return int(min(31, max(0, round(LOOP_GAIN / kvco / UNIT_CURRENT - 20))))
 
 
 # ---------------------------------------------------------------- pump at lock
@@ -386,19 +457,48 @@ def balance_lag(currents):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
     netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
 
-    found = oscillator(folder, netlist_text, vdd, corner)
-    icode = pump_code(found["kvco"])
-    print("# run: oscillator (transistor bias, oscillator and D1 load; vctrl held at three levels)")
-    print(f"band = {found['band']}")
-    print(f"vctrl_lock_v = {found['vlock']:.6g}")
-    print(f"kvco_mhz_v = {found['kvco'] / 1e6:.6g}")
-    print(f"varactor_pf = {found['varactor'] * 1e12:.6g}")
-    print(f"icode = {icode}")
+    text, force_cpu = ngspice(force_deck(folder, netlist_text, vdd))
+    levels = force_levels(text)
+    oscillator = Oscillator(folder, netlist_text, vdd)
+    target = rules.target_count(N_TARGET)
 
-    text, cpu = ngspice(pump_deck(folder, netlist_text, vdd, icode, found["vlock"], found["varactor"]))
+    def search_frequency(band, level):
+        return oscillator.frequencies(band, [level])[0]
+
+    def gain_frequencies(band, held):
+        # the gain run also gives the varactors' load on vctrl at all three levels
+        return oscillator.frequencies(band, held, loads=levels)
+
+    chosen = choose(search_frequency, gain_frequencies, levels, target)
+    loads = oscillator.loads
+    found = lock_point(levels, chosen["frequency"], N_TARGET * F_REF)
+    if found is None:
+        raise BenchError(f"band {chosen['band']} does not reach {N_TARGET * F_REF / 1e9:.4f} GHz between the force "
+                         f"levels: {', '.join(f'{f / 1e9:.5f}' for f in chosen['frequency'])} GHz")
+    vlock, kvco = found
+    varactor = float(np.interp(vlock, levels, loads))
+    icode = chosen["icode"]
+    print(f"# run: forces (transistor bias and pump, out held near each force level)")
+    for name, level in zip(("vlow", "vmid", "vhigh"), levels):
+        print(f"{name}_v = {level:.6g}")
+    print(f"# run: oscillator (transistor bias, oscillator and D1 load, filter on vctrl; each level its own "
+          f"{RUN_TIME * 1e9:g} ns transient; band and code by benches/logic/rules.py)")
+    for band in sorted(chosen["searched"]):
+        print(f"search_band{band}_mhz = {chosen['searched'][band] / 1e6:.7g}")
+    print(f"band = {chosen['band']}")
+    for name, value, count in zip(("low", "mid", "high"), chosen["frequency"], chosen["counts"]):
+        print(f"f_{name}_mhz = {value / 1e6:.7g}")
+        print(f"count_{name} = {count}")
+    print(f"lock_position_steps = {rules.lock_position(chosen['counts'], target):.6g}")
+    print(f"icode = {icode}")
+    print(f"icp_design_ua = {rules.icp_ua(icode):.6g}")
+    print(f"vctrl_lock_v = {vlock:.6g}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.6g}")
+    print(f"varactor_pf = {varactor * 1e12:.6g}")
+
+    text, cpu = ngspice(pump_deck(folder, netlist_text, vdd, icode, vlock, varactor))
     names = [f"i_{state}_{label}" for label in ("lo", "hi") for state in ("idle", "up", "dn")]
     dc = values(text, names + ["lag_s", "edge_lag_s"])
     # each figure is the current the pump draws out of the held output
@@ -406,7 +506,7 @@ def main():
     for label in ("lo", "hi"):
         idle = dc[f"i_idle_{label}"]
         ends[label] = {"up": idle - dc[f"i_up_{label}"], "dn": dc[f"i_dn_{label}"] - idle, "bleed": idle}
-    share = (found["vlock"] - V_LOW) / (V_HIGH - V_LOW)
+    share = (vlock - V_LOW) / (V_HIGH - V_LOW)
     at_lock = {key: ends["lo"][key] + share * (ends["hi"][key] - ends["lo"][key]) for key in ("up", "dn", "bleed")}
     lag = balance_lag(at_lock)
     if abs(lag - dc["lag_s"]) > 1e-12:
@@ -415,8 +515,8 @@ def main():
     wave = spur.read_wave(folder / "lock.txt", ("time", "v(vctrl)", "v(vcp)"))
     window = FIRST_EDGE + SETTLE_PERIODS / F_REF
     amplitudes, slope = spur.harmonics(wave["time"], wave["v(vctrl)"], window, 1 / F_REF, MEASURE_PERIODS)
-    levels = spur.spur_levels(amplitudes, found["kvco"], F_REF)
-    worst, harmonic = spur.worst_spur(levels)
+    spurs = spur.spur_levels(amplitudes, kvco, F_REF)
+    worst, harmonic = spur.worst_spur(spurs)
     vcp_amplitudes, _ = spur.harmonics(wave["time"], wave["v(vcp)"], window, 1 / F_REF, MEASURE_PERIODS)
 
     mismatch = {label: spur.mismatch_pct(ends[label]["up"], ends[label]["dn"]) for label in ("lo", "hi")}
@@ -436,11 +536,13 @@ def main():
     print(f"vcp_ripple_mv = {vcp_amplitudes[0] * 1e3:.6g}")
     print(f"drift_mv_per_period = {slope / F_REF * 1e3:.6g}")
     print(f"spur_harmonic = {harmonic}")
-    print(f"spur_ref_dbc = {levels[0]:.6g}")
+    print(f"spur_ref_dbc = {spurs[0]:.6g}")
     print(f"spur_dbc = {worst:.6g}")
-    print(f"oscillator_cpu_s = {found['cpu']:.4g}")
+    print(f"oscillator_runs = {oscillator.runs}")
+    print(f"force_cpu_s = {force_cpu:.4g}")
+    print(f"oscillator_cpu_s = {oscillator.cpu:.4g}")
     print(f"pump_cpu_s = {cpu:.4g}")
-    print(f"cpu_s = {cpu + found['cpu']:.4g}")
+    print(f"cpu_s = {force_cpu + oscillator.cpu + cpu:.4g}")
 
 
 if __name__ == "__main__":
