@@ -106,9 +106,10 @@ xmbrc rep vbcp nbr vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=6 ad=17.4 as=23.
 
 * DN segments and the bleed, 0.12 of each DN segment on the same gate
 * At 2 um the narrow bleed devices carry less than their width says: 0.133 of a segment's width gives 0.12.
+* The base's bleed, cut to nine 4.1 um fingers for 17 units, needs 0.135.
 xmnd_base nnd_base vbn vss vss sky130_fd_pr__nfet_01v8 w=272 l=2 nf=34 ad=39.44 as=41.76 pd=281.9 ps=298.4  ; 17 units
 xmnc_base nd vbcn nnd_base vss sky130_fd_pr__nfet_01v8 w=136 l=0.5 nf=17 ad=20.88 as=20.88 pd=149.2 ps=149.2  ; 8 um a unit
-xmbl_base nbl vbn vss vss sky130_fd_pr__nfet_01v8 w=36.29 l=2 nf=9 ad=5.847 as=5.847 pd=43.22 ps=43.22  ; 0.133 of the base
+xmbl_base nbl vbn vss vss sky130_fd_pr__nfet_01v8 w=36.66 l=2 nf=9 ad=5.906 as=5.906 pd=43.63 ps=43.63  ; 0.135 of the base, 4.1 um fingers
 xmnd_0 nnd_0 gn_0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  ; one unit
 xmnc_0 nd vbcn nnd_0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmbl_0 nbl gn_0 vss vss sky130_fd_pr__nfet_01v8 w=2.13 l=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84

@@ -298,3 +298,25 @@ def test_values_missing_or_garbled_fail():
         run.values("a = 1.5x\n", ("a",))
     with pytest.raises(run.BenchError, match="finite"):
         run.values("a = nan\n", ("a",))
+
+
+# pump currents
+
+def ends(up_lo=67e-6, dn_lo=66.9e-6, up_hi=67e-6, dn_hi=67.1e-6, bleed=8e-6):
+    return {"lo": {"up": up_lo, "dn": dn_lo, "bleed": bleed}, "hi": {"up": up_hi, "dn": dn_hi, "bleed": bleed}}
+
+
+def test_working_pump_currents_pass():
+    run.check_currents(ends())
+    run.check_currents(ends(up_lo=90e-6, dn_lo=50e-6))
+
+
+def test_spurious_pump_currents_fail_at_either_end():
+    # 6.8 mA into out from the ladder's spurious operating point, at one end or the other, up or down
+    for bad in ({"up_lo": 6.8e-3}, {"up_hi": 6.8e-3}, {"dn_lo": 6.8e-3}, {"dn_hi": 6.8e-3}):
+        with pytest.raises(run.BenchError, match="no working pump"):
+            run.check_currents(ends(**bad))
+    with pytest.raises(run.BenchError):
+        run.check_currents(ends(up_hi=-67e-6))
+    with pytest.raises(run.BenchError):
+        run.check_currents(ends(bleed=0.0))

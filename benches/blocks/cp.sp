@@ -60,6 +60,11 @@ vlockhold lockhold 0 dc 0.85
 rlockhold lockhold vcp 1k
 rctrlhold lockhold vctrl 1k
 
+* 10 GOhm from every node to ground. Without it the UP point at 0.85 V, code 27, fast settled with the idle
+* ladder's nodes at -7 to 9 V and 6.8 mA into out (pump-dc-ladder-solution.md); the shunts move the currents
+* by 0.01%.
+.option rshunt=1e10
+
 .control
 set num_threads=1
 
@@ -90,6 +95,8 @@ set step_min = 100
 set mis_worst = 0
 set ratio_max = 0
 set ratio_min = 1
+set vmid_nominal = "$&vmv"
+set ladder_error = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let c = $code
   foreach bit 0 1 2 3 4
@@ -120,6 +127,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let ibleed = -{$pidle}.vhold#branch*1e6
   let mis = 200*(iup - idn)/(iup + idn)
   let ratio = ibleed/idn
+  let ladder = vecmax(abs(v(vmid) - $vmid_nominal))
+  let ladder = max(ladder, vecmax(abs({$pidle}.vmid - $vmid_nominal)))
+  let ladder = max(ladder, vecmax(abs({$pup}.vmid - $vmid_nominal)))
+  if ladder > $ladder_error
+    set ladder_error = "$&ladder"
+  end
   let k = $kmid
   let k1 = k + 1
   let upmid = iup[k] + $wmid*(iup[k1] - iup[k])
@@ -221,6 +234,8 @@ echo "step_min_pct = $step_min"
 echo "mismatch_worst_pct = $mis_worst"
 echo "bleed_ratio_min = $ratio_min"
 echo "bleed_ratio_max = $ratio_max"
+* the idle ladder's output at every DC point against 0.472 vdd: a spurious operating point shows here
+echo "ladder_error_max_v = $ladder_error"
 
 * leakage at out with en low, code 31, force low
 alter ven dc=$vhi

@@ -213,7 +213,7 @@ def force_deck(folder, netlist_text, vdd):
     held source would carry no current (the switch and ladder are linear there). out is never left to the
     force alone, where the kit resistor's model admits operating points far outside the rails
     (pump-force-operating-point.md)."""
-    body = ["* pump with its output held", *bias_lines(netlist_text, {"ib_cp"}),
+    body = ["* pump with its output held", ".option rshunt=1e10", *bias_lines(netlist_text, {"ib_cp"}),
             place(netlist_text, "xcp", "cp", vss="0", out="vcp", en="pump_en", ib="ib_cp"), "vhold vcp 0 0.85",
             *(f"v{name} {name}_src 0 0" for name in FORCES),
             *(f"x{name}a {name}_src 0 0 vdd vdd {name}_bar sky130_fd_sc_hd__inv_1" for name in FORCES),
@@ -414,7 +414,10 @@ def pump_deck(folder, netlist_text, vdd, icode, vlock, varactor):
             "xpfdenb pfd_en_bar 0 0 vdd vdd pfd_en sky130_fd_sc_hd__inv_1",
             f".ic {start}"]
     body += driven({f"i{k}": v for k, v in enumerate(bits(icode, 5))} | {"pd": 0, "force": 0, "force_low": 0, "force_high": 0, "pump_en": 1}, vdd)
-    control = [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    # 10 GOhm from every node to ground keeps the idle force ladder out of its spurious operating points
+    # (check_currents); it moves the pump's currents by about 0.01%
+    control = [".option method=trap rshunt=1e10", ".control", "set num_threads=1", "set wr_singlescale",
+               "set wr_vecnames"]
     # idle, up, down at each end of the range; -i(vhold) is the current the pump draws from its output.
     # Each operating point opens a plot of its own, so the figures are carried in variables.
     for label, level in (("lo", V_LOW), ("hi", V_HIGH)):
@@ -441,6 +444,17 @@ def pump_deck(folder, netlist_text, vdd, icode, vlock, varactor):
                 "let edge_lag = fb_edge - ref_edge", 'echo "edge_lag_s = $&edge_lag"',
                 "wrdata lock.txt v(vctrl) v(vcp) v(ref) v(fb) v(up) v(dn)", ".endc"]
     return write_deck(folder, "pump", f"pump at lock, code {icode}", body + control, netlist_text)
+
+
+def check_currents(ends):
+    """Refuse DC currents that no working pump gives: each of up, down and bleed must be positive, and up and
+    down within a factor of 2 of each other at each end. The idle force ladder admits operating points volts
+    outside the rails, which put milliamps into out (pump-dc-ladder-solution.md)."""
+    for label, currents in ends.items():
+        up, down, bleed = currents["up"], currents["dn"], currents["bleed"]
+        if not (up > 0 and down > 0 and bleed > 0 and 0.5 < up / down < 2):
+            raise BenchError(f"pump currents at the {label} end are no working pump's: up {up * 1e6:.4g} uA, "
+                             f"down {down * 1e6:.4g} uA, bleed {bleed * 1e6:.4g} uA")
 
 
 def balance_lag(currents):
@@ -506,6 +520,7 @@ def main():
     for label in ("lo", "hi"):
         idle = dc[f"i_idle_{label}"]
         ends[label] = {"up": idle - dc[f"i_up_{label}"], "dn": dc[f"i_dn_{label}"] - idle, "bleed": idle}
+    check_currents(ends)
     share = (vlock - V_LOW) / (V_HIGH - V_LOW)
     at_lock = {key: ends["lo"][key] + share * (ends["hi"][key] - ends["lo"][key]) for key in ("up", "dn", "bleed")}
     lag = balance_lag(at_lock)
