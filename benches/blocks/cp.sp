@@ -60,10 +60,15 @@ vlockhold lockhold 0 dc 0.85
 rlockhold lockhold vcp 1k
 rctrlhold lockhold vctrl 1k
 
-* 10 GOhm from every node to ground. Without it the UP point at 0.85 V, code 27, fast settled with the idle
-* ladder's nodes at -7 to 9 V and 6.8 mA into out (pump-dc-ladder-solution.md); the shunts move the currents
-* by 0.01%.
-.option rshunt=1e10
+* 10 GOhm from each node of the idle force ladder to ground, reached by its flattened name. Without them the
+* UP point at 0.85 V, code 27, fast settled with those nodes at -7 to 9 V and 6.8 mA into out
+* (pump-dc-ladder-solution.md). Shunts on every node (rshunt) did the same but added a nanoampere to the
+* leakage figures.
+rshunt_vmid vmid 0 10g
+rshunt_vlow xcp.vlow 0 10g
+rshunt_vhigh xcp.vhigh 0 10g
+rshunt_ltop xcp.ltop 0 10g
+rshunt_lbot xcp.lbot 0 10g
 
 .control
 set num_threads=1

@@ -494,7 +494,7 @@ def main():
     vlock, kvco = found
     varactor = float(np.interp(vlock, levels, loads))
     icode = chosen["icode"]
-    print(f"# run: forces (transistor bias and pump, out held near each force level)")
+    print("# run: forces (transistor bias and pump, out held near each force level)")
     for name, level in zip(("vlow", "vmid", "vhigh"), levels):
         print(f"{name}_v = {level:.6g}")
     print(f"# run: oscillator (transistor bias, oscillator and D1 load, filter on vctrl; each level its own "

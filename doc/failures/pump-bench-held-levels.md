@@ -25,7 +25,9 @@ the settled frequency, a third of a search count, and the same offset at all thr
 
 At tt the bench now takes band 10 (2635.9 MHz at vmid against the 2635.0 MHz target) and code 2, K_vco
 144.7 MHz/V at the lock point (`signoff sim -j 1 signoff/echlo.toml pump --corner tt --samples 0 --out
-build/pump/pump_tt1`). It makes six oscillator runs where it made one, so a sample's CPU rose from 18.5 s
-(`build/pump/base_pump_tt`, the bench's `cpu_s`) to 53 s (`build/pump/pump_tt1`), 34 s of it in the oscillator
-runs. The pump deck's six operating points each need gmin stepping (pump-block-deck-dc-time.md) and take
-about half of its time.
+build/pump/pump2_tt`). It makes six oscillator runs where it made one, so a sample's CPU rose from 18.5 s
+(`build/pump/base_pump_tt`, the bench's `cpu_s`) to 55.4 s: 40.5 s in the oscillator runs, 11.9 s in the
+pump deck and 3.0 s in the force deck. The tt row with its ten samples (eleven runs) took 463 CPU-s
+(`build/pump/pump2_samples`, `/usr/bin/time`) against 245 CPU-s before (`build/pump/base_pump_tt`). The pump
+deck's six operating points each need gmin stepping (pump-block-deck-every-code.md) and take about half of
+its time.

@@ -14,10 +14,15 @@ voltage-dependent body, and every DC point of this pump restarts with gmin stepp
 (pump-block-deck-every-code.md), which ended in that solution. The same point found it from either sweep
 direction, from a lone operating point, with nodesets on the ladder's nodes and with source stepping.
 
-**Fix.** The block deck and the pump bench's force and pump decks add 10 GOhm from every node to ground
-(`.option rshunt=1e10`). The point then gives 193.32 uA, as its neighbours do, which read 193.30 uA without
-the shunts: the currents move by about 0.01%. The block deck prints the largest distance of the ladder's
-output from 0.472 vdd over all its DC points (`ladder_error_max_v`), which showed 5.13 V without the shunts
-and 0.6 mV with them. The pump bench refuses DC currents that no working pump gives (up and down outside a
-factor of 2 of each other, or any of up, down and bleed not positive). The oscillator decks keep no shunts,
-since they reach the kit varactor's internal nodes (loop-short-start-step.md).
+**Fix.** The block deck adds 10 GOhm to ground on each node of the idle ladder (vmid, and vlow, vhigh, ltop and
+lbot by their flattened names). The point then gives 193.30 uA, as its neighbours do, and the currents and
+the leakage figures are those of the deck without the shunts. `.option rshunt=1e10` (10 GOhm on every node)
+cured it too, but moved the currents by about 0.01% and put about 1 nA a volt of shunt current into the
+leakage figures (0.32 to 1.55 nA at fast against under 0.01 nA, `build/pump/blk2_cp_fast`). The deck prints
+the largest distance of the ladder's output from 0.472 vdd over all its DC points (`ladder_error_max_v`):
+5.13 V without the shunts, 0.7 mV with them (`build/pump/c27/`).
+
+The pump bench's force and pump decks take `.option rshunt=1e10`, since they measure no leakage, and the
+bench refuses DC currents that no working pump gives (up and down outside a factor of 2 of each other, or any
+of up, down and bleed not positive). The oscillator decks keep no shunts, since they reach the kit varactor's
+internal nodes (loop-short-start-step.md).
