@@ -32,7 +32,7 @@ ports (the coil has no supply, so it starts with `vss`). Levels above the leaves
 | phase_mux | vdd vss ph0 ph1 ph2 ph3 mc rst odd out | ph(k+1) lags ph(k) by one VCO period; at the fall of the selected phase ph(k) with `mc` high, sel(k−1) (the leading phase) is set, and sel(k) clears at the fall of ph(k+1) without looking at `mc`, so `mc` need only hold around the selected phase's fall; `rst` holds the selection on ph1 with `odd` high, on ph0 with it low |
 | pcount | vdd vss clk p0 p1 p2 s0 s1 pre_p0 pre_p1 pre_p2 pre_s0 pre_s1 ref rst d1 d1b mc out cntclk hold hold2 odd | `p` = P − 1 (5 to 7) and `s` = S (0 to 3) are latched at load; `pre_p`, `pre_s` set the first count after release in the same code (below); `out` is the feedback clock, retimed on the D1 edge whose parity matches the phase selected when it was launched, which the counter tracks itself (a flip-flop toggled on every cycle with `mc` high); `mc` is decoded two cycles ahead and changes at the fall of `clk`, half a cycle before the mux samples it; `rst` and `ref` make the release (below), which drives `hold` (mux, phase converters), `hold2` (D2) and `odd` (the mux's first phase); `cntclk` = d1 / 4 = f_vco / 8 runs whenever D1 runs |
 | pfd | vdd vss ref fb up dn upb dnb updn en | kit `dfrtp_1` flip-flops, NAND reset through a delay of 204 ps at tt, 258 ps at slow and 167 ps at fast (`blk_pfd` deck, schematic); `updn` = up or dn |
-| cp | vdd vss up dn upb dnb out en i0 i1 i2 i3 i4 force vmid ib force_low force_high | current steering with a replica amplifier; I_cp = 4 uA × (20 + icode), from vdd over a poly reference; bleed of 0.12·I_cp from `out` to vss; the sources run whatever `en` is, and `en` low steers all of them to the replica and opens `out`, whatever `up` and `dn` are, so the set current is back within 5 ns of `en` rising; `force`, `force_low` and `force_high` (one at a time) tie `out` to `vmid` (an output, 0.472·vdd), to vmid − vdd/9 and to vmid + vdd/9 (0.65 and 1.05 V at 1.8 V), from one ladder that draws about 0.13 mA (tt) only while a force is asserted |
+| cp | vdd vss up dn upb dnb out en i0 i1 i2 i3 i4 force vmid ib force_low force_high | current steering with a replica amplifier; I_cp = 3.55 uA × (17 + icode), 60.35 to 170.4 uA at 1.8 V in steps of 5.9% to 2.1% (table below), from vdd over a poly reference; bleed of 0.12·I_cp from `out` to vss; the sources run whatever `en` is, and `en` low steers all of them to the replica and opens `out`, whatever `up` and `dn` are, so the set current is back within 5 ns of `en` rising; `force`, `force_low` and `force_high` (one at a time) tie `out` to `vmid` (an output, 0.472·vdd), to vmid − vdd/9 and to vmid + vdd/9 (0.65 and 1.05 V at 1.8 V), from one ladder that draws about 0.13 mA (tt) only while a force is asserted |
 | lpf | vss vcp vctrl | C1 120 pF in series with R1 11 kOhm and C2 3 pF at `vcp`; R3 8 kOhm to `vctrl` with C3 1.5 pF (the varactors add 1.7 to 2.7 pF) |
 | outbuf | vdd vss inp inn ph0 gate_en out ib | CML to CMOS from D1; `gate_en` synchronised by TSPC flops clocked by ph0, then a latch gate at the fabric rate; tapered driver into 200 fF |
 | lor_osc | vdd vss pd ib out | five-stage current-starved ring on `ib_lor`, the logic's wdclk; 225 MHz at slow, 278 MHz at tt and 334 MHz at fast (`blk_lor_osc` deck, schematic); `pd` high holds `out` low |
@@ -68,6 +68,26 @@ the first count needs P ≥ S + 2; every count from 17 to 32 cycles can be set.
 | `ref` | reference | its first rising edge after `rst` falls releases the dividers |
 | `pre_p[2:0]`, `pre_s[1:0]` | logic | first count, P − 1 and S; static while `rst` is high |
 | `cntclk` | pcount | f_vco / 8 from D1, running through the hold, for the band search |
+
+## Pump current
+
+The pump sources and sinks I_cp = 3.55 uA × (17 + icode) at tt, from 60.35 uA at code 0 to 170.4 uA at
+code 31. The current is 4/9 vdd over the poly reference resistor, so it follows vdd and the poly's corner
+(the filter's resistors follow the same poly), and each code step is one unit: 5.9% of the current at code 0
+down to 2.1% at code 31. The bleed sinks 0.12 I_cp from `out` whenever the pump is enabled. The figures
+below are UP / DN at vmid, the steps over UP and DN at 0.3 V, vmid and 1.4 V, and the mismatch over the
+five points from 0.3 to 1.4 V, all codes (schematic, `signoff sim signoff/echlo.toml blk_cp --corner C --out
+build/pump/blk3_cp_C`).
+
+| corner | code 0 (uA) | code 16 (uA) | code 31 (uA) | code steps | worst up/down mismatch | bleed / I_dn |
+|---|---|---|---|---|---|---|
+| tt | 60.36 / 60.38 | 117.16 / 117.20 | 170.41 / 170.46 | 2.12 to 5.88% | +0.37% (code 31, 0.3 V) | 0.119 to 0.122 |
+| slow | 49.95 / 49.90 | 96.84 / 96.84 | 140.79 / 140.80 | 2.10 to 5.86% | +0.89% (code 31, 0.3 V) | 0.121 to 0.124 |
+| fast | 74.69 / 74.71 | 144.97 / 145.02 | 210.88 / 211.01 | 2.13 to 5.92% | +0.18% (code 28, 0.3 V) | 0.118 to 0.122 |
+
+The pump bench's ten mismatch samples at tt give −1.10% to +1.36% at 0.3 and 1.4 V at the codes that the gain
+calibration takes there, 1 to 6 (`signoff sim -j 1 signoff/echlo.toml pump --corner tt --out
+build/pump/pump2_samples`, schematic).
 
 ## Connections in the loop
 

@@ -12,4 +12,6 @@ range before this one showed the same, 79.29 uA at code 0 for 80 uA (`build/pump
 
 **Fix.** R_ref is drawn 14.16 um long, 44.7 kOhm, so the reference carries 17.9 uA and the unit lands on
 3.55 uA. The logic's gain calibration takes the pump's current at its nominal unit, so the offset would have
-gone straight into I_cp·K_vco.
+gone straight into I_cp·K_vco. The UP current at vmid is now 60.36, 117.16 and 170.41 uA at codes 0, 16 and
+31 at tt, against 60.35, 117.15 and 170.40 uA (`signoff sim signoff/echlo.toml blk_cp --corner tt --out
+build/pump/blk3_cp_tt`, schematic).
