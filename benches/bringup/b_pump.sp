@@ -39,7 +39,7 @@ xdn2 dn_bar 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
 xdnb1 dnb_ideal 0 0 vdd vdd dnb_bar sky130_fd_sc_hd__inv_1
 xdnb2 dnb_bar 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
 
-* pump at code 13 (4 uA x 33 = 132 uA), enabled, not forced
+* pump at code 13 (3.55 uA x 30 = 106.5 uA), enabled, not forced
 * Each control comes from a source through a kit inverter, so a bit is set by a low source.
 vi0_source i0_source 0 0
 vi1_source i1_source 0 {vdd}

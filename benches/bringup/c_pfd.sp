@@ -29,7 +29,7 @@ xen en_source 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 xpfd vdd 0 ref fb up dn upb dnb updn en pfd
 cupdn updn 0 2f
 
-* pump at code 13 (4 uA x 33 = 132 uA), enabled, not forced
+* pump at code 13 (3.55 uA x 30 = 106.5 uA), enabled, not forced
 * Each control comes from a source through a kit inverter, so a bit is set by a low source.
 vi0_source i0_source 0 0
 vi1_source i1_source 0 {vdd}

@@ -30,7 +30,7 @@ xen en_source 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 xpfd vdd 0 ref fb up dn upb dnb updn en pfd
 cupdn updn 0 2f
 
-* pump at code 11 (4 uA x 31 = 124 uA): I_cp K_vco of 133 uA x 75 MHz/V at the measured 80 MHz/V
+* pump at code 11 (3.55 uA x 28 = 99.4 uA); the code was chosen for the 80 MHz/V that the first oscillator gave
 * Each control comes from a source through a kit inverter, so a bit is set by a low source.
 vi0_source i0_source 0 0
 vi1_source i1_source 0 0
