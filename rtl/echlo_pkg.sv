@@ -30,28 +30,34 @@ package echlo_pkg;
   localparam int TARGET_FRAC   = 5;       // fraction bits of a target count
   localparam int TARGET_SHIFT  = FRAC_BITS - TARGET_FRAC - $clog2(SEARCH_WINDOW / COUNT_DIVIDE);
   localparam int TARGET_WIDTH  = N_WIDTH - TARGET_SHIFT;
-  localparam int RESEARCH_KHZ  = 15000;   // W: distance from the band's own f(vmid) that calls a new search
-  localparam int RESEARCH_LIMIT =
-    (RESEARCH_KHZ * SEARCH_WINDOW * (1 << TARGET_FRAC) + COUNT_DIVIDE * REF_KHZ / 2) / (COUNT_DIVIDE * REF_KHZ);
 
   // Gain calibration
-  // icode minimises |(ICP_OFFSET + icode) * (count_high - count_low) - GAIN_TARGET / 2^GAIN_FRAC|, which holds
-  // I_cp * K_vco at DESIGN_ICP_UA * DESIGN_KVCO_MHZ with I_cp = ICP_UNIT_UA * (ICP_OFFSET + icode).
+  // Three GAIN_WINDOW counts at the pump's force levels, vmid and vmid -+ one ladder step, give two secants in
+  // counts a step. icode minimises |(ICP_OFFSET + icode) K - GAIN_TARGET / 2^GAIN_FRAC|, with K the secants
+  // interpolated to the predicted lock point, which holds I_cp K_vco at DESIGN_ICP_UA * DESIGN_KVCO_MHZ with
+  // I_cp = ICP_UNIT_NA * (ICP_OFFSET + icode).
   localparam int GAIN_WINDOW     = 2048;
-  localparam int GAIN_STEP_MV    = 200;   // counts at vmid - 0.2 V and vmid + 0.2 V
+  localparam int GAIN_SCALE      = GAIN_WINDOW / SEARCH_WINDOW;
+  localparam int GAIN_STEP_MV    = 200;   // ladder step, vdd / 9 at 1.8 V
   localparam int RANGE_LOW_MV    = 550;   // control range 0.3 to 1.4 V about vmid = 0.85 V
   localparam int RANGE_HIGH_MV   = 550;
-  localparam int ICP_UNIT_UA     = 4;
-  localparam int ICP_OFFSET      = 20;
+  localparam int ICP_UNIT_NA     = 3550;
+  localparam int ICP_OFFSET      = 17;
   localparam int ICODE_BITS      = 5;
   localparam int ICODE_MAX       = (1 << ICODE_BITS) - 1;
   localparam int DESIGN_ICP_UA   = 133;
   localparam int DESIGN_KVCO_MHZ = 75;
   localparam int GAIN_FRAC       = 4;
   localparam longint GAIN_NUMERATOR =
-    longint'(DESIGN_ICP_UA) * DESIGN_KVCO_MHZ * GAIN_WINDOW * 2 * GAIN_STEP_MV * (1 << GAIN_FRAC);
-  localparam longint GAIN_DENOMINATOR = longint'(ICP_UNIT_UA) * COUNT_DIVIDE * REF_KHZ;
+    longint'(DESIGN_ICP_UA) * DESIGN_KVCO_MHZ * GAIN_WINDOW * GAIN_STEP_MV * 1000 * (1 << GAIN_FRAC);
+  localparam longint GAIN_DENOMINATOR = longint'(ICP_UNIT_NA) * COUNT_DIVIDE * REF_KHZ;
   localparam int GAIN_TARGET = int'((GAIN_NUMERATOR + GAIN_DENOMINATOR / 2) / GAIN_DENOMINATOR);
+
+  // W: an N write whose target lies further than this from the band's own f(vmid), read from the vmid gain
+  // count, searches again. The limit is in 2^-TARGET_FRAC gain counts.
+  localparam int RESEARCH_KHZ   = 12000;
+  localparam int RESEARCH_LIMIT =
+    (RESEARCH_KHZ * GAIN_WINDOW / COUNT_DIVIDE * (1 << TARGET_FRAC) + REF_KHZ / 2) / REF_KHZ;
 
   // Lock detection, in reference samples
   localparam int LOCK_SAMPLES      = 256;

@@ -80,6 +80,60 @@ def test_fit_points_span_the_swing_inside_the_control_range(estimate, low, high)
     assert points.min() == pytest.approx(low) and points.max() == pytest.approx(high)
 
 
+# ---------------------------------------------------------------- band and pump code
+
+LEVELS = (0.65, 0.85, 1.05)
+
+
+def bank(below=75e6, above=75e6):
+    """f(band, vctrl): bands 20 MHz apart, 2.60 GHz at band 15 and vmid, with its own gain either side of vmid."""
+    def frequency(band, vctrl):
+        dv = vctrl - 0.85
+        return 2.9e9 - 20e6 * band + (below if dv < 0 else above) * dv
+    return frequency
+
+
+@pytest.fixture
+def counted(monkeypatch):
+    def use(frequency):
+        calls = []
+
+        def oscillator(runs, stage, vdd, lib, band, levels):
+            calls.append((stage, band, tuple(levels)))
+            return np.array([frequency(band, level) for level in levels])
+        monkeypatch.setattr(run, "oscillator", oscillator)
+        return calls
+    return use
+
+
+def test_choose_known_answer(counted):
+    calls = counted(bank())
+    chosen = run.choose(None, 1.8, None, LEVELS, n_target=26.0)
+    assert chosen["band"] == 15
+    assert chosen["gain_counts"] == (6617, 6656, 6694)
+    assert chosen["icode"] == 20                    # 133 uA x 75 MHz/V: 3.55 uA x (17 + 20.46)
+    assert calls[-1] == ("gain", 15, LEVELS)
+
+
+@pytest.mark.parametrize("below, above", [(60e6, 100e6), (100e6, 60e6)])
+def test_choose_takes_the_gain_on_the_lock_points_side(counted, below, above):
+    # N = 25.91 locks 9 MHz under band 15's f(vmid), so the lower secant sets the code, within a count (2.6%
+    # of 75 MHz/V) and half a code step.
+    import rules
+    counted(bank(below, above))
+    chosen = run.choose(None, 1.8, None, LEVELS, n_target=25.91)
+    target = rules.target_count(25.91)
+    assert chosen["band"] == 15 and rules.lock_position(chosen["gain_counts"], target) < -0.4
+    assert chosen["icode"] == rules.gain_code(chosen["gain_counts"], target)
+    assert rules.icp_ua(chosen["icode"]) * below / 1e6 == pytest.approx(133 * 75, rel=0.06)
+
+
+def test_choose_refuses_a_band_that_does_not_reach(counted):
+    counted(bank(below=5e6, above=5e6))
+    with pytest.raises(run.BenchError):
+        run.choose(None, 1.8, None, LEVELS, n_target=26.07)
+
+
 # ---------------------------------------------------------------- values and the error scan
 
 def test_values_known_answer():

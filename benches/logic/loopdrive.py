@@ -31,7 +31,7 @@ FORCE_STEP = rules.GAIN_STEP_MV / 1000
 
 
 def icp(icode):
-    return rules.ICP_UNIT_UA * 1e-6 * (rules.ICP_OFFSET + icode)
+    return rules.icp_ua(icode) * 1e-6
 
 
 def now_ns():

@@ -4,12 +4,14 @@ The functions decide exactly as the RTL does (band_search.sv and the park unit o
 that measures counts on transistors can choose the band and pump code that the logic would choose:
 
     import rules
-    band = rules.search(lambda band: count_at_vmid(band), rules.target_count(26.0))
-    icode = rules.gain_code(count_low, count_high)
+    target = rules.target_count(26.0)
+    band = rules.search(lambda band: count_at_vmid(band), target)
+    counts = (count_low, count_mid, count_high)
+    icode = rules.gain_code(counts, target)
 
 A count is the number of cntclk (f_vco / 8) cycles in a window of reference periods: SEARCH_WINDOW for the
-search, GAIN_WINDOW at vmid - 0.2 V and vmid + 0.2 V for the gain. rules.expected_count(f_hz, window) gives it
-for a frequency.
+search, GAIN_WINDOW at the force levels vmid - step, vmid and vmid + step (GAIN_STEP_MV) for the gain.
+rules.expected_count(f_hz, window) gives it for a frequency.
 """
 from __future__ import annotations
 
@@ -232,40 +234,80 @@ def search(count_at_band, target):
     return search_trace(count_at_band, target)[0]
 
 
-def research(target, band_count):
-    """True when the target lies more than W from the band's own search count, so an N write searches again."""
-    return abs((int(band_count) << TARGET_FRAC) - _fixed_target(target)) > RESEARCH_LIMIT
+def research(target, count_mid):
+    """True when the target lies more than W from the band's own f(vmid), read from the vmid gain count, so an N
+    write searches again."""
+    return abs((int(count_mid) << TARGET_FRAC) - _fixed_target(target) * GAIN_SCALE) > RESEARCH_LIMIT
 
 
 # Gain calibration
 
-def gain_code(count_low, count_high):
-    """icode from the GAIN_WINDOW counts at vmid - 0.2 V and vmid + 0.2 V: the code whose I_cp, times the
-    measured K_vco, lies nearest the design product (a tie goes to the lower code)."""
-    difference = int(count_high) - int(count_low)
-    errors = [abs(((ICP_OFFSET + code) * difference << GAIN_FRAC) - GAIN_TARGET) for code in range(ICODE_MAX + 1)]
+def _secants(counts, target):
+    """(secant below vmid, secant above, target's offset from the vmid count, secant of the target's side), the
+    secants in counts a ladder step, the offset in 2^-TARGET_FRAC gain counts."""
+    if len(counts) != 3:
+        raise ValueError(f"three gain counts needed, got {len(counts)}")
+    low, mid, high = (int(count) for count in counts)
+    if min(low, mid, high) < 0:
+        raise ValueError(f"negative gain count in {counts}")
+    below, above = mid - low, high - mid
+    offset = _fixed_target(target) * GAIN_SCALE - (mid << TARGET_FRAC)
+    return below, above, offset, above if offset > 0 else below
+
+
+def lock_position(counts, target):
+    """Predicted lock vctrl, from vmid, in ladder steps: the target on the piecewise line through the three
+    counts, its end segments extended. Raises ValueError when the segment on the target's side does not rise."""
+    _, _, offset, secant = _secants(counts, target)
+    if secant <= 0:
+        raise ValueError(f"gain counts {tuple(counts)} do not rise towards the target")
+    return offset / (secant << TARGET_FRAC)
+
+
+def gain_terms(counts, target):
+    """(gain, scale): K = gain / scale counts a step at the predicted lock point, scale = 2 span > 0.
+
+    K is the secants' own value at their midpoints (-1/2 and +1/2 step) interpolated to the lock point and held
+    at the nearer one outside them. gain is 0 when the target's segment does not rise."""
+    below, above, offset, secant = _secants(counts, target)
+    span = secant << TARGET_FRAC
+    scale = 2 * span if secant > 0 else 1
+    if secant <= 0:
+        return 0, scale
+    if 2 * offset <= -span or 2 * offset >= span:
+        return 2 * secant * span, scale
+    return (below + above) * span + 2 * (above - below) * offset, scale
+
+
+def gain_code(counts, target):
+    """icode from the three GAIN_WINDOW counts (vmid - step, vmid, vmid + step) and the search target: the code
+    whose I_cp, times K at the predicted lock point, lies nearest the design product (a tie goes to the lower
+    code). Cross products only, as the RTL compares them: |(ICP_OFFSET + code) gain 2^GAIN_FRAC - GAIN_TARGET
+    scale|."""
+    gain, scale = gain_terms(counts, target)
+    errors = [abs(((ICP_OFFSET + code) * gain << GAIN_FRAC) - GAIN_TARGET * scale) for code in range(ICODE_MAX + 1)]
     return errors.index(min(errors))
 
 
-def reaches(count_low, count_high, target):
-    """True when the band, extrapolated straight from its two gain counts, covers the target inside the control
-    range; cal_fail is raised when it does not."""
-    low, high = int(count_low), int(count_high)
-    target_q = _fixed_target(target)
-    scale = GAIN_WINDOW // SEARCH_WINDOW
-    middle = (low + high) * GAIN_STEP_MV << TARGET_FRAC
-    aim = 2 * GAIN_STEP_MV * scale * target_q
-    return (middle - ((high - low) * RANGE_LOW_MV << TARGET_FRAC) <= aim
-            <= middle + ((high - low) * RANGE_HIGH_MV << TARGET_FRAC))
+def reaches(counts, target):
+    """True when both secants rise and the predicted lock point lies inside the control range; cal_fail is
+    raised when it does not."""
+    below, above, offset, secant = _secants(counts, target)
+    if below <= 0 or above <= 0:
+        return False
+    span = secant << TARGET_FRAC
+    if offset > 0:
+        return offset * GAIN_STEP_MV <= span * RANGE_HIGH_MV
+    return -offset * GAIN_STEP_MV <= span * RANGE_LOW_MV
 
 
 def icp_ua(icode):
-    return ICP_UNIT_UA * (ICP_OFFSET + icode)
+    return ICP_UNIT_NA * 1e-3 * (ICP_OFFSET + icode)
 
 
 def ideal_code(kvco_hz_per_v):
     """The real-valued icode that gives the design I_cp * K_vco at a known gain."""
-    return DESIGN_ICP_UA * DESIGN_KVCO_MHZ * 1e6 / kvco_hz_per_v / ICP_UNIT_UA - ICP_OFFSET
+    return DESIGN_ICP_UA * DESIGN_KVCO_MHZ * 1e6 / kvco_hz_per_v / (ICP_UNIT_NA * 1e-3) - ICP_OFFSET
 
 
 # Wake

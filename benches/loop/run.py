@@ -436,8 +436,8 @@ def oscillator(runs, stage, vdd, lib, band, levels):
 
 def choose(runs, vdd, lib, levels, n_target=N_TARGET):
     """Band and pump code by the logic's own rules (benches/logic/rules.py, reading rtl/echlo_pkg.sv), on
-    counts of the transistor oscillator's frequency at this corner, with vctrl at the pump's own force levels
-    as the calibration holds it. A window's count is the whole cntclk cycles that it holds."""
+    counts of the transistor oscillator's frequency at this corner, with vctrl at the pump's own three force
+    levels as the calibration holds it. A window's count is the whole cntclk cycles that it holds."""
     low_level, vmid, high_level = levels
     import rules
 
@@ -455,12 +455,12 @@ def choose(runs, vdd, lib, levels, n_target=N_TARGET):
     band = rules.search(count_at_band, target)
     points = np.array([low_level, vmid, high_level])
     frequency = oscillator(runs, "gain", vdd, lib, band, list(points))
-    low, high = count(frequency[0], rules.GAIN_WINDOW), count(frequency[2], rules.GAIN_WINDOW)
-    if not rules.reaches(low, high, target):
+    counts = tuple(count(value, rules.GAIN_WINDOW) for value in frequency)
+    if not rules.reaches(counts, target):
         raise BenchError(f"band {band} does not reach N = {n_target} inside the control range at this corner "
-                         f"(cal_fail; gain counts {low} and {high})")
-    return {"band": band, "icode": rules.gain_code(low, high), "searched": dict(counted),
-            "gain_points": points, "gain_frequency": frequency}
+                         f"(cal_fail; gain counts {counts})")
+    return {"band": band, "icode": rules.gain_code(counts, target), "searched": dict(counted),
+            "gain_points": points, "gain_frequency": frequency, "gain_counts": counts}
 
 
 def lock_voltage(points, frequency, target):
