@@ -71,6 +71,37 @@ def quantisation_psd(f, n, f_ref=100e6):
     return (2 * np.pi / n) ** 2 * 2 / (12 * f_ref) * (2 * np.sin(np.pi * f / f_ref)) ** 4
 
 
+def dither_walk_psd(f, n, f_ref=100e6, bits=20):
+    """The unshaped LSB dither's random walk, referred to the reference input (rad²/Hz).
+
+    The dither bit reaches the modulus unshaped, a white sequence of variance 1/4 LSB² each reference period,
+    and the divider's phase is its running sum: (2π/N)² · 2 σ² / (f_ref (2 sin πf/f_ref)²) with σ² = 2^-2bits / 4.
+    This is the modulator's spectrum below what a finite run resolves."""
+    f = np.asarray(f, float)
+    variance = 2.0 ** (-2 * bits) / 4
+    return (2 * np.pi / n) ** 2 * 2 * variance / (f_ref * (2 * np.sin(np.pi * f / f_ref)) ** 2)
+
+
+def modulator_closed_form(f, n, f_ref=100e6, bits=20):
+    """The MASH 1-1-1 with LSB dither, referred to the reference input: the dither's walk and the shaped
+    quantisation, without the pump's folding."""
+    return dither_walk_psd(f, n, f_ref, bits) + quantisation_psd(f, n, f_ref)
+
+
+def edge_timing_psd(f, white, flicker, window, current, rate):
+    """One-sided PSD (s²/Hz) of the times of a sequence of edges, from one switching node's noise.
+
+    The node is held at its crossing: white (A²/Hz) and flicker(f) (A²/Hz, the excess at low frequency) are the
+    noise current into the hold, current the device current that charges the node there. Charge gathered over the
+    window before the crossing (the swing to the crossing over the slope) moves the crossing by Q/current. The
+    white part is sampled once an edge, so it folds flat over 0 to rate/2; the slow part passes as it is."""
+    if not (window > 0 and current > 0 and rate > 0) or white < 0:
+        raise ValueError(f"edge noise: window {window}, current {current}, rate {rate}, white {white}")
+    f = np.asarray(f, float)
+    slow = np.asarray(flicker, float) * window ** 2 / current ** 2
+    return np.where(f < rate / 2, white * window / (rate * current ** 2) + slow, 0.0)
+
+
 # ---------------------------------------------------------------- transfers to the output
 
 def through_reference(point: LockPoint, f, s_ref):

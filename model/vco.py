@@ -108,3 +108,101 @@ class Tuning:
             except (TypeError, ValueError) as exc:
                 raise ValueError(f"{path}: row {number} unreadable: {row}") from exc
         return cls.from_points(rows, vmid=vmid, control_range=control_range)
+
+
+class MeasuredTuning:
+    """f(band, vctrl) from measured points: a monotone cubic (PCHIP) through each band measured over the control
+    range, and every other band from its own measured f(vmid) with the varactors' part of its measured
+    neighbours.
+
+    The tank gives 1/f² = L·C, so a band's varactor part is 1/f²(v) − 1/f²(vmid). For a band measured only at
+    vmid that part is interpolated in band code between the nearest measured bands on either side (the nearest
+    one past the ends), since the swing that averages the varactors changes with the band.
+    """
+
+    def __init__(self, curves, middles, vmid=VMID, control_range=CONTROL_RANGE):
+        from scipy.interpolate import PchipInterpolator
+
+        self.vmid, self.control_range = float(vmid), tuple(control_range)
+        if not curves:
+            raise ValueError("no band measured over the control range")
+        self.curves, self.slopes = {}, {}
+        for band, (vctrl, frequency) in curves.items():
+            vctrl, frequency = np.asarray(vctrl, float), np.asarray(frequency, float)
+            order = np.argsort(vctrl)
+            vctrl, frequency = vctrl[order], frequency[order]
+            if len(vctrl) < 4 or not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+                raise ValueError(f"band {band}: {len(vctrl)} points, or a frequency that is not positive")
+            if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(frequency) <= 0):
+                raise ValueError(f"band {band}: the frequency does not rise at every step of vctrl")
+            if vctrl[0] > self.control_range[0] + 1e-9 or vctrl[-1] < self.control_range[1] - 1e-9:
+                raise ValueError(f"band {band}: measured over {vctrl[0]} to {vctrl[-1]} V, not the control range")
+            curve = PchipInterpolator(vctrl, frequency, extrapolate=False)
+            self.curves[int(band)] = curve
+            self.slopes[int(band)] = curve.derivative()
+        self.measured = np.array(sorted(self.curves))
+        self.middles = {int(band): float(value) for band, value in middles.items()}
+        for band in self.measured:
+            self.middles[int(band)] = float(self.curves[band](self.vmid))
+        ordered = sorted(self.middles)
+        if np.any(np.diff([self.middles[b] for b in ordered]) >= 0):
+            raise ValueError("a higher band is not lower in frequency at vmid")
+
+    @property
+    def bands(self):
+        return sorted(self.middles)
+
+    def _neighbours(self, band):
+        """[(measured band, weight)] whose varactor part the band takes."""
+        if band in self.curves:
+            return [(band, 1.0)]
+        below = self.measured[self.measured < band]
+        above = self.measured[self.measured > band]
+        if not below.size:
+            return [(int(above[0]), 1.0)]
+        if not above.size:
+            return [(int(below[-1]), 1.0)]
+        low, high = int(below[-1]), int(above[0])
+        share = (band - low) / (high - low)
+        return [(low, 1 - share), (high, share)]
+
+    def _check(self, band, vctrl):
+        if band not in self.middles:
+            raise KeyError(f"band {band} is not in the tuning")
+        vctrl = np.asarray(vctrl, float)
+        low, high = self.control_range
+        if np.any(vctrl < low - 1e-9) or np.any(vctrl > high + 1e-9):
+            raise ValueError(f"vctrl outside the measured control range {low} to {high} V")
+        return np.clip(vctrl, low, high)
+
+    def frequency(self, band, vctrl):
+        vctrl = self._check(band, vctrl)
+        if band in self.curves:
+            return self.curves[band](vctrl)
+        part = sum(weight * (self.curves[b](vctrl) ** -2.0 - self.middles[b] ** -2.0)
+                   for b, weight in self._neighbours(band))
+        return (self.middles[band] ** -2.0 + part) ** -0.5
+
+    def gain(self, band, vctrl):
+        """K_vco = df/dvctrl in Hz/V."""
+        vctrl = self._check(band, vctrl)
+        if band in self.curves:
+            return self.slopes[band](vctrl)
+        # d(1/f²)/dv of the neighbours, then back through f = (1/f²)^(-1/2)
+        slope = sum(weight * -2.0 * self.slopes[b](vctrl) * self.curves[b](vctrl) ** -3.0
+                    for b, weight in self._neighbours(band))
+        return -0.5 * self.frequency(band, vctrl) ** 3 * slope
+
+    def curve(self, band):
+        self._check(band, self.vmid)
+        return lambda vctrl: self.frequency(band, vctrl)
+
+    def vctrl_for(self, band, frequency, inside=True):
+        """vctrl at which the band runs at `frequency`; ValueError outside the control range."""
+        from scipy.optimize import brentq
+
+        low, high = self.control_range
+        ends = self.frequency(band, np.array([low, high]))
+        if not ends[0] <= frequency <= ends[1]:
+            raise ValueError(f"band {band} does not reach {frequency / 1e9:.5f} GHz inside {low} to {high} V")
+        return brentq(lambda v: float(self.frequency(band, v)) - frequency, low, high, xtol=1e-7)

@@ -61,72 +61,64 @@ def test_rising_crossings():
     assert crossings == pytest.approx(0.1e-9 + np.arange(10) * 1e-9, abs=1e-15)
 
 
-def synthetic_kicks(sensitivity, charge=40e-15, period=0.4e-9, count=20, spacing=3, drift=2e-5):
-    """A tank waveform whose phase steps by sensitivity(θ)·charge at each kick, with a slow frequency drift."""
+def tank_record(period=0.4e-9, count=20, spacing=3, drift=2e-5, steps=None):
+    """A tank waveform with a slow frequency drift, and the kick times; with steps (rad at each kick) the phase
+    steps there. The unkicked and kicked records share the drift, as two runs of one deck do."""
     kicks = [3e-9 + 3 * period + (k * spacing + k / count) * period for k in range(count)]
     time = np.arange(0, kicks[-1] + 6 * period, period / 200)
     phase = 2 * np.pi * time / period * (1 + drift * time / 10e-9)
-    for kick in kicks:
-        theta = np.interp(kick, time, phase) % (2 * np.pi)
-        phase = phase + np.where(time > kick, sensitivity(theta) * charge, 0.0)
+    if steps is not None:
+        for kick, step in zip(kicks, steps):
+            phase = phase + np.where(time > kick, step, 0.0)
     difference = np.sin(phase)
-    return time, 0.9 + difference / 2, 0.9 - difference / 2, kicks, charge, period
+    return time, 0.9 + difference / 2, 0.9 - difference / 2, kicks
 
 
-@pytest.mark.parametrize("gain, offset", [(2.4e11, 0.0), (1.0e11, 0.3e11)])
-def test_kick_sensitivity_known_answer(gain, offset):
+def kicked(sensitivity, charge, even=0.0, **options):
+    """Records kicked by +charge and -charge: each kick steps the phase by h(θ)·q plus an even part (alike for
+    both signs, as the amplitude's second-order share is)."""
+    time, vp, vn, kicks = tank_record(**options)
+    period = options.get("period", 0.4e-9)
+    plain_phase = 2 * np.pi * np.asarray(kicks) / period
+    records = {}
+    for sign in (1, -1):
+        steps = [sensitivity(theta % (2 * np.pi)) * sign * charge + even for theta in plain_phase]
+        records[sign] = tank_record(steps=steps, **options)
+    return (time, vp, vn), records, kicks
+
+
+@pytest.mark.parametrize("gain, offset", [(2.4e11, 0.0), (1.0e11, -1.6e11)])
+def test_kick_sensitivity_against_unkicked_run(gain, offset):
     truth = lambda theta: gain * np.cos(theta) + offset
-    time, vp, vn, kicks, charge, period = synthetic_kicks(truth)
-    phase, h, measured, residual = extract.kick_sensitivity(time, vp, vn, kicks, charge)
-    assert measured == pytest.approx(period, rel=1e-3)
-    assert h == pytest.approx(truth(phase), abs=0.03 * gain)
+    charge = 40e-15
+    plain, records, kicks = kicked(truth, charge, even=3e-3)
+    steps = {}
+    for sign, (time, vp, vn, _) in records.items():
+        steps[sign], phase, period = extract.kick_steps(time, vp, vn, kicks, plain)
+    assert period == pytest.approx(0.4e-9, rel=1e-3)
+    h, even = extract.kick_sensitivity(steps[1], steps[-1], period, charge)
+    assert h == pytest.approx(truth(phase), abs=0.02 * gain)
     assert np.mean(h) == pytest.approx(offset, abs=0.02 * gain)
-    # p and n swapped: the same kicks read from the other crossing, half a cycle on
-    _, swapped, _, _ = extract.kick_sensitivity(time, vn, vp, kicks, charge)
-    assert np.mean(swapped) == pytest.approx(offset, abs=0.02 * gain)
+    assert even == pytest.approx(3e-3, abs=3e-4)
+    # the signs swapped read h with the opposite sign, so a swapped kick is caught
+    swapped, _ = extract.kick_sensitivity(steps[-1], steps[1], period, charge)
+    assert swapped == pytest.approx(-h)
+    # one sign alone carries the even part into h: the reason for both signs
+    alone = -2 * np.pi * steps[1] / period / charge
+    assert abs(np.mean(alone) - offset) > 0.5e11
 
 
-def test_kick_sensitivity_needs_clean_cycles():
-    time, vp, vn, kicks, charge, _ = synthetic_kicks(lambda theta: 1e11 * np.cos(theta))
+def test_kick_steps_need_a_matching_unkicked_run():
+    plain, records, kicks = kicked(lambda theta: 1e11 * np.cos(theta), 40e-15)
+    time, vp, vn, _ = records[1]
     with pytest.raises(extract.ExtractError):
-        extract.kick_sensitivity(time[time < kicks[-1]], vp[time < kicks[-1]], vn[time < kicks[-1]], kicks, charge)
-
-
-# Tank tuning between measured bands
-
-L_TANK = 1.2e-9
-
-
-def tank_frequency(band, vctrl, unit=14e-15, swing=0.0):
-    varactor = 0.5e-12 - 0.3e-12 * (vctrl - 0.85) * (1 + swing * band) + 0.05e-12 * (vctrl - 0.85) ** 2
-    return 1 / (2 * np.pi * np.sqrt(L_TANK * (2.6e-12 + unit * band + varactor)))
-
-
-@pytest.mark.parametrize("low, high", [(10, 18), (18, 10)])
-def test_tank_tuning_between_bands(low, high):
-    points = {(b, v): tank_frequency(b, v, swing=0.01) for b in (low, high) for v in (0.3, 0.85, 1.4)}
-    points |= {(b, 0.85): tank_frequency(b, 0.85, swing=0.01) for b in (8, 14)}
-    tank = extract.TankTuning(points, 0.85, (0.3, 1.4))
-    for (band, vctrl), f in points.items():
-        assert tank.frequency(band, vctrl) == pytest.approx(f, rel=1e-9)
-    for band in (11, 12, 13, 15, 16, 17):
-        for vctrl in (0.3, 0.6, 0.85, 1.1, 1.4):
-            assert tank.frequency(band, vctrl) == pytest.approx(tank_frequency(band, vctrl, swing=0.01), abs=0.5e6)
-    tuning = tank.tuning([12, 16])
-    assert tuning.gain(12, 0.85) == pytest.approx(
-        (tank_frequency(12, 0.86, swing=0.01) - tank_frequency(12, 0.84, swing=0.01)) / 0.02, rel=0.02)
-
-
-def test_tank_tuning_rejects_bad_points():
-    points = {(b, v): tank_frequency(b, v) for b in (10, 18) for v in (0.3, 0.85, 1.4)}
+        extract.kick_steps(time[time < kicks[-1]], vp[time < kicks[-1]], vn[time < kicks[-1]], kicks,
+                           tuple(column[plain[0] < kicks[-1]] for column in plain))
+    other = tank_record(period=0.5e-9)
     with pytest.raises(extract.ExtractError):
-        extract.TankTuning({k: v for k, v in points.items() if k[1] == 0.85}, 0.85, (0.3, 1.4))
+        extract.kick_steps(time, vp, vn, kicks, other[:3])
     with pytest.raises(extract.ExtractError):
-        extract.TankTuning({k: v for k, v in points.items() if k[0] == 10}, 0.85, (0.3, 1.4))
-    swapped = dict(points)
-    swapped[(10, 0.85)], swapped[(18, 0.85)] = points[(18, 0.85)], points[(10, 0.85)]
-    with pytest.raises(extract.ExtractError):
-        extract.TankTuning(swapped, 0.85, (0.3, 1.4))
+        extract.kick_sensitivity(np.ones(3), np.ones(4), 0.4e-9, 40e-15)
 
 
 # Pump currents
@@ -193,10 +185,32 @@ def test_bands_in_use_from_the_logic_rules():
     assert shifted == list(range(14, 22))
 
 
+# Lock points and counts
+
+def test_lock_targets_cover_the_window_inside_the_range():
+    reach = bench.WINDOW_HZ + bench.RESOLUTION_HZ
+    assert bench.WINDOW_HZ == pytest.approx(12e6)
+    assert bench.RESOLUTION_HZ == pytest.approx(3.125e6)
+    targets = bench.lock_targets(2.6e9)
+    assert min(targets) == pytest.approx(2.6e9 - reach)
+    assert max(targets) == pytest.approx(2.6e9 + reach)
+    # a band whose window passes the range's end keeps only the targets a write can set
+    edge = bench.lock_targets(2.54e9)
+    assert min(edge) >= 2.535e9 and max(edge) == pytest.approx(2.54e9 + reach)
+
+
+def test_gain_counts_are_whole_cycles_at_each_level():
+    curve = lambda v: 2.6e9 + 100e6 * (v - 0.85)
+    counts = bench.gain_counts(curve, (0.65, 0.85, 1.05))
+    window = bench.rules.GAIN_WINDOW
+    assert counts == tuple(int(np.floor(curve(v) / 8 * window / 100e6)) for v in (0.65, 0.85, 1.05))
+    assert counts[2] - counts[1] == pytest.approx(20e6 / 8 * window / 100e6, abs=1)
+
+
 # Running ngspice
 
 def test_runner_fails_on_an_ngspice_error(tmp_path):
-    runner = bench.Runner(tmp_path)
+    runner = bench.Runner(tmp_path, tmp_path / "netlist.spice")
     assert "= 2" in runner.run("good", "good\nv1 a 0 2\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
     with pytest.raises(bench.BenchError):
         runner.run("bad", "bad\nv1 a 0 2\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n")

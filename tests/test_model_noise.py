@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import signal
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -151,3 +152,54 @@ def test_bit_true_modulator_against_its_linear_shape():
 
 def test_first_plan_filter_passes_more_quantisation(jitters):
     assert quantisation_jitter(FIRST_PLAN, 0.12, 0.0) > 1.4 * jitters["bleed"]
+
+
+# Modulator below the band a short run resolves
+
+def test_dither_walk_against_a_long_bit_true_run():
+    # 2^19 periods of the bit-true MASH with its LSB dither: the divider's phase is the running sum of
+    # y - frac (frac's mean taken half an LSB up by the dither); its spectrum from 10 kHz to 1 MHz is the
+    # dither's random walk, 2 (2^-40/4) / (f_ref (2 sin πf/f_ref)²) cycles²/Hz
+    from model.mash import Mash111
+    mash = Mash111(FRAC_035, n_int=1, dither=True)
+    for _ in range(64):
+        mash.clock()
+    y = mash.sequence(1 << 19).astype(float)
+    phase = np.cumsum(y - (FRAC_035 + 0.5) / 2 ** 20)
+    f, density = signal.welch(phase, fs=100e6, nperseg=1 << 15, detrend="linear")
+    n = 26 + FRAC_035 / 2 ** 20
+    expected = noise.modulator_closed_form(f[1:], n) / (2 * np.pi / n) ** 2
+    for low, high in ((6e3, 30e3), (30e3, 200e3), (200e3, 1e6)):
+        inside = (f[1:] >= low) & (f[1:] < high)
+        assert 10 * np.log10(np.mean(density[1:][inside] / expected[inside])) == pytest.approx(0, abs=0.8)
+    # the known value at 10 kHz, N = 26: (2π/26)² · 2 · 2^-42 / (1e8 · (2 sin(π·1e-4))²)
+    at = noise.dither_walk_psd(10e3, 26)
+    assert at == pytest.approx((2 * np.pi / 26) ** 2 * 2 * 2.0 ** -42 / (1e8 * (2 * np.sin(np.pi * 1e-4)) ** 2))
+    assert noise.dbc(at * 26 ** 2) == pytest.approx(-126.4, abs=0.1)
+
+
+def test_closed_form_is_the_walk_at_low_offsets():
+    f = np.array([1e4, 1e5, 1e7])
+    walk, shaped = noise.dither_walk_psd(f, 26), noise.quantisation_psd(f, 26)
+    assert noise.modulator_closed_form(f, 26) == pytest.approx(walk + shaped)
+    assert shaped[0] < 1e-6 * walk[0] and shaped[2] > walk[2]
+
+
+# Edge timing from a held node's noise
+
+def test_edge_timing_known_answer():
+    # white 1e-23 A²/Hz for 40 ps before the crossing, 100 µA charging the node: each edge moves by
+    # σ² = (S/2)·T/I² = 2e-26 s², spread over 0 to f_ref/2 as 2σ²/f_ref
+    f = np.logspace(4, np.log10(5e7), 41)
+    psd = noise.edge_timing_psd(f, 1e-23, np.zeros_like(f), 40e-12, 100e-6, 100e6)
+    assert psd == pytest.approx(np.full(f.shape, 2 * 2e-26 / 100e6))
+    assert np.sqrt(np.trapezoid(psd, f) + psd[0] * f[0]) == pytest.approx(np.sqrt(2e-26), rel=1e-3)
+    # twice the current halves the timing; a slow part passes with the window squared
+    assert noise.edge_timing_psd(f, 1e-23, 0 * f, 40e-12, 200e-6, 100e6) == pytest.approx(psd / 4)
+    slow = noise.edge_timing_psd(f, 0.0, 1e-20 * 1e4 / f, 40e-12, 100e-6, 100e6)
+    assert slow[0] == pytest.approx(1e-20 * (40e-12) ** 2 / (100e-6) ** 2)
+    # nothing above half the edge rate
+    assert noise.edge_timing_psd(f, 1e-23, 0 * f, 40e-12, 100e-6, 20e6)[-1] == 0.0
+    for bad in ((1e-23, 0 * f, 0.0, 100e-6, 100e6), (1e-23, 0 * f, 40e-12, -1.0, 100e6), (-1.0, 0 * f, 1e-12, 1.0, 1e8)):
+        with pytest.raises(ValueError):
+            noise.edge_timing_psd(f, *bad)

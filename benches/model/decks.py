@@ -19,6 +19,7 @@ def _load(name, relative):
 
 
 parts = _load("loop_parts", "benches/loop/parts.py")
+edges = _load("model_edges", "benches/model/edges.py")
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 INVERTER = "sky130_fd_sc_hd__inv_1"
@@ -33,6 +34,9 @@ PERIOD_BOUND = 0.46e-9          # longest period of a band in use (2.17 GHz)
 # with the whole prescaler in their place moved the frequency by 0.2 MHz at tt, so plain loads serve.
 # the tank starts 100 mV apart about its running common mode (about 0.53 V, set by the NMOS pair's gate)
 TANK_START = ".ic v(p)=0.585 v(n)=0.485"
+# the counter's fb_raw and the flip-flop that drives it
+RAW_NET = "fbr"
+RAW_DRIVER = "xfb"
 D1_LOADS = {"ip": 20e-15, "in": 20e-15, "qp": 15e-15, "qn": 15e-15}
 
 
@@ -219,11 +223,11 @@ class Decks:
 
     # ------------------------------------------------------------ detector and filter
 
-    def detector_deck(self, lag=1.2e-9, periods=2):
-        """PFD with fb lagging the reference, loaded by the pump's switches: UP and DN widths, last period."""
+    def detector_body(self, lag=1.2e-9):
+        """PFD with fb lagging the reference through kit inverters, loaded by the pump's steering switches."""
         edge = 5e-9
         vdd = self.vdd
-        body = ["* reference and feedback through kit inverters",
+        return ["* reference and feedback through kit inverters",
                 f"vrefsrc refsrc 0 pulse({vdd} 0 {edge:.3e} 50p 50p 4.95n 10n)",
                 f"xref refsrc 0 0 vdd vdd ref {INVERTER}",
                 f"vfbsrc fbsrc 0 pulse({vdd} 0 {edge + lag:.4e} 50p 50p 4.95n 10n)",
@@ -237,8 +241,12 @@ class Decks:
                 "xmld1 midl dn nd 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6",
                 "xmld2 midl dnb nd 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6",
                 "rpu pu midl 1k", "rnd nd midl 1k", f"xlock updn 0 0 vdd vdd updnb {INVERTER}"]
+
+    def detector_deck(self, lag=1.2e-9, periods=2):
+        """PFD with fb lagging the reference, loaded by the pump's switches: UP and DN widths, last period."""
+        edge = 5e-9
         start = edge + (periods - 1) * 10e-9 - 2e-9
-        half = vdd / 2
+        half = self.vdd / 2
         # A 20 ps step stopped with "timestep too small" at the run's end and read the widths 40 ps short;
         # 10 ps agrees with 5 ps within 1 ps.
         control = [f"tran 2p {edge + periods * 10e-9 - 2e-9:.4e} 0 10p",
@@ -247,7 +255,73 @@ class Decks:
                    f"meas tran dn_width trig v(dn) val={half} td={start:.4e} rise=1 targ v(dn) val={half} "
                    f"td={start:.4e} fall=1",
                    "echo detector $&up_width $&dn_width"]
-        return self.deck("detector pulse widths", body, control)
+        return self.deck("detector pulse widths", self.detector_body(lag), control)
+
+    # ------------------------------------------------------------ edges of the other blocks
+
+    def divider_body(self, band, vctrl):
+        """Bias, oscillator and coil at one band and vctrl; the prescaler from the tank, the output buffer from
+        D1's Q outputs into the fabric load, the gate enabled and the dividers running. The counter's clock and
+        retiming inputs carry their wire and the counter's first inverters."""
+        used = ["ib_vco", "ib_d1", "ib_d2", "ib_ob"] + [f"ib_c{k}" for k in range(6)] + ["tref"]
+        lines = ["* bias, oscillator, coil, prescaler and output buffer"]
+        lines += self.library.bias(used)
+        lines += [self.library.place("xvco", "vco", vss="0", ib="ib_vco"),
+                  self.library.place("xcoil", "coil", vss="0"),
+                  "xpre vdd 0 p n d1qp d1qn d1 d1b ph0 clk mc hold hold2 odd en ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 "
+                  "ib_c3 ib_c4 ib_c5 prescaler",
+                  self.library.place("xout", "outbuf", vss="0", inp="d1qp", inn="d1qn", ph0="ph0",
+                                     gate_en="gate_en", out="fabric", ib="ib_ob"),
+                  "cload_fabric fabric 0 200f",
+                  "* the divider level's wire on d1, d1b and clk, and the counter's inverters on them",
+                  "cw_d1 d1 0 12f", "cw_d1b d1b 0 12f", "cw_clk clk 0 12f"]
+        bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
+        lines += self.driven(bits | {"en": 1, "pd": 0, "mc": 0, "hold": 0, "hold2": 0, "odd": 0, "gate_en": 1})
+        lines += [f"vcontrol vctrl 0 dc {vctrl:.5f}", TANK_START]
+        return lines
+
+    def counter_body(self, period):
+        """The program counter's retiming: D1's two clocks from sources through kit inverters at f_vco/2 and the
+        count held. fb_raw is driven high from a kit inverter in place of its own flip-flop's output stage
+        (RAW_DRIVER, left out of the flattened counter), so the first D1 edge raises fb through the path that
+        times it in the loop."""
+        vdd = self.vdd
+        lines = ["* D1 and its complement through kit inverters, one VCO period apart",
+                 f"vd1 d1_s 0 pulse({vdd} 0 {0.6e-9:.4e} 30p 30p {period - 30e-12:.4e} {2 * period:.4e})",
+                 f"vd1b d1b_s 0 pulse({vdd} 0 {0.6e-9 + period:.4e} 30p 30p {period - 30e-12:.4e} "
+                 f"{2 * period:.4e})",
+                 f"xid1 d1_s 0 0 vdd vdd d1 {INVERTER}", f"xid1b d1b_s 0 0 vdd vdd d1b {INVERTER}",
+                 self.library.place("xcnt", "pcount", vss="0", out="fb"),
+                 "* the PFD's clock pin and wire on fb, the converters' and D2's reset gates on hold and hold2",
+                 "xpfdclk fb vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1",
+                 "cw_fb fb 0 10f", "cw_d1 d1 0 10f", "cw_d1b d1b 0 10f", "chold hold 0 8f", "chold2 hold2 0 20f",
+                 "ccnt cntclk 0 10f", "codd odd 0 5f", "cmc mc 0 5f"]
+        codes = {f"p{k}": 0 for k in range(3)} | {"s0": 0, "s1": 0} | {f"pre_p{k}": 0 for k in range(3)}
+        lines += self.driven(codes | {"pre_s0": 0, "pre_s1": 0, "clk": 0, "ref": 0, "rst": 0,
+                                      f"xcnt{edges.SEPARATOR}{RAW_NET}": 1})
+        return lines
+
+    def edge_deck(self, title, body, replace, flat, saved, stop, step, table):
+        """A transient with the instances in `replace` flattened (flat.lines), every saved node written to
+        table_<k>.txt, forty to a file."""
+        body = [line for line in body if line.split()[0].lower() not in replace] + flat.lines
+        control = [f"tran 1p {stop:.4e} 0 {step:.3e}"]
+        saved = sorted(saved)
+        for k in range(0, len(saved), 40):
+            control.append(f"wrdata {table}_{k // 40}.txt " + " ".join(f"v({net})" for net in saved[k:k + 40]))
+        return self.deck(title, body + [".save " + " ".join(f"v({net})" for net in saved)], control)
+
+    def edge_noise_deck(self, title, body, replace, flat, held, points, values, sweep, name):
+        """The same circuit with every switching node held; each path node's noise current and capacitance at
+        its crossing (edges.control_lines)."""
+        body = [line for line in body if line.split()[0].lower() not in replace] + flat.lines
+        body = [line for line in body if not line.lower().startswith(".ic")]
+        body += edges.hold_lines(held)
+        control = []
+        for index, point in enumerate(points):
+            body += edges.sense_lines(index, held, point)
+            control += edges.control_lines(index, held, values[index], point, sweep, name)
+        return self.deck(title, body, control)
 
     def filter_deck(self, ac, noise):
         """The loop filter alone: Z at vcp and the transfer to vctrl (AC, 1 A into vcp), and the noise at

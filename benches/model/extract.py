@@ -1,4 +1,4 @@
-"""Figures from the model bench's runs: tables, crossings, the tank's tuning, the impulse sensitivity, the pump."""
+"""Figures from the model bench's runs: tables, crossings, the impulse sensitivity, the pump, the filter."""
 from __future__ import annotations
 
 import re
@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from model.network import Filter  # noqa: E402
-from model.vco import Tuning  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -85,52 +84,6 @@ def rising_crossings(time, value):
     return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
 
 
-class TankTuning:
-    """f(band, vctrl) of the bands in use from a few measured points, through the tank's 1/f² = L·C.
-
-    1/f² at vmid is interpolated in band code between measured bands (the bank adds capacitance in
-    proportion to the code). The varactor's part, 1/f²(v) − 1/f²(vmid), is measured at the control range's
-    ends on two bands and interpolated in code between them, since the swing that averages the varactors
-    changes with the band. Measured bands keep their own points exactly."""
-
-    def __init__(self, points, vmid, ends):
-        self.vmid, self.ends = vmid, tuple(ends)
-        middle = {band: f for (band, vctrl), f in points.items() if abs(vctrl - vmid) < 1e-6}
-        if len(middle) < 2:
-            raise ExtractError("the tank needs two bands measured at vmid")
-        self.middle_bands = np.array(sorted(middle))
-        self.middle = np.array([1 / middle[b] ** 2 for b in self.middle_bands])
-        curves = {}
-        for (band, vctrl), f in points.items():
-            for end in self.ends:
-                if abs(vctrl - end) < 1e-6:
-                    if band not in middle:
-                        raise ExtractError(f"band {band} measured at {end} V but not at vmid")
-                    curves.setdefault(band, {})[end] = 1 / f ** 2 - 1 / middle[band] ** 2
-        curves = {band: shape for band, shape in curves.items() if len(shape) == len(self.ends)}
-        if not curves:
-            raise ExtractError("no band measured at both ends of the control range")
-        self.curve_bands = np.array(sorted(curves))
-        self.curves = np.array([[curves[b][end] for end in self.ends] for b in self.curve_bands])
-        if np.any(np.diff(self.middle) <= 0):
-            raise ExtractError("a higher band is not lower in frequency at vmid")
-
-    def inverse_square(self, band, vctrl):
-        base = _straight(band, self.middle_bands, self.middle)
-        shape = [np.interp(band, self.curve_bands, column) for column in self.curves.T]
-        points = [self.ends[0], self.vmid, self.ends[1]]
-        return base + np.polyval(np.polyfit(points, [shape[0], 0.0, shape[1]], 2), vctrl)
-
-    def frequency(self, band, vctrl):
-        return 1 / np.sqrt(self.inverse_square(band, vctrl))
-
-    def tuning(self, bands):
-        """A Tuning (quadratic a band through the ends and vmid) for the given bands."""
-        rows = [(band, v, float(self.frequency(band, v))) for band in bands
-                for v in (self.ends[0], self.vmid, self.ends[1])]
-        return Tuning.from_points(rows, vmid=self.vmid, control_range=self.ends)
-
-
 def _straight(x, xs, ys):
     """Piecewise-linear through (xs, ys), continued straight past either end."""
     if x < xs[0] or x > xs[-1]:
@@ -140,31 +93,47 @@ def _straight(x, xs, ys):
     return float(np.interp(x, xs, ys))
 
 
-def kick_sensitivity(time, vp, vn, kicks, charge, skip=1.2, settle=3e-9):
-    """Phase shift per coulomb of each charge kick, and its phase in the cycle.
+def kick_steps(time, vp, vn, kicks, reference, skip=1.2, settle=3e-9):
+    """Crossing shift that each kick leaves, against an unkicked run of the same deck.
 
-    The crossings of v(p) − v(n) are fitted by one period, a slow quadratic drift and a step at each kick;
-    crossings within `skip` periods after a kick are left out while the tank's amplitude recovers. Returns
-    (phase in rad from the rising crossing, h in rad/C, period, rms residual of the fit in s)."""
-    crossings = rising_crossings(time, np.asarray(vp) - np.asarray(vn))
-    crossings = crossings[crossings > settle]
+    time, vp, vn: the kicked run; reference: (time, vp, vn) of the unkicked run. The rising crossings of
+    v(p) - v(n) are paired run to run, and each kick's step is the mean shift over the crossings between it (less
+    `skip` periods while the amplitude recovers) and the next kick, less the same over the interval before it.
+    Returns (steps in s, a later crossing positive; kick phases in rad from the unkicked rising crossing; period)."""
+    kicked = rising_crossings(time, np.asarray(vp) - np.asarray(vn))
+    plain = rising_crossings(reference[0], np.asarray(reference[1]) - np.asarray(reference[2]))
+    kicked, plain = kicked[kicked > settle], plain[plain > settle]
     kicks = np.sort(np.asarray(kicks, float))
-    before = crossings < kicks[0]
-    if before.sum() < 3 or (crossings > kicks[-1]).sum() < 3:
+    if (plain < kicks[0]).sum() < 3 or (plain > kicks[-1]).sum() < 3:
         raise ExtractError("too few crossings before the first kick or after the last")
-    index = np.arange(len(crossings))
-    period = np.polyfit(index[before], crossings[before], 1)[0]
-    after = np.array([min((c - k for k in kicks if c > k), default=np.inf) for c in crossings])
-    kept = after > skip * period
-    scale = (crossings - crossings[0]) / (crossings[-1] - crossings[0])
-    design = np.column_stack([np.ones_like(scale), scale, scale ** 2]
-                             + [(crossings > k).astype(float) for k in kicks])
-    offset = crossings - index * period
-    solution = np.linalg.lstsq(design[kept], offset[kept], rcond=None)[0]
-    residual = float(np.sqrt(np.mean((design[kept] @ solution - offset[kept]) ** 2)))
-    steps = solution[3:]
-    phase = np.array([2 * np.pi * (k - crossings[crossings < k].max()) / period for k in kicks])
-    return phase, -2 * np.pi * steps / period / charge, float(period), residual
+    period = float(np.mean(np.diff(plain[plain < kicks[0]])))
+    pairs = np.searchsorted(plain, kicked)
+    nearest = np.array([min((abs(kicked[i] - plain[j]), j) for j in (pairs[i] - 1, pairs[i])
+                            if 0 <= j < len(plain))[1] for i in range(len(kicked))])
+    shift = kicked - plain[nearest]
+    if np.any(np.abs(shift) > 0.25 * period) or len(np.unique(nearest)) != len(nearest):
+        raise ExtractError("the kicked and unkicked runs' crossings do not pair up")
+    bounds = np.concatenate(([settle], kicks, [np.inf]))
+    means = []
+    for k in range(len(kicks) + 1):
+        start = bounds[k] + (skip * period if k else 0.0)
+        inside = (kicked > start) & (kicked < bounds[k + 1])
+        if not inside.any():
+            raise ExtractError(f"no settled crossing after kick {k}: kicks closer than {skip} periods")
+        means.append(float(np.mean(shift[inside])))
+    steps = np.diff(means)
+    phase = np.array([2 * np.pi * (k - plain[plain < k].max()) / period for k in kicks])
+    return steps, phase, period
+
+
+def kick_sensitivity(steps_positive, steps_negative, period, charge):
+    """h(θ) in rad/C from the steps of kicks of +charge and -charge at the same phases: the odd part, so the
+    amplitude's second-order share (alike for both signs) drops out. Returns (h, even part in rad)."""
+    positive, negative = np.asarray(steps_positive, float), np.asarray(steps_negative, float)
+    if positive.shape != negative.shape or not positive.size or not (charge > 0 and period > 0):
+        raise ExtractError("kick steps of both signs must pair up")
+    phase_positive, phase_negative = -2 * np.pi * positive / period, -2 * np.pi * negative / period
+    return (phase_positive - phase_negative) / (2 * charge), (phase_positive + phase_negative) / 2
 
 
 def cycle_samples(time, vp, vn, start, period, phases):

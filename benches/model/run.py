@@ -15,35 +15,45 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
 import decks as deck_text  # noqa: E402
-import ngspice_run  # noqa: E402
 import extract  # noqa: E402
+import ngspice_run  # noqa: E402
+import resistor_noise  # noqa: E402
 from model import noise  # noqa: E402
 from model.loop import LockPoint  # noqa: E402
 from model.network import Filter  # noqa: E402
+from model.vco import MeasuredTuning  # noqa: E402
 
 rules = deck_text._load("logic_rules", "benches/logic/rules.py")
+loop = deck_text.parts.load_script("loop_run", ROOT / "benches" / "loop" / "run.py")
+edges = deck_text.edges
 
 # frequency plan and windows
 F_REF = 100e6
 RANGE_HZ = (2.535e9, 2.665e9)
-DRIFT_HZ = 25e6                      # the architecture's drift allowance D
-WINDOW_HZ = rules.RESEARCH_KHZ * 1e3  # W, the logic's re-search distance
-LOCK_POINTS = 9                      # across f(vmid) ± (W + D)
+WINDOW_HZ = rules.RESEARCH_KHZ * 1e3                                   # W, the logic's re-search distance
+RESOLUTION_HZ = F_REF * rules.COUNT_DIVIDE / rules.SEARCH_WINDOW       # the search count's step at the VCO
+DRIFT_HZ = 15e6                                                        # the architecture's drift allowance D
+TARGET_STEP = 1e6                                                      # lock points across the window
+DRIFT_STEPS = 7                                                        # drifts across -D to +D
 CONTROL_RANGE = (0.3, 1.4)
+LEVELS = np.round(np.linspace(CONTROL_RANGE[0], CONTROL_RANGE[1], 23), 4)   # 0.05 V steps
+LOAD_LEVELS = np.round(np.linspace(CONTROL_RANGE[0], CONTROL_RANGE[1], 12), 4)
 PUSH_STEP = 0.05                     # supply step for the pushing, V
 
 # the first oscillator runs, at vmid, bracket the bands in use at every corner
 PROBE_BANDS = (8, 18)
 
-# charge kicks for the impulse sensitivity
+# charge kicks for the impulse sensitivity, each sign and none
 KICKS = 20
 KICK_SPACING = 3                     # cycles between kicks
 KICK_CHARGE = 40e-15                 # about 1% of the tank's charge swing
@@ -53,10 +63,21 @@ NOISE_EVERY = 2                      # held-tank noise at every other kick phase
 FILTER_AC = (1e4, 1e9, 10)
 NOISE_SWEEP = (1e3, 1e9, 2)
 TANK_FLICKER = (1e4, 1e9, 1)
+EDGE_SWEEP = (1e4, 1e9, 2)
 FILTER_GUESS = Filter(120e-12, 11e3, 3e-12, 15e3, 1.5e-12)
 MODULATOR_PERIODS = 4096
 MODULATOR_SEGMENT = 1024
 MODULATOR_SETTLE = 1500               # periods, for the slow mode of the C1 R1 zero
+MODULATOR_BINS = 3                    # Welch bins below which the closed form stands in
+
+# block edges: the dividers' run, the counter's and the detector's
+DIVIDER_STOP = 6.5e-9
+DIVIDER_SETTLE = 4e-9                 # the tank, D2 and the gate's synchroniser running
+COUNTER_STOP = 2.2e-9
+EDGE_STEP = 7e-12
+
+SOURCES = ("oscillator_white", "oscillator_slow", "modulator", "pump", "filter", "pfd", "dividers",
+           "output_buffer", "reference", "supply")
 
 
 class BenchError(RuntimeError):
@@ -68,20 +89,34 @@ class BenchError(RuntimeError):
 class Runner:
     """Runs decks in the bench's folder, at most two at once, and keeps the CPU time of each."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, netlist):
         self.folder = Path(folder)
+        self.netlist = str(netlist)
         self.cpu = {}
         self.slots = threading.Semaphore(2)
+        self.resistors = 0
 
-    def run(self, name, text):
-        path = self.folder / f"{name}.sp"
-        path.write_text(text)
+    def run_path(self, name, path):
         with self.slots:
             try:
                 output, self.cpu[name] = ngspice_run.run_deck(path)
             except ngspice_run.NgspiceError as exc:
                 self.cpu[name] = exc.cpu
                 raise BenchError(str(exc)) from None
+        return output
+
+    def run(self, name, text):
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        return self.run_path(name, path)
+
+    def run_noise(self, name, text):
+        """A noise deck with every kit resistor's thermal noise added (benches/model/resistor_noise.py)."""
+        noises = sum(1 for line in text.splitlines() if line.lstrip().lower().startswith("noise "))
+        text, placed = resistor_noise.noise_deck(text, self.netlist, self.folder, name=f"{name}_netlist.spice")
+        output = self.run(name, text)
+        resistor_noise.measured(output, placed, runs=noises)
+        self.resistors = max(self.resistors, len(placed))
         return output
 
     def parallel(self, jobs):
@@ -93,13 +128,12 @@ class Runner:
 # ---------------------------------------------------------------- band search and gain calibration
 
 def search_count(frequency):
-    return int(rules.expected_count(frequency, rules.SEARCH_WINDOW))
+    return int(np.floor(rules.expected_count(frequency, rules.SEARCH_WINDOW)))
 
 
-def gain_counts(tuning_frequency, vmid):
-    step = rules.GAIN_STEP_MV * 1e-3
-    return tuple(int(rules.expected_count(tuning_frequency(vmid + sign * step), rules.GAIN_WINDOW))
-                 for sign in (-1, 1))
+def gain_counts(curve, levels):
+    """The three GAIN_WINDOW counts at the pump's force levels, whole cntclk cycles as the logic takes them."""
+    return tuple(int(np.floor(rules.expected_count(float(curve(level)), rules.GAIN_WINDOW))) for level in levels)
 
 
 def bands_in_use(f_vmid):
@@ -111,41 +145,116 @@ def bands_in_use(f_vmid):
     return sorted(chosen)
 
 
-# ---------------------------------------------------------------- measurements
+def estimate_vmid(measured):
+    """f(vmid) of any band from the bands measured there, 1/f² straight in band code between them."""
+    bands = np.array(sorted(measured))
+    inverse = np.array([measured[b] ** -2.0 for b in bands])
+
+    def frequency(band):
+        return float(extract._straight(band, bands, inverse) ** -0.5)
+    return frequency
+
+
+def lock_targets(f_mid):
+    """Lock frequencies across the whole window W, widened by the search count's step, inside the range."""
+    reach = WINDOW_HZ + RESOLUTION_HZ
+    targets = np.concatenate((np.arange(-reach, reach, TARGET_STEP), [reach])) + f_mid
+    return [t for t in targets if RANGE_HZ[0] <= t <= RANGE_HZ[1]]
+
+
+# ---------------------------------------------------------------- oscillator measurements
+
+def tuning_decks(runner, vdd, lib, jobs):
+    """The loop bench's held-level oscillator deck (benches/loop/run.py) for each (name, band, levels): one
+    transient a level, each from its own operating point with the filter on vctrl. The decks are written one
+    after another, because each rewrites the folder's kit-cell file, and then run two at a time.
+    Returns {name: frequencies in Hz}."""
+    written = {name: loop.oscillator_deck(runner.folder, name, vdd, lib, band, list(levels))
+               for name, band, levels in jobs}
+    runner.parallel({name: (lambda name=name, path=path: runner.run_path(name, path))
+                     for name, (path, _) in written.items()})
+    found = {}
+    for name, band, levels in jobs:
+        stop = written[name][1]
+        waves = [loop.measure.read_wave(runner.folder / f"{name}_{k}.txt", ("time", "v(p)", "v(n)"))
+                 for k in range(len(levels))]
+        try:
+            found[name] = np.array([loop.level_frequency(wave, stop) for wave in waves])
+        except loop.BenchError as exc:
+            raise BenchError(f"{name}: {exc}") from None
+    return found
+
+
+def measured_tuning(runner, vdd, lib, vmid):
+    """Every band in use: the lowest, centre and highest over the control range at LEVELS, the others at vmid.
+
+    Returns (MeasuredTuning, bands in use, centre band, {band: f(vmid)} measured)."""
+    probes = tuning_decks(runner, vdd, lib, [(f"probe_band{b}", b, [vmid]) for b in PROBE_BANDS])
+    middles = {b: float(probes[f"probe_band{b}"][0]) for b in PROBE_BANDS}
+    curves = {}
+    for _ in range(4):
+        use = bands_in_use(estimate_vmid(middles))
+        low, high = use[0], use[-1]
+        centre = use[len(use) // 2]
+        full = [b for b in sorted({low, centre, high}) if b not in curves]
+        point = [b for b in use if b not in middles and b not in full]
+        if not full and not point:
+            tuning = MeasuredTuning({b: (LEVELS, curves[b]) for b in (low, centre, high)},
+                                    {b: middles[b] for b in use}, vmid, CONTROL_RANGE)
+            return tuning, use, centre, middles
+        found = tuning_decks(runner, vdd, lib, [(f"tuning_band{b}", b, LEVELS) for b in full]
+                             + [(f"vmid_band{b}", b, [vmid]) for b in point])
+        for band in full:
+            curves[band] = found[f"tuning_band{band}"]
+            middles[band] = float(PchipInterpolator(LEVELS, curves[band])(vmid))
+        for band in point:
+            middles[band] = float(found[f"vmid_band{band}"][0])
+    raise BenchError("the bands in use kept changing as more bands were measured")
+
 
 def oscillator_points(runner, decks, name, points, loads=()):
-    """{(band, vctrl, supply): Hz}, and the varactor load rows when `loads` is given."""
+    """{(band, vctrl, supply): Hz} from the model's short oscillator deck, and the varactor load rows."""
     text = runner.run(name, decks.oscillator_deck(points, title=f"oscillator frequency, {name}", loads=loads))
     found = extract.frequency_points(text, deck_text.CYCLES)
     if len(found) != len(points):
         raise BenchError(f"{name}: {len(found)} of {len(points)} oscillator points")
-    if not loads:
-        return found
     varactor = np.array(extract.lines_of(text, "varactor", 2))
     if len(varactor) != len(loads) or not np.all(varactor[:, 1] > 0):
         raise BenchError(f"{name}: varactor load {varactor.tolist()}")
     return found, varactor
 
 
-def kick_run(runner, decks, band, vctrl, period):
+def kick_runs(runner, decks, band, vctrl, period):
+    """Kicks of +q and -q at the same phases, and the same deck unkicked: h(θ) from the crossings' shifts."""
     start = deck_text.SETTLE + 4 * period
     kicks = [start + (k * KICK_SPACING + k / KICKS) * period for k in range(KICKS)]
     stop = kicks[-1] + 5 * period
-    runner.run("kicks", decks.kick_deck(band, vctrl, [(t, KICK_CHARGE) for t in kicks], stop, "kicks.txt"))
-    table = extract.read_table(runner.folder / "kicks.txt", ("time", "v(p)", "v(n)"))
-    phase, h, measured, residual = extract.kick_sensitivity(table["time"], table["v(p)"], table["v(n)"], kicks,
-                                                            KICK_CHARGE, settle=deck_text.SETTLE)
-    crossings = extract.rising_crossings(table["time"], table["v(p)"] - table["v(n)"])
-    start_cycle = crossings[crossings < kicks[0] - measured][-1]
-    return dict(phase=phase, h=h, period=measured, residual=residual, time=table["time"], vp=table["v(p)"],
-                vn=table["v(n)"], cycle_start=start_cycle)
+
+    def one(name, charge):
+        runner.run(name, decks.kick_deck(band, vctrl, [(t, charge) for t in kicks], stop, f"{name}.txt"))
+        return extract.read_table(runner.folder / f"{name}.txt", ("time", "v(p)", "v(n)"))
+
+    tables = runner.parallel({"plain": lambda: one("kicks_none", 0.0), "up": lambda: one("kicks_plus", KICK_CHARGE)})
+    tables["down"] = one("kicks_minus", -KICK_CHARGE)
+    plain = tables["plain"]
+    reference = (plain["time"], plain["v(p)"], plain["v(n)"])
+    positive, phase, period = extract.kick_steps(tables["up"]["time"], tables["up"]["v(p)"], tables["up"]["v(n)"],
+                                                 kicks, reference, settle=deck_text.SETTLE)
+    negative, _, _ = extract.kick_steps(tables["down"]["time"], tables["down"]["v(p)"], tables["down"]["v(n)"],
+                                        kicks, reference, settle=deck_text.SETTLE)
+    h, even = extract.kick_sensitivity(positive, negative, period, KICK_CHARGE)
+    crossings = extract.rising_crossings(plain["time"], plain["v(p)"] - plain["v(n)"])
+    start_cycle = crossings[crossings < kicks[0] - period][-1]
+    return dict(phase=phase, h=h, even=even, period=period, time=plain["time"], vp=plain["v(p)"], vn=plain["v(n)"],
+                cycle_start=start_cycle)
 
 
 def tank_noise(runner, decks, band, vctrl, holds, frequency):
     runner.parallel({
-        "coil": lambda: runner.run("tank_noise_coil",
-                                   decks.tank_noise_deck(band, vctrl, holds, (frequency, frequency, 0), True)),
-        "bare": lambda: runner.run("tank_noise_bare", decks.tank_noise_deck(band, vctrl, holds, TANK_FLICKER, False))})
+        "coil": lambda: runner.run_noise("tank_noise_coil",
+                                         decks.tank_noise_deck(band, vctrl, holds, (frequency, frequency, 0), True)),
+        "bare": lambda: runner.run_noise("tank_noise_bare",
+                                         decks.tank_noise_deck(band, vctrl, holds, TANK_FLICKER, False))})
     white, flicker, flicker_f = [], [], None
     for index in range(len(holds)):
         coil = extract.read_table(runner.folder / f"noise_coil_{index}.txt", ("frequency", "onoise_spectrum"))
@@ -157,6 +266,18 @@ def tank_noise(runner, decks, band, vctrl, holds, frequency):
     return np.array(white), flicker_f, np.array(flicker)
 
 
+def oscillator_slow(runner, decks, band, vctrl, grid):
+    """S_df(f) of the tank's slow noise (the tail current and every varactor tap, each sensitivity by steps
+    and a sinusoid times its node's `.noise`), in Hz²/Hz on the grid; it enters the free-running S_φ as
+    S_df/f². It comes from benches/model/slow_noise.py; None when that module is not in the project."""
+    if not (HERE / "slow_noise.py").is_file():
+        return None
+    import slow_noise
+    return slow_noise.frequency_noise(runner, decks, band, vctrl, grid)
+
+
+# ---------------------------------------------------------------- other measurements
+
 def pump_spectra(folder):
     spectra = {}
     for state in ("idle", "up", "both"):
@@ -166,7 +287,7 @@ def pump_spectra(folder):
 
 
 def filter_values(runner, decks):
-    runner.run("filter", decks.filter_deck(FILTER_AC, NOISE_SWEEP))
+    runner.run_noise("filter", decks.filter_deck(FILTER_AC, NOISE_SWEEP))
     ac = extract.read_table(runner.folder / "filter_ac.txt", ("frequency", "v(vcp)", "v(vctrl)"))
     network, misfit = extract.fit_filter(ac["frequency"].real, ac["v(vcp)"], ac["v(vctrl)"], FILTER_GUESS)
     table = extract.read_table(runner.folder / "filter_noise.txt", ("frequency", "onoise_spectrum"))
@@ -181,12 +302,95 @@ def detector_widths(runner, decks):
     return up, dn
 
 
-def vmid_of_pump(runner, decks):
-    text = runner.run("vmid", decks.pump_deck([], 0.85, None, CONTROL_RANGE))
-    (value,), = extract.lines_of(text, "vmid", 1)
-    if not 0.2 * decks.vdd < value < 0.8 * decks.vdd:
-        raise BenchError(f"vmid {value} V")
-    return value
+def force_levels(runner, vdd, lib):
+    """The pump's three force levels, by the loop bench's own measurement."""
+    runs = loop.Runs(runner.folder)
+    try:
+        levels = loop.force_levels(runs, vdd, lib)
+    except loop.BenchError as exc:
+        raise BenchError(str(exc)) from None
+    finally:
+        runner.cpu["force_levels"] = sum(runs.cpu.values())
+    return levels
+
+
+# ---------------------------------------------------------------- block edges
+
+def read_waves(folder, table, nets):
+    nets = sorted(nets)
+    waves, axis = {}, None
+    for k in range(0, len(nets), 40):
+        names = nets[k:k + 40]
+        found = extract.read_table(Path(folder) / f"{table}_{k // 40}.txt", ["time"] + [f"v({n})" for n in names])
+        axis = found["time"]
+        waves.update({n: found[f"v({n})"] for n in names})
+    return axis, waves
+
+
+def edge_noise(runner, decks, cells, name, body, blocks, specs, stop, settle, supplies=("vdd", "0"), drop=None):
+    """Timing PSD (s²/Hz on NOISE_GRID) of each traced edge: specs = {label: (output net, rising, rate,
+    stops, last edge before)}. blocks: the instances flattened. Returns ({label: PSD}, {label: path})."""
+    flat = edges.Flat()
+    for instance in blocks:
+        words = next(line for line in body if line.split()[0] == instance).split()
+        edges.flatten(cells, words, flat=flat)
+    if drop:
+        flat = edges.without_drivers(flat, *drop)
+    saved = flat.nets - set(supplies)
+    runner.run(f"{name}_edges", decks.edge_deck(f"{name} edges", body, set(blocks), flat, saved, stop, EDGE_STEP,
+                                                name))
+    axis, waves = read_waves(runner.folder, name, saved)
+    found = edges.Waves(axis, waves, decks.vdd, start=settle)
+    points, owner = [], []
+    for label, (output, rising, _, stops, before) in specs.items():
+        times = edges.crossings(found.time, found.waves[output], found.level(output), rising)
+        times = times[times < before]
+        if not times.size:
+            raise BenchError(f"{name}: no {'rising' if rising else 'falling'} edge of {output} after "
+                             f"{settle * 1e9:.1f} ns")
+        path = edges.trace(flat.devices, found, output, rising, float(times[-1]), set(stops), supplies=supplies)
+        points += path
+        owner += [label] * len(path)
+    held = sorted(found.switching)
+    values = [found.values(point.time, held) for point in points]
+    output = runner.run_noise(f"{name}_noise", decks.edge_noise_deck(f"{name} edge noise", body, set(blocks), flat,
+                                                                    held, points, values, EDGE_SWEEP,
+                                                                    f"{name}_noise"))
+    caps = {}
+    for index, source, value in extract.lines_of(output, "edge_cap", 3):
+        caps.setdefault(int(index), []).append(value)
+    psd = {label: np.zeros_like(NOISE_GRID) for label in specs}
+    paths = {label: [] for label in specs}
+    for index, (point, label) in enumerate(zip(points, owner)):
+        table = extract.read_table(runner.folder / f"{name}_noise_{index}.txt", ("frequency", "onoise_spectrum"))
+        share = edges.node_psd(table["frequency"], table["onoise_spectrum"], caps.get(index, [0.0]), point,
+                               specs[label][2], NOISE_GRID)
+        psd[label] += share
+        paths[label].append((point.net, float(np.sqrt(np.sum(np.diff(NOISE_GRID) * share[:-1])))))
+    return psd, paths
+
+
+def block_edges(runner, decks, cells, band, vctrl, period):
+    """The detector's UP and DN edges, the retimed fb path (D1's I latch, its converter, the counter's retiming)
+    and the fabric clock (D1's Q latch and the output buffer), each as a timing PSD."""
+    pfd, pfd_paths = edge_noise(runner, decks, cells, "pfd", decks.detector_body(), ["xpfd"], {
+        "up": ("up", True, F_REF, {"ref", "fb", "en"}, 16e-9),
+        "dn": ("dn", True, F_REF, {"ref", "fb", "en"}, 17.5e-9)}, 23e-9, 4e-9)
+    divider, divider_paths = edge_noise(runner, decks, cells, "divider", decks.divider_body(band, vctrl),
+                                        ["xpre", "xout"], {
+        "d1": ("d1", True, F_REF, {"p", "n"}, DIVIDER_STOP - 0.3e-9),
+        "fabric": ("fabric", True, 0.5 / period, {"p", "n"}, DIVIDER_STOP - 0.3e-9)}, DIVIDER_STOP, DIVIDER_SETTLE)
+    counter_body = decks.counter_body(period)
+    ports = next(line for line in counter_body if line.startswith("xcnt ")).split()[1:-1]
+    counter, counter_paths = edge_noise(
+        runner, decks, cells, "counter", counter_body, ["xcnt"],
+        {"fb": ("fb", True, F_REF, set(ports) - {"fb"}, COUNTER_STOP)}, COUNTER_STOP, 0.3e-9,
+        drop=(f"xcnt{edges.SEPARATOR}{deck_text.RAW_NET}", f"xcnt{edges.SEPARATOR}{deck_text.RAW_DRIVER}{edges.SEPARATOR}"))
+    spectra = {"pfd": pfd["up"] + pfd["dn"], "dividers": divider["d1"] + counter["fb"],
+               "output_buffer": divider["fabric"]}
+    paths = {"pfd": pfd_paths["up"] + pfd_paths["dn"], "dividers": divider_paths["d1"] + counter_paths["fb"],
+             "output_buffer": divider_paths["fabric"]}
+    return spectra, paths
 
 
 def loglog(f, x, y):
@@ -205,77 +409,63 @@ def main():
         if not Path(path).is_file():
             raise BenchError(f"missing {path}")
     decks = deck_text.Decks(header, netlist, vdd)
-    runner = Runner(folder)
+    runner = Runner(folder, netlist)
+    lib = loop.library()
+    cells = edges.cells_of(deck_text.KIT_CELLS.read_text(), Path(netlist).read_text(),
+                           *(path.read_text() for path in loop.TOP))
 
-    # vmid, filter, detector
-    first = runner.parallel({"vmid": lambda: vmid_of_pump(runner, decks),
+    # force levels, filter, detector
+    first = runner.parallel({"levels": lambda: force_levels(runner, vdd, lib),
                              "filter": lambda: filter_values(runner, decks),
                              "detector": lambda: detector_widths(runner, decks)})
     detector_up, detector_dn = first["detector"]
-    vmid = round(first["vmid"], 5)
+    levels = first["levels"]
+    vmid = round(levels[1], 5)
     network, misfit, filter_f, filter_noise = first["filter"]
     ends = CONTROL_RANGE
 
-    # probe bands at vmid, then the bands in use
-    found = oscillator_points(runner, decks, "probes", [(b, vmid, vdd) for b in PROBE_BANDS])
+    # the measured tuning of every band in use
+    tuning, use, centre, middles = measured_tuning(runner, vdd, lib, vmid)
+    period = 1 / float(tuning.frequency(centre, vmid))
 
-    def nominal():
-        return {(band, v): f for (band, v, supply), f in found.items() if abs(supply - vdd) < 1e-6}
-
-    probe_bands = np.array(sorted(band for (band, v) in nominal() if abs(v - vmid) < 1e-6))
-    probe_inverse = np.array([1 / nominal()[(band, vmid)] ** 2 for band in probe_bands])
-
-    def estimate(band):
-        return float(1 / np.sqrt(extract._straight(band, probe_bands, probe_inverse)))
-
-    first_use = bands_in_use(estimate)
-    low, high = first_use[0], first_use[-1]
-    centre = first_use[len(first_use) // 2]
-
-    # tuning of the extreme bands in use, the centre band, pushing, impulse sensitivity, varactor load
-    def across(band):
-        at_vmid = [] if (band, vmid, round(vdd, 5)) in found else [(band, vmid, vdd)]
-        return [(band, ends[0], vdd), (band, ends[1], vdd)] + at_vmid
-
-    period = 1 / estimate(centre)
-    one = across(low) + ([] if centre in (low, high) else [(centre, vmid, vdd)])
-    two = across(high) if high != low else []
-    push = [(centre, vmid, vdd + PUSH_STEP)]
+    # pushing and varactor load, the kicks
     second = runner.parallel({
-        "first": lambda: oscillator_points(runner, decks, "tuning_low", one + push, loads=(ends[0], vmid, ends[1])),
-        "second": lambda: (oscillator_points(runner, decks, "tuning_high", two) if two else {},
-                           kick_run(runner, decks, centre, vmid, period))})
-    points, varactor = second["first"]
-    found.update(points)
-    points, kicks = second["second"]
-    found.update(points)
+        "points": lambda: oscillator_points(runner, decks, "pushing",
+                                            [(centre, vmid, vdd), (centre, vmid, vdd + PUSH_STEP)],
+                                            loads=LOAD_LEVELS),
+        "kicks": lambda: kick_runs(runner, decks, centre, vmid, period)})
+    found, varactor = second["points"]
+    kicks = second["kicks"]
+    pushing = (found[(centre, round(vmid, 5), round(vdd + PUSH_STEP, 5))]
+               - found[(centre, round(vmid, 5), round(vdd, 5))]) / PUSH_STEP
+    load = PchipInterpolator(varactor[:, 0], varactor[:, 1])
 
-    tank_model = extract.TankTuning(nominal(), vmid, ends)
-    use = bands_in_use(lambda band: float(tank_model.frequency(band, vmid)))
-    tuning = tank_model.tuning(sorted(set(use) | {centre}))
-    pushed = found[(centre, round(vmid, 5), round(vdd + PUSH_STEP, 5))]
-    pushing = (pushed - found[(centre, round(vmid, 5), round(vdd, 5))]) / PUSH_STEP
-    load_fit = np.polyfit(varactor[:, 0], varactor[:, 1], 2)
+    # the code the logic takes at every lock point of every band in use
+    lock = []
+    for band in use:
+        curve = tuning.curve(band)
+        counts = gain_counts(curve, levels)
+        f_mid = float(tuning.frequency(band, vmid))
+        for target in lock_targets(f_mid):
+            aim = rules.target_count(target / F_REF)
+            lock.append(dict(band=band, target=target, counts=counts, code=rules.gain_code(counts, aim),
+                             reaches=rules.reaches(counts, aim), offset=target - f_mid))
+    unreached = [row for row in lock if not row["reaches"]]
+    centre_f = float(tuning.frequency(centre, vmid))
+    centre_code = rules.gain_code(gain_counts(tuning.curve(centre), levels), rules.target_count(centre_f / F_REF))
+    codes = sorted({row["code"] for row in lock} | {centre_code})
+    measured_codes = sorted({codes[0], centre_code, codes[-1]})
+    centre_lock = float(tuning.vctrl_for(centre, centre_f))
 
-    def load(vctrl):
-        return float(np.polyval(load_fit, vctrl))
-
-    # calibration rule: the pump code of each band in use
-    codes = {}
-    for band in sorted(set(use) | {centre}):
-        low_count, high_count = gain_counts(tuning.curve(band), vmid)
-        codes[band] = rules.gain_code(low_count, high_count)
-
-    # pump currents at those codes, pump noise, tank noise at the cycle's bias points
-    centre_code = codes[centre]
-    measured_codes = sorted({min(codes.values()), centre_code, max(codes.values())})
-    centre_lock = tuning.vctrl_for(centre, tuning.frequency(centre, vmid))
+    # pump currents at those codes, pump noise, tank noise at the cycle's bias points, block edges
     holds = list(zip(*extract.cycle_samples(kicks["time"], kicks["vp"], kicks["vn"], kicks["cycle_start"],
                                             kicks["period"], kicks["phase"])))
     third = runner.parallel({
-        "pump": lambda: runner.run("pump", decks.pump_deck(measured_codes, vmid, centre_code, ends,
-                                                           noise=(centre_lock, NOISE_SWEEP))),
+        "pump": lambda: runner.run_noise("pump", decks.pump_deck(measured_codes, vmid, centre_code, ends,
+                                                                 noise=(centre_lock, NOISE_SWEEP))),
         "tank": lambda: tank_noise(runner, decks, centre, vmid, holds[::NOISE_EVERY], 1 / kicks["period"])})
+    blocks, block_paths = block_edges(runner, decks, cells, centre, vmid, period)
+    slow = oscillator_slow(runner, decks, centre, vmid, NOISE_GRID)
     pump_f, pump_noise = pump_spectra(folder)
     (dn_on,), = extract.lines_of(third["pump"], "pump_dn", 1)
     currents = extract.PumpCurrents(folder, measured_codes, centre_code, vmid, ends, dn_on)
@@ -286,114 +476,179 @@ def main():
     white = np.interp(kicks["phase"], sampled, white, period=2 * np.pi)
     flicker = np.array([np.interp(kicks["phase"], sampled, column, period=2 * np.pi) for column in flicker.T]).T
 
-    # the model at every lock point of every band in use
+    # the model at every lock point, and at the drift allowance about it with its code
+    def point_at(band, code, n, vctrl):
+        up, dn, bleed = currents(code, vctrl)
+        point = LockPoint(up, float(tuning.gain(band, vctrl)), n,
+                          Filter(network.c1, network.r1, network.c2, network.r3, network.c3, float(load(vctrl))))
+        return point, up, dn, bleed
+
     rows = []
-    for band in use:
-        f_mid = float(tuning.frequency(band, vmid))
-        for delta in np.linspace(-(WINDOW_HZ + DRIFT_HZ), WINDOW_HZ + DRIFT_HZ, LOCK_POINTS):
+    for entry in lock:
+        for drift in np.linspace(-DRIFT_HZ, DRIFT_HZ, DRIFT_STEPS):
+            row = dict(entry, drift=drift)
             try:
-                vctrl = tuning.vctrl_for(band, f_mid + delta)
+                vctrl = tuning.vctrl_for(entry["band"], entry["target"] + drift)
             except ValueError:
-                rows.append(dict(band=band, delta=delta, outside=True))
+                rows.append(dict(row, outside=True))
                 continue
-            up, dn, bleed = currents(codes[band], vctrl)
-            point = LockPoint(up, float(tuning.gain(band, vctrl)), (f_mid + delta) / F_REF,
-                              Filter(network.c1, network.r1, network.c2, network.r3, network.c3, load(vctrl)))
-            rows.append(dict(band=band, delta=delta, outside=False, vctrl=vctrl, code=codes[band], up=up, dn=dn,
-                             bleed=bleed, kvco=point.k_vco, point=point, bw=point.bandwidth(),
-                             pm=point.phase_margin()))
+            point, up, dn, bleed = point_at(entry["band"], entry["code"], entry["target"] / F_REF, vctrl)
+            rows.append(dict(row, outside=False, vctrl=vctrl, up=up, dn=dn, bleed=bleed, kvco=point.k_vco,
+                             point=point, bw=point.bandwidth(), pm=point.phase_margin()))
     inside = [row for row in rows if not row["outside"]]
     if not inside:
         raise BenchError("no lock point inside the control range")
 
     # noise by source at the centre band's lock point, then through every lock point's transfer
     sensitivity = noise.Sensitivity(kicks["phase"], kicks["h"], white, flicker_f, flicker)
-    free = sensitivity.free_running(NOISE_GRID)
+    free_white = sensitivity.free_running(NOISE_GRID)
+    free_slow = None if slow is None else np.asarray(slow, float) / NOISE_GRID ** 2
     up_c, dn_c, bleed_c = currents(centre_code, centre_lock)
     up_width = (bleed_c / F_REF + dn_c * detector_dn) / up_c
     pump_current = noise.pump_psd(pump_f, pump_noise["idle"], pump_noise["up"], pump_noise["both"],
                                   up_width * F_REF, detector_dn * F_REF)
-    n_int, frac = rules.n_code(float(tuning.frequency(centre, vmid)) / F_REF)
-    centre_point = LockPoint(up_c, float(tuning.gain(centre, centre_lock)), 25 + n_int + frac / 2 ** 20,
-                             Filter(network.c1, network.r1, network.c2, network.r3, network.c3, load(centre_lock)))
+    n_int, frac = rules.n_code(centre_f / F_REF)
+    centre_point, _, _, _ = point_at(centre, centre_code, 25 + n_int + frac / 2 ** 20, centre_lock)
     modulator_f, modulator_s, _ = noise.modulator_noise(
         centre_point.filter, tuning.curve(centre), up_c, n_int, frac, reset_delay=detector_dn,
         bleed_ratio=bleed_c / up_c, mismatch=dn_c / up_c - 1, vctrl=centre_lock, periods=MODULATOR_PERIODS,
         settle=MODULATOR_SETTLE, segment=MODULATOR_SEGMENT)
-    # The modulator's noise at the divider, from the bit-true run, for the other lock points' transfers.
-    # Below the run's second Welch bin it is continued as 1/f², the random walk that the unshaped LSB dither
-    # gives, which is what the run shows there.
-    divider_q = loglog(NOISE_GRID, modulator_f, modulator_s) / np.maximum(
+    # The modulator's noise at the divider: the bit-true run where its Welch bins resolve it, and below that
+    # the closed form of the dither's walk and the shaped quantisation (the run's lowest bins agree with it).
+    resolved = modulator_f[MODULATOR_BINS - 1]
+    from_run = loglog(NOISE_GRID, modulator_f, modulator_s) / np.maximum(
         noise.through_reference(centre_point, NOISE_GRID, 1.0), 1e-300)
-    resolved = modulator_f[1]
-    divider_q = np.where(NOISE_GRID < resolved,
-                         np.interp(resolved, NOISE_GRID, divider_q) * (resolved / NOISE_GRID) ** 2, divider_q)
+    divider_q = np.where(NOISE_GRID < resolved, noise.modulator_closed_form(NOISE_GRID, centre_point.n), from_run)
+
+    reference_psd = noise.reference_psd(NOISE_GRID)
+    supply_psd = np.full(NOISE_GRID.shape, noise.SUPPLY_NOISE ** 2)
+    filter_psd = loglog(NOISE_GRID, filter_f, filter_noise)
+    pump_psd = loglog(NOISE_GRID, pump_f, pump_current)
 
     def sources(point):
-        return {
-            "oscillator": noise.through_oscillator(point, NOISE_GRID, free),
+        carrier = 2 * np.pi * point.n * F_REF
+        parts = {
+            "oscillator_white": noise.through_oscillator(point, NOISE_GRID, free_white),
             "modulator": noise.through_reference(point, NOISE_GRID, divider_q),
-            "pump": noise.through_pump(point, NOISE_GRID, loglog(NOISE_GRID, pump_f, pump_current)),
-            "filter": noise.through_control(point, NOISE_GRID, loglog(NOISE_GRID, filter_f, filter_noise)),
-            "reference": noise.through_reference(point, NOISE_GRID, noise.reference_psd(NOISE_GRID)),
-            "supply": noise.through_control(point, NOISE_GRID, np.full(NOISE_GRID.shape, noise.SUPPLY_NOISE ** 2),
-                                            gain=pushing),
+            "pump": noise.through_pump(point, NOISE_GRID, pump_psd),
+            "filter": noise.through_control(point, NOISE_GRID, filter_psd),
+            "pfd": noise.through_reference(point, NOISE_GRID, (2 * np.pi * F_REF) ** 2 * blocks["pfd"]),
+            "dividers": noise.through_reference(point, NOISE_GRID, (2 * np.pi * F_REF) ** 2 * blocks["dividers"]),
+            # D1 and the buffer drive the fabric clock outside the loop: their timing adds as it is
+            "output_buffer": carrier ** 2 * blocks["output_buffer"],
+            "reference": noise.through_reference(point, NOISE_GRID, reference_psd),
+            "supply": noise.through_control(point, NOISE_GRID, supply_psd, gain=pushing),
         }
+        if free_slow is not None:
+            parts["oscillator_slow"] = noise.through_oscillator(point, NOISE_GRID, free_slow)
+        return {name: parts[name] for name in SOURCES if name in parts}
 
-    def jitter_of(point, carrier):
+    def jitter_of(point):
         parts = sources(point)
+        carrier = point.n * F_REF
         each = {name: noise.integrated_jitter(NOISE_GRID, s, carrier) for name, s in parts.items()}
-        total = noise.integrated_jitter(NOISE_GRID, sum(parts.values()), carrier)
-        return total, each, parts
+        return noise.integrated_jitter(NOISE_GRID, sum(parts.values()), carrier), each, parts
 
     for row in inside:
-        row["jitter"], row["jitter_by_source"], _ = jitter_of(row["point"], row["point"].n * F_REF)
+        row["jitter"], row["jitter_by_source"], _ = jitter_of(row["point"])
     worst = max(inside, key=lambda row: row["jitter"])
-    centre_total, centre_each, centre_parts = jitter_of(centre_point, centre_point.n * F_REF)
+    centre_total, centre_each, centre_parts = jitter_of(centre_point)
+    lowest = min(inside, key=lambda row: row["bw"])
+    highest = max(inside, key=lambda row: row["bw"])
+    margin = min(inside, key=lambda row: row["pm"])
 
     # report
+    estimate = "(estimate from simulated sensitivities and device noise)"
     print(f"# model at corner {corner}: blocks measured in this run (schematic), the loop from the model")
     print(f"# filter from the lpf AC run: C1 {network.c1 * 1e12:.2f} pF, R1 {network.r1 / 1e3:.2f} kOhm, "
           f"C2 {network.c2 * 1e12:.3f} pF, R3 {network.r3 / 1e3:.2f} kOhm, C3 {network.c3 * 1e12:.3f} pF "
           f"(fit within {100 * misfit:.2f}%)")
-    print(f"# vmid {vmid:.4f} V; detector widths up {detector_up * 1e12:.0f} ps, dn {detector_dn * 1e12:.0f} ps "
-          f"at a 1.2 ns lag; pushing {pushing / 1e6:.2f} MHz/V")
-    print(f"# oscillator points measured: " + ", ".join(f"b{b}@{v:.3f}V/{s:.3f}V {f / 1e9:.5f} GHz"
-                                                     for (b, v, s), f in sorted(found.items())))
-    print(f"# bands in use {use}; tuning of the others from the tank's 1/f^2 between measured bands")
-    print("# band code delta_mhz vctrl_v kvco_mhz_v icp_ua bleed_ratio cvar_pf bw_mhz pm_deg jitter_ps(estimate)")
+    print(f"# force levels {levels[0]:.4f} / {levels[1]:.4f} / {levels[2]:.4f} V (the loop bench's own "
+          f"measurement); detector widths up {detector_up * 1e12:.0f} ps, dn {detector_dn * 1e12:.0f} ps at a "
+          f"1.2 ns lag; pushing {pushing / 1e6:.2f} MHz/V and the varactor load at rest (band {centre}, the short "
+          f"oscillator deck)")
+    print(f"# tuning: the loop bench's held-level oscillator deck (each level its own transient with the filter on "
+          f"vctrl), bands {sorted(tuning.curves)} at {len(LEVELS)} levels 0.05 V apart, PCHIP; "
+          f"the other bands in use at vmid, with their measured neighbours' varactor part")
+    for band in sorted(tuning.curves):
+        print(f"# band {band} f(v) MHz: " + " ".join(f"{v:.2f}:{float(tuning.frequency(band, v)) / 1e6:.2f}"
+                                                    for v in LEVELS))
+        print(f"# band {band} K_vco MHz/V: " + " ".join(f"{v:.2f}:{float(tuning.gain(band, v)) / 1e6:.1f}"
+                                                       for v in LEVELS))
+    print(f"# f(vmid) measured: " + ", ".join(f"b{b} {f / 1e9:.5f} GHz" for b, f in sorted(middles.items())))
+    print(f"# bands in use {use}; lock points across f(vmid) +- (W {WINDOW_HZ / 1e6:.1f} + "
+          f"{RESOLUTION_HZ / 1e6:.3f} MHz) inside the range, each with the code rules.gain_code gives from the three "
+          f"counts at the force levels, and each at {DRIFT_STEPS} drifts across +-D {DRIFT_HZ / 1e6:.0f} MHz with "
+          f"that code")
+    print(f"# lock points the logic's counts can't reach (cal_fail): {len(unreached)}")
+    print("# band code target_offset_mhz drift_mhz vctrl_v kvco_mhz_v icp_ua cvar_pf bw_mhz pm_deg "
+          "jitter_ps(estimate)")
     for row in rows:
+        head = f"# {row['band']} {row['code']} {row['offset'] / 1e6:+.1f} {row['drift'] / 1e6:+.1f}"
         if row["outside"]:
-            print(f"# {row['band']} - {row['delta'] / 1e6:+.1f} outside the control range")
+            print(f"{head} outside the control range")
             continue
-        print(f"# {row['band']} {row['code']} {row['delta'] / 1e6:+.1f} {row['vctrl']:.3f} {row['kvco'] / 1e6:.1f} "
-              f"{row['up'] * 1e6:.1f} {row['bleed'] / row['up']:.3f} {load(row['vctrl']) * 1e12:.2f} "
-              f"{row['bw'] / 1e6:.3f} {row['pm']:.1f} {row['jitter'] * 1e12:.3f}")
-    print(f"# impulse sensitivity: h_rms {sensitivity.rms():.3e} rad/C, h_dc {sensitivity.dc():.3e} rad/C, "
-          f"fit residual {kicks['residual'] * 1e15:.1f} fs, {KICKS} kicks of {KICK_CHARGE * 1e15:.0f} fC")
-    print(f"# jitter by source (estimate) at band {centre}, vmid lock: " + ", ".join(
-        f"{name} {value * 1e12:.3f} ps" for name, value in centre_each.items()) + f", total {centre_total * 1e12:.3f} ps")
-    print(f"# jitter by source (estimate) at the worst lock point, band {worst['band']} delta "
-          f"{worst['delta'] / 1e6:+.1f} MHz: " + ", ".join(
-        f"{name} {value * 1e12:.3f} ps" for name, value in worst["jitter_by_source"].items()))
+        print(f"{head} {row['vctrl']:.3f} {row['kvco'] / 1e6:.1f} {row['up'] * 1e6:.1f} "
+              f"{float(load(row['vctrl'])) * 1e12:.2f} {row['bw'] / 1e6:.3f} {row['pm']:.1f} "
+              f"{row['jitter'] * 1e12:.3f}")
+    for name, row in (("bw_min", lowest), ("bw_max", highest), ("pm_min", margin)):
+        print(f"# {name} at band {row['band']}, code {row['code']}, lock point {row['offset'] / 1e6:+.1f} MHz "
+              f"from f(vmid), drift {row['drift'] / 1e6:+.1f} MHz: vctrl {row['vctrl']:.3f} V, K_vco "
+              f"{row['kvco'] / 1e6:.1f} MHz/V, I_cp {row['up'] * 1e6:.1f} uA")
+    print(f"# impulse sensitivity from kicks of +-{KICK_CHARGE * 1e15:.0f} fC against an unkicked run of the same "
+          f"deck: h_rms {sensitivity.rms():.3e} rad/C, h_dc {sensitivity.dc():.3e} rad/C; the kicks' even part "
+          f"{np.sqrt(np.mean(kicks['even'] ** 2)):.2e} rad rms")
+    print(f"# kit resistors' thermal noise: every noise deck (filter, pump, held tank, block edges) has "
+          f"4kT/R beside each xhigh_po body, added by benches/model/resistor_noise.py ({runner.resistors} in the "
+          f"largest deck)")
+    how = {
+        "oscillator_white": "held-tank .noise at the kick phases through h(theta) from the kick runs",
+        "oscillator_slow": "tail and tap sensitivities times their nodes' .noise (benches/model/slow_noise.py)",
+        "modulator": f"bit-true MASH through the time-domain loop above {resolved / 1e3:.0f} kHz, the closed form "
+                     f"of the LSB dither's walk and the shaped quantisation below",
+        "pump": ".noise of cp with bias in three states, averaged over the cycle",
+        "filter": ".noise of lpf at vctrl",
+        "pfd": "UP and DN edges: .noise of each switching node held at its crossing over its slope, at f_ref",
+        "dividers": "the retimed fb edge (D1 I latch, its converter, the counter's retiming) as for the PFD, "
+                    "at f_ref; D2, the phases, the mux and the count are retimed out",
+        "output_buffer": "the fabric clock's edge (D1 Q latch, output buffer) as for the PFD, at f_vco/2, "
+                         "outside the loop",
+        "reference": "-140 dBc/Hz at 10 kHz to a -155 dBc/Hz floor",
+        "supply": "100 nV/sqrt(Hz) on vdd through the pushing",
+    }
+    for name in SOURCES:
+        if name in worst["jitter_by_source"]:
+            print(f"# jitter {name} {worst['jitter_by_source'][name] * 1e12:.3f} ps at the worst lock point, "
+                  f"{centre_each[name] * 1e12:.3f} ps at band {centre} vmid {estimate}: {how[name]}")
+        else:
+            print(f"# jitter {name}: not in this run, benches/model/slow_noise.py is not in the project; the "
+                  f"total leaves it out")
+    for name, nodes in block_paths.items():
+        print(f"# {name} edge nodes (fs rms each): " + ", ".join(f"{net} {value * 1e15:.0f}" for net, value in nodes))
     for offset in (1e4, 1e5, 1e6, 1e7):
         level = {name: noise.dbc(np.interp(offset, NOISE_GRID, s)) for name, s in centre_parts.items()}
-        print(f"# L({offset:.0e} Hz) dBc/Hz (estimate): " + ", ".join(f"{k} {v:.1f}" for k, v in level.items()))
+        print(f"# L({offset:.0e} Hz) dBc/Hz {estimate}: " + ", ".join(f"{k} {v:.1f}" for k, v in level.items()))
+    print(f"# worst jitter at band {worst['band']}, lock point {worst['offset'] / 1e6:+.1f} MHz, drift "
+          f"{worst['drift'] / 1e6:+.1f} MHz; at band {centre} vmid {centre_total * 1e12:.3f} ps {estimate}")
     print(f"# cpu of ngspice runs: " + ", ".join(f"{k} {v:.1f} s" for k, v in runner.cpu.items()))
 
     figures = {
-        "bw_min_mhz": min(row["bw"] for row in inside) / 1e6,
-        "bw_max_mhz": max(row["bw"] for row in inside) / 1e6,
-        "pm_min_deg": min(row["pm"] for row in inside),
+        "bw_min_mhz": lowest["bw"] / 1e6,
+        "bw_max_mhz": highest["bw"] / 1e6,
+        "pm_min_deg": margin["pm"],
         "jitter_ps": worst["jitter"] * 1e12,
         **{f"jitter_{name}_ps": value * 1e12 for name, value in worst["jitter_by_source"].items()},
         "lock_points_outside": sum(row["outside"] for row in rows),
+        "lock_points_unreached": len(unreached),
         "bands_in_use": len(use),
         "kvco_min_mhz_v": min(row["kvco"] for row in inside) / 1e6,
         "kvco_max_mhz_v": max(row["kvco"] for row in inside) / 1e6,
-        "varactor_pf": load(vmid) * 1e12,
+        "icode_min": codes[0],
+        "icode_max": codes[-1],
+        "varactor_pf": float(load(vmid)) * 1e12,
         "reset_delay_ps": detector_dn * 1e12,
         "pushing_mhz_v": pushing / 1e6,
+        "h_dc_rad_per_c": sensitivity.dc(),
         "cpu_ngspice_s": sum(runner.cpu.values()),
         "cpu_model_s": time.process_time() - started,
     }
@@ -404,14 +659,16 @@ def main():
             raise BenchError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
 
-    record = {"corner": corner, "vmid": vmid, "filter": network.__dict__, "bands": use, "codes": codes,
-              "pushing": pushing, "reset_delay": detector_dn, "tuning": {b: [tuning.f0[b], tuning.k1[b], tuning.k2[b]]
-                                                                         for b in tuning.bands}}
+    record = {"corner": corner, "vmid": vmid, "force_levels": levels, "filter": network.__dict__, "bands": use,
+              "codes": codes, "pushing": pushing, "reset_delay": detector_dn,
+              "tuning": {b: [float(f) for f in tuning.frequency(b, LEVELS)] for b in sorted(tuning.curves)},
+              "levels": LEVELS.tolist(), "middles": middles}
     (folder / "parameters.json").write_text(json.dumps(record, indent=1, default=float))
-    plot(centre_parts, free, folder / f"phase_noise_{corner}.png", corner, centre, centre_total)
+    plot(centre_parts, free_white, folder / f"phase_noise_{corner}.png", corner, centre, centre_total)
     docs = os.environ.get("MODEL_DOCS")
     if docs:
-        plot(centre_parts, free, Path(docs) / "plots" / f"phase_noise_{corner}.png", corner, centre, centre_total)
+        plot(centre_parts, free_white, Path(docs) / "plots" / f"phase_noise_{corner}.png", corner, centre,
+             centre_total)
 
 
 def plot(parts, free, path, corner, band, total):
@@ -420,7 +677,7 @@ def plot(parts, free, path, corner, band, total):
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     for name, s in parts.items():
-        ax.semilogx(NOISE_GRID, noise.dbc(s), lw=1.2, label=name)
+        ax.semilogx(NOISE_GRID, noise.dbc(np.maximum(s, 1e-30)), lw=1.2, label=name.replace("_", " "))
     ax.semilogx(NOISE_GRID, noise.dbc(sum(parts.values())), "k", lw=1.8, label="total")
     ax.semilogx(NOISE_GRID, noise.dbc(free), "k:", lw=0.8, label="oscillator, free-running")
     ax.set_xlabel("offset (Hz)")
@@ -429,7 +686,7 @@ def plot(parts, free, path, corner, band, total):
     ax.grid(alpha=0.3, which="both")
     ax.set_title(f"phase noise by source, {corner}, band {band}: {total * 1e12:.2f} ps rms "
                  f"(estimate; benches/model/run.py)", fontsize=8)
-    ax.legend(fontsize=7, ncol=2)
+    ax.legend(fontsize=6, ncol=3)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
@@ -438,7 +695,7 @@ def plot(parts, free, path, corner, band, total):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, extract.ExtractError, deck_text.parts.NetlistError, OSError, ValueError, KeyError,
-            RuntimeError) as exc:
+    except (BenchError, extract.ExtractError, deck_text.parts.NetlistError, edges.EdgeError,
+            resistor_noise.ResistorNoiseError, OSError, ValueError, KeyError, RuntimeError) as exc:
         print(f"model bench: {exc}", file=sys.stderr)
         sys.exit(1)
