@@ -26,6 +26,12 @@ x3 vdd vss b out inv wn=0.84 ; last stage
 cw_b b vss 2f
 xr b side vss sky130_fd_pr__res_xhigh_po w=0.35 l=1
 .ends chain
+.subckt nand vdd vss a b y
+xna y a i vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xnb i b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends nand
 .subckt pair vdd vss inp inn outp outn
 xm1 outn inp s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xm2 outp inn s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -90,6 +96,22 @@ def test_trace_follows_the_stages_back_to_the_input():
     assert "xc__side" not in [p.net for p in path]
 
 
+def test_trace_passes_through_a_stack_node():
+    flat = edges.flatten(edges.cells_of(NETLIST), "xg vdd 0 a b y nand".split())
+    time = np.linspace(0, 2e-9, 4001)
+    # b rises first and holds; a rises last and y falls; the stack node follows y down
+    waves = {"a": ramp(time, 1.0e-9, True), "b": ramp(time, 0.6e-9, True), "y": ramp(time, 1.05e-9, False),
+             "xg__i": 0.9 * ramp(time, 1.04e-9, False) + 0.0}
+    found = edges.Waves(time, waves, 1.8, start=0.2e-9)
+    path = edges.trace(flat.devices, found, "y", False, 1.1e-9, {"a", "b"})
+    assert [p.net for p in path] == ["y"]
+    # the stack node is no path node of its own, and the trace ends at the input that switched last
+    waves["a"] = ramp(time, 0.5e-9, True)
+    waves["b"] = ramp(time, 1.0e-9, True)
+    path = edges.trace(flat.devices, edges.Waves(time, waves, 1.8, start=0.2e-9), "y", False, 1.1e-9, {"a", "b"})
+    assert [p.net for p in path] == ["y"]
+
+
 def test_trace_takes_a_differential_pair_as_one_crossing():
     cells = edges.cells_of(NETLIST)
     flat = edges.flatten(cells, "xp vdd 0 inp inn outp outn pair".split())
@@ -118,13 +140,30 @@ def test_node_share_known_answer():
     current = np.full(f.shape, np.sqrt(1e-23))
     grid = np.logspace(4, np.log10(5e7), 41)
     # 10 fF at 30 V/ns is 300 µA; σ² = (1e-23/2)(30 ps)/(300 µA)² over 0 to 50 MHz
-    share = edges.node_psd(f, current, [10e-15], point, 100e6, grid)
+    share = edges.node_psd(f, current, [(10e-15, 0.0)], point, 100e6, grid)
     assert share == pytest.approx(np.full(grid.shape, 1e-23 * 30e-12 / (100e6 * (300e-6) ** 2)), rel=1e-9)
     # a pair charges both nodes, so the same noise moves the crossing half as far in time
     pair = edges.Crossing("out", 1e-9, -30e9, 30e-12, partner="outb", partner_slope=30e9)
-    assert edges.node_psd(f, current, [10e-15, 10e-15], pair, 100e6, grid) == pytest.approx(share / 4)
+    assert edges.node_psd(f, current, [(10e-15, 0.0)] * 2, pair, 100e6, grid) == pytest.approx(share / 4)
+    # a node held by 1 mS (a diode) forgets its charge in C/G = 10 ps: the window is (τ/2)(1 - e^(-2T/τ))
+    diode = edges.node_psd(f, current, [(10e-15, 1e-3)], point, 100e6, grid)
+    assert diode == pytest.approx(share * 5e-12 * (1 - np.exp(-6)) / 30e-12, rel=1e-9)
+    for bad in ([], [(0.0, 0.0)], [(10e-15, 0.0)] * 2):
+        with pytest.raises(edges.EdgeError):
+            edges.node_psd(f, current, bad, point, 100e6, grid)
     with pytest.raises(edges.EdgeError):
-        edges.node_psd(f[f < 1e8], current[f < 1e8], [10e-15], point, 100e6, grid)
+        edges.node_psd(f[f < 1e8], current[f < 1e8], [(10e-15, 0.0)], point, 100e6, grid)
+
+
+def test_slow_noise_window_of_a_diode_node():
+    point = edges.Crossing("out", 1e-9, -1e9, 100e-12)
+    f = np.logspace(3, 9, 13)
+    current = np.sqrt(1e-22 * 1e3 / f + 1e-24)
+    grid = np.logspace(4, np.log10(5e7), 41)
+    # at low frequency the node sits at i/G: the shift is i/(G s), the window τ(1 - e^(-T/τ)) with τ = 10 ps
+    share = edges.node_psd(f, current, [(10e-15, 1e-3)], point, 100e6, grid)
+    slow = 1e-22 * 1e3 / 1e4 * (10e-12 * (1 - np.exp(-10))) ** 2 / (10e-15 * 1e9) ** 2
+    assert share[0] == pytest.approx(slow, rel=0.02)
 
 
 def test_drivers_dropped_for_a_bench_source():

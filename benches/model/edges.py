@@ -285,9 +285,23 @@ def trace(devices, waves, output, rising, near, stops, supplies=("vdd", "0"), lo
     def drivers(node, resistors):
         return set().union(*(d.neighbours(node, resistors) for d in touching.get(node, []))) & waves.switching
 
+    gates = {device.nodes[1] for device in devices if device.mos}
+
     def viable(node):
         """A stop, or a node that something switching drives (not a gate fed only through a capacitor)."""
         return node in stops or bool(drivers(node, True))
+
+    def choose(nets, limit):
+        """The driver of `nets` that crossed last before `limit`: (net, time, rising), or None."""
+        best = None
+        for resistors in (False, True):
+            for candidate in set().union(*(drivers(n, resistors) for n in nets)) - seen:
+                found = waves.last_before(candidate, limit + lead, lookback) if viable(candidate) else None
+                if found and (best is None or found[0] > best[1]):
+                    best = (candidate, found[0], found[1])
+            if best is not None:
+                return best
+        return None
 
     path, seen = [], set()
     net, direction, limit = output, rising, near
@@ -303,15 +317,12 @@ def trace(devices, waves, output, rising, near, stops, supplies=("vdd", "0"), lo
             seen.add(other)
             nets.add(other)
         path.append(point)
-        best = None
-        for resistors in (False, True):
-            around = set().union(*(drivers(n, resistors) for n in nets))
-            for candidate in around - seen:
-                found = waves.last_before(candidate, point.time + lead, lookback) if viable(candidate) else None
-                if found and (best is None or found[0] > best[1]):
-                    best = (candidate, found[0], found[1])
-            if best is not None:
-                break
+        best = choose(nets, point.time)
+        # A node that drives no gate (inside a stack, or a pair's common source) times nothing by itself:
+        # the trace passes through it to what drives it.
+        while best is not None and best[0] not in stops and best[0] not in gates:
+            seen.add(best[0])
+            best = choose({best[0]}, best[1])
         if best is None or best[0] in stops:
             return path
         net, limit, direction = best
@@ -343,26 +354,38 @@ def control_lines(index, held, values, point, sweep, name):
     sources = [k] + ([held.index(point.partner)] if point.partner else [])
     for source in sources:
         lines += [f"alter vhold_{source} acmag=1", "ac lin 1 1g 1g",
-                  f"let cap = abs(imag(i(vhold_{source})))/(2*pi*1e9)", f"echo edge_cap {index} {source} $&cap",
-                  "destroy all", f"alter vhold_{source} acmag=0"]
+                  f"let cap = abs(imag(i(vhold_{source})))/(2*pi*1e9)", f"let cond = abs(real(i(vhold_{source})))",
+                  f"echo edge_cap {index} {source} $&cap $&cond", "destroy all", f"alter vhold_{source} acmag=0"]
     lines += [f"noise v(sense_{index}) vhold_{k} dec {count} {low:.4e} {high:.4e}", "setplot noise1",
               f"wrdata {name}_{index}.txt onoise_spectrum", "destroy all"]
     return lines
 
 
-def node_psd(f, current, cap, point, rate, grid, white_above=1e8):
+def node_psd(f, current, node, point, rate, grid, white_above=1e8):
     """One path node's share of the edge's timing PSD (s²/Hz) on `grid`, from its hold's noise current (A/sqrt(Hz)
-    at f) and its capacitance (cap: the node's, and the partner's for a pair)."""
+    at f) and node = [(C, G)] of the node (and of the partner for a pair) from the hold's admittance.
+
+    Charge gathered before the crossing leaks away through the node's own conductance, so the window over which
+    it counts is cut to the node's time constant C/G: a diode-connected node follows its current and its slope
+    alone would overstate it."""
     from model.noise import edge_timing_psd
 
     f, density = np.asarray(f, float), np.asarray(current, float) ** 2
     high = f >= white_above
     if not high.any() or f[0] > grid[0] * (1 + 1e-9):
         raise EdgeError("edge noise needs points from the grid's start to above 100 MHz")
+    if len(node) != (2 if point.partner else 1) or any(c <= 0 or g < 0 for c, g in node):
+        raise EdgeError(f"{point.net}: node admittance {node}")
     white = float(np.median(density[high]))
     slow = np.maximum(density - white, 0.0)
     slow = np.exp(np.interp(np.log(grid), np.log(f), np.log(np.maximum(slow, 1e-300))))
-    charge_rate = cap[0] * abs(point.slope)
+    charge_rate = node[0][0] * abs(point.slope)
     if point.partner is not None:
-        charge_rate += cap[1] * abs(point.partner_slope)
-    return edge_timing_psd(grid, white, slow, point.window, charge_rate, rate)
+        charge_rate += node[1][0] * abs(point.partner_slope)
+    tau = np.mean([c / g if g > 0 else np.inf for c, g in node])
+    window, slow_window = point.window, point.window
+    if np.isfinite(tau):
+        window = tau / 2 * -np.expm1(-2 * point.window / tau)
+        slow_window = tau * -np.expm1(-point.window / tau)
+    return (edge_timing_psd(grid, white, 0 * grid, window, charge_rate, rate)
+            + edge_timing_psd(grid, 0.0, slow, slow_window, charge_rate, rate))

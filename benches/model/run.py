@@ -111,8 +111,11 @@ class Runner:
         return self.run_path(name, path)
 
     def run_noise(self, name, text):
-        """A noise deck with every kit resistor's thermal noise added (benches/model/resistor_noise.py)."""
+        """A noise deck with every kit resistor's thermal noise added (benches/model/resistor_noise.py); a deck
+        with no xhigh_po in its circuit runs as it is."""
         noises = sum(1 for line in text.splitlines() if line.lstrip().lower().startswith("noise "))
+        if not resistor_noise.placed(text, Path(self.netlist).read_text(errors="replace")):
+            return self.run(name, text)
         text, placed = resistor_noise.noise_deck(text, self.netlist, self.folder, name=f"{name}_netlist.spice")
         output = self.run(name, text)
         resistor_noise.measured(output, placed, runs=noises)
@@ -356,14 +359,14 @@ def edge_noise(runner, decks, cells, name, body, blocks, specs, stop, settle, su
     output = runner.run_noise(f"{name}_noise", decks.edge_noise_deck(f"{name} edge noise", body, set(blocks), flat,
                                                                     held, points, values, EDGE_SWEEP,
                                                                     f"{name}_noise"))
-    caps = {}
-    for index, source, value in extract.lines_of(output, "edge_cap", 3):
-        caps.setdefault(int(index), []).append(value)
+    admittance = {}
+    for index, source, cap, conductance in extract.lines_of(output, "edge_cap", 4):
+        admittance.setdefault(int(index), []).append((cap, conductance))
     psd = {label: np.zeros_like(NOISE_GRID) for label in specs}
     paths = {label: [] for label in specs}
     for index, (point, label) in enumerate(zip(points, owner)):
         table = extract.read_table(runner.folder / f"{name}_noise_{index}.txt", ("frequency", "onoise_spectrum"))
-        share = edges.node_psd(table["frequency"], table["onoise_spectrum"], caps.get(index, [0.0]), point,
+        share = edges.node_psd(table["frequency"], table["onoise_spectrum"], admittance.get(index, []), point,
                                specs[label][2], NOISE_GRID)
         psd[label] += share
         paths[label].append((point.net, float(np.sqrt(np.sum(np.diff(NOISE_GRID) * share[:-1])))))
@@ -432,7 +435,7 @@ def main():
     second = runner.parallel({
         "points": lambda: oscillator_points(runner, decks, "pushing",
                                             [(centre, vmid, vdd), (centre, vmid, vdd + PUSH_STEP)],
-                                            loads=LOAD_LEVELS),
+                                            loads=list(LOAD_LEVELS)),
         "kicks": lambda: kick_runs(runner, decks, centre, vmid, period)})
     found, varactor = second["points"]
     kicks = second["kicks"]
@@ -527,20 +530,24 @@ def main():
 
     def sources(point):
         carrier = 2 * np.pi * point.n * F_REF
+        closed = np.abs(point.closed_loop(NOISE_GRID)) ** 2
+        error = np.abs(point.error(NOISE_GRID)) ** 2
+        to_reference = point.n ** 2 * closed
+        control = (point.k_vco / NOISE_GRID) ** 2 * error
         parts = {
-            "oscillator_white": noise.through_oscillator(point, NOISE_GRID, free_white),
-            "modulator": noise.through_reference(point, NOISE_GRID, divider_q),
-            "pump": noise.through_pump(point, NOISE_GRID, pump_psd),
-            "filter": noise.through_control(point, NOISE_GRID, filter_psd),
-            "pfd": noise.through_reference(point, NOISE_GRID, (2 * np.pi * F_REF) ** 2 * blocks["pfd"]),
-            "dividers": noise.through_reference(point, NOISE_GRID, (2 * np.pi * F_REF) ** 2 * blocks["dividers"]),
+            "oscillator_white": free_white * error,
+            "modulator": divider_q * to_reference,
+            "pump": pump_psd * (2 * np.pi / point.i_cp) ** 2 * to_reference,
+            "filter": filter_psd * control,
+            "pfd": (2 * np.pi * F_REF) ** 2 * blocks["pfd"] * to_reference,
+            "dividers": (2 * np.pi * F_REF) ** 2 * blocks["dividers"] * to_reference,
             # D1 and the buffer drive the fabric clock outside the loop: their timing adds as it is
             "output_buffer": carrier ** 2 * blocks["output_buffer"],
-            "reference": noise.through_reference(point, NOISE_GRID, reference_psd),
-            "supply": noise.through_control(point, NOISE_GRID, supply_psd, gain=pushing),
+            "reference": reference_psd * to_reference,
+            "supply": supply_psd * (pushing / NOISE_GRID) ** 2 * error,
         }
         if free_slow is not None:
-            parts["oscillator_slow"] = noise.through_oscillator(point, NOISE_GRID, free_slow)
+            parts["oscillator_slow"] = free_slow * error
         return {name: parts[name] for name in SOURCES if name in parts}
 
     def jitter_of(point):
