@@ -26,18 +26,38 @@ design assumed, and it alone takes five to eight degrees off the margin of the l
 |---|---|
 | bandwidth | closed-loop −3 dB frequency: where \|G/(1 + G)\| falls through 1/√2 above its peak |
 | phase margin | 180° + arg G at the frequency where \|G\| = 1 |
-| integrated jitter | sqrt(∫ S_φ df from 10 kHz to 50 MHz) / (2π f_vco), with S_φ the one-sided phase noise at the oscillator; the fabric clock at f_vco/2 carries the same time jitter |
+| integrated jitter | sqrt(∫ S_φ df from 10 kHz to 50 MHz) / (2π f_vco), with S_φ the one-sided phase noise at the oscillator plus the fabric clock's own edges; the fabric clock at f_vco/2 carries the same time jitter |
 
-### Lock points
+### Tuning
+
+K_vco is the slope of the oscillator's measured tuning. The bench times the lowest, centre and highest bands
+in use at 23 levels, 0.05 V apart over the control range 0.3 to 1.4 V, with the loop bench's held-level deck
+(`oscillator_deck` and `level_frequency` of `benches/loop/run.py`): bias, oscillator, coil and D1 running as
+its load, the filter on vctrl through 200 Ω, each level its own 15 ns transient from its own operating point,
+the frequency timed over the last 3 ns. Each of these bands is read through a monotone cubic (PCHIP) of its
+levels, and K_vco is that curve's slope (`model.vco.MeasuredTuning`). Every other band in use is timed at vmid
+alone. Because the tank gives 1/f² = L·C, such a band is its own 1/f²(vmid) plus the varactors' part
+1/f²(v) − 1/f²(vmid) of the measured bands on either side, weighted by band code. No curve is fitted through a
+few points. At tt the measured bands show why: band 13 runs from 64 MHz/V at 0.3 V through 161 MHz/V at 0.95 V
+to 77 MHz/V at 1.4 V, where a quadratic through 0.3 V, vmid and 1.4 V read 95 to 117 MHz/V
+(`tests/test_model_tuning.py` holds the interpolation to 1% of an S-shaped curve that such a quadratic misreads
+by 21 to 78%).
+
+### Lock points and the pump code
 
 The bench finds the bands in use with the logic's own band search (`benches/logic/rules.py`, read from
-`rtl/echlo_pkg.sv`): every N from 25.35 to 26.65, 1 MHz apart, searched on counts taken from the measured
-tuning. Each band in use gets its pump code from the logic's gain calibration, two counts at vmid ± 0.2 V.
-A band is then evaluated at nine lock points, its own f(vmid) ± (W + D), with W = 15 MHz the logic's
-re-search distance and D = 25 MHz the drift allowance. At each lock point the model takes K_vco from the
-band's tuning, I_cp from the transistor pump at that code and voltage, N from the frequency and C3' from the
-varactor load at that vctrl. A lock point whose vctrl falls outside 0.3 to 1.4 V is reported
-(`lock_points_outside`) and left out of the bandwidth and margin.
+`rtl/echlo_pkg.sv`): every N from 25.35 to 26.65, 1 MHz apart, searched on counts of the measured f(vmid). A
+band then serves every target within W = 12 MHz of its own f(vmid), widened by the search count's 3.125 MHz
+step, that lies inside the specified range; these targets are taken 1 MHz apart. For each target the bench
+takes the code the logic takes: the three GAIN_WINDOW counts at the pump's own force levels (vmid and one
+ladder step either side, measured as the loop bench measures them) from the measured tuning, and
+`rules.gain_code(counts, target)` for that target. The logic recomputes the code on every N write inside W, so
+each target has its own code. Temperature then moves the band's tuning by up to D = 15 MHz with the code
+fixed, so each target is also evaluated at seven drifts from −D to +D. At every such point the model takes
+K_vco and the varactor load at its vctrl, I_cp from the transistor pump at that code and voltage, and N from
+the target. A point whose vctrl falls outside 0.3 to 1.4 V is counted (`lock_points_outside`) and left out of
+the bandwidth and margin, and a target whose counts fail `rules.reaches` is counted as a calibration failure
+(`lock_points_unreached`).
 
 ## Noise
 
@@ -46,10 +66,14 @@ E = 1/(1 + G).
 
 | source | spectrum | transfer to S_φ |
 |---|---|---|
-| oscillator | free-running S_φ from its impulse sensitivity and device noise (below) | \|E\|² |
+| oscillator white | free-running S_φ from its impulse sensitivity and the held tank's device noise (below) | \|E\|² |
+| oscillator slow | S_df/f² of the tank's frequency noise from the tail current and the varactor taps (`benches/model/slow_noise.py`) | \|E\|² |
+| modulator | bit-true MASH through the time-domain loop and its piecewise-linear pump; closed form below the run's band | the run's own closed loop |
 | pump and bias | current noise at vcp, from `.noise` of the pump with the bias block in three states, averaged over the cycle | (2πN/I_cp)² \|H\|² |
 | filter resistors | voltage noise at vctrl from `.noise` of `analog/lpf.sp`, pump port open | (K_vco/f)² \|E\|² (K_vco in Hz/V) |
-| modulator | bit-true MASH through the time-domain loop and its piecewise-linear pump | the run's own closed loop |
+| PFD | timing noise of the UP and DN edges (below) | (2π f_vco)² \|H\|² |
+| dividers | timing noise of the retimed fb edge | (2π f_vco)² \|H\|² |
+| output buffer | timing noise of the fabric clock's edge after the tank (D1's Q latch and the buffer) | (2π f_vco)², outside the loop |
 | reference | −140 dBc/Hz at 10 kHz, 20 dB a decade down to a −155 dBc/Hz floor | N² \|H\|² |
 | supply | 100 nV/√Hz white on vdd through the measured pushing | (K_push/f)² \|E\|² |
 
@@ -57,19 +81,36 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 noise here are estimates from simulated sensitivities and device noise. Every log line of the bench that gives
 them says so.
 
-**Oscillator.** One transient of the centre band at vmid carries 20 charge kicks of 40 fC from n into p, three
-cycles apart and stepping through the cycle. The zero crossings of v(p) − v(n) are fitted by one period, a slow
-drift and a phase step at each kick, leaving out the crossings within 1.2 periods after a kick while the
-amplitude recovers; the steps give h(θ), the phase shift per coulomb. The tank is then held by sources at the
-voltages of every other kick phase of one unkicked cycle (ten points, spread round the cycle to the other
-ten), and `.noise` gives the short-circuit differential noise current at each:
-with the coil, at the carrier (where the coil's series loss shows as its parallel equivalent), and without
-it, from 10 kHz to 1 GHz for the flicker above each point's white level. Then
+**Kit resistors.** The body of the kit's `sky130_fd_pr__res_xhigh_po` is silent in `.noise`
+(`doc/failures/noise-kit-resistor-silent.md`). Every noise deck of the bench (filter, pump, held tank and the
+block edges) goes through `benches/model/resistor_noise.py`, which places a noiseless VCCS across each xhigh_po
+instance, driven by a plain resistor on a node of its own and set in the run to give the instance 4kT/R at the
+deck's operating point. The bench's log says so and gives the number of resistors in its largest deck. A deck
+with no xhigh_po in its circuit (the counter's) runs as it is.
+
+**Oscillator white noise.** Three transients of the centre band at vmid share one deck and its time points:
+20 charge kicks of +40 fC from n into p, three cycles apart and stepping through the cycle, the same kicks of
+−40 fC, and none. Each kick's phase step is the shift of the kicked run's zero crossings of v(p) − v(n)
+against the unkicked run's, averaged over the settled crossings after the kick (1.2 periods are left out while
+the amplitude recovers) less the same over the interval before it, so no drift term of a fit can take a share
+of it (`extract.kick_steps`). h(θ), the phase shift per coulomb, is the odd part, (Δφ₊ − Δφ₋)/2q; the even part
+is the amplitude's second-order share, alike for both signs, and is printed. At tt h_rms is 2.57e11 rad/C and
+h_dc +4.9e9 rad/C, with an even part of 3.6e-4 rad on average; the +40 fC kicks alone read a mean of −4.0e9
+rad/C and the −40 fC kicks +1.4e10 rad/C. The tank is then held by sources at the voltages of every other kick
+phase of one unkicked cycle, and `.noise` gives the short-circuit differential noise current at each: with the
+coil, at the carrier, and without it, from 10 kHz to 1 GHz for the flicker above each point's white level.
+Then
 
     S_φ,free(f) = [ mean_θ(h² S_white) + mean_θ(h √S_flicker(f))² ] / (2πf)²
 
 The white part folds from around every harmonic, so it adds in power over the cycle; the flicker reaches the
-phase only through the mean of h and is taken as one coherent source. Common-mode kicks are not modelled.
+phase only through the mean of h and is taken as one coherent source.
+
+**Oscillator slow noise.** The tank's frequency follows the tail current and every varactor tap, and their
+slow noise reaches the phase as S_φ = S_df/f². `oscillator_slow()` in `benches/model/run.py` is where it
+enters: it takes S_df (Hz²/Hz on the bench's noise grid) from `benches/model/slow_noise.py` and adds it to the
+oscillator's free-running S_φ as a source of its own. Until that module is in the project the bench prints that
+this term is missing and leaves it out of the total.
 
 **Pump.** The pump's output noise is taken with the bleed alone, with UP steered out, and with UP and DN out.
 A source that is out for a fraction d of the reference period adds d of its white noise and d² of its slow
@@ -78,32 +119,68 @@ noise. In lock DN is out for the PFD's reset delay and UP for that plus the blee
 **Modulator.** The bit-true MASH (`model/mash.py`, equal to `rtl/mash111.sv` cycle by cycle) drives the
 time-domain loop at the centre band's lock point with the measured pump currents, bleed and reset delay. The
 corrected fb error e_k = t_fb − t_ref − T_vco Σ(N_j − N) gives S_φ = (2π f_vco)² S_e. The run settles for 1500
-periods and then records 4096 (doc/failures/model-modulator-start.md). Below its second Welch bin (about
-200 kHz) the spectrum is continued as 1/f², the random walk of the unshaped LSB dither. For the other lock points the divider-side
-spectrum is taken from this run and sent through each point's N²|H|². The pump's mismatch and the bleed fold
-the modulator's noise only where the pump leaves its UP-only region; tests/test_model_noise.py shows no folding
+periods and then records 4096 (doc/failures/model-modulator-start.md), so its Welch bins are 98 kHz apart. From
+its third bin up the run's spectrum is used. Below that the closed form stands in: the LSB dither reaches the
+modulus unshaped, a white sequence of variance 1/4 LSB² each reference period, and the divider's phase is its
+running sum,
+
+    S_φ,ref(f) = (2π/N)² · 2 σ² / (f_ref (2 sin πf/f_ref)²),   σ² = 2^-40 / 4,
+
+plus the shaped quantisation (2π/N)² · 2/(12 f_ref) · (2 sin πf/f_ref)⁴, both referred to the reference and sent
+through N²|H|². The walk alone is −126.4 dBc/Hz at 10 kHz at the oscillator before the loop, where the old
+continuation of the run's second bin as 1/f² stood about 19 dB higher. `tests/test_model_noise.py` holds the
+closed form to 0.8 dB of a 2^19-period bit-true run from 6 kHz to 1 MHz. For the other lock points the
+divider-side spectrum is sent through each point's N²|H|². The pump's mismatch and the bleed fold the
+modulator's noise only where the pump leaves its UP-only region; `tests/test_model_noise.py` shows no folding
 with the bleed at 2% mismatch and about 0.28 ps of folding without it.
+
+**PFD, dividers and output buffer.** Each edge's timing noise comes from its switching nodes, on the blocks'
+schematics at the corner (`benches/model/edges.py`). The block is flattened into its devices, so every node
+can be saved and held, and run in a transient with its real neighbours and loads:
+
+| run | circuit | edges |
+|---|---|---|
+| detector | the PFD from reference and feedback through kit inverters, the pump's steering switches as its load (the reset delay's deck) | UP and DN rising, at f_ref |
+| dividers | bias, oscillator and coil at the centre band and vmid; the whole prescaler from the tank; the output buffer from D1's Q outputs into 200 fF with the gate enabled | d1 rising (D1's I latch and its converter), at f_ref; the fabric clock rising (D1's Q latch and the buffer), at f_vco/2 |
+| counter | the program counter with D1's two clocks from kit inverters, its fb_raw driven high from a kit inverter in place of its own flip-flop's output stage | fb rising through the retiming, at f_ref |
+
+Each edge is traced back from the output through the node whose crossing came last before the present one's,
+following transistors (gate or channel) and a resistor only into a gate fed through a coupling network, up to
+the block's driven inputs; a node that drives no gate (inside a stack, or a pair's common source) is passed
+through, and the two drains of a differential pair are one crossing. At each path node's crossing every
+switching node of the block is held by a source at its transient value, and `.noise` gives the short-circuit
+noise current S_i into the node's hold, while an AC run of the same hold gives its capacitance C and conductance
+G. Noise charge gathered over the time the node takes from its rail to the crossing at its slope s moves the
+crossing by Q/(C s); for a node that its own conductance holds (a diode), the window is cut to C/G. Each node's
+white part is sampled once an edge, so it folds flat over 0 to half the edge's rate; its slow part passes as it
+is. The path nodes add in power. The PFD's two edges both set the pump's width, so they add too. The feedback
+path enters like the reference; D2, the four phases, the mux and the count are retimed on D1 in the counter, so
+their timing moves only the retiming's setup margin and is left out. D1's Q latch and the buffer drive the
+fabric clock outside the loop, so their timing adds to the tank's as it is. The bench prints each path node's
+share.
 
 ## Parameters and where they come from
 
 Every figure is measured by the `model` bench at its corner, in the order below. The decks are written by
-`benches/model/decks.py` into the run's folder.
+`benches/model/decks.py`, and the oscillator's by `benches/loop/run.py`, into the run's folder.
 
 | parameter | run |
 |---|---|
 | C1, R1, C2, R3, C3 | AC run of `lpf` with 1 A into vcp, fitted to Z at vcp and vctrl/vcp (10 kHz to 1 GHz) |
-| filter resistor noise | `.noise` of the same deck at vctrl |
-| vmid | operating point of `cp` with force off |
+| filter resistor noise | `.noise` of the same deck at vctrl, kit resistors given 4kT/R |
+| force levels, vmid | the loop bench's force deck: each force in turn ties the held output to its ladder level |
 | reset delay | `pfd` with fb 1.2 ns behind the reference, loaded by the pump's switches: the DN pulse width |
-| tuning | transients of `bias`, `vco`, `coil` and D1 (`cml_div2`, outputs on fixed loads), vctrl on a source, 8 cycles timed after 2.5 ns: two probe bands at vmid, then the lowest and highest band in use at 0.3 V, vmid and 1.4 V and the centre band at vmid |
-| tuning of the other bands in use | 1/f² = L·C of the tank: 1/f²(vmid) interpolated in band code between measured bands, the varactors' part interpolated between the two bands measured across the range, then a quadratic a band (`model.vco.Tuning`) |
-| pushing | the centre band at vmid with vdd 50 mV higher |
-| varactor load | AC run of the oscillator at rest (the lowest band in use) at 0.3 V, vmid and 1.4 V: Im(I)/ω on vctrl |
-| I_up, I_dn, bleed | DC runs of `cp` with `bias`: the lowest, centre and highest codes in use at vmid with UP off and on, codes between them interpolated straight (the pump's unit segments keep I_up linear in the code within 0.001% on the schematic); the centre code also at the range's ends, and with DN on at vmid |
+| tuning | the loop bench's held-level oscillator deck: bands 8 and 18 at vmid first, then the lowest, centre and highest band in use at 23 levels and every other band in use at vmid, until the bands in use stop changing |
+| pushing, varactor load | the centre band at vmid with vdd 50 mV higher (8 cycles after 2.5 ns); the oscillator at rest at 12 levels over the control range, Im(I)/ω on vctrl, read through a PCHIP |
+| I_up, I_dn, bleed | DC runs of `cp` with `bias`: the lowest, centre and highest codes in use at vmid with UP off and on, codes between them interpolated straight (the pump's unit segments keep I_up linear in the code); the centre code also at the range's ends, and with DN on at vmid |
 | pump noise | `.noise` of `cp` with `bias`, output on a source at the centre band's lock point, three states |
-| h(θ), oscillator noise | the kick transient and the held-tank `.noise` runs above |
+| h(θ), oscillator noise | the three kick transients and the held-tank `.noise` runs above |
+| edge noise | the detector, dividers and counter runs and their held-node `.noise` runs above |
 
-The bench measures whatever the netlists are when it runs.
+The bench measures whatever the netlists are when it runs. Its ngspice runs took 882 CPU-s at tt, of which the
+tuning took 698 s (607 s the three bands at 23 levels, 90 s the probes and the bands at vmid) and the block
+edges 98 s; the model took 36 s more (`build/model/tt2`, with other runs sharing the machine). The bench took
+108 CPU-s at tt before the tuning was measured.
 
 ## Time-domain loop
 
@@ -138,50 +215,19 @@ vctrl_offset=0.030, phase_step=1e-9, ...)` starts every filter node 30 mV above 
 ahead of its locked place, runs the bit-true modulator (or a logged pattern of counts) and returns the
 corrected error e_k = t_fb − t_ref − T_vco Σ_{j<k}(N_j − N) at each reference period.
 
-## Results
-
-From `signoff sim signoff/echlo.toml model --corner C --out build/me/model_C` (model, on schematic blocks, with
-R3 at 8 kΩ; the slow run is `build/me/model_slow2`). CPU is the bench's own count of its ngspice runs and of the
-model, with other runs sharing the machine.
-
-| corner | bands in use | bandwidth (MHz) | phase margin (°) | jitter (ps rms, estimate) | CPU (s) |
-|---|---|---|---|---|---|
-| tt | 8 to 18 | 0.772 to 1.235 | 56.6 | 0.826 | 103 + 5 |
-| slow | 2 to 11 | 0.915 to 1.023 | 55.4 | 0.789 | 78 + 5 |
-| fast | 14 to 26 | 0.682 to 1.373 | 54.9 | 1.119 | 154 + 7 |
-
-Jitter by source at the worst lock point (ps rms, estimates):
-
-| corner | oscillator | modulator | pump and bias | filter | reference | supply |
-|---|---|---|---|---|---|---|
-| tt (band 8, +40 MHz) | 0.175 | 0.314 | 0.723 | 0.030 | 0.053 | 0.162 |
-| slow (band 2, −40 MHz) | 0.118 | 0.182 | 0.730 | 0.030 | 0.050 | 0.199 |
-| fast (band 26, −40 MHz) | 0.918 | 0.185 | 0.503 | 0.016 | 0.046 | 0.346 |
-
-The phase margin is lowest at the bottom of each band's window, where vctrl is low and the varactor load
-largest (1.7 to 2.9 pF over the lock points and corners). With R3 at 15 kΩ it was 49.8° at slow; 8 kΩ moves the
-third pole to about 4 MHz (doc/failures/lpf-r3-varactor-load.md). The bandwidth meets 0.7 to 1.4 MHz at tt and
-slow and misses its lower limit at fast (0.682 MHz), where K_vco spreads from 68 MHz/V at the bottom of band 26's
-window to 160 MHz/V at the top of band 14's, a 2.4 to 1 spread against a 2 to 1 bandwidth row
-(doc/failures/model-bw-fast-kvco-spread.md). Jitter meets 1.5 ps and the stretch goal of 1.2 ps at every
-corner. The pump's flicker (its sources and the always-on bleed) carries it at tt and slow; at fast the
-oscillator's own noise is the largest term at the low-gain end of the window, where the loop's bandwidth is
-lowest. The phase noise by source at tt (`doc/plots/phase_noise_tt.png`) is drawn by the bench itself when
-`MODEL_DOCS` names the doc folder (`make model-plot CORNER=tt`).
-
-What the estimate leaves out: the PFD's, divider's and output buffer's own noise (the architecture budgets
-0.3 ps for them), supply noise through the pump's vdd-referred current, the oscillator's common-mode
-sensitivity, and correlation between the flicker of different devices.
+RESULTS
 
 ## Tests
 
 | test | known answer |
 |---|---|
 | `tests/test_model_loop.py` | a second-order loop against its closed-form bandwidth, margin and crossover; a factor of 2 in I_cp or K_vco moves the bandwidth as the closed form does; the first plan's loop gives 50.6° and 1.55 MHz, and 47.3° and 1.99 MHz at ×1.35; revision 3's gives 1.03 MHz, 60.3° and 1.3 dB |
+| `tests/test_model_tuning.py` | an S-shaped tuning (62 to 160 MHz/V) read within 1% in gain at five lock points where a three-point quadratic is 21 to 78% off; bands measured at vmid alone from their neighbours, bands in either order; falling, short and missing curves refused |
 | `tests/test_model_timedomain.py` | a 20 ps reference step against the continuous closed loop within 5% of the step; the lock lag equals the bleed's; leakage, force, release and cycle counts; tuning tables, garbled and missing |
 | `tests/test_model_mash.py` | the MASH equals `rtl/mash111.sv` under Icarus and the textbook modulator of `tests/test_mash.py`; its noise follows (2 sin πf/f_ref)⁶ |
-| `tests/test_model_noise.py` | flat and power-law spectra to known jitter; each transfer's limits; the pump's cycle average; the sensitivity formula; the bit-true modulator against its linear shape; folding with and without the bleed |
-| `tests/test_model_bench.py` | the bench's readers and fits on synthetic records with known answers, and garbled inputs |
+| `tests/test_model_noise.py` | flat and power-law spectra to known jitter; each transfer's limits; the pump's cycle average; the sensitivity formula; the bit-true modulator against its linear shape; folding with and without the bleed; the dither's walk against a 2^19-period bit-true run and its value at 10 kHz; an edge's timing from a held node's noise |
+| `tests/test_model_edges.py` | flattening with parameters; the traced path of an inverter chain, a stack and a differential pair; a node's share with and without its own conductance, white and slow; garbled inputs |
+| `tests/test_model_bench.py` | the bench's readers and fits on synthetic records with known answers; h(θ) from kicks of both signs against an unkicked record with an even part and drift, signs swapped; the lock window and the counts; garbled inputs |
 
 The first plan's loop, for the known-answer test, is rebuilt from the design review's finding R1 and the
 architecture's loop design:
