@@ -5,10 +5,18 @@
 xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.3 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
 xmirror pg ib vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.3 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
 xpdiode pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 2 uA/um, the tail's density
-* 5 kOhm and 20 pF filter the reference above 1.5 MHz and hold the tail gate through a wake; the
-* capacitor goes to vdd so the gate follows the supply
-xfilter pg tg vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.76
-xdecap tg vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* gate filter, pole near 15 kHz: the bias mirror's noise at 1 MHz is cut 35 dB. The capacitor goes to vdd
+* so the gate follows the supply.
+xfilter pg tg vss sky130_fd_pr__res_xhigh_po w=0.35 l=60  ; 440 kOhm at tt
+xdecap tg vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100  ; 20 pF
+* filter bypass, on while parked and for about a microsecond after en rises. The tail's channel charge
+* moves the gate 15 mV at wake, which the filter alone would hold for 10 us; through the bypass it
+* settles in about 0.2 us. It also charges the gate at power-up, before the first en.
+xbypass pg hold tg vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhold hold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdr hold vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=270  ; 2 MOhm and 4 pF, 8 us
+xholdc hold vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+cw_hold hold vss 5f
 
 * PMOS tail, 3.6 mA at tt
 * The tail sits on top, so the tank's common mode is the NMOS pair's gate voltage and does not follow vdd.
