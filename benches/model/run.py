@@ -28,6 +28,7 @@ import decks as deck_text  # noqa: E402
 import extract  # noqa: E402
 import ngspice_run  # noqa: E402
 import resistor_noise  # noqa: E402
+import slow_noise  # noqa: E402
 from model import noise  # noqa: E402
 from model.loop import LockPoint  # noqa: E402
 from model.network import Filter  # noqa: E402
@@ -65,10 +66,13 @@ NOISE_SWEEP = (1e3, 1e9, 2)
 TANK_FLICKER = (1e4, 1e9, 1)
 EDGE_SWEEP = (1e4, 1e9, 2)
 FILTER_GUESS = Filter(120e-12, 11e3, 3e-12, 15e3, 1.5e-12)
-MODULATOR_PERIODS = 4096
-MODULATOR_SEGMENT = 1024
+# The modulator's run resolves 3 kHz, so the closed form stands in only below its third bin (9 kHz). A 4096-period
+# run left everything under 290 kHz to the closed form, which misses the run's own excess there (10 dB at
+# 300 kHz, from the pump pulses' ripple on vctrl, with or without mismatch).
+MODULATOR_PERIODS = 1 << 16
+MODULATOR_SEGMENT = 1 << 15
 MODULATOR_SETTLE = 1500               # periods, for the slow mode of the C1 R1 zero
-MODULATOR_BINS = 3                    # Welch bins below which the closed form stands in
+MODULATOR_BINS = 3
 
 # block edges: the dividers' run, the counter's and the detector's
 DIVIDER_STOP = 6.5e-9
@@ -89,9 +93,9 @@ class BenchError(RuntimeError):
 class Runner:
     """Runs decks in the bench's folder, at most two at once, and keeps the CPU time of each."""
 
-    def __init__(self, folder, netlist):
+    def __init__(self, folder, netlist=None):
         self.folder = Path(folder)
-        self.netlist = str(netlist)
+        self.netlist = str(netlist or os.environ.get("SIGNOFF_NETLIST", ""))
         self.cpu = {}
         self.slots = threading.Semaphore(2)
         self.resistors = 0
@@ -270,13 +274,13 @@ def tank_noise(runner, decks, band, vctrl, holds, frequency):
 
 
 def oscillator_slow(runner, decks, band, vctrl, grid):
-    """S_df(f) of the tank's slow noise (the tail current and every varactor tap, each sensitivity by steps
-    and a sinusoid times its node's `.noise`), in Hz²/Hz on the grid; it enters the free-running S_φ as
-    S_df/f². It comes from benches/model/slow_noise.py; None when that module is not in the project."""
-    if not (HERE / "slow_noise.py").is_file():
-        return None
-    import slow_noise
-    return slow_noise.frequency_noise(runner, decks, band, vctrl, grid)
+    """The tank's slow noise: the sensitivities of f to the tail current and to each varactor tap (held steps,
+    the tail's checked by a sinusoid) times their nodes' `.noise`, signs kept, from benches/model/slow_noise.py.
+    Its S_df (Hz²/Hz on the grid) enters the oscillator's free-running S_φ as S_df/f², a source of its own."""
+    try:
+        return slow_noise.measure(runner, decks, band, vctrl, grid)
+    except slow_noise.SlowNoiseError as exc:
+        raise BenchError(f"slow noise: {exc}") from None
 
 
 # ---------------------------------------------------------------- other measurements
@@ -505,7 +509,7 @@ def main():
     # noise by source at the centre band's lock point, then through every lock point's transfer
     sensitivity = noise.Sensitivity(kicks["phase"], kicks["h"], white, flicker_f, flicker)
     free_white = sensitivity.free_running(NOISE_GRID)
-    free_slow = None if slow is None else np.asarray(slow, float) / NOISE_GRID ** 2
+    free_slow = np.asarray(slow.total, float) / NOISE_GRID ** 2
     up_c, dn_c, bleed_c = currents(centre_code, centre_lock)
     up_width = (bleed_c / F_REF + dn_c * detector_dn) / up_c
     pump_current = noise.pump_psd(pump_f, pump_noise["idle"], pump_noise["up"], pump_noise["both"],
@@ -516,8 +520,7 @@ def main():
         centre_point.filter, tuning.curve(centre), up_c, n_int, frac, reset_delay=detector_dn,
         bleed_ratio=bleed_c / up_c, mismatch=dn_c / up_c - 1, vctrl=centre_lock, periods=MODULATOR_PERIODS,
         settle=MODULATOR_SETTLE, segment=MODULATOR_SEGMENT)
-    # The modulator's noise at the divider: the bit-true run where its Welch bins resolve it, and below that
-    # the closed form of the dither's walk and the shaped quantisation (the run's lowest bins agree with it).
+    # the modulator's noise at the divider: the bit-true run, and the closed form below its third Welch bin
     resolved = modulator_f[MODULATOR_BINS - 1]
     from_run = loglog(NOISE_GRID, modulator_f, modulator_s) / np.maximum(
         noise.through_reference(centre_point, NOISE_GRID, 1.0), 1e-300)
@@ -545,10 +548,9 @@ def main():
             "output_buffer": carrier ** 2 * blocks["output_buffer"],
             "reference": reference_psd * to_reference,
             "supply": supply_psd * (pushing / NOISE_GRID) ** 2 * error,
+            "oscillator_slow": free_slow * error,
         }
-        if free_slow is not None:
-            parts["oscillator_slow"] = free_slow * error
-        return {name: parts[name] for name in SOURCES if name in parts}
+        return {name: parts[name] for name in SOURCES}
 
     def jitter_of(point):
         parts = sources(point)
@@ -611,8 +613,9 @@ def main():
     how = {
         "oscillator_white": "held-tank .noise at the kick phases through h(theta) from the kick runs",
         "oscillator_slow": "tail and tap sensitivities times their nodes' .noise (benches/model/slow_noise.py)",
-        "modulator": f"bit-true MASH through the time-domain loop above {resolved / 1e3:.0f} kHz, the closed form "
-                     f"of the LSB dither's walk and the shaped quantisation below",
+        "modulator": f"bit-true MASH through the time-domain loop, {MODULATOR_PERIODS} periods, above "
+                     f"{resolved / 1e3:.1f} kHz; the closed form of the LSB dither's walk and the shaped "
+                     f"quantisation below",
         "pump": ".noise of cp with bias in three states, averaged over the cycle",
         "filter": ".noise of lpf at vctrl",
         "pfd": "UP and DN edges: .noise of each switching node held at its crossing over its slope, at f_ref",
@@ -624,12 +627,15 @@ def main():
         "supply": "100 nV/sqrt(Hz) on vdd through the pushing",
     }
     for name in SOURCES:
-        if name in worst["jitter_by_source"]:
-            print(f"# jitter {name} {worst['jitter_by_source'][name] * 1e12:.3f} ps at the worst lock point, "
-                  f"{centre_each[name] * 1e12:.3f} ps at band {centre} vmid {estimate}: {how[name]}")
-        else:
-            print(f"# jitter {name}: not in this run, benches/model/slow_noise.py is not in the project; the "
-                  f"total leaves it out")
+        print(f"# jitter {name} {worst['jitter_by_source'][name] * 1e12:.3f} ps at the worst lock point, "
+              f"{centre_each[name] * 1e12:.3f} ps at band {centre} vmid {estimate}: {how[name]}")
+    print(f"# slow noise (band {centre}, vmid): tail {slow.tail / 1e9:+.2f} MHz/mA at {slow.tail_current * 1e3:.2f} "
+          f"mA, taps " + ", ".join(f"{tap} {value / 1e6:+.1f} MHz/V" for tap, value in slow.taps.items())
+          + f", K_vco {slow.k_vco / 1e6:.1f} MHz/V; a {slow_noise.MOD_FREQUENCY / 1e6:g} MHz sinusoid on "
+          f"the tail's gate gives {slow.sine_measured_dbc:.1f} dBc against {slow.sine_predicted_dbc:.1f} dBc "
+          f"predicted from the steps; S_df " + ", ".join(
+              f"{np.interp(f, NOISE_GRID, slow.total):.3g} Hz^2/Hz at {f:.0e} Hz" for f in (1e4, 1e5, 1e6))
+          + f" {estimate}")
     for name, nodes in block_paths.items():
         print(f"# {name} edge nodes (fs rms each): " + ", ".join(f"{net} {value * 1e15:.0f}" for net, value in nodes))
     for offset in (1e4, 1e5, 1e6, 1e7):
