@@ -226,3 +226,13 @@ def test_pump_codes_between_measured(tmp_path):
     for code in (6, 14):
         with pytest.raises(extract.ExtractError):
             currents(code, 0.85)
+
+
+def test_notes_inside_an_echoed_line_are_moved_after_it():
+    text = ("kit_resistor xbias.xrq 46986.4 46762.7\nkit_resistor xvco.xholdr 1Note: Starting dynamic gmin stepping\n"
+            "Note: Dynamic gmin stepping completed\n.9913E+06 1.99107E+06\nNote: alone\nkit_resistor a 2 1\n")
+    lines = bench.rejoined(text).splitlines()
+    assert lines[1] == "kit_resistor xvco.xholdr 1.9913E+06 1.99107E+06"
+    assert lines[2:5] == ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+                          "Note: alone"]
+    assert bench.rejoined("plain\nNote: x\n") == "plain\nNote: x\n"

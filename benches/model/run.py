@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import json
 import os
+import re
 import sys
 import threading
 import time
@@ -121,7 +122,7 @@ class Runner:
         if not resistor_noise.placed(text, Path(self.netlist).read_text(errors="replace")):
             return self.run(name, text)
         text, placed = resistor_noise.noise_deck(text, self.netlist, self.folder, name=f"{name}_netlist.spice")
-        output = self.run(name, text)
+        output = rejoined(self.run(name, text))
         resistor_noise.measured(output, placed, runs=noises)
         self.resistors = max(self.resistors, len(placed))
         return output
@@ -130,6 +131,16 @@ class Runner:
         with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
             futures = {name: pool.submit(function) for name, function in jobs.items()}
             return {name: future.result() for name, future in futures.items()}
+
+
+NOTE = re.compile(r"(?m)^(?P<head>[^\n]*?\S)(?P<notes>(?:(?:Note|Warning): [^\n]*\n)+)(?P<tail>\S[^\n]*)\n")
+
+
+def rejoined(text):
+    """ngspice's output with the notes that its error stream put inside an echoed line moved after that line.
+    The two streams share the log without a line between them, so 'kit_resistor x 1' + notes + '.99E+06 ...'
+    is one echoed line."""
+    return NOTE.sub(lambda found: f"{found['head']}{found['tail']}\n{found['notes']}", text)
 
 
 # ---------------------------------------------------------------- band search and gain calibration
