@@ -688,11 +688,11 @@ def main():
               "tuning": {b: [float(f) for f in tuning.frequency(b, LEVELS)] for b in sorted(tuning.curves)},
               "levels": LEVELS.tolist(), "middles": middles}
     (folder / "parameters.json").write_text(json.dumps(record, indent=1, default=float))
-    plot(centre_parts, free_white, folder / f"phase_noise_{corner}.png", corner, centre, centre_total)
+    free = free_white + free_slow
+    plot(centre_parts, free, folder / f"phase_noise_{corner}.png", corner, centre, centre_total)
     docs = os.environ.get("MODEL_DOCS")
     if docs:
-        plot(centre_parts, free_white, Path(docs) / "plots" / f"phase_noise_{corner}.png", corner, centre,
-             centre_total)
+        plot(centre_parts, free, Path(docs) / "plots" / f"phase_noise_{corner}.png", corner, centre, centre_total)
 
 
 def plot(parts, free, path, corner, band, total):
