@@ -236,3 +236,9 @@ def test_notes_inside_an_echoed_line_are_moved_after_it():
     assert lines[2:5] == ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
                           "Note: alone"]
     assert bench.rejoined("plain\nNote: x\n") == "plain\nNote: x\n"
+    ended = bench.rejoined("kit_resistor xvco.xrl5 16212.6 16021.9Note: Dynamic gmin stepping completed\nkit_resistor b 2 1\n")
+    assert ended.splitlines() == ["kit_resistor xvco.xrl5 16212.6 16021.9", "Note: Dynamic gmin stepping completed",
+                                  "kit_resistor b 2 1"]
+    spaced = bench.rejoined("kit_resistor xvco.xrs2n 46214 Note: Starting dynamic gmin stepping\n"
+                            "Note: Dynamic gmin stepping completed\n46023.4\n")
+    assert spaced.splitlines()[0] == "kit_resistor xvco.xrs2n 46214 46023.4"

@@ -11,4 +11,4 @@ runner puts both into one log. The operating point before that phase's noise ana
 and its notes landed inside the echoed line, between `1` and `.9913E+06`.
 
 **Fix.** Before the resistors' lines are read, a note or warning that sits inside an echoed line is moved after
-it (`run.rejoined`, tested on this line). The resistor's own reading still has to pass the strict check.
+it (`run.rejoined`, tested on this line and on two others seen at fast: a note at the end of a line, and one after a space). The resistor's own reading still has to pass the strict check.
