@@ -228,17 +228,13 @@ def test_pump_codes_between_measured(tmp_path):
             currents(code, 0.85)
 
 
-def test_notes_inside_an_echoed_line_are_moved_after_it():
+def test_notes_inside_an_echoed_line_are_taken_out():
     text = ("kit_resistor xbias.xrq 46986.4 46762.7\nkit_resistor xvco.xholdr 1Note: Starting dynamic gmin stepping\n"
-            "Note: Dynamic gmin stepping completed\n.9913E+06 1.99107E+06\nNote: alone\nkit_resistor a 2 1\n")
-    lines = bench.rejoined(text).splitlines()
-    assert lines[1] == "kit_resistor xvco.xholdr 1.9913E+06 1.99107E+06"
-    assert lines[2:5] == ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
-                          "Note: alone"]
-    assert bench.rejoined("plain\nNote: x\n") == "plain\nNote: x\n"
-    ended = bench.rejoined("kit_resistor xvco.xrl5 16212.6 16021.9Note: Dynamic gmin stepping completed\nkit_resistor b 2 1\n")
-    assert ended.splitlines() == ["kit_resistor xvco.xrl5 16212.6 16021.9", "Note: Dynamic gmin stepping completed",
-                                  "kit_resistor b 2 1"]
-    spaced = bench.rejoined("kit_resistor xvco.xrs2n 46214 Note: Starting dynamic gmin stepping\n"
-                            "Note: Dynamic gmin stepping completed\n46023.4\n")
-    assert spaced.splitlines()[0] == "kit_resistor xvco.xrs2n 46214 46023.4"
+            "Note: Dynamic gmin stepping completed\n.9913E+06 1.99107E+06\nNote: alone\nkit_resistor a 2 1\n"
+            "kit_resistor xvco.xrl5 16212.6 16021.9Note: Dynamic gmin stepping completed\n\n"
+            "kit_resistor xvco.xrs2n 46214 Note: Starting dynamic gmin stepping\n46023.4\n"
+            "kit_resistoNote: Starting dynamic gmin stepping\nWarning: singular\nr xvco.xrs4p 46214 46023.4\n")
+    assert bench.rejoined(text).splitlines() == [
+        "kit_resistor xbias.xrq 46986.4 46762.7", "kit_resistor xvco.xholdr 1.9913E+06 1.99107E+06",
+        "kit_resistor a 2 1", "kit_resistor xvco.xrl5 16212.6 16021.9", "kit_resistor xvco.xrs2n 46214 46023.4",
+        "kit_resistor xvco.xrs4p 46214 46023.4"]

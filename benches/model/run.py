@@ -133,32 +133,13 @@ class Runner:
             return {name: future.result() for name, future in futures.items()}
 
 
-NOTE = re.compile(r"(?:Note|Warning): ")
+NOTE = re.compile(r"(?:Note|Warning): [^\n]*\n")
 
 
 def rejoined(text):
-    """ngspice's output with the notes that its error stream put inside or at the end of an echoed line moved
-    after that line. The two streams share the log without a line between them, so a kit resistor's echo can
-    read 'kit_resistor x 1' + notes + '.99E+06 ...'; such a short echo is joined with the line after the notes."""
-    out, held, pending = [], [], None
-    for line in text.splitlines():
-        found = NOTE.search(line)
-        if found and found.start() > 0:
-            held.append(line[found.start():])
-            line = line[:found.start()]
-        elif found and pending is not None:
-            held.append(line)
-            continue
-        if pending is not None:
-            line, pending = pending + line, None
-        if line.startswith(resistor_noise.MARK) and len(line.split()) < 4:
-            pending = line
-            continue
-        out += [line] + held
-        held = []
-    if pending is not None:
-        out.append(pending)
-    return "\n".join(out + held) + "\n"
+    """ngspice's output without its notes and warnings, which its error stream writes as whole lines into the
+    same log at any point of a half-written output line ('kit_resisto' + notes + 'r x 1.99E+06 ...')."""
+    return NOTE.sub("", text)
 
 
 # ---------------------------------------------------------------- band search and gain calibration

@@ -10,5 +10,8 @@ at every other kick phase.
 runner puts both into one log. The operating point before that phase's noise analysis needed gmin stepping,
 and its notes landed inside the echoed line, between `1` and `.9913E+06`.
 
-**Fix.** Before the resistors' lines are read, a note or warning that sits inside an echoed line is moved after
-it (`run.rejoined`, tested on this line and on two others seen at fast: a note at the end of a line, and one after a space). The resistor's own reading still has to pass the strict check.
+**Fix.** ngspice's notes and warnings reach the log as whole lines at any point of a half-written output line
+(seen at tt inside a figure, and at fast after a line's last figure, after a space and inside the word
+`kit_resistor`). Before the resistors' lines are read, every note and warning line is taken out of the output
+wherever it starts (`run.rejoined`, tested on all four). The resistor's own reading still has to pass the
+strict check.
