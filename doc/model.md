@@ -177,10 +177,11 @@ Every figure is measured by the `model` bench at its corner, in the order below.
 | h(θ), oscillator noise | the three kick transients and the held-tank `.noise` runs above |
 | edge noise | the detector, dividers and counter runs and their held-node `.noise` runs above |
 
-The bench measures whatever the netlists are when it runs. Its ngspice runs took 882 CPU-s at tt, of which the
-tuning took 698 s (607 s the three bands at 23 levels, 90 s the probes and the bands at vmid) and the block
-edges 98 s; the model took 36 s more (`build/model/tt2`, with other runs sharing the machine). The bench took
-108 CPU-s at tt before the tuning was measured.
+The bench measures whatever the netlists are when it runs. At tt its ngspice runs took 1,195 CPU-s
+(`build/model/tt4`, with other runs sharing the machine): the tuning 549 s (467 s for the three bands at 23
+levels, 82 s for the probes and the bands at vmid), the oscillator's slow noise 472 s (288 s of it the sinusoid),
+the block edges 96 s, the kicks 45 s and the rest 34 s; the model took 73 s more, 23 s of it the modulator's
+65,536 periods. The bench took 108 CPU-s at tt before the tuning was measured.
 
 ## Time-domain loop
 
@@ -215,7 +216,49 @@ vctrl_offset=0.030, phase_step=1e-9, ...)` starts every filter node 30 mV above 
 ahead of its locked place, runs the bit-true modulator (or a logged pattern of counts) and returns the
 corrected error e_k = t_fb − t_ref − T_vco Σ_{j<k}(N_j − N) at each reference period.
 
-RESULTS
+## Results
+
+From `signoff sim signoff/echlo.toml model --corner C --out build/model/RUN` (model, on schematic blocks), with
+RUN `tt4`, `slow2` and `fast4`. The design is this page's own branch: the blocks of the project as they were
+when the measured tuning went in, with the oscillator's tail-gate filter at 440 kOhm and the logic's three-count
+gain rule with its 3.55 µA pump unit. The pump's circuit is still the earlier one, 4 µA × (20 + icode), so at
+each code the transistor pump gives about 1.26 times the current that the rule assumes, and the bandwidths
+below carry that factor. CPU is the bench's own count, with other runs sharing the machine.
+
+| corner | bands in use | codes | bandwidth (MHz) | phase margin (°) | jitter (ps rms, estimate) | CPU, ngspice + model (s) |
+|---|---|---|---|---|---|---|
+| tt | 8 to 18 | 0 to 7 | 0.987 to **1.574** | 50.97 | 1.246 | 1,195 + 73 |
+| slow | 2 to 11 | 2 to 7 | 0.996 to **1.467** | **49.88** | 1.394 | 1,142 + 62 |
+| fast | 14 to 26 | 0 to 9 | 1.005 to **1.642** | 52.31 | 1.169 | 1,232 + 68 |
+
+Jitter by source at the worst lock point (ps rms, estimates):
+
+| corner | oscillator white | oscillator slow | modulator | pump | filter | PFD | dividers | output buffer | reference | supply |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt (band 11, +14.9 MHz, drift −15 MHz) | 0.088 | 0.737 | 0.286 | 0.778 | 0.264 | 0.078 | 0.069 | 0.449 | 0.055 | 0.166 |
+| slow (band 4, −15.1 MHz, drift −15 MHz) | 0.121 | 0.992 | 0.188 | 0.734 | 0.261 | 0.126 | 0.132 | 0.478 | 0.051 | 0.194 |
+| fast (band 24, +2.9 MHz, drift −15 MHz) | 0.085 | 0.883 | 0.294 | 0.584 | 0.161 | 0.053 | 0.061 | 0.191 | 0.052 | 0.282 |
+
+The bandwidth's upper limit is missed at every corner, and the margin at slow by 0.12°. Each highest bandwidth
+lies where a lock point taken below f(vmid) drifts 15 MHz up onto the peak of the varactors' gain (K_vco 148 MHz/V
+at tt and slow, 134 MHz/V at fast, against about 100 to 125 MHz/V where the code was taken): the code is right
+for its lock point, and the drift allowance then carries the loop gain up by the oscillator's gain spread over
+±D (`doc/failures/model-bw-max-gain-peak.md`). At tt and fast the pump's earlier unit adds its factor of 1.26.
+The lowest bandwidth is met everywhere, where the old three-point fit had missed it at fast. The phase margin is
+lowest at the same points as the highest bandwidth. The measured tuning shows what the three-point fit hid: at
+tt the gain runs from 64 to 161 MHz/V over a band, a 2.5 to 1 spread.
+
+Jitter meets 1.5 ps at every corner, and the stretch goal of 1.2 ps at fast only. The oscillator's slow noise
+and the pump carry it. The slow term comes mostly from the taps (the top tap's reference at −81 MHz/V at tt)
+and the tail (−3.5 MHz/mA); the pump's own flicker and its always-on bleed give the pump term. The output
+buffer's share (0.45 ps at tt and slow) is the largest of the edge terms, from the flicker of its NMOS mirrors
+at a node that ramps at 0.7 V/ns (`doc/failures/model-bench-edge-diode-window.md`). The phase noise by source at
+tt (`doc/plots/phase_noise_tt.png`) is drawn by the bench itself when `MODEL_DOCS` names the doc folder
+(`make model-plot CORNER=tt`); the committed plot is `build/model/tt4`'s.
+
+What the estimate leaves out: supply noise through the pump's vdd-referred current, the oscillator's
+common-mode sensitivity, correlation between the flicker of different devices, and the edges of D2, the phases,
+the mux and the count, which the counter's retiming on D1 takes out of the fb edge's timing.
 
 ## Tests
 
