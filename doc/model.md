@@ -38,10 +38,10 @@ the frequency timed over the last 3 ns. Each of these bands is read through a mo
 levels, and K_vco is that curve's slope (`model.vco.MeasuredTuning`). Every other band in use is timed at vmid
 alone. Because the tank gives 1/f² = L·C, such a band is its own 1/f²(vmid) plus the varactors' part
 1/f²(v) − 1/f²(vmid) of the measured bands on either side, weighted by band code. No curve is fitted through a
-few points. At tt the measured bands show why: band 13 runs from 64 MHz/V at 0.3 V through 161 MHz/V at 0.95 V
-to 77 MHz/V at 1.4 V, where a quadratic through 0.3 V, vmid and 1.4 V read 95 to 117 MHz/V
-(`tests/test_model_tuning.py` holds the interpolation to 1% of an S-shaped curve that such a quadratic misreads
-by 21 to 78%).
+few points. At tt the measured bands show why: band 13 runs from 64 MHz/V at 0.3 V up to 161 MHz/V at 0.95 V
+and back to 77 MHz/V at 1.4 V, where a quadratic through 0.3 V, vmid and 1.4 V rises straight from 70 to
+159 MHz/V (`tests/test_model_tuning.py` holds the interpolation to 1% of an S-shaped curve that such a quadratic
+misreads by 21 to 78%).
 
 ### Lock points and the pump code
 
@@ -94,9 +94,9 @@ with no xhigh_po in its circuit (the counter's) runs as it is.
 against the unkicked run's, averaged over the settled crossings after the kick (1.2 periods are left out while
 the amplitude recovers) less the same over the interval before it, so no drift term of a fit can take a share
 of it (`extract.kick_steps`). h(θ), the phase shift per coulomb, is the odd part, (Δφ₊ − Δφ₋)/2q; the even part
-is the amplitude's second-order share, alike for both signs, and is printed. At tt h_rms is 2.57e11 rad/C and
-h_dc +4.9e9 rad/C, with an even part of 3.6e-4 rad on average; the +40 fC kicks alone read a mean of −4.0e9
-rad/C and the −40 fC kicks +1.4e10 rad/C. The tank is then held by sources at the voltages of every other kick
+is the amplitude's second-order share, alike for both signs, and is printed. At tt (`build/model/tt4`) h_rms is
+2.57e11 rad/C and h_dc +4.9e9 rad/C, with an even part of −3.6e-4 rad on average; the +40 fC kicks alone read a
+mean of −4.0e9 rad/C and the −40 fC kicks +1.4e10 rad/C. The tank is then held by sources at the voltages of every other kick
 phase of one unkicked cycle, and `.noise` gives the short-circuit differential noise current at each: with the
 coil, at the carrier, and without it, from 10 kHz to 1 GHz for the flicker above each point's white level.
 Then
