@@ -30,14 +30,14 @@ CYCLES = 8
 FREQUENCY_STEP = 7e-12          # about 55 steps a cycle
 KICK_STEP = 7e-12               # about 55 steps a cycle, as the frequency runs
 PERIOD_BOUND = 0.46e-9          # longest period of a band in use (2.17 GHz)
-# D1's outputs drive D2's clock pair, two converters and wiring (I), and the output buffer (Q). A scratch run
-# with the whole prescaler in their place moved the frequency by 0.2 MHz at tt, so plain loads serve.
 # the tank starts 100 mV apart about its running common mode (about 0.53 V, set by the NMOS pair's gate)
 TANK_START = ".ic v(p)=0.585 v(n)=0.485"
+# D1's outputs drive D2's clock pair, two converters and wiring (I), and the output buffer (Q). A scratch run
+# with the whole prescaler in their place moved the frequency by 0.2 MHz at tt, so plain loads serve.
+D1_LOADS = {"ip": 20e-15, "in": 20e-15, "qp": 15e-15, "qn": 15e-15}
 # the counter's fb_raw and the flip-flop that drives it
 RAW_NET = "fbr"
 RAW_DRIVER = "xfb"
-D1_LOADS = {"ip": 20e-15, "in": 20e-15, "qp": 15e-15, "qn": 15e-15}
 
 
 class Decks:
