@@ -248,6 +248,13 @@ The lowest bandwidth is met everywhere, where the old three-point fit had missed
 lowest at the same points as the highest bandwidth. The measured tuning shows what the three-point fit hid: at
 tt the gain runs from 64 to 161 MHz/V over a band, a 2.5 to 1 spread.
 
+The same bench on a scratch copy of this branch with the pump's new circuit, 3.55 µA × (17 + icode), in place of
+the earlier one (`build/pump_tt` in that copy, tt) gives 0.782 to 1.295 MHz and 54.25°, with the highest
+bandwidth at the same lock point (band 17, code 7, now 85.2 µA), and 1.418 ps of jitter, 1.174 ps of it the
+oscillator's slow noise at a lower-bandwidth lock point (band 14, −15.1 MHz, drift −15 MHz). The planted
+`cp_reference` fault (the pump's reference resistor halved), applied to a copy of this branch, takes bw_max at
+tt from 1.574 to 2.590 MHz and the margin to 37.95° (`build/fault_tt` in that copy).
+
 Jitter meets 1.5 ps at every corner, and the stretch goal of 1.2 ps at fast only. The oscillator's slow noise
 and the pump carry it. The slow term comes mostly from the taps (the top tap's reference at −81 MHz/V at tt)
 and the tail (−3.5 MHz/mA); the pump's own flicker and its always-on bleed give the pump term. The output

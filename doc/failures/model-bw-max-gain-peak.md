@@ -16,5 +16,6 @@ loop gain, where the plan allows ±15%. At tt and fast the transistor pump still
 4 µA × (20 + icode), against the 3.55 µA × (17 + icode) that the logic's rule now assumes: at code 7 it gives
 107 µA for the rule's 85 µA at tt.
 
-**Fix.** None in the model bench, which reports the tuning as measured. The figures wait for the pump's new unit
+**Fix.** None in the model bench, which reports the tuning as measured. With the pump's new circuit (3.55 µA unit) in a
+scratch copy the same bench gives 1.295 MHz and 54.25° at tt, so tt waits for that circuit; slow and fast wait for it
 and for the oscillator's gain spread over ±D (the open item vco-gain-spread, architecture section 3, vco row).
