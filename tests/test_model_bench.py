@@ -238,3 +238,15 @@ def test_notes_inside_an_echoed_line_are_taken_out():
         "kit_resistor xbias.xrq 46986.4 46762.7", "kit_resistor xvco.xholdr 1.9913E+06 1.99107E+06",
         "kit_resistor a 2 1", "kit_resistor xvco.xrl5 16212.6 16021.9", "kit_resistor xvco.xrs2n 46214 46023.4",
         "kit_resistor xvco.xrs4p 46214 46023.4"]
+
+
+def test_range_messages_inside_an_echoed_line_are_taken_out():
+    text = ("kit_resistor xvco.xfilter 1.99059E+06 1.99036E+06\n"
+            "kit_resistor xvco.xholdr 2.98705E+0Error: -2931.95 out of range for cosh\n"
+            "    in line b.xvco.xvar5n.bcg\n\nNote: Starting dynamic gmin stepping\n"
+            "Note: Dynamic gmin stepping completed\nError: -2931.95 out of range for cosh\n"
+            "    in line b.xvco.xvar5n.bcg\n\nNote: Dynamic gmin stepping completed\n6 2.98683E+06\n"
+            "kit_resistor xvco.xrl2 9459.23 9235.54\nError: no such vector kr_total_3\n")
+    assert bench.rejoined(text).splitlines() == [
+        "kit_resistor xvco.xfilter 1.99059E+06 1.99036E+06", "kit_resistor xvco.xholdr 2.98705E+06 2.98683E+06",
+        "kit_resistor xvco.xrl2 9459.23 9235.54", "Error: no such vector kr_total_3"]

@@ -271,6 +271,19 @@ def _split_control(deck):
 
 # ---------------------------------------------------------------- reading the run
 
+NGSPICE_NOTE = re.compile(r"(?:Note|Warning): [^\n]*\n"
+                  r"|Error: [^\n]* out of range for \w+\n {4}in line [^\n]*\n\n?")
+
+
+def rejoined(text):
+    """ngspice's output without its notes, warnings and range messages, which its error stream writes as whole
+    lines into the same log at any point of a half-written output line ('kit_resisto' + notes + 'r x 1.99E+06
+    ...'). A range message ('Error: -2931.95 out of range for cosh' and its 'in line' line) comes from a
+    behavioural source of the kit's varactor during an operating point's iterations, which ngspice then
+    finishes by gmin stepping; a run that fails still fails on its exit code and its missing output."""
+    return NGSPICE_NOTE.sub("", text)
+
+
 def measured(output, resistors, runs=1):
     """{label: (R, R_body)} from a run's output, every resistor measured `runs` times (the last kept)."""
     values, counts = {}, {}

@@ -133,13 +133,7 @@ class Runner:
             return {name: future.result() for name, future in futures.items()}
 
 
-NOTE = re.compile(r"(?:Note|Warning): [^\n]*\n")
-
-
-def rejoined(text):
-    """ngspice's output without its notes and warnings, which its error stream writes as whole lines into the
-    same log at any point of a half-written output line ('kit_resisto' + notes + 'r x 1.99E+06 ...')."""
-    return NOTE.sub("", text)
+rejoined = resistor_noise.rejoined
 
 
 # ---------------------------------------------------------------- band search and gain calibration
@@ -285,10 +279,10 @@ def tank_noise(runner, decks, band, vctrl, holds, frequency):
 
 def oscillator_slow(runner, decks, band, vctrl, grid):
     """The tank's slow noise: the sensitivities of f to the tail current and to each varactor tap (held steps,
-    the tail's checked by a sinusoid) times their nodes' `.noise`, signs kept, from benches/model/slow_noise.py.
-    Its S_df (Hz²/Hz on the grid) enters the oscillator's free-running S_φ as S_df/f², a source of its own."""
+    times their nodes' `.noise`, signs kept, from benches/model/slow_noise.py. The sinusoid that checks the
+    tail's step is run by the char_slow_noise bench, not here (about 290 CPU-s a corner). Its S_df (Hz²/Hz on the grid) enters the oscillator's free-running S_φ as S_df/f², a source of its own."""
     try:
-        return slow_noise.measure(runner, decks, band, vctrl, grid)
+        return slow_noise.measure(runner, decks, band, vctrl, grid, sine=False)
     except slow_noise.SlowNoiseError as exc:
         raise BenchError(f"slow noise: {exc}") from None
 
@@ -641,9 +635,8 @@ def main():
               f"{centre_each[name] * 1e12:.3f} ps at band {centre} vmid {estimate}: {how[name]}")
     print(f"# slow noise (band {centre}, vmid): tail {slow.tail / 1e9:+.2f} MHz/mA at {slow.tail_current * 1e3:.2f} "
           f"mA, taps " + ", ".join(f"{tap} {value / 1e6:+.1f} MHz/V" for tap, value in slow.taps.items())
-          + f", K_vco {slow.k_vco / 1e6:.1f} MHz/V; a {slow_noise.MOD_FREQUENCY / 1e6:g} MHz sinusoid on "
-          f"the tail's gate gives {slow.sine_measured_dbc:.1f} dBc against {slow.sine_predicted_dbc:.1f} dBc "
-          f"predicted from the steps; S_df " + ", ".join(
+          + f", K_vco {slow.k_vco / 1e6:.1f} MHz/V (the sinusoid's check of the tail step is in the "
+          f"char_slow_noise bench); S_df " + ", ".join(
               f"{np.interp(f, NOISE_GRID, slow.total):.3g} Hz^2/Hz at {f:.0e} Hz" for f in (1e4, 1e5, 1e6))
           + f" {estimate}")
     for name, nodes in block_paths.items():

@@ -410,7 +410,7 @@ class Result:
     tail: float
     taps: dict
     k_vco: float
-    sine: Sideband
+    sine: object  # a Sideband, or None where the sinusoid was not run
     grid: np.ndarray
     total: np.ndarray
     by_node: dict
@@ -421,11 +421,11 @@ class Result:
 
     @property
     def sine_measured_dbc(self):
-        return self.sine.measured_dbc
+        return None if self.sine is None else self.sine.measured_dbc
 
     @property
     def sine_predicted_dbc(self):
-        return self.sine.predicted_dbc(self.tail)
+        return None if self.sine is None else self.sine.predicted_dbc(self.tail)
 
 
 def _lines(text, key, fields):
@@ -451,15 +451,17 @@ def operating_taps(text, copy):
     return values
 
 
-def measure(runner, decks, band, vctrl, grid, tank_start=".ic v(p)=0.585 v(n)=0.485"):
-    """Held steps, the sinusoid and the noise deck at the runner's corner, for one band at one vctrl."""
+def measure(runner, decks, band, vctrl, grid, tank_start=".ic v(p)=0.585 v(n)=0.485", sine=True):
+    """Held steps, the sinusoid (unless sine=False) and the noise deck at the runner's corner, for one band at
+    one vctrl."""
     folder = Path(runner.folder)
     copy = bench_copy(Path(decks.netlist).read_text(errors="replace"))
     taps = operating_taps(runner.run("slow_op", op_deck(decks, band, vctrl, copy)), copy)
     levels = step_levels(copy, taps, vctrl)
-    runner.parallel({
-        "steps": lambda: runner.run("slow_steps", step_deck(decks, band, copy, taps, levels, tank_start)),
-        "sine": lambda: runner.run("slow_sine", sine_deck(decks, band, vctrl, copy, tank_start))})
+    runs = {"steps": lambda: runner.run("slow_steps", step_deck(decks, band, copy, taps, levels, tank_start))}
+    if sine:
+        runs["sine"] = lambda: runner.run("slow_sine", sine_deck(decks, band, vctrl, copy, tank_start))
+    runner.parallel(runs)
 
     held = {}
     for name, _, _, _, settle in levels:
@@ -477,11 +479,13 @@ def measure(runner, decks, band, vctrl, grid, tank_start=".ic v(p)=0.585 v(n)=0.
     current = 0.5 * (held["tail_minus"][1] + held["tail_plus"][1])
     common_mode = 0.5 * (held["tail_minus"][2] + held["tail_plus"][2])
 
-    wave = read_wave(folder / "sine.txt", ("time", "v(p)", "v(n)", "v(tail_current)"))
-    modulated = sideband(wave["time"], wave["v(p)"], wave["v(n)"], wave["v(tail_current)"], MOD_FREQUENCY)
+    modulated = None
+    if sine:
+        wave = read_wave(folder / "sine.txt", ("time", "v(p)", "v(n)", "v(tail_current)"))
+        modulated = sideband(wave["time"], wave["v(p)"], wave["v(n)"], wave["v(tail_current)"], MOD_FREQUENCY)
 
     text, resistors = noise_deck(decks, band, vctrl, copy, common_mode, gains, folder)
-    output = runner.run("slow_noise", text)
+    output = resistor_noise.rejoined(runner.run("slow_noise", text))
     resistor_noise.measured(output, resistors)
     f, total = spectrum(folder / "noise_total.txt")
     by_node, node_noise = {}, {}
