@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed four times. The first round read the first plan before any circuit existed, by hand
+The plan was reviewed six times (the fifth and sixth rounds, W and X, are at the end). The first round read the first plan before any circuit existed, by hand
 calculation only; the second read the revised plan again for mode changes; the third read the first transistor
 loop's netlists, benches and waveforms and ran the block decks at slow and fast; and the fourth read revision 3
 of the plan for faults in what it changed, by hand and with a linear model of the loop. Each round's reviewers
@@ -282,10 +282,9 @@ Fourth round (U1 to U6): revision 3
      - high
      - Calibration residual ±10%, K_vco within ±15% over the range, the model evaluated at every lock point of W
        and D.
-     - ``model`` bench (every band in use at the lock points of W and D); ``vco`` bench's gain spread. Not met:
-       the spread is 36 to 42% after three attempts, and the model's bandwidth at fast is 0.682 MHz at the low-gain
-       end of the window, as this finding foresaw (``signoff/pending``: ``echlo:spec:bw_min``,
-       ``vco-gain-spread``)
+     - ``model`` bench (every band in use at the lock points of W and D): bandwidth 0.904 to 1.122 / 0.876 to
+       1.142 / 0.887 to 1.193 MHz at tt / slow / fast (``build/me/model_C``); ``vco`` bench's gain spread over ±D,
+       still 16.5% at slow against ±15% (``signoff/pending``: ``vco-gain-spread``)
 
 Fifth finding (V1): the unlock rule
 -----------------------------------
@@ -306,3 +305,111 @@ Fifth finding (V1): the unlock rule
      - Lock is dropped at the first dirty sample. Sampled at the falling edge, 5 ns from the locked loop's
        pulses (under 2.5 ns), a dirty sample can only be a slip, so the window guarded against nothing.
      - logic bench (swallowed fb pulse drops lock; 1 ms in lock with the modulator's pattern does not)
+
+Fifth round (W1 to W11): the corners
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The model's gain was a three-point fit; the measured curve gives 1.45 to 1.47 MHz at fast.
+     - high
+     - Tuning of the lowest, centre and highest bands in use at 0.05 V steps, monotone interpolation; the code from the logic's own counts.
+     - ``tests/test_model_tuning.py`` (an S-shaped curve a quadratic misreads); ``model`` bench at tt, slow and fast (``build/me/model_C``)
+   * - W2
+     - Tap plan spreads K_vco 2.4 to 1 over the window.
+     - high
+     - Taps at 0.58 / 0.77 / 0.93 / 1.18 / 1.42 V at tt from a reference that follows the varactor; the pump moved to 3.55 µA × (17 + icode).
+     - ``vco`` bench's lock_spread (9.8 / 16.5 / 11.6%; the ±15% aim is missed at slow, ``signoff/pending``: ``vco-gain-spread``); model rows bw_min and bw_max met at every corner; logic bench cases 11 MHz from f(vmid)
+   * - W3
+     - Converter without load margin.
+     - high
+     - Not built yet.
+     - Not covered yet (``signoff/pending``: ``review-W3``).
+   * - W4
+     - Lock evidence bounds the sign, not the size.
+     - high
+     - Not built yet.
+     - Not covered yet (``signoff/pending``: ``review-W4``).
+   * - W5
+     - CPU figures read with the cores shared.
+     - medium
+     - Not built yet.
+     - Not covered yet (``signoff/pending``: ``review-W5-X5``, ``cpu-budget``).
+   * - W6
+     - An out-of-range ratio is taken silently.
+     - medium
+     - Not built yet.
+     - Not covered yet (``signoff/pending``: ``review-W6``).
+   * - W7
+     - The spur row was judged at tt alone.
+     - medium
+     - The locked row ``spur_corners``: the spur at tt, slow and fast with nominal devices.
+     - ``pump`` bench at every corner in CI
+   * - W8
+     - The oscillator's slow noise was missed.
+     - high
+     - Tail gate filter 2 MΩ with 20 pF (pole 2.5 to 3.9 kHz), its resistor's noise counted; tap filters 0.8 MΩ with 10 pF; a bypass for the wake; sensitivities from held steps, checked by a 2 MHz sinusoid.
+     - ``tests/test_slow_noise.py`` (a known FM gives its sideband); ``char_slow_noise`` bench; ``model`` bench's oscillator_slow term (0.223 / 0.171 / 0.269 ps); the sinusoid reads 0.9 to 2.7 dB above the step (``signoff/pending``: ``slow-noise-tail-dynamic``)
+   * - W9
+     - The kit's poly resistors are silent in ``.noise``.
+     - high
+     - Each kit resistor's 4kT/R added in every noise deck (``benches/model/resistor_noise.py``).
+     - ``tests/test_resistor_noise.py`` (one kit resistor gives 4kT·R at each corner); ``model`` bench
+   * - W10
+     - PFD, dividers, retimed phases and output buffer left out of the jitter; the modulator extended below its bins.
+     - medium
+     - Edge noise from ``.noise`` through their transfers (``benches/model/edges.py``); the modulator's closed form below its third bin.
+     - ``tests/test_model_edges.py``; ``model`` bench's jitter by source at every corner
+   * - W11
+     - An operating point outside the rails reads as a circuit failure.
+     - medium
+     - Not built yet.
+     - Not covered yet (``signoff/pending``: ``review-W11``).
+
+Sixth round (X1 to X5): revision 4
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - A one-sided count bracket misreads K at the lock point.
+     - high
+     - Counts at all three force levels; K interpolated between the secants' midpoints to the predicted lock point.
+     - ``tests/test_logic_rules.py``; logic bench (lock points at vmid and the ladder ends); ``model`` bench (the logic's code at every lock point)
+   * - X2
+     - An in-band N write keeps a code taken elsewhere.
+     - high
+     - The counts are kept and every in-band write recomputes icode.
+     - logic bench (writes to both ends of W, the code recomputed; the −40 °C write)
+   * - X3
+     - Tap edges move with process.
+     - high
+     - Taps from a reference on the varactor's own process.
+     - ``vco`` bench's lock_spread at slow and fast
+   * - X4
+     - Pump range and step can't both hold.
+     - high
+     - 3.55 µA × (17 + icode): 60 to 170 µA at tt, every step ≤ 5.92%.
+     - ``blk_cp`` deck (every code's current and step); ``pump`` bench
+   * - X5
+     - The levers were credited against contended figures.
+     - medium
+     - Not built yet.
+     - Not covered yet (``signoff/pending``: ``review-W5-X5``).
+
+The model figures of these rows come from ``signoff sim signoff/echlo.toml model --corner C --out build/me/model_C`` (model with parameters from the schematic blocks); the ``vco`` figures from ``build/me/vco_C`` (schematic).

@@ -453,6 +453,9 @@ async def cold_write_u3(dut):
            target=target, research=expected)
     if searched:
         await wait_for(dut.gate_en, 1, 150_000)
+    else:
+        # the retune's secants, multiplies and code steps take about 80 reference periods after the write
+        await Timer(WRITE_HOLD_NS * 1000, "ps")
     band = int(dut.band.value)
     offset_mhz = abs(float(tuning.frequency(band, VMID)) - 26.16 * 100e6) / 1e6
     record(case, "band's own f(vmid) within W of the target", offset_mhz <= (rules.RESEARCH_KHZ + COUNT_HZ / 1e3) / 1e3,

@@ -35,31 +35,32 @@ simulated sensitivities and device noise. A row that is not met or not built is 
 
 | row | limit | figure (tt / slow / fast) | run | from |
 |---|---|---|---|---|
-| range_low | ≤ 2.535 GHz | 2.347 / 2.255 / 2.440 GHz | `vco` bench | schematic |
-| range_high | ≥ 2.665 GHz | 2.869 / 2.774 / 2.951 GHz | `vco` bench | schematic |
-| band_overlap | ≥ 20% of a step | 840 / 709 / 900% | `vco` bench | schematic |
-| bw_min | ≥ 0.7 MHz | 0.772 / 0.915 / **0.682** MHz (missed at fast, open) | `build/me/model_tt`, `model_slow2`, `model_fast` | model |
-| bw_max | ≤ 1.4 MHz | 1.235 / 1.023 / 1.373 MHz | as above | model |
-| phase_margin | ≥ 50° | 56.6 / 55.4 / 54.9° | as above | model |
-| jitter | ≤ 1.5 ps rms | 0.826 / 0.789 / 1.119 ps | as above | model (estimate) |
-| jitter_stretch | ≤ 1.2 ps rms (stretch) | 0.826 / 0.789 / 1.119 ps | as above | model (estimate) |
+| range_low | ≤ 2.535 GHz | 2.378 / 2.285 / 2.477 GHz | `build/me/vco_C` | schematic |
+| range_high | ≥ 2.665 GHz | 2.923 / 2.818 / 3.018 GHz | `build/me/vco_C` | schematic |
+| band_overlap | ≥ 20% of a step | 824 / 634 / 906% | `build/me/vco_C` | schematic |
+| bw_min | ≥ 0.7 MHz | 0.904 / 0.876 / 0.887 MHz, the least over every band in use at the lock points of W and ±D, with the logic's code at each | `build/me/model_tt`, `model_slow`, `model_fast` | model, from the measured tuning of the schematic |
+| bw_max | ≤ 1.4 MHz | 1.122 / 1.142 / 1.193 MHz | as above | model, from the measured tuning of the schematic |
+| phase_margin | ≥ 50° | 57.5 / 55.8 / 57.0° | as above | model |
+| jitter | ≤ 1.5 ps rms | 0.985 / 1.043 / 0.938 ps, every source counted (pump 0.73 / 0.80 / 0.71, output buffer 0.45 / 0.48 / 0.19, modulator 0.30 / 0.22 / 0.40, oscillator slow 0.22 / 0.17 / 0.27 ps) | as above | model (estimate from simulated sensitivities and device noise) |
+| jitter_stretch | ≤ 1.2 ps rms (stretch) | 0.985 / 1.043 / 0.938 ps | as above | model (estimate) |
 | relock | ≤ 2 µs at 125 °C | 1.461 / 0.892 / 1.931 µs, the worst of gain ×1 and ×0.75 after 100 µs of standby | `build/h9/relock_tt`, `relock_slow`, `relock_fast` | model, with leakage and restart error from the schematic |
-| spur | ≤ −45 dBc | −68.1 / −71.1 / −67.3 dBc, the worst of 10 mismatch samples | `build/me/pump_tt`, `pump_slow`, `pump_fast` | schematic |
+| spur | ≤ −45 dBc | −70.5 dBc at tt, the worst of 10 mismatch samples (the row runs at tt) | `build/pump/pump2_tt` | schematic |
+| spur_corners | ≤ −45 dBc | −71.5 / −74.4 / −68.2 dBc, nominal devices | `pump` bench at each corner (`build/pump/pump2_C` on the same pump circuit) | schematic |
 | divider | 0 wrong periods | 0 / 0 / 0 of 11 periods (moduli 22 to 30, a new code every period) | `build/h10/div_tt`, `div_slow`, `div_fast` | schematic |
 | gate_pulse | ≥ 40% of a period | 47.9 / 48.0 / 48.5% | `build/me/gate_tt`, `gate_slow`, `gate_fast` | schematic |
 | lock_tt | locked = 1 at tt | 1: settling run locked (spread 6.4 ps, trend −0.8 ps); ten transistor cycles count every period right and correct the +100 ps and −200 ps steps with the right sign (−18.7 fC for −31.7 asked, +75.1 for +47.6), starting 1.4 mV and −2.0 ps from the settled state | `build/me/loop6_tt` | schematic and bench models (split run) |
 | lock | locked = 1 at every corner | 1 / 1 / 1: settling trends −0.8 / −2.7 / −1.5 ps; ten cycles with no count error and both corrections right at every corner, start gaps 1.4 / −1.6 / 1.1 mV and −2.0 / +2.3 / −3.7 ps | `build/me/loop6_tt`, `loop6_slow`, `loop6_fast` | schematic and bench models (split run) |
 | model_agreement | ≤ 20% | 3.1 / 9.2 / 3.4% | as above | model and schematic |
 | power | ≤ 90 mW at tt | 19.8 mW, the analog core in lock (lor_osc included; 17.8 mW at slow and 23.4 mW at fast); the logic's power is not in it until the logic has been through the flow | `build/me/loop6_tt` (ten transistor cycles) | schematic |
-| logic_bench | 0 failures | 0 | `logic` bench | logic |
+| logic_bench | 0 failures | 0 | `build/me/logic` | logic |
 | cal_fail | flagged | 1 | `logic` bench | logic |
-| lor | ≤ 4 reference periods | 3.30 (stuck high in lock, at the ring's slowest corner) | `logic` bench | logic |
+| lor | ≤ 4 reference periods | 3.18 (stuck high in lock, at the ring's slowest corner) | `build/me/logic` | logic |
 | reset_unknowns | 0 | 0 | `logic` bench | logic |
 | setup_slack | ≥ 0 ns | not built yet (open) | | logic, stock flow |
 | hold_slack | ≥ 0 ns | not built yet (open) | | logic, stock flow |
 | route_violations | 0 | not built yet (open) | | logic, stock flow |
 
-The `vco` and `logic` figures are from the runs recorded in `doc/failures/vco-drift-and-pushing.md` and
+The oscillator's taps, its tail filter and the pump at 3.55 µA × (17 + icode) came after the loop runs `build/me/loop6_C`, the relock runs and the div runs named in the table; on the new circuits the loop bench at tt gave locked = 1, model_agreement 3.02% and 19.79 mW (`build/me/loop_tt`), the gate bench at tt 47.8% (`build/me/gate_tt`) and the relock bench at tt 1.381 µs (`build/me/relock_tt`); slow and fast of those rows are from the earlier runs until CI's run replaces them. The `vco` and `logic` figures are from the runs recorded in `doc/failures/vco-drift-and-pushing.md` and
 `doc/logic.md`. CPU time of every bench is in `doc/runtime.md`.
 
 The drawn prescaler has its own configuration, `signoff/prescaler.toml`, judged on its extracted layout:
