@@ -218,50 +218,46 @@ corrected error e_k = t_fb − t_ref − T_vco Σ_{j<k}(N_j − N) at each refer
 
 ## Results
 
-From `signoff sim signoff/echlo.toml model --corner C --out build/model/RUN` (model, on schematic blocks), with
-RUN `tt4`, `slow2` and `fast4`. The design is this page's own branch: the blocks of the project as they were
-when the measured tuning went in, with the oscillator's tail-gate filter at 440 kOhm and the logic's three-count
-gain rule with its 3.55 µA pump unit. The pump's circuit is still the earlier one, 4 µA × (20 + icode), so at
-each code the transistor pump gives about 1.26 times the current that the rule assumes, and the bandwidths
-below carry that factor. CPU is the bench's own count, with other runs sharing the machine.
+From `signoff sim signoff/echlo.toml model --corner C --out build/me/model_C` (model, on schematic blocks), on
+the project's circuits: taps at 0.58 / 0.77 / 0.93 / 1.18 / 1.42 V at tt, the tail-gate filter at 2 MOhm with
+20 pF, the pump at 3.55 µA × (17 + icode) and the logic's three-count gain rule. The three corners ran at once;
+CPU is the bench's own count. This run leaves out the 2 MHz sinusoid that checks the tail's held step; that
+check is the `char_slow_noise` bench's.
 
 | corner | bands in use | codes | bandwidth (MHz) | phase margin (°) | jitter (ps rms, estimate) | CPU, ngspice + model (s) |
 |---|---|---|---|---|---|---|
-| tt | 8 to 18 | 0 to 7 | 0.987 to **1.574** | 50.97 | 1.246 | 1,195 + 73 |
-| slow | 2 to 11 | 2 to 7 | 0.996 to **1.467** | **49.88** | 1.394 | 1,142 + 62 |
-| fast | 14 to 26 | 0 to 9 | 1.005 to **1.642** | 52.31 | 1.169 | 1,232 + 68 |
+| tt | 11 | 3 to 6 | 0.904 to 1.122 | 57.45 | 0.985 | 918 + 78 |
+| slow | 10 | 8 to 13 | 0.876 to 1.142 | 55.76 | 1.043 | 926 + 68 |
+| fast | 13 | 0 to 4 | 0.887 to 1.193 | 56.99 | 0.938 | 1,132 + 66 |
 
-Jitter by source at the worst lock point (ps rms, estimates):
+Jitter by source at the worst lock point (ps rms, estimates; each source's method is printed beside it by the
+bench):
 
 | corner | oscillator white | oscillator slow | modulator | pump | filter | PFD | dividers | output buffer | reference | supply |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt (band 11, +14.9 MHz, drift −15 MHz) | 0.088 | 0.737 | 0.286 | 0.778 | 0.264 | 0.078 | 0.069 | 0.449 | 0.055 | 0.166 |
-| slow (band 4, −15.1 MHz, drift −15 MHz) | 0.121 | 0.992 | 0.188 | 0.734 | 0.261 | 0.126 | 0.132 | 0.478 | 0.051 | 0.194 |
-| fast (band 24, +2.9 MHz, drift −15 MHz) | 0.085 | 0.883 | 0.294 | 0.584 | 0.161 | 0.053 | 0.061 | 0.191 | 0.052 | 0.282 |
+| tt (band 12, −5.1 MHz, drift +15 MHz) | 0.088 | 0.223 | 0.296 | 0.732 | 0.264 | 0.074 | 0.065 | 0.449 | 0.052 | 0.065 |
+| slow (band 6, +2.9 MHz, drift +5 MHz) | 0.111 | 0.171 | 0.223 | 0.801 | 0.271 | 0.126 | 0.133 | 0.478 | 0.051 | 0.126 |
+| fast (band 20, +3.9 MHz, drift +10 MHz) | 0.079 | 0.269 | 0.398 | 0.710 | 0.239 | 0.053 | 0.061 | 0.191 | 0.053 | 0.185 |
 
-The bandwidth's upper limit is missed at every corner, and the margin at slow by 0.12°. Each highest bandwidth
-lies where a lock point taken below f(vmid) drifts 15 MHz up onto the peak of the varactors' gain (K_vco 148 MHz/V
-at tt and slow, 134 MHz/V at fast, against about 100 to 125 MHz/V where the code was taken): the code is right
-for its lock point, and the drift allowance then carries the loop gain up by the oscillator's gain spread over
-±D (`doc/failures/model-bw-max-gain-peak.md`). At tt and fast the pump's earlier unit adds its factor of 1.26.
-The lowest bandwidth is met everywhere, where the old three-point fit had missed it at fast. The phase margin is
-lowest at the same points as the highest bandwidth. The measured tuning shows what the three-point fit hid: at
-tt the gain runs from 64 to 161 MHz/V over a band, a 2.5 to 1 spread.
+Every model row is met at every corner: bandwidth inside 0.7 to 1.4 MHz, margin over 50° and jitter under
+1.5 ps, and under the 1.2 ps stretch goal too. The earlier runs of this page (`build/model/tt4`, `slow2`,
+`fast4`, on the 440 kOhm tail filter, the earlier taps and the earlier pump) gave 0.987 to 1.574 / 0.996 to
+1.467 / 1.005 to 1.642 MHz, 50.97 / 49.88 / 52.31° and 1.246 / 1.394 / 1.169 ps; the highest bandwidth there lay
+where a lock point drifted onto the varactors' gain peak (`doc/failures/model-bw-max-gain-peak.md`). With the
+new taps the gain over ±D about a lock point spreads 9.8 / 16.5 / 11.6% (`build/me/vco_C`), and the pump's unit
+now matches the rule's. The oscillator's slow term fell from 0.74 to 0.99 ps to 0.17 to 0.27 ps with the
+tail's 2 MOhm filter and the tap filters. At fast the code reaches 0 at the highest-gain lock points
+(`signoff/pending`: `gain-calibration-floor`). The planted `cp_reference` fault (the pump's reference resistor
+halved), applied to a copy of the earlier branch, took bw_max at tt from 1.574 to 2.590 MHz and the margin to
+37.95°; CI reruns it on these circuits.
 
-The same bench on a scratch copy of this branch with the pump's new circuit, 3.55 µA × (17 + icode), in place of
-the earlier one (`build/pump_tt` in that copy, tt) gives 0.782 to 1.295 MHz and 54.25°, with the highest
-bandwidth at the same lock point (band 17, code 7, now 85.2 µA), and 1.418 ps of jitter, 1.174 ps of it the
-oscillator's slow noise at a lower-bandwidth lock point (band 14, −15.1 MHz, drift −15 MHz). The planted
-`cp_reference` fault (the pump's reference resistor halved), applied to a copy of this branch, takes bw_max at
-tt from 1.574 to 2.590 MHz and the margin to 37.95° (`build/fault_tt` in that copy).
-
-Jitter meets 1.5 ps at every corner, and the stretch goal of 1.2 ps at fast only. The oscillator's slow noise
-and the pump carry it. The slow term comes mostly from the taps (the top tap's reference at −81 MHz/V at tt)
+The pump carries most of the jitter, then the output buffer. The slow term comes mostly from the taps (the top tap's reference at −81 MHz/V at tt)
 and the tail (−3.5 MHz/mA); the pump's own flicker and its always-on bleed give the pump term. The output
 buffer's share (0.45 ps at tt and slow) is the largest of the edge terms, from the flicker of its NMOS mirrors
 at a node that ramps at 0.7 V/ns (`doc/failures/model-bench-edge-diode-window.md`). The phase noise by source at
 tt (`doc/plots/phase_noise_tt.png`) is drawn by the bench itself when `MODEL_DOCS` names the doc folder
-(`make model-plot CORNER=tt`); the committed plot is `build/model/tt4`'s.
+(`make model-plot CORNER=tt`); the committed plot is `build/model/tt4`'s, on the earlier circuits named above,
+and has not been redrawn from `build/me/model_tt` yet.
 
 What the estimate leaves out: supply noise through the pump's vdd-referred current, the oscillator's
 common-mode sensitivity, correlation between the flicker of different devices, and the edges of D2, the phases,

@@ -3,7 +3,7 @@
 CI runs `signoff run` on every configuration, which runs every bench of `signoff/echlo.toml` at tt, slow and
 fast and each planted fault in a copy of the project. The aim is 30 minutes on 8 cores and at most 200 CPU-minutes
 for the whole run, so that it also lands within 120 minutes on a 2-core machine. The whole run misses that aim:
-the loop bench alone takes 187 CPU-minutes over its three corners, and the whole run about 320. This is on the
+the loop bench alone takes 187 CPU-minutes over its three corners, the model bench about 53, and the whole run about 370. This is on the
 open list (`cpu-budget`), with the attempts below.
 
 All figures are from the schematic netlists (no layout), one ngspice thread a run, on this project's machine
@@ -22,9 +22,9 @@ command and its children).
 | vco | 288 | 228 | 241 | the bench's `cpu_s`, doc/failures/vco-bench-cpu.md |
 | pump (10 mismatch samples) | 538 | 653 | 714 | `/usr/bin/time`, `build/me/pump_C` |
 | gate | 150 | 116 | 204 | `/usr/bin/time`, `build/me/gate_C` |
-| model | 108 | 83 | 161 | the bench's `cpu_ngspice_s` and `cpu_model_s`, `build/me/model_C` |
+| model | 996 | 993 | 1,198 | the bench's `cpu_ngspice_s` and `cpu_model_s` (918 + 78, 926 + 68, 1,132 + 66), `build/me/model_C` (three corners at once): the tuning of three bands at 0.05 V steps about 530 s, the slow noise's held steps about 150 s; the 2 MHz sinusoid that checks the tail's step (about 290 s) runs in the `char_slow_noise` bench, by hand |
 | relock | 181 | 170 | 189 | the bench's own count of its ngspice runs, `build/h9/relock_C` (doc/failures/relock-bench-cpu.md) |
-| logic (once) | 275 | | | `/usr/bin/time`, doc/logic.md |
+| logic (once) | 118 | | | the bench's `cpu_s`, `build/me/logic` |
 
 The drawn prescaler's configuration, `signoff run signoff/prescaler.toml` (`build/signoff/prescaler`, its three
 corners at once) took 1,203 CPU-s in all (bash's `time` around the command: 1,191 s user, 12 s system). Drawing
