@@ -290,26 +290,58 @@ def square(time, rising, high, vdd=1.8, edge=20e-12):
     return wave
 
 
-@pytest.mark.parametrize("delayed_edge, shift", [(12.50e-9, 0.07e-9), (12.70e-9, -0.13e-9), (12.40e-9, 0.17e-9)])
-def test_catch_shift_centres_the_delayed_reference_between_samples(delayed_edge, shift):
-    # the two delayed D1 clocks each rise every 760 ps, 380 ps apart: samples at 12.0 + 0.38 k ns
-    time = np.arange(0, 16e-9, 2e-12)
+def latch_wave(delayed_edge, catching, flop, time):
+    """The release latch's nodes: samples a at 12.0 + 0.76 k ns and b 380 ps after them, the delayed reference,
+    and flip-flop `flop` ("a" or "b") rising 100 ps after the sample that caught."""
     a = 12.0e-9 + 0.76e-9 * np.arange(-10, 6)
     b = a + 0.38e-9
-    wave = {"time": time, run.CATCH_NODES[0]: square(time, [delayed_edge], 5e-9),
-            run.CATCH_NODES[1]: square(time, a, 0.38e-9), run.CATCH_NODES[2]: square(time, b, 0.38e-9)}
-    found, margin = run.catch_shift(wave, 1.8, 11e-9)
+    refd, clock_a, clock_b, out_a, out_b = run.CATCH_NODES
+    wave = {"time": time, refd: square(time, [delayed_edge], 5e-9),
+            clock_a: square(time, a, 0.38e-9), clock_b: square(time, b, 0.38e-9),
+            out_a: np.zeros_like(time), out_b: np.zeros_like(time)}
+    if flop:
+        wave[out_a if flop == "a" else out_b] = square(time, [catching + 0.1e-9], 5e-9)
+    return wave
+
+
+@pytest.mark.parametrize("delayed_edge, catching, flop, shift", [
+    (12.50e-9, 12.76e-9, "a", 0.07e-9),     # caught by the first sample after it
+    (12.40e-9, 12.76e-9, "a", 0.17e-9),
+    (12.62e-9, 13.14e-9, "b", 0.33e-9),     # 140 ps before a's sample, caught by b's
+    (12.70e-9, 13.14e-9, "b", 0.25e-9),     # inside a's setup time: caught one sample later
+    (12.30e-9, 12.38e-9, "b", -0.11e-9),     # b first, with a behind it
+])
+def test_catch_shift_centres_the_delayed_reference_before_the_catching_sample(delayed_edge, catching, flop, shift):
+    time = np.arange(0, 16e-9, 2e-12)
+    found, margin = run.catch_shift(latch_wave(delayed_edge, catching, flop, time), 1.8, 11e-9)
     assert found == pytest.approx(shift, abs=2e-12)
     assert margin == pytest.approx(0.19e-9, abs=2e-12)
 
 
+def test_catch_shift_takes_the_flip_flop_that_rose_first():
+    time = np.arange(0, 16e-9, 2e-12)
+    wave = latch_wave(12.70e-9, 13.14e-9, "b", time)
+    wave[run.CATCH_NODES[3]] = square(time, [13.62e-9], 5e-9)      # a catches one sample after b
+    found, _ = run.catch_shift(wave, 1.8, 11e-9)
+    assert found == pytest.approx(0.25e-9, abs=2e-12)
+    wave = latch_wave(12.70e-9, 13.52e-9, "a", time)
+    wave[run.CATCH_NODES[4]] = square(time, [14.00e-9], 5e-9)      # and the other way round
+    found, _ = run.catch_shift(wave, 1.8, 11e-9)
+    assert found == pytest.approx(13.33e-9 - 12.70e-9, abs=2e-12)
+
+
 def test_catch_without_a_rise_fails():
     time = np.arange(0, 16e-9, 2e-12)
-    a = 12.0e-9 + 0.76e-9 * np.arange(-10, 6)
-    wave = {"time": time, run.CATCH_NODES[0]: np.zeros_like(time),
-            run.CATCH_NODES[1]: square(time, a, 0.38e-9), run.CATCH_NODES[2]: square(time, a + 0.38e-9, 0.38e-9)}
+    wave = latch_wave(12.50e-9, 12.76e-9, "a", time)
+    wave[run.CATCH_NODES[0]] = np.zeros_like(time)
     with pytest.raises(run.BenchError):
         run.catch_shift(wave, 1.8, 11e-9)
+
+
+def test_catch_without_a_release_flip_flop_fails():
+    time = np.arange(0, 16e-9, 2e-12)
+    with pytest.raises(run.BenchError):
+        run.catch_shift(latch_wave(12.50e-9, 12.76e-9, None, time), 1.8, 11e-9)
 
 
 # ---------------------------------------------------------------- pump transfer

@@ -519,27 +519,45 @@ def divider_deck(folder, vdd, lib, band, icode, vctrl):
 
 
 # the release latch in pcount: the reference delayed by two inverters, sampled on the rising edges of the two
-# delayed D1 clocks; the first sample that finds it high is the catch
-CATCH_NODES = ("v(xcore.xdiv.xcount.refd)", "v(xcore.xdiv.xcount.cka_s)", "v(xcore.xdiv.xcount.ckb_s)")
+# delayed D1 clocks by the flip-flops a and b; the first of their outputs to rise marks the catch
+CATCH_NODES = ("v(xcore.xdiv.xcount.refd)", "v(xcore.xdiv.xcount.cka_s)", "v(xcore.xdiv.xcount.ckb_s)",
+               "v(xcore.xdiv.xcount.rela)", "v(xcore.xdiv.xcount.relb)")
 
 
 def catch_shift(wave, vdd, reference_edge):
-    """How far to move the catch's reference edge so that the delayed reference rises halfway between the two
-    samples around it, keeping the same sample as the catch: the transistor decks that release the dividers on
-    a reference edge then catch the same D1 edge as this run, with half a VCO cycle of margin either way.
+    """How far to move the catch's reference edge so that the delayed reference rises halfway between the sample
+    that caught it and the sample before, keeping the same catch: the transistor decks that release the dividers
+    on a reference edge then catch the same D1 edge as this run, with half a VCO cycle of margin either way.
+    The catching sample is read from the flip-flop that rose first, not taken as the first sample after the
+    delayed reference, since a reference that rises inside a flip-flop's setup time is caught one sample later.
     Returns (shift, margin)."""
     half, arm = measure.EDGE_LEVEL * vdd, measure.ARM_LEVEL * vdd
     time = wave["time"]
-    samples = np.sort(np.concatenate([measure.rising_edges(time, wave[node], half, arm) for node in CATCH_NODES[1:]]))
-    delayed = measure.rising_edges(time, wave[CATCH_NODES[0]], half, arm)
+    refd, clock_a, clock_b, out_a, out_b = CATCH_NODES
+    delayed = measure.rising_edges(time, wave[refd], half, arm)
     delayed = delayed[delayed > reference_edge]
     if len(delayed) == 0:
         raise BenchError("the delayed reference never rose after the catch edge")
-    caught = int(np.searchsorted(samples, delayed[0]))
-    if not 0 < caught < len(samples):
-        raise BenchError("no sample of the release latch on each side of the delayed reference")
-    before, after = samples[caught - 1], samples[caught]
-    return 0.5 * (before + after) - delayed[0], 0.5 * (after - before)
+    rises = {}
+    for clock, out in ((clock_a, out_a), (clock_b, out_b)):
+        edges = measure.rising_edges(time, wave[out], half, arm)
+        edges = edges[edges > delayed[0]]
+        if len(edges):
+            rises[clock] = edges[0]
+    if not rises:
+        raise BenchError("neither release flip-flop rose after the delayed reference")
+    clock = min(rises, key=rises.get)
+    own = measure.rising_edges(time, wave[clock], half, arm)
+    own = own[own < rises[clock]]
+    if len(own) == 0 or own[-1] <= delayed[0]:
+        raise BenchError("the release flip-flop rose with no sample after the delayed reference")
+    catching = own[-1]
+    samples = np.sort(np.concatenate([measure.rising_edges(time, wave[node], half, arm) for node in (clock_a, clock_b)]))
+    caught = int(np.searchsorted(samples, catching))
+    if caught == 0:
+        raise BenchError("no sample of the release latch before the catching one")
+    before = samples[caught - 1]
+    return 0.5 * (before + catching) - delayed[0], 0.5 * (catching - before)
 
 
 def latest_before(edges, times):

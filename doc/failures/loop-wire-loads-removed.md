@@ -16,3 +16,7 @@ It was not analysed further.
 replaces them. The prescaler's LVS uses the same netlists with those lines dropped (`make layout` writes
 `build/layout/prescaler_lvs.sp`). Moving the extracted prescaler into the loop must first show that the divider
 run and the ten cycles catch the same edge.
+
+**Later.** A catch inside the release flip-flop's setup time gives the same one-period offset
+(`doc/failures/loop-catch-setup.md`), and the bench now reads the catch from the flip-flops' outputs. The run
+without the wire loads has not been repeated with that fix.
