@@ -24,7 +24,7 @@ test: deps layout
 
 # the drawn prescaler (the GDS stays in build/), its netlist for LVS without the schematic's estimated
 # wire loads, which the layout replaces, and its plot for the documents
-PRESCALER := analog/top/prescaler.sp analog/cml_div2.sp analog/cml2cmos.sp analog/phase_mux.sp
+PRESCALER := analog/top/prescaler.sp analog/cml_div2.sp analog/cml2cmos.sp analog/cml2cmos_ac.sp analog/phase_mux.sp
 layout: deps
 	$(PYTHON) layout/prescaler.py build/layout/prescaler.gds
 	sed '/^cw_/d' $(PRESCALER) > build/layout/prescaler_lvs.sp
@@ -57,7 +57,7 @@ model-plot: deps
 	MODEL_DOCS=$(CURDIR)/doc $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
 
 # every block deck at one corner
-BLOCKS := bias vco vco_start vco_wake cml_div2 cml2cmos phase_mux pcount pfd cp lpf outbuf mash
+BLOCKS := bias vco vco_start vco_wake cml_div2 cml2cmos cml2cmos_ac phase_mux pcount pfd cp lpf outbuf mash
 blocks:
 	for block in $(BLOCKS); do \
 	  $(SIGNOFF) sim $(CONFIG) blk_$$block --corner $(CORNER) --out build/signoff/blk_$${block}_$(CORNER) || exit 1; \

@@ -187,9 +187,9 @@ Third round (T1 to T9): the first transistor loop
      - The converters' duty was 44% at slow and 56% at fast, 41% and 63% in the chain, and the mux window shrank.
      - medium
      - Converter repaired for duty in the chain.
-     - ``div`` bench (window slack and phase high times at every corner); ``blk_cml2cmos`` deck; both on the
-       schematic. Extracted, the converters lose pulses at D1's rate (``prescaler`` bench, open,
-       ``doc/failures/prescaler-extracted-converter.md``).
+     - ``div`` bench (window slack and phase high times at every corner); ``blk_cml2cmos`` and ``blk_cml2cmos_ac``
+       decks; all on the schematic. Extracted, the retiming converters run and the phase converters still lose
+       edges (``prescaler`` bench, open, ``doc/failures/prescaler-extracted-converter.md``).
    * - T4
      - A band spanned 70 MHz at slow, under the 80 MHz that the drift allowance needs.
      - medium
@@ -331,8 +331,8 @@ Fifth round (W1 to W11): the corners
    * - W3
      - Converter without load margin.
      - high
-     - Not built yet.
-     - Not covered yet (``signoff/pending``: ``review-W3``).
+     - The retiming converters have an AC-coupled gain stage (``cml2cmos_ac``); the phase converters not yet.
+     - Extracted ``prescaler`` bench: C4 and C5 run at every corner, the phase converters and mux still fail (``signoff/pending``: ``prescaler_count``, ``review-W3``).
    * - W4
      - Lock evidence bounds the sign, not the size.
      - high
@@ -413,3 +413,21 @@ Sixth round (X1 to X5): revision 4
      - Not covered yet (``signoff/pending``: ``review-W5-X5``).
 
 The model figures of these rows come from ``signoff sim signoff/echlo.toml model --corner C --out build/me/model_C`` (model with parameters from the schematic blocks); the ``vco`` figures from ``build/me/vco_C`` (schematic).
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - At ss, 1.71 V and −40 °C the D1 retiming converters lost pulses; the divider gave no fb edge.
+     - high
+     - AC-coupled gain stage in C4 and C5; stronger set and reset stacks.
+     - ``divider_slow_cold`` row; ``loop`` bench there, by hand.

@@ -264,6 +264,7 @@ def mim(cell, x, model, nets, sizes):
 
 TRACK = 0.46     # channel pitch: 0.26 um met1 tracks; stubs from both sides end 0.14 um apart
 CLEAR = 0.45     # closest stubs of two nets from opposite rows that share a place
+STUB = 0.26      # met2 stub width; two stubs of one net from opposite rows meet exactly or keep met2.2's 0.14 um
 
 
 def rows(devices, longest):
@@ -329,7 +330,7 @@ def fits(x, offsets, facing, rail, above):
     for net, sx in offsets:
         for other, fx in facing:
             gap = abs(x + sx - fx)
-            if net == other and 0.001 < gap < 0.32:
+            if net == other and 0.001 < gap < STUB + 0.14:
                 return False
             if net != other and gap < CLEAR + 0.001:
                 pairs.append((other, net) if rail == "vdd" else (net, other))
@@ -463,6 +464,9 @@ FIRST = {
     "cml2cmos": ["xcsp", "xcsn", "xrsp", "xrsn", "xmdio", "xmhp", "xmhn", "xmfp", "xmfn", "xmsp", "xmsn", "xmpkp",
                  "xmpkn", "xna", "xpa", "xnb", "xpb", "xnc1", "xpc1", "xnc2", "xpc2", "xda", "xdan", "xdap", "xdbn",
                  "xdbp"],
+    "cml2cmos_ac": ["xccp", "xccn", "xg1np", "xg1pp", "xg1nn", "xg1pn", "xrfnp", "xrfpp", "xrfnn", "xrfpn",
+                    "xg2np", "xg2pp", "xg2nn", "xg2pn", "xna", "xpa", "xnb", "xpb", "xnc1", "xpc1", "xnc2", "xpc2",
+                    "xda", "xdan", "xdap", "xdbn", "xdbp"],
     "phase_mux": ["xn0_", "xn1_", "xn2_", "xn3_", "xout_", "xck0_", "xck1_", "xck2_", "xck3_"],
 }
 
@@ -480,8 +484,8 @@ STRAPS = 6.0    # room on the right for the vss and vdd straps
 
 
 def prescaler():
-    library = subcircuits("analog/cml_div2.sp", "analog/cml2cmos.sp", "analog/phase_mux.sp",
-                          "analog/top/prescaler.sp")
+    library = subcircuits("analog/cml_div2.sp", "analog/cml2cmos.sp", "analog/cml2cmos_ac.sp",
+                          "analog/phase_mux.sp", "analog/top/prescaler.sp")
     top_block = library["prescaler"]
     instances = {words[0]: words for words in top_block["body"]}
 

@@ -20,8 +20,8 @@ cw_d2qp d2qp vss 5f
 cw_d2qn d2qn vss 5f
 
 * retiming clocks, true and complement of D1 I
-xc4 vdd vss d1ip d1in d1 vss en ib_c4 cml2cmos
-xc5 vdd vss d1in d1ip d1b vss en ib_c5 cml2cmos
+xc4 vdd vss d1ip d1in d1 vss en ib_c4 cml2cmos_ac
+xc5 vdd vss d1in d1ip d1b vss en ib_c5 cml2cmos_ac
 
 * four phases, low while held
 xc0 vdd vss d2ip d2in ph0 hold en ib_c0 cml2cmos

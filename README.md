@@ -30,7 +30,7 @@ areas and estimated wire loads. The prescaler is drawn and extracted (`doc/layou
 simulate its schematic. "Model" means the phase-domain model of
 `model/` with parameters measured on the schematic blocks at the same corner; its jitter is an estimate from
 simulated sensitivities and device noise. A row that is not met or not built is on the open list,
-`signoff/pending`, which CI prints. Runs named `build/me/...`, `build/h9/...` or `build/h10/...` are `signoff sim signoff/echlo.toml BENCH
+`signoff/pending`, which CI prints. Runs named `build/me/...`, `build/h9/...`, `build/h10/...` or `build/cold/...` are `signoff sim signoff/echlo.toml BENCH
 --corner C --out build/me/...`; figures are given as tt / slow / fast.
 
 | row | limit | figure (tt / slow / fast) | run | from |
@@ -46,12 +46,13 @@ simulated sensitivities and device noise. A row that is not met or not built is 
 | relock | ≤ 2 µs at 125 °C | 1.461 / 0.892 / 1.931 µs, the worst of gain ×1 and ×0.75 after 100 µs of standby | `build/h9/relock_tt`, `relock_slow`, `relock_fast` | model, with leakage and restart error from the schematic |
 | spur | ≤ −45 dBc | −70.5 dBc at tt, the worst of 10 mismatch samples (the row runs at tt) | `build/pump/pump2_tt` | schematic |
 | spur_corners | ≤ −45 dBc | −71.5 / −74.4 / −68.2 dBc, nominal devices | `pump` bench at each corner (`build/pump/pump2_C` on the same pump circuit) | schematic |
-| divider | 0 wrong periods | 0 / 0 / 0 of 11 periods (moduli 22 to 30, a new code every period) | `build/h10/div_tt`, `div_slow`, `div_fast` | schematic |
+| divider | 0 wrong periods | 0 / 0 / 0 of 11 periods (moduli 22 to 30, a new code every period) | `build/cold/div_tt`, `div_slow`, `div_fast` | schematic |
+| divider_slow_cold | 0 wrong periods at ss, 1.71 V, −40 °C | 0 of 11 periods; the mux's deselect slack is 0.062 T there, against 0.175 T at slow | `build/cold/div_cold` (`--corner slow --at temp=-40`) | schematic |
 | gate_pulse | ≥ 40% of a period | 47.9 / 48.0 / 48.5% | `build/me/gate_tt`, `gate_slow`, `gate_fast` | schematic |
-| lock_tt | locked = 1 at tt | 1: settling run locked (spread 6.4 ps, trend −0.8 ps); ten transistor cycles count every period right and correct the +100 ps and −200 ps steps with the right sign (−18.7 fC for −31.7 asked, +75.1 for +47.6), starting 1.4 mV and −2.0 ps from the settled state | `build/me/loop6_tt` | schematic and bench models (split run) |
-| lock | locked = 1 at every corner | 1 / 1 / 1: settling trends −0.8 / −2.7 / −1.5 ps; ten cycles with no count error and both corrections right at every corner, start gaps 1.4 / −1.6 / 1.1 mV and −2.0 / +2.3 / −3.7 ps | `build/me/loop6_tt`, `loop6_slow`, `loop6_fast` | schematic and bench models (split run) |
-| model_agreement | ≤ 20% | 3.1 / 9.2 / 3.4% | as above | model and schematic |
-| power | ≤ 90 mW at tt | 19.8 mW, the analog core in lock (lor_osc included; 17.8 mW at slow and 23.4 mW at fast); the logic's power is not in it until the logic has been through the flow | `build/me/loop6_tt` (ten transistor cycles) | schematic |
+| lock_tt | locked = 1 at tt | 1: settling run locked (spread 6.5 ps, trend −1.3 ps); ten transistor cycles count every period right and correct the +100 ps and −200 ps steps with the right sign (−17.1 fC for −29.8 asked, +71.0 for +44.7), starting 1.2 mV and −1.7 ps from the settled state | `build/cold/loop_tt` | schematic and bench models (split run) |
+| lock | locked = 1 at every corner | 1 / 1 / 1: settling trends −1.3 / −3.2 / −1.8 ps; ten cycles with no count error and both corrections right at every corner, start gaps 1.2 / −1.3 / 1.2 mV and −1.7 / +1.0 / −3.4 ps; at ss, 1.71 V and −40 °C also 1 (trend −0.2 ps, no count error, start gaps 0.2 mV and −0.8 ps, `build/cold/loop_cold`) | `build/cold/loop_tt`, `loop_slow`, `loop_fast` | schematic and bench models (split run) |
+| model_agreement | ≤ 20% | 3.0 / 7.3 / 3.2% | as above | model and schematic |
+| power | ≤ 90 mW at tt | 20.6 mW, the analog core in lock (lor_osc included; 18.5 mW at slow and 24.2 mW at fast); the logic's power is not in it until the logic has been through the flow | `build/cold/loop_tt` (ten transistor cycles) | schematic |
 | logic_bench | 0 failures | 0 | `build/me/logic` | logic |
 | cal_fail | flagged | 1 | `logic` bench | logic |
 | lor | ≤ 4 reference periods | 3.18 (stuck high in lock, at the ring's slowest corner) | `build/me/logic` | logic |
@@ -60,21 +61,26 @@ simulated sensitivities and device noise. A row that is not met or not built is 
 | hold_slack | ≥ 0 ns | not built yet (open) | | logic, stock flow |
 | route_violations | 0 | not built yet (open) | | logic, stock flow |
 
-The oscillator's taps, its tail filter and the pump at 3.55 µA × (17 + icode) came after the loop runs `build/me/loop6_C`, the relock runs and the div runs named in the table; on the new circuits the loop bench at tt gave locked = 1, model_agreement 3.02% and 19.79 mW (`build/me/loop_tt`), the gate bench at tt 47.8% (`build/me/gate_tt`) and the relock bench at tt 1.381 µs (`build/me/relock_tt`); slow and fast of those rows are from the earlier runs until CI's run replaces them. The `vco` and `logic` figures are from the runs recorded in `doc/failures/vco-drift-and-pushing.md` and
-`doc/logic.md`. CPU time of every bench is in `doc/runtime.md`.
+The divider's retiming converters became AC-coupled (`cml2cmos_ac`) after the gate, relock, model and spur runs
+named in the table, which used the follower converters; the div and loop rows are from runs on the present
+circuits, and CI's run gives every row again. The gate bench at tt gave 47.8% (`build/me/gate_tt`) and the relock
+bench at tt 1.381 µs (`build/me/relock_tt`) after the oscillator's taps, its tail filter and the pump at
+3.55 µA × (17 + icode) went in; slow and fast of those rows are from earlier runs still. The `vco` and `logic`
+figures are from the runs recorded in `doc/failures/vco-drift-and-pushing.md` and `doc/logic.md`. CPU time of
+every bench is in `doc/runtime.md`.
 
 The drawn prescaler has its own configuration, `signoff/prescaler.toml`, judged on its extracted layout:
 
 | row | limit | figure (tt / slow / fast) | run | from |
 |---|---|---|---|---|
-| prescaler_count | 0 periods counted wrong | no figure at any corner, missed and open: the retiming converters stop, so the program counter never releases (`doc/failures/prescaler-extracted-converter.md`) | `signoff run signoff/prescaler.toml` | extracted |
-| prescaler_count, on the schematic | as above | 0 / 1 / 2, each the first period after the release; every later period right | `build/h11/prescaler_C_schematic` (`--schematic`) | schematic, without inner wire loads |
+| prescaler_count | 0 periods counted wrong | no figure at any corner, missed and open: the retiming converters run and the counter releases (not at slow above the oscillator's range), but the mux output turns back inside its middle band at tt and slow and the phases stop at fast (`doc/layout.md`) | `signoff run signoff/prescaler.toml --out build/cold/prescaler` | extracted |
+| prescaler_count, on the schematic | as above | 0 / 1 / 2, each the first period after the release; every later period right | `build/cold/prescaler_C_schematic` (`--schematic`) | schematic, without inner wire loads |
 
-Its layout has no DRC error in Magic or KLayout and matches its schematic in netgen; it covers 33,459 um² with
-2,428 fF of wiring (`doc/layout.md`).
+Its layout has no DRC error in Magic or KLayout and matches its schematic in netgen; it covers 34,875 um² with
+2,529 fF of wiring (`doc/layout.md`).
 
-The loop figures are from the runs `build/me/loop6_C` (`signoff sim signoff/echlo.toml loop --corner C`), made
-after the divider run moved onto the whole analog core (`doc/failures/loop-short-start-lag.md`).
+The loop figures are from the runs `build/cold/loop_C` (`signoff sim signoff/echlo.toml loop --corner C`), made
+after the bench began to read the catch from the release flip-flops (`doc/failures/loop-catch-setup.md`).
 
 ### How lock is judged
 

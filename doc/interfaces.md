@@ -29,6 +29,7 @@ ports (the coil has no supply, so it starts with `vss`). Levels above the leaves
 | vco | vdd vss p n vctrl b0 b1 b2 b3 b4 en ib tref | complementary cross-coupled pair; frequency rises with vctrl; a band bit at 1 switches its MIM pair in, so frequency falls as the band code rises; `tref` sinks the bias block's tap reference current into the varactor tap ladder |
 | cml_div2 | vdd vss inp inn ip in qp qn rst en ib | two CML latches; I (ip, in) changes on the clock's rising edge, Q (qp, qn) on its falling edge; `rst` forces I low and Q low; D1 and D2 are two instances with their own size parameters; D1's `rst` is tied low, so D1 runs whenever `en` is high |
 | cml2cmos | vdd vss inp inn out rst en ib | out rises on each rising edge of inp and falls on each rising edge of inn, so its high time is the input's half period whatever the levels; `rst` high or `en` low holds out low, and out then waits for the next rising edge of inp |
+| cml2cmos_ac | vdd vss inp inn out rst en ib | as cml2cmos, with each input AC-coupled into a self-biased inverter, so the CML swing sits on its switching point at every corner; the input must run (D1's I, never held); `ib` only loads the bias block's output; `en` low parks the coupled nodes apart (gp low, gn high) and draws no current |
 | phase_mux | vdd vss ph0 ph1 ph2 ph3 mc rst odd out | ph(k+1) lags ph(k) by one VCO period; at the fall of the selected phase ph(k) with `mc` high, sel(k−1) (the leading phase) is set, and sel(k) clears at the fall of ph(k+1) without looking at `mc`, so `mc` need only hold around the selected phase's fall; `rst` holds the selection on ph1 with `odd` high, on ph0 with it low |
 | pcount | vdd vss clk p0 p1 p2 s0 s1 pre_p0 pre_p1 pre_p2 pre_s0 pre_s1 ref rst d1 d1b mc out cntclk hold hold2 odd | `p` = P − 1 (5 to 7) and `s` = S (0 to 3) are latched at load; `pre_p`, `pre_s` set the first count after release in the same code (below); `out` is the feedback clock, retimed on the D1 edge whose parity matches the phase selected when it was launched, which the counter tracks itself (a flip-flop toggled on every cycle with `mc` high); `mc` is decoded two cycles ahead and changes at the fall of `clk`, half a cycle before the mux samples it; `rst` and `ref` make the release (below), which drives `hold` (mux, phase converters), `hold2` (D2) and `odd` (the mux's first phase); `cntclk` = d1 / 4 = f_vco / 8 runs whenever D1 runs |
 | pfd | vdd vss ref fb up dn upb dnb updn en | kit `dfrtp_1` flip-flops, NAND reset through a delay of 204 ps at tt, 258 ps at slow and 167 ps at fast (`blk_pfd` deck, schematic); `updn` = up or dn |
@@ -36,7 +37,7 @@ ports (the coil has no supply, so it starts with `vss`). Levels above the leaves
 | lpf | vss vcp vctrl | C1 120 pF in series with R1 11 kOhm and C2 3 pF at `vcp`; R3 8 kOhm to `vctrl` with C3 1.5 pF (the varactors add 1.7 to 2.7 pF) |
 | outbuf | vdd vss inp inn ph0 gate_en out ib | CML to CMOS from D1; `gate_en` synchronised by TSPC flops clocked by ph0, then a latch gate at the fabric rate; tapered driver into 200 fF |
 | lor_osc | vdd vss pd ib out | five-stage current-starved ring on `ib_lor`, the logic's wdclk; 225 MHz at slow, 278 MHz at tt and 334 MHz at fast (`blk_lor_osc` deck, schematic); `pd` high holds `out` low |
-| prescaler (level) | vdd vss inp inn d1qp d1qn d1 d1b ph0 out mc hold hold2 odd en ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 | D1, D2, the six converters and the mux; `hold` holds the mux and the phase converters, `hold2` holds D2 |
+| prescaler (level) | vdd vss inp inn d1qp d1qn d1 d1b ph0 out mc hold hold2 odd en ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 | D1, D2, the six converters (four cml2cmos on D2, two cml2cmos_ac on D1) and the mux; `hold` holds the mux and the phase converters, `hold2` holds D2 |
 | divider (level) | vdd vss inp inn d1qp d1qn ph0 fb cntclk p0 p1 p2 s0 s1 pre_p0 pre_p1 pre_p2 pre_s0 pre_s1 ref rst en ib_d1 ib_d2 ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 | prescaler and pcount; `rst` high holds everything behind D1 |
 | pll_core (level) | vdd vss ref fb fabric_clk vctrl vcp vmid updn cntclk p0 p1 p2 s0 s1 pre_p0 pre_p1 pre_p2 pre_s0 pre_s1 b0 b1 b2 b3 b4 i0 i1 i2 i3 i4 pd en pump_en rst force gate_en force_low force_high wdclk | every analog block: bias, coil, vco, divider, pfd, cp, lpf, outbuf and lor_osc, with the wire loads between them; the logic's ports of the same names connect to it |
 
@@ -94,7 +95,7 @@ build/pump/pump2_samples`, schematic).
 | net | from | to |
 |---|---|---|
 | p, n | vco, coil | D1 clock |
-| D1 I | D1 | D2 clock; two cml2cmos (true and swapped, never held) giving d1, d1b |
+| D1 I | D1 | D2 clock; two cml2cmos_ac (true and swapped, never held) giving d1, d1b |
 | D1 Q | D1 | outbuf |
 | D2 I, Q | D2 | four cml2cmos giving ph0 (I), ph1 (Q), ph2 (I inverted), ph3 (Q inverted), held low with the mux by `hold` |
 | hold, hold2, odd | pcount | phase_mux and the phase converters, D2, phase_mux |
@@ -108,12 +109,17 @@ build/pump/pump2_samples`, schematic).
 
 The phases and D1 clocks that the prescaler's converters give are not ideal, and the mux and counter are timed
 against them as they are. The div bench prints them (schematic; `signoff sim signoff/echlo.toml div --corner C
---out build/h10/div_C` for C = tt, slow, fast, the CML stage at 2.665 GHz): each phase rises 30 to 44 ps after its
-D1 edge at tt, 40 to 56 ps at slow and 15 to 27 ps at fast, and the phases are high 2.03 to 2.05 T at tt, 1.97 to
-2.00 T at slow and 2.06 to 2.08 T at fast. The block decks (`benches/blocks/divider_decks.py`) drive the mux and
-counter with the timing of an earlier div bench run (phases high 1.98 to 1.99 T at tt, 1.92 to 1.94 T at slow and
-1.99 to 2.00 T at fast, from `build/div/div_C`); their trims have not been taken again from these runs. The block
-decks print the stimulus they produce, to be held against the div bench.
+--out build/cold/div_C` for C = tt, slow, fast, each also at -40 C, the CML stage at 2.665 GHz). The retiming
+clocks d1 and d1b come through the AC-coupled converters, which put them 40 to 110 ps later against the phases
+than the follower converters did, so each phase now rises close to a D1 edge rather than after it: 50 to 64 ps
+before the next one at tt, within 1 ps of one at slow, 80 to 91 ps before at fast and 28 to 46 ps before at ss,
+1.71 V and -40 C. The phases are high
+1.99 to 2.01 T at tt, 1.95 to 1.98 T at slow, 2.00 to 2.02 T at fast and 2.05 to 2.09 T at ss and -40 C.
+
+The block decks (`benches/blocks/divider_decks.py`) drive the mux and counter with the timing of an earlier
+div bench run, before the AC-coupled converters (phases 30 to 56 ps after their D1 edge; high 1.98 to 1.99 T
+at tt, 1.92 to 1.94 T at slow and 1.99 to 2.00 T at fast, from `build/div/div_C`); their trims have not been
+taken again from these runs. The block decks print the stimulus they produce, to be held against the div bench.
 
 ## Running a block deck
 

@@ -37,46 +37,48 @@ the supply labels.
 
 ## Checks and figures
 
-All figures below are from the extracted layout, `signoff run signoff/prescaler.toml` (its report in
-`build/signoff/prescaler/report.json`), unless a line says otherwise.
+All figures below are from the extracted layout, `signoff run signoff/prescaler.toml --out build/cold/prescaler`
+(its report in `build/cold/prescaler/report.json`), unless a line says otherwise.
 
 | figure | value |
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | no errors |
 | LVS, netgen on Magic's extraction | match |
-| area (`prescaler.area_um2`) | 33,459 um² (179.6 by 186.3 um) |
-| wiring capacitance (`prescaler.wiring_fF`) | 2,428 fF |
+| area (`prescaler.area_um2`) | 34,875 um² (179.6 by 194.2 um) |
+| wiring capacitance (`prescaler.wiring_fF`) | 2,529 fF |
 
 Extracted wiring on the nets that set the divider's speed, against the schematic's estimated wire loads
-(from the same run's `build/signoff/prescaler/netlists/prescaler.spice`):
+(from the same run's `build/cold/prescaler/netlists/prescaler.spice`):
 
 | net | extracted | schematic estimate |
 |---|---|---|
-| D1 outputs d1ip, d1in | 56, 61 fF | 10 fF |
+| D1 outputs d1ip, d1in | 55, 60 fF | 10 fF |
 | D2 outputs d2ip, d2in, d2qp, d2qn | 46, 49, 56, 53 fF | 5 fF |
 | phases ph0 to ph3 | 47, 47, 49, 47 fF | 5 fF |
-| converter follower output sp | 9.7 fF | 1 fF |
-| converter set and reset node z | 15.8 fF | 1 fF |
-| converter input inverter output xa | 13.6 fF | 1.5 fF |
+| phase converter follower output sp | 9.7 fF | 1 fF |
+| phase converter set and reset node z | 15.8 fF | 1 fF |
+| phase converter input inverter output xa | 13.6 fF | 1.5 fF |
+| retiming converter coupled node gp, first inverter's output yp | 20.0, 11.1 fF | 3, 3 fF |
+| retiming converter second inverter's output sp, xa, z | 6.6, 18.7, 18.1 fF | 5, 5, 5 fF |
 | mux select sel0 | 43 fF | 2 fF |
 
 ## The count on the extracted layout
 
 The `prescaler` bench drives the extracted prescaler through a CML stage, loaded by the program counter. On
-the extracted netlist the retiming converters C4 and C5, which turn D1's outputs into d1 and d1b for the
-program counter, stop after their first few pulses at every corner and frequency. Only at tt and 2.20 GHz do
-they keep running, with pulses missing, and there the program counter releases the prescaler and the output
-counts mostly 4 cycles but sometimes 3.3. The bench's first run (2.70 GHz, the mux stepping) never sees the
-release, so it gives no figure at any corner, and `prescaler_count` is missed and stays on the open list
+the extracted netlist the retiming converters C4 and C5 (AC-coupled, `cml2cmos_ac`) run at tt and fast at every
+input frequency and at slow at 2.17 and 2.65 GHz, and there the program counter releases the prescaler. At slow
+and 3.03 GHz, above the 2.82 GHz that the oscillator reaches at that corner, d1 falls only to 0.38 V and the
+counter does not release. The phase converters and the mux do not yet hold their extracted loads: in the
+bench's first run (2.65 GHz, the mux stepping) the output turns back inside its middle band at tt (9.5 ns) and
+slow (9.4 ns), and at fast the phases stop after a few edges at 2.65 and 3.02 GHz. So no corner gives a figure, and `prescaler_count` is missed and stays on the open list
 (`doc/failures/prescaler-extracted-converter.md`).
 
 The same bench on the schematic (`signoff sim signoff/prescaler.toml prescaler --corner C --schematic`, runs
-`build/h11/prescaler_C_schematic`), which in this configuration carries no inner wire loads, counts every period
-right at tt. At slow and fast only the first period after the release is wrong, by 0.4 to 0.5 input cycles
-(1 and 2 errors): at slow, D2's first edge follows the release of its reset rather than the clock, and at fast
-the phase converters take D2's step out of reset for an edge. Every later period is within 0.06 cycles of its
-modulus at every corner. The bench judges the first period too, since the divider must count from its release
-(`doc/failures/prescaler-bench-short-hold.md` has the bench's own timing of the release).
-
-The echlo configuration still simulates the prescaler's schematic: the extracted prescaler goes into the loop,
-div and gate benches once it counts right.
+`build/cold/prescaler_C_schematic`), which in this configuration carries no inner wire loads, counts every period
+right at tt. At slow and fast only the first period after the release is wrong (1 and 2 errors): 3.54 cycles
+for 4 at slow and 3.03 GHz, 4.38 for 4 at fast and 2.19 GHz, and 8.15 for 4 at fast and 3.02 GHz, where ph0
+gives its first pulse after the release and then skips one. The same run with the earlier phase converters
+(set and reset stacks of 2 and 3 um) skips it too, so it follows the later retiming clocks. Every later period
+is within 0.07 cycles of its modulus at every corner. The bench judges the first period too, since the divider
+must count from its release (`doc/failures/prescaler-bench-short-hold.md` has the bench's own timing of the
+release).

@@ -19,6 +19,7 @@ command and its children).
 |---|---|---|---|---|
 | loop | 3,736 | 3,376 | 4,084 | the bench's `cpu_*_s` figures, `build/me/loop6_tt`, `loop6_slow`, `loop6_fast` (three corners run at once): fits and set-up 180 / 174 / 172 s, divider run 470 / 451 / 397 s, settle 608 / 573 / 646 s, ten cycles with the tank's start 2,478 / 2,178 / 2,870 s |
 | div | 491 | 417 | 760 | `/usr/bin/time`, `build/h10/div_C` (doc/failures/div-bench-cpu.md) |
+| div at −40 °C (row `divider_slow_cold`, slow corner only) | | 176 | | `/usr/bin/time` (user and system), `build/cold/div_cold` |
 | vco | 288 | 228 | 241 | the bench's `cpu_s`, doc/failures/vco-bench-cpu.md |
 | pump (10 mismatch samples) | 538 | 653 | 714 | `/usr/bin/time`, `build/me/pump_C` |
 | gate | 150 | 116 | 204 | `/usr/bin/time`, `build/me/gate_C` |
@@ -51,7 +52,10 @@ The split run's parts, each a single ngspice run after the other:
 | settle | bias, PFD, pump and filter (oscillator and dividers are the fitted bench model) | 2.6 µs | 608 s |
 | short | every analog block | 4 ns for the tank's start, then 0.11 µs (the catch and ten reference periods) | 2,478 s |
 
-All from `build/me/loop6_tt`.
+All from `build/me/loop6_tt`. The loop runs on the present circuits (`build/cold/loop_C`, four corners at once with
+div and prescaler runs beside them) gave smaller figures by the bench's own count: 1,410 / 1,313 / 1,731 CPU-s at
+tt / slow / fast in all, of which the ten cycles took 868 / 820 / 1,166 s. Why they differ from the table has not
+been looked into, and the table keeps the earlier runs until a clean-clone CI run gives each bench's time.
 
 The ten transistor cycles cost about 115 ms of CPU a time point, at about 5 ps a point with the tank's 2.6 GHz
 swing resolved; the kit's varactor model keeps them on the Sparse solver. With the loop at 3,400 to 4,100 s a

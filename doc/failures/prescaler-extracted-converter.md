@@ -26,3 +26,10 @@ to move z.
 the set and reset stacks against z), and a tighter layout of its own. `prescaler_count` stays on the open
 list with these attempts: the single-row layout, the stacked two-row layout with the signal paths placed
 first, and the sizing trials above.
+
+**Later.** C4 and C5 became AC-coupled converters (`cml2cmos_ac`, `doc/failures/divider-cold-retiming-converter.md`),
+and on the extracted layout they run at tt and fast at every frequency and at slow up to 2.65 GHz
+(`signoff run signoff/prescaler.toml --out build/cold/prescaler`), with 20 fF on the coupled node and 18 fF on
+z, and the counter releases the prescaler there. At slow and 3.03 GHz d1 falls only to 0.38 V.
+The count still gives no figure: in the 2.65 GHz run the mux output turns back inside its middle band at tt
+and slow, and at fast the DC-coupled phase converters stop after a few edges at 2.65 and 3.02 GHz.
