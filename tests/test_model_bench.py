@@ -250,3 +250,52 @@ def test_range_messages_inside_an_echoed_line_are_taken_out():
     assert bench.rejoined(text).splitlines() == [
         "kit_resistor xvco.xfilter 1.99059E+06 1.99036E+06", "kit_resistor xvco.xholdr 2.98705E+06 2.98683E+06",
         "kit_resistor xvco.xrl2 9459.23 9235.54", "Error: no such vector kr_total_3"]
+
+
+# Operating point of the edge decks
+
+FAILED_OP = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: singular matrix:  check node xvco.xvar5p.p2
+Warning: source stepping failed
+"""
+
+
+def test_operating_point_failed_on_both_steppings():
+    assert bench.operating_point_failed(FAILED_OP)
+
+
+def test_operating_point_found_by_source_stepping_or_at_once():
+    assert not bench.operating_point_failed(FAILED_OP.replace("Warning: source stepping failed",
+                                                              "Note: Source stepping completed"))
+    assert not bench.operating_point_failed("Note: True gmin stepping completed\n")
+    assert not bench.operating_point_failed("")
+
+
+class FakeRunner:
+    def __init__(self, logs):
+        self.logs, self.options = list(logs), []
+
+    def run(self, name, text):
+        self.options.append(next(line for line in text.splitlines() if line.startswith(".option")))
+        return self.logs.pop(0)
+
+
+class FakeDecks:
+    vdd = 1.8
+
+    def edge_deck(self, title, body, replace, flat, saved, stop, step, table, options):
+        return f"{title}\n{options}\n"
+
+
+def test_edge_deck_tries_each_option_set_until_an_operating_point(monkeypatch):
+    monkeypatch.setattr(bench.edges, "Flat", lambda: type("F", (), {"nets": set()})())
+    monkeypatch.setattr(bench.edges, "flatten", lambda *args, **kwargs: None)
+    runner = FakeRunner([FAILED_OP, FAILED_OP, FAILED_OP])
+    with pytest.raises(bench.BenchError, match="no operating point"):
+        bench.edge_noise(runner, FakeDecks(), {}, "divider", ["xpre a b c prescaler"], ["xpre"], {}, 1e-9, 0.0,
+                         options=bench.DIVIDER_OPTIONS)
+    assert runner.options == list(bench.DIVIDER_OPTIONS)

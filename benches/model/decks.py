@@ -301,7 +301,7 @@ class Decks:
                                       f"xcnt{edges.SEPARATOR}{RAW_NET}": 1})
         return lines
 
-    def edge_deck(self, title, body, replace, flat, saved, stop, step, table):
+    def edge_deck(self, title, body, replace, flat, saved, stop, step, table, options=".option method=trap"):
         """A transient with the instances in `replace` flattened (flat.lines), every saved node written to
         table_<k>.txt, forty to a file."""
         body = [line for line in body if line.split()[0].lower() not in replace] + flat.lines
@@ -309,7 +309,7 @@ class Decks:
         saved = sorted(saved)
         for k in range(0, len(saved), 40):
             control.append(f"wrdata {table}_{k // 40}.txt " + " ".join(f"v({net})" for net in saved[k:k + 40]))
-        return self.deck(title, body + [".save " + " ".join(f"v({net})" for net in saved)], control)
+        return self.deck(title, body + [".save " + " ".join(f"v({net})" for net in saved)], control, options)
 
     def edge_noise_deck(self, title, body, replace, flat, held, points, values, sweep, name):
         """The same circuit with every switching node held; each path node's noise current and capacitance at

@@ -77,6 +77,11 @@ MODULATOR_BINS = 3
 
 # block edges: the dividers' run, the counter's and the detector's
 DIVIDER_STOP = 6.5e-9
+# The divider deck's operating point (oscillator, prescaler and output buffer) can fail gmin and source
+# stepping, and ngspice then runs the transient from a state in which the tank never starts. Each option set
+# is tried in turn until one finds the operating point; the loop bench's whole-core options come second.
+DIVIDER_OPTIONS = (".option method=trap", ".option method=trap sparse gmin=1e-10 noopiter",
+                   ".option method=trap sparse gmin=3e-10 noopiter")
 DIVIDER_SETTLE = 4e-9                 # the tank, D2 and the gate's synchroniser running
 COUNTER_STOP = 2.2e-9
 EDGE_STEP = 7e-12
@@ -338,7 +343,13 @@ def read_waves(folder, table, nets):
     return axis, waves
 
 
-def edge_noise(runner, decks, cells, name, body, blocks, specs, stop, settle, supplies=("vdd", "0"), drop=None):
+def operating_point_failed(text):
+    """Whether ngspice gave up on the operating point: gmin and source stepping both failed."""
+    return "source stepping failed" in text.lower()
+
+
+def edge_noise(runner, decks, cells, name, body, blocks, specs, stop, settle, supplies=("vdd", "0"), drop=None,
+               options=(".option method=trap",)):
     """Timing PSD (s²/Hz on NOISE_GRID) of each traced edge: specs = {label: (output net, rising, rate,
     stops, last edge before)}. blocks: the instances flattened. Returns ({label: PSD}, {label: path})."""
     flat = edges.Flat()
@@ -348,12 +359,19 @@ def edge_noise(runner, decks, cells, name, body, blocks, specs, stop, settle, su
     if drop:
         flat = edges.without_drivers(flat, *drop)
     saved = flat.nets - set(supplies)
-    runner.run(f"{name}_edges", decks.edge_deck(f"{name} edges", body, set(blocks), flat, saved, stop, EDGE_STEP,
-                                                name))
+    for option in options:
+        text = runner.run(f"{name}_edges", decks.edge_deck(f"{name} edges", body, set(blocks), flat, saved, stop,
+                                                           EDGE_STEP, name, option))
+        if not operating_point_failed(text):
+            break
+    else:
+        raise BenchError(f"{name}: no operating point with any of {len(options)} option sets")
     axis, waves = read_waves(runner.folder, name, saved)
     found = edges.Waves(axis, waves, decks.vdd, start=settle)
     points, owner = [], []
     for label, (output, rising, _, stops, before) in specs.items():
+        if output not in found.switching:
+            raise BenchError(f"{name}: {output} does not switch after {settle * 1e9:.1f} ns")
         times = edges.crossings(found.time, found.waves[output], found.level(output), rising)
         times = times[times < before]
         if not times.size:
@@ -390,7 +408,8 @@ def block_edges(runner, decks, cells, band, vctrl, period):
     divider, divider_paths = edge_noise(runner, decks, cells, "divider", decks.divider_body(band, vctrl),
                                         ["xpre", "xout"], {
         "d1": ("d1", True, F_REF, {"p", "n"}, DIVIDER_STOP - 0.3e-9),
-        "fabric": ("fabric", True, 0.5 / period, {"p", "n"}, DIVIDER_STOP - 0.3e-9)}, DIVIDER_STOP, DIVIDER_SETTLE)
+        "fabric": ("fabric", True, 0.5 / period, {"p", "n"}, DIVIDER_STOP - 0.3e-9)}, DIVIDER_STOP, DIVIDER_SETTLE,
+                                        options=DIVIDER_OPTIONS)
     counter_body = decks.counter_body(period)
     ports = next(line for line in counter_body if line.startswith("xcnt ")).split()[1:-1]
     counter, counter_paths = edge_noise(
