@@ -79,9 +79,10 @@ MODULATOR_BINS = 3
 DIVIDER_STOP = 6.5e-9
 # The divider deck's operating point (oscillator, prescaler and output buffer) can fail gmin and source
 # stepping, and ngspice then runs the transient from a state in which the tank never starts. Each option set
-# is tried in turn until one finds the operating point; the loop bench's whole-core options come second.
-DIVIDER_OPTIONS = (".option method=trap", ".option method=trap sparse gmin=1e-10 noopiter",
-                   ".option method=trap sparse gmin=3e-10 noopiter")
+# is tried in turn until one finds the operating point; gmin 3e-10 S converged it at fast where the loop
+# bench's whole-core options did not, so it comes second.
+DIVIDER_OPTIONS = (".option method=trap", ".option method=trap sparse gmin=3e-10 noopiter",
+                   ".option method=trap sparse gmin=1e-10 noopiter")
 DIVIDER_SETTLE = 4e-9                 # the tank, D2 and the gate's synchroniser running
 COUNTER_STOP = 2.2e-9
 EDGE_STEP = 7e-12

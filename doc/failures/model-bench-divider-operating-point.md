@@ -15,6 +15,7 @@ converges depends on the netlist: with the follower converters the plain options
 whole-core options (gmin 1e-10 S, no plain Newton iteration) did not on this deck, while gmin 3e-10 S did.
 
 **Fix.** The bench reads each edge deck's log and takes it only if the operating point was found. The divider
-deck tries the plain options, then the loop bench's, then gmin 3e-10 S, and stops with an error if none
-converges. An edge whose output does not switch after the settling time now stops the bench with that message.
+deck tries the plain options, then gmin 3e-10 S, then the loop bench's, and stops with an error if none
+converges. With the loop bench's options second, the failed attempts ran the bench at fast past its
+30-minute time-out in a clean-clone CI run. An edge whose output does not switch after the settling time now stops the bench with that message.
 `tests/test_model_bench.py` holds the log reading and the order of the option sets.
