@@ -431,3 +431,9 @@ Crossings
      - high
      - AC-coupled gain stage in C4 and C5; stronger set and reset stacks.
      - ``divider_slow_cold`` row; ``loop`` bench there, by hand.
+   * - C2
+     - At −40 °C with slow or fast transistors, ph0 can skip its second pulse after a release: a restart
+       comes four VCO cycles late.
+     - medium
+     - None; the relock limit is at 125 °C.
+     - Not covered; no row times it.

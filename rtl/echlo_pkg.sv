@@ -88,8 +88,9 @@ package echlo_pkg;
 
   // First count after a wake: FIRST_COUNT_BASE + n_int + round(residue + lag) VCO cycles
   // RELEASE_LATENCY is the VCO cycles from the releasing reference edge to the first fb edge beyond the first
-  // count: 4 in the relock bench's restart deck at tt, slow and fast (schematic), every release phase within
-  // half a cycle.
+  // count: 4 in the relock bench's restart deck (schematic), every release phase within half a cycle at tt
+  // and at 125 C; at -40 C with slow or fast transistors the first fb edge can come four VCO cycles later,
+  // because ph0 can skip its second pulse after the release, so a restart there can be four VCO cycles off.
   localparam int RELEASE_LATENCY  = 4;
   localparam int FIRST_COUNT_BASE = N_BASE - RELEASE_LATENCY;
   localparam int FIRST_COUNT_MIN  = 1;

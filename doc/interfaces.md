@@ -58,7 +58,9 @@ wherever the converters' delay lies at the corner. D2 starts four VCO cycles aft
 starts on ph0 or ph1 so that the first counted edge always follows the catch by five cycles.
 
 The first fb edge comes `4(pre_p + 1) − pre_s + 4` VCO cycles after the releasing reference edge, within
-half a cycle, with `pre_p` and `pre_s` in the modulator's code (P − 1 and S). The logic sets that count to the
+half a cycle at tt and at 125 °C; at −40 °C with slow or fast transistors it can come four VCO cycles later,
+because ph0 can skip its second pulse after the release, so a restart there can be four VCO cycles off.
+`pre_p` and `pre_s` are in the modulator's code (P − 1 and S). The logic sets that count to the
 first period's place: for a ratio N with the lock lag of 0.12·N cycles and no residue, `round(1.12·N) − 4`
 (N = 26: 29 − 4 = 25, so `pre_p` = 6 and `pre_s` = 3). Because `mc` runs two cycles behind the count,
 the first count needs P ≥ S + 2; every count from 17 to 32 cycles can be set.

@@ -220,9 +220,11 @@ Every fb edge registers the first count that a restart from that edge would need
 in single VCO cycles, rounded once, the same at every corner (S5). FIRST_COUNT_BASE = 25 − RELEASE_LATENCY, and
 RELEASE_LATENCY is 4: the relock bench's restart deck (`benches/relock/restart.py`, transistor divider path
 driven from a CML stage) puts the first fb edge the first count plus 4 VCO cycles after the releasing reference
-edge at tt, slow and fast, every release phase within half a cycle of that. When fb stops, the codes of the
-last edge stay on `pre_p_m1`, `pre_s`. For example, at N = 26.0 with a residue of −0.5 cycles the restart point
-is 0 − 0.5 + 3.12 = 2.62, which rounds to 3, so the first count is 21 + 1 + 3 = 25 VCO cycles.
+edge, every release phase within half a cycle of that at tt and at 125 °C; at −40 °C with slow or fast
+transistors it can come four VCO cycles later, because ph0 can skip its second pulse after the release, so a
+restart there can be four VCO cycles off. When fb stops, the codes of the last edge stay on `pre_p_m1`,
+`pre_s`. For example, at N = 26.0 with a residue of −0.5 cycles the restart point is 0 − 0.5 + 3.12 = 2.62,
+which rounds to 3, so the first count is 21 + 1 + 3 = 25 VCO cycles.
 
 Clearing standby resets the park unit at once, so the oscillator starts without waiting for the reference;
 the dividers stay held in HOLD for 12 reference periods and are released on a reference edge, the pump and
