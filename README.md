@@ -43,7 +43,7 @@ simulated sensitivities and device noise. A row that is not met or not built is 
 | phase_margin | ≥ 50° | 57.5 / 55.8 / 57.0° | as above | model |
 | jitter | ≤ 1.5 ps rms | 0.985 / 1.043 / 0.938 ps, every source counted (pump 0.73 / 0.80 / 0.71, output buffer 0.45 / 0.48 / 0.19, modulator 0.30 / 0.22 / 0.40, oscillator slow 0.22 / 0.17 / 0.27 ps) | as above | model (estimate from simulated sensitivities and device noise) |
 | jitter_stretch | ≤ 1.2 ps rms (stretch) | 0.985 / 1.043 / 0.938 ps | as above | model (estimate) |
-| relock | ≤ 2 µs at 125 °C | 1.461 / 0.892 / 1.931 µs, the worst of gain ×1 and ×0.75 after 100 µs of standby, measured with the earlier follower converters at C4 and C5, not the present AC-coupled ones (1.381 µs at tt in a later run, `build/me/relock_tt`, with the oscillator's taps, its tail filter and the pump at 3.55 µA × (17 + icode), still on those converters) | `build/h9/relock_tt`, `relock_slow`, `relock_fast` | model, with leakage and restart error from the schematic |
+| relock | ≤ 2 µs at 125 °C | 0.531 / 1.171 / 1.701 µs, the worst of gain ×1 and ×0.75 after 100 µs of standby, with the restart error taken as +248 / +331 / −271 ps (the worst release phase, widened by the phase step) | CI's `signoff run signoff/echlo.toml` on a clean clone of commit b392b10: `build/signoff/echlo/spec/relock/tt_temp_125`, `slow_temp_125`, `fast_temp_125` | model, with leakage and restart error from the schematic |
 | spur | ≤ −45 dBc | −70.5 dBc at tt, the worst of 10 mismatch samples (the row runs at tt) | `build/pump/pump2_tt` | schematic |
 | spur_corners | ≤ −45 dBc | −71.5 / −74.4 / −68.2 dBc, nominal devices | `pump` bench at each corner (`build/pump/pump2_C` on the same pump circuit) | schematic |
 | divider | 0 wrong periods | 0 / 0 / 0 of 11 periods (moduli 22 to 30, a new code every period) | `build/cold/div_tt`, `div_slow`, `div_fast` | schematic |
